@@ -1,0 +1,52 @@
+# iris_upmix -- 24.125 GHz I/Q up-conversion mixer with LO-leakage calibration, IHP SG13G2.
+#
+#   make top     the main job: the whole circuit on transistors at the typical corner, printing its figures
+#   make test    what CI runs: unit tests, the logic's build, and `signoff run` on every configuration
+#   make gmid    gm/ID sizing tables from the kit's models (build/gmid/)
+#
+# Every ngspice run is single-threaded (signoff sets num_threads=1).
+
+SHELL := /bin/bash
+PYTHON ?= python3
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all deps top test unit rtl gmid signoff clean cases
+
+all: test
+
+build/.deps: requirements.txt
+	@mkdir -p build
+	$(PYTHON) -m pip install --no-cache-dir -q -r requirements.txt
+	@for tool in ngspice iverilog vvp signoff; do command -v $$tool >/dev/null || { echo "missing tool: $$tool" >&2; exit 1; }; done
+	@touch $@
+
+deps: build/.deps
+
+# The calibration logic, compiled for Icarus and ngspice's d_cosim.
+rtl: build/rtl/iris_cal.vvp
+build/rtl/iris_cal.vvp: rtl/iris_cal.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -o $@ $<
+
+gmid: deps
+	$(PYTHON) tools/gmid.py --corner tt
+	$(PYTHON) tools/gmid.py --corner ss --temp -40
+	$(PYTHON) tools/gmid.py --corner ff --temp 105
+
+top: deps rtl
+	signoff sim signoff/iris_upmix.toml top --corner tt
+
+unit: deps
+	$(PYTHON) -m pytest -q tests
+
+# signoff run on every configuration; SIGNOFF OPEN (exit 0) is the expected verdict while
+# signoff/pending lists rows; FAIL or ERROR stops CI.
+signoff: deps rtl
+	@echo "== signoff/pending (not met yet, or not built yet):"; cat signoff/pending; echo
+	@set -e; for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config; done
+
+test: unit signoff
+
+clean:
+	rm -rf build spec
