@@ -11,7 +11,8 @@
 *   Load: per side, a shunt inductor (Q = 10, models/ind.lib) from rf to vcc carries the DC,
 *       a series MIM capacitor into 50 ohm (100 ohm differential). That is the L-match.
 *
-* The sources' DC blocks are part of the source (a real generator is AC-coupled).
+* The sources' DC blocks are part of the source (a real generator is AC-coupled); 3 pF is
+* 2.2 ohm at f_LO and, with the 100 ohm loop, settles its start-up offset with tau = 0.3 ns.
 
 * Differential sinusoidal generator, EMF amp (peak differential), 50 ohm per leg, AC-coupled.
 * phase in degrees of a cosine: v(p)-v(n) = amp*cos(2 pi f t + phase).
@@ -20,8 +21,8 @@ vp ep 0 dc 0 sin(0 {amp/2} {f} 0 0 {phase+90})
 vn en 0 dc 0 sin(0 {-amp/2} {f} 0 0 {phase+90})
 rp ep cp {rs}
 rn en cn {rs}
-cbp cp p 10p
-cbn cn n 10p
+cbp cp p 3p
+cbn cn n 3p
 .ends gen_diff
 
 * L-match load for one side: shunt L to vcc, series C into 50 ohm to ground.

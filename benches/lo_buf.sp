@@ -1,0 +1,84 @@
+lo_buf bench -- LO swing at the quad bases, mute feed-through, supply current
+* Two copies side by side, one on (en = vdd) and one muted (en = 0), each from its own gen_diff
+* at 0 dBm per leg, 50 ohm, 24.125 GHz. The load stands in for the quad bases of one Gilbert
+* cell until the core lands: 4 x npn13G2 (Nx=2), two bases per output side, their emitters
+* joined in pairs at e ~ 0.5 V by a resistive tail, bases biased through 2k from a Vbe
+* replica, plus 10 fF of wiring per side.
+* gen_diff starts at a cosine peak: its 10 pF DC blocks settle with tau = 1 ns into the
+* terminations, so figures are taken over 4-5 ns.
+* Prints lo_vpp_diff (V), lo_mute_db (dB), icc_lobuf_ma (mA, transient average), vib_v.
+.include ../models/ind.lib
+.include lib/sources.sp
+.include ../cells/lo_buf.spice
+
+.param flo=24.125e9
+vcc vcc 0 {vcc}
+vccb vccb 0 {vcc}
+vccm vccm 0 {vcc}
+vdd vdd 0 {vdd}
+ven_on en_on 0 {vdd}
+ven_off en_off 0 0
+* ib from the bias: 100 uA sourced into the diode inside lo_buf
+iib1 vcc ib1 100u
+iib2 vcc ib2 100u
+
+* ---- DUT on --------------------------------------------------------------------------
+xg1 lp1 ln1 gen_diff amp=0.894 f={flo}
+xb1 vccb 0 lp1 ln1 qp1 qn1 en_on ib1 lo_buf
+* ---- DUT muted -----------------------------------------------------------------------
+xg2 lp2 ln2 gen_diff amp=0.894 f={flo}
+xb2 vccm 0 lp2 ln2 qp2 qn2 en_off ib2 lo_buf
+
+* ---- quad-base load model (bench stand-in for the core) ------------------------------
+.subckt quadload qp qn vcc vss
+* Vbe replica for the quad bases: 1.5 mA per Nx=2 device, emitter at 0.5 V by 333 ohm
+xqrep qb qb erep vss npn13G2 Nx=2
+rerep erep vss 333
+rfeed vcc qb 280
+cqb qb vss 20p
+rb1 qb qp 2k
+rb2 qb qn 2k
+* quads: pair A (qp, qn) on e1, pair B (qn, qp) on e2, 3 mA per pair
+xqa vcc qp e1 vss npn13G2 Nx=2
+xqb vcc qn e1 vss npn13G2 Nx=2
+xqc vcc qn e2 vss npn13G2 Nx=2
+xqd vcc qp e2 vss npn13G2 Nx=2
+re1 e1 vss 167
+re2 e2 vss 167
+xw1 qp vss cparasitic c=10f
+xw2 qn vss cparasitic c=10f
+.ends quadload
+xl1 qp1 qn1 vcc 0 quadload
+xl2 qp2 qn2 vcc 0 quadload
+
+.option method=gear reltol=1e-4
+.control
+save v(qp1) v(qn1) v(qp2) v(qn2) i(vccb) v(ib1) v(xl1.e1) v(lp1) v(ln1) v(xb1.cp) v(xb1.cn) v(xb1.ce) v(xb1.et)
+tran 0.5p 5n 0
+let vd_on = v(qp1)-v(qn1)
+let vd_off = v(qp2)-v(qn2)
+let vcb1 = v(xb1.cn)-v(lp1)
+let vcb2 = v(xb1.cp)-v(ln1)
+let vce_t = v(xb1.ce)-v(xb1.et)
+meas tran von_max max vd_on from=4n to=5n
+meas tran von_min min vd_on from=4n to=5n
+meas tran voff_max max vd_off from=4n to=5n
+meas tran voff_min min vd_off from=4n to=5n
+meas tran vcb1_max max vcb1 from=4n to=5n
+meas tran vcb1_min min vcb1 from=4n to=5n
+meas tran vcet_min min vce_t from=4n to=5n
+meas tran icc_avg avg i(vccb) from=4n to=5n
+meas tran vib avg v(ib1) from=4n to=5n
+meas tran ve avg v(xl1.e1) from=4n to=5n
+let lo_vpp_diff = von_max - von_min
+let vpp_off = voff_max - voff_min
+let lo_mute_db = 20*log10(vpp_off/lo_vpp_diff)
+let icc_lobuf_ma = -icc_avg*1e3
+let vib_v = vib
+let e_quad_v = ve
+let pair_vcb_max_v = vcb1_max
+let pair_vbc_fwd_max_v = -vcb1_min
+let tail_vce_min_v = vcet_min
+print lo_vpp_diff lo_mute_db icc_lobuf_ma vib_v e_quad_v pair_vcb_max_v pair_vbc_fwd_max_v tail_vce_min_v
+.endc
+.end
