@@ -1,0 +1,55 @@
+detstep -- detector and comparator preamp: settling of a 28-LSB step of LO-frequency amplitude
+* rf+-: a step from 0 to 28 LSB (28 x 0.31 mV = 8.7 mV differential amplitude at 24.125 GHz, in phase
+* with the I LO) at t0 = 5 ns, from 25 ohm per leg, DC at vcc. LO from lo_rep: 0.65 V peak-to-peak
+* differential EMF per axis, 75 ohm per leg (150 ohm differential), quadrature.
+* The comparator is idle (clk and az low) and loads the detector as in operation.
+* Prints: det_tau_ns (detector output, 63 % of the settled step), step_residue_lsb (preamp output at
+* t0 + 28 ns, the strobe of the first decision, against the settled value, in LSB), det_gain (V of
+* DC output per V of rf amplitude, from the settled step).
+.include ../cells/detector.spice
+.include ../cells/comparator.spice
+.include ../models/ind.lib
+.include lib/sources.sp
+.param lsb=0.31m nstep=28 t0=5n flo=24.125e9
+vcc vcc 0 {vcc}
+vdd vdd 0 {vdd}
+* the detector's and the comparator's bias currents (the bias block sources them)
+ibd vcc ibd 100u
+ibc vdd ibc 100u
+* rf: amplitude step at t0, cosine in phase with the I LO; DC at vcc through the bench's 25 ohm
+brf rfe 0 v = (time > t0 ? nstep*lsb : 0) * cos(2*pi*flo*time)
+erp rfpe vcc rfe 0 0.5
+ern rfne vcc rfe 0 -0.5
+rrp rfpe rfp 25
+rrn rfne rfn 25
+* LO: lo_rep's outputs modelled as generators with a DC return
+xloi loip loin gen_diff amp=0.325 f={flo} phase=0 rs=75
+xloq loqp loqn gen_diff amp=0.325 f={flo} phase=-90 rs=75
+rl1 loip 0 10k
+rl2 loin 0 10k
+rl3 loqp 0 10k
+rl4 loqn 0 10k
+xd vcc vdd 0 rfp rfn loip loin loqp loqn oip oin oqp oqn ibd detector
+xci vdd 0 oip oin 0 0 cpi cni ibc comparator
+ibc2 vdd ibc2 100u
+xcq vdd 0 oqp oqn 0 0 cpq cnq ibc2 comparator
+.option method=gear reltol=1e-4
+.control
+save v(oip) v(oin) v(oqp) v(oqn) v(xci.pop) v(xci.pon)
+tran 0.5p 75n 0 0.5p
+let ddet = v(oip)-v(oin)
+let dpre = v(xci.pop)-v(xci.pon)
+meas tran det0 avg ddet from=3n to=5n
+meas tran pre0 avg dpre from=3n to=5n
+meas tran detend avg ddet from=70n to=75n
+meas tran preend avg dpre from=70n to=75n
+meas tran pre28 avg dpre from=32.9n to=33.1n
+let det63 = det0 + 0.632*(detend-det0)
+meas tran t63 when ddet=det63 cross=1
+let det_tau_ns = (t63 - 5n)*1e9
+let step_residue_lsb = 28*abs(preend - pre28)/abs(preend - pre0)
+let det_gain = abs(detend - det0)/(28*0.31e-3)
+let pre_gain = abs(preend - pre0)/abs(detend - det0)
+print det_tau_ns step_residue_lsb det_gain pre_gain
+.endc
+.end

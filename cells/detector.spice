@@ -1,0 +1,113 @@
+* detector -- LO-leakage detector of iris_upmix (IHP SG13G2)
+*
+* rf+- --C_in--> npn13G2 cascoded tap pair (aimed at 10 dB; about 6 dB from rf+- at tt with the
+* mixers loading it) --C_c--> two double-balanced passive sg13_lv NMOS mixers (I: gates from
+* loip/loin, Q: gates from loqp/loqn, AC-coupled) --R_f--> C_d:
+* DC outputs outip/outin and outqp/outqn for the comparators, tau_det = 2 R_f C_d (differential).
+*
+* Bias: ib (100 uA sourced by the bias block) into the diode qd (about 0.85 V). An npn copy draws
+* 100 uA from a vcc PMOS mirror, which feeds
+*   - the tap's base-bias replica qr + r_rep: V(nbb) = Vbe(0.1 mA) + 0.1 mA * r_rep; the pair's
+*     emitters sit on r_tail (about r_rep/20), so the tap current tracks ib and Vbe over temperature;
+*   - the mixer bias: 20 uA through the diode-connected switch replica mnr (gate ng) into r_m (node nvm).
+*     nvm (about 0.65 V) is the DC level of every mixer node and so the comparators' input common mode;
+*     ng = nvm + Vgs(replica at the switches' current density), which sits the switch gates at the edge
+*     of conduction: each switch conducts for half an LO period, so the mixer commutates like a
+*     square wave whatever the LO amplitude, and its gain (2/pi) holds over corners.
+* Supply: vcc about 1.8 mA (tap 1.6 mA, mirrors and replicas 0.22 mA), vdd none (the outputs load it
+* with nothing; the comparators' gates take no DC).
+*
+.subckt detector vcc vdd vss rfp rfn loip loin loqp loqn outip outin outqp outqn ib
+
+* ---- bias
+* diode at ib: Nx=1 at 0.1 mA, Vbe about 0.80 V at 27 C
+xqd  ib ib vss vss npn13G2 Nx=1
+* copy of ib into the vcc PMOS mirror
+xqm  npm ib vss vss npn13G2 Nx=1
+* PMOS mirror on vcc, L=0.5u for matching, |Vgs| about 0.7 V at 0.1 mA (gm/ID 6); |Vds| < 1.0 V
+xmp1 npm npm vcc vcc sg13_lv_pmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xmp2 nbb npm vcc vcc sg13_lv_pmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xmp3 ng  npm vcc vcc sg13_lv_pmos w=2u  l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* tap base-bias replica: Vbe(0.1 mA) + 0.1 mA * 3.0 kohm = about 1.10 V at the tap bases
+xqr  nbb nbb nre vss npn13G2 Nx=1
+xrrep nre vss vss rppd w=1u l=11.2u
+xcbb nbb vss cap_cmim w=15u l=15u
+* mixer bias: diode-connected copy of one switch at 20 uA (4 A/m: Vgs about 0.57 V, just above threshold
+* with the body effect); r_m sets nvm = 20 uA * 33 kohm, about 0.65 V
+xmnr ng ng nvm vss sg13_lv_nmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+xrm  nvm vss vss rhigh w=0.5u l=9.5u
+xcvm nvm vss cap_cmim w=20u l=20u
+xcg  ng  vss cap_cmim w=20u l=20u
+
+* ---- tap amplifier (vcc)
+* input coupling: 30 fF in series with the base (about 15 fF): about 10 fF seen at rf+-
+xcip rfp tbp cap_cmim w=4.5u l=4.5u
+xcin rfn tbn cap_cmim w=4.5u l=4.5u
+* base bias feeds: 5 kohm, far above the base node's 24 GHz impedance (about 150 ohm)
+xrbp nbb tbp vss rppd w=0.5u l=9.2u
+xrbn nbb tbn vss rppd w=0.5u l=9.2u
+* pair: Nx=1 at 0.8 mA each (gm 31 mS, fT about 280 GHz): small input capacitance on rf+-
+xq1  tcp tbp te vss npn13G2 Nx=1
+xq2  tcn tbn te vss npn13G2 Nx=1
+* tail: 1.6 mA at about 0.21 V (r_rep/r_tail sized with the 54 mV Vbe step from 0.1 to 0.8 mA)
+xrte te vss vss rppd w=4u l=2.0u
+* cascodes, bases at vcc: no Miller on the pair, and the reverse isolation from the mixers to rf+-
+xq3  tap vcc tcp vss npn13G2 Nx=1
+xq4  tan vcc tcn vss npn13G2 Nx=1
+* loads: 300 ohm; gain gm R about 7 before the input divider and the mixers' load
+xrlp vcc tap vss rppd w=2u l=2.0u
+xrln vcc tan vss rppd w=2u l=2.0u
+xw1  tap vss cparasitic c=5f
+xw2  tan vss cparasitic c=5f
+
+* ---- coupling into the mixers: one 80 fF cap per mixer and side (I and Q kept apart)
+xccip tap xip cap_cmim w=7.3u l=7.3u
+xccin tan xin cap_cmim w=7.3u l=7.3u
+xccqp tap xqp cap_cmim w=7.3u l=7.3u
+xccqn tan xqn cap_cmim w=7.3u l=7.3u
+* mixer node bias from nvm: 50 kohm, no DC current
+xrxip nvm xip vss rhigh w=0.5u l=18u
+xrxin nvm xin vss rhigh w=0.5u l=18u
+xrxqp nvm xqp vss rhigh w=0.5u l=18u
+xrxqn nvm xqn vss rhigh w=0.5u l=18u
+
+* ---- LO gates: AC-coupled from lo_rep (100 fF against about 10 fF of gates), biased at ng
+xcgip loip gip cap_cmim w=8u l=8u
+xcgin loin gin cap_cmim w=8u l=8u
+xcgqp loqp gqp cap_cmim w=8u l=8u
+xcgqn loqn gqn cap_cmim w=8u l=8u
+xrgip ng gip vss rhigh w=0.5u l=7u
+xrgin ng gin vss rhigh w=0.5u l=7u
+xrgqp ng gqp vss rhigh w=0.5u l=7u
+xrgqn ng gqn vss rhigh w=0.5u l=7u
+xw3  gip vss cparasitic c=5f
+xw4  gin vss cparasitic c=5f
+xw5  gqp vss cparasitic c=5f
+xw6  gqn vss cparasitic c=5f
+
+* ---- I mixer: W=5u L=0.13u switches, Ron about 350 ohm at the LO peak (gates 0.57 V + 0.14 V over nvm)
+xm1 xip gip mip vss sg13_lv_nmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+xm2 xin gip min vss sg13_lv_nmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+xm3 xip gin min vss sg13_lv_nmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+xm4 xin gin mip vss sg13_lv_nmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+* ---- Q mixer
+xm5 xqp gqp mqp vss sg13_lv_nmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+xm6 xqn gqp mqn vss sg13_lv_nmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+xm7 xqp gqn mqn vss sg13_lv_nmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+xm8 xqn gqn mqp vss sg13_lv_nmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+
+* ---- output RC: R_f 400 ohm per side, C_d 0.75 pF across: tau = 2 (R_f + Ron + R_tap) C_d, about 2 ns
+* (1.5 pF gave 8 ns: the switches' mean resistance over an LO period is several times their peak Ron);
+* C_d sets the kT/C noise: sqrt(kT/C_d) = 74 uV at the output
+xrfip mip outip vss rppd w=2u l=3u
+xrfin min outin vss rppd w=2u l=3u
+xrfqp mqp outqp vss rppd w=2u l=3u
+xrfqn mqn outqn vss rppd w=2u l=3u
+xcdi outip outin cap_cmim w=22.4u l=22.4u
+xcdq outqp outqn cap_cmim w=22.4u l=22.4u
+* common-mode caps: hold the outputs' common mode against the LO's charge injection
+xcoip outip vss cap_cmim w=8u l=8u
+xcoin outin vss cap_cmim w=8u l=8u
+xcoqp outqp vss cap_cmim w=8u l=8u
+xcoqn outqn vss cap_cmim w=8u l=8u
+.ends detector

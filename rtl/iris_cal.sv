@@ -1,0 +1,202 @@
+`timescale 1ns/1ps
+// iris_cal: start-up LO-leakage calibration of the iris_upmix I/Q mixer.
+//
+// Parallel successive-approximation search on the I and Q trim codes, one redundant decision
+// per axis, sub-binary weights 28 16 12 8 5 3 2 1 (sum 75 covers +-64 LSB with 11 LSB of
+// redundancy, which absorbs the detector's cross-axis rotation and comparator noise).
+//
+// Sequence (250 MHz clock, cycles counted from the later of reset release and bias_ok rising):
+//   cycles  0..15  bias_ok must hold (2 of these cycles are the synchroniser)   mute = 1
+//   cycles 16..23  mute and az: the comparators store their offsets            mute = 1, az = 1
+//   cycles 24..31  unmute, the detector settles                                mute = 0
+//   cycles 32..95  8 decisions of 8 cycles each: new trial codes at cycle 0, strobe (comparator
+//                  clock) high in cycle 7, the decision is taken at the edge that ends cycle 7
+//   cycle  96      codes final, cal_done = 1
+//
+// Comparator sign convention: cmp high means the residual (untrimmed leakage plus the DAC's
+// contribution, projected on that axis by the detector) is positive, so the code steps DOWN by the
+// decision's weight; cmp low steps it UP. The benches and the top netlist wire the detector and
+// comparator polarity to match (a positive code adds positive leakage on its axis).
+//
+// Trial and final codes live in a 9-bit signed accumulator and are saturated to [-64, +63] at
+// every step, so a search that runs into an end of the range stays there and never wraps.
+//
+// bias_ok: loss of bias_ok before cal_done restarts the whole sequence (codes back to 0); after
+// cal_done the codes and cal_done are kept through any loss of bias_ok, and only rst_n recalibrates
+// (a supply dip must not recalibrate on a live IF).
+//
+// load_en (test mode) overrides the codes with load_i/load_q, unmutes the core and holds az and
+// strobe low; the search state underneath is unchanged.
+//
+// cmp_i/cmp_q come from the comparators' SR latches, which resolve within a fraction of the strobe
+// cycle and hold their value while strobe is low; they are sampled once per decision, at the edge
+// that ends the strobe cycle.
+module iris_cal (
+    input  logic       clk,
+    input  logic       rst_n,     // asynchronous, active low
+    input  logic       bias_ok,   // asynchronous, from the bias block
+    input  logic       cmp_i,
+    input  logic       cmp_q,
+    input  logic       load_en,
+    input  logic [6:0] load_i,
+    input  logic [6:0] load_q,
+    output logic [6:0] code_i,    // two's complement
+    output logic [6:0] code_q,
+    output logic       mute,      // high = core muted (lo_buf en is its inverse)
+    output logic       az,        // comparator auto-zero
+    output logic       strobe,    // comparator clock
+    output logic       cal_done
+);
+    localparam int HOLD   = 14;   // synchronised cycles of bias_ok (16 with the synchroniser)
+    localparam int AZ_N   = 8;
+    localparam int SET_N  = 8;
+    localparam int DEC_N  = 8;    // decisions per axis
+    localparam int STEP_N = 8;    // cycles per decision
+
+    typedef enum logic [2:0] {WAIT, AZERO, SETTLE, SEARCH, DONE} state_t;
+
+    state_t      state;
+    logic [1:0]  sync;            // bias_ok synchroniser
+    logic        ok;
+    logic [3:0]  count;           // cycles within a phase or a decision
+    logic [2:0]  dec;             // decision index
+    logic signed [8:0] acc_i, acc_q;
+
+    assign ok = sync[1];
+
+    function automatic logic [4:0] weight(input logic [2:0] k);
+        case (k)
+            3'd0: weight = 5'd28;
+            3'd1: weight = 5'd16;
+            3'd2: weight = 5'd12;
+            3'd3: weight = 5'd8;
+            3'd4: weight = 5'd5;
+            3'd5: weight = 5'd3;
+            3'd6: weight = 5'd2;
+            default: weight = 5'd1;
+        endcase
+    endfunction
+
+    // One step of the search: down on cmp high, up on cmp low, saturated to [-64, +63].
+    function automatic logic signed [8:0] step(input logic signed [8:0] acc, input logic cmp,
+                                               input logic [4:0] w);
+        logic signed [8:0] next;
+        next = cmp ? acc - $signed({4'd0, w}) : acc + $signed({4'd0, w});
+        if (next > 9'sd63)
+            step = 9'sd63;
+        else if (next < -9'sd64)
+            step = -9'sd64;
+        else
+            step = next;
+    endfunction
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            sync <= 2'b00;
+        else
+            sync <= {sync[0], bias_ok};
+    end
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            state <= WAIT;
+            count <= '0;
+            dec   <= '0;
+            acc_i <= '0;
+            acc_q <= '0;
+        end else if (!ok && state != DONE) begin
+            // bias lost (or not yet good) before the codes are final: start again
+            state <= WAIT;
+            count <= '0;
+            dec   <= '0;
+            acc_i <= '0;
+            acc_q <= '0;
+        end else begin
+            case (state)
+                WAIT: begin
+                    if (count == HOLD - 1) begin
+                        state <= AZERO;
+                        count <= '0;
+                    end else
+                        count <= count + 1'b1;
+                end
+                AZERO: begin
+                    if (count == AZ_N - 1) begin
+                        state <= SETTLE;
+                        count <= '0;
+                    end else
+                        count <= count + 1'b1;
+                end
+                SETTLE: begin
+                    if (count == SET_N - 1) begin
+                        state <= SEARCH;
+                        count <= '0;
+                    end else
+                        count <= count + 1'b1;
+                end
+                SEARCH: begin
+                    if (count == STEP_N - 1) begin
+                        acc_i <= step(acc_i, cmp_i, weight(dec));
+                        acc_q <= step(acc_q, cmp_q, weight(dec));
+                        count <= '0;
+                        if (dec == DEC_N - 1)
+                            state <= DONE;
+                        else
+                            dec <= dec + 1'b1;
+                    end else
+                        count <= count + 1'b1;
+                end
+                default: ;  // DONE: codes held until reset
+            endcase
+        end
+    end
+
+    // Registered controls, so that mute, az and strobe reach the analog blocks glitch-free. The
+    // next values are those of the state after this edge, so each control lines up with its phase.
+    logic lost, mute_d, az_d, strobe_d, done_d;
+    logic mute_q, az_q, strobe_q, done_q;
+    always_comb begin
+        lost     = !ok && state != DONE;
+        mute_d   = 1'b0;
+        az_d     = 1'b0;
+        case (state)
+            WAIT: begin
+                mute_d = 1'b1;
+                az_d   = (count == HOLD - 1);
+            end
+            AZERO: begin
+                mute_d = (count != AZ_N - 1);
+                az_d   = (count != AZ_N - 1);
+            end
+            default: ;
+        endcase
+        if (lost) begin
+            mute_d = 1'b1;
+            az_d   = 1'b0;
+        end
+        // strobe high during cycle 7 of each decision: set at the edge that ends cycle 6
+        strobe_d = !lost && state == SEARCH && count == STEP_N - 2;
+        done_d   = (state == DONE) || (!lost && state == SEARCH && count == STEP_N - 1 && dec == DEC_N - 1);
+    end
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            mute_q   <= 1'b1;
+            az_q     <= 1'b0;
+            strobe_q <= 1'b0;
+            done_q   <= 1'b0;
+        end else begin
+            mute_q   <= mute_d;
+            az_q     <= az_d;
+            strobe_q <= strobe_d;
+            done_q   <= done_d;
+        end
+    end
+
+    assign code_i   = load_en ? load_i : acc_i[6:0];
+    assign code_q   = load_en ? load_q : acc_q[6:0];
+    assign mute     = mute_q & ~load_en;
+    assign az       = az_q & ~load_en;
+    assign strobe   = strobe_q & ~load_en;
+    assign cal_done = done_q;
+endmodule
