@@ -11,7 +11,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all deps top test unit rtl gmid signoff clean cases
+.PHONY: all deps top test unit rtl gmid signoff clean logic-bench flow
 
 all: test
 
@@ -28,6 +28,12 @@ rtl: build/rtl/iris_cal.vvp
 build/rtl/iris_cal.vvp: rtl/iris_cal.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
+
+# The logic's self-checking Icarus bench (behavioural loop: offsets, rotations, noise,
+# saturation, bias_ok and load_en cases) and its reset test; prints failures and reset_unknowns.
+logic-bench: build/rtl/iris_cal.vvp
+	iverilog -g2012 -o build/rtl/tb_iris_cal.vvp rtl/iris_cal.sv rtl/tb_iris_cal.sv
+	vvp -n build/rtl/tb_iris_cal.vvp
 
 gmid: deps
 	$(PYTHON) tools/gmid.py --corner tt

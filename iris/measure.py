@@ -1,0 +1,75 @@
+"""Figures of the up-conversion benches from their raw files.
+
+Every bench that drives the IF in quadrature writes the differential load voltage (the voltage
+across the 100 ohm differential load: v(outp) - v(outn) of the two 50 ohm halves) into a raw file.
+The figures, all from tones demodulated by exactly f_LO on the window's grid (design review R8):
+  sideband_dbm  wanted sideband (f_LO + f_IF) into the 100 ohm load
+  cg_db         sideband power over one IF channel's available power
+  image_dbc     f_LO - f_IF, relative to the wanted sideband
+  lo_dbc        the LO bin, relative to the wanted sideband
+  spur_dbc      the larger of f_LO +- f_spur, relative to the wanted sideband
+  lo_bin_a_dbc, lo_bin_b_dbc   the LO bin in each half of the window (least-squares fit of the
+                known tones; the halves are not coherent), which must agree within 0.5 dB (R7)
+"""
+import math
+
+import numpy as np
+
+from . import raw, spectrum
+
+F_LO = 24.125e9
+LOAD_OHMS = 100.0
+
+
+def available_dbm(amp_emf_peak, source_ohms=100.0):
+    """Available power, dBm, of a source of peak EMF amp behind source_ohms (differential: 100 ohm):
+    (amp / sqrt 2)^2 / (4 R)."""
+    if amp_emf_peak <= 0 or source_ohms <= 0:
+        raise ValueError("a source needs a positive EMF and resistance")
+    return 10 * math.log10(amp_emf_peak ** 2 / (8 * source_ohms) / 1e-3)
+
+
+def record(path, plus="v(outp)", minus="v(outn)"):
+    """(time, differential load voltage) from the raw file's last plot."""
+    plot = raw.last(path)
+    data = plot["data"]
+    for name in ("time", plus, minus):
+        if name not in data:
+            raise spectrum.SpectrumError(f"{path}: no vector {name!r} (it has {', '.join(plot['names'])})")
+    return data["time"], data[plus] - data[minus]
+
+
+def upconversion(t, v, f_if, if_dbm, t0, t1, f_spur=250e6, f_lo=F_LO):
+    span = t1 - t0
+    offsets = sorted({0.0, f_if, -f_if, f_spur, -f_spur, 2 * f_if, -2 * f_if, 3 * f_if, -3 * f_if} - {math.nan})
+    offsets = [o for o in offsets if abs(o * span - round(o * span)) < 1e-6]
+    found = spectrum.tones(t, v, f_lo, offsets, t0, t1)
+    wanted = found[f_if]
+    if abs(wanted) == 0:
+        raise spectrum.SpectrumError("no wanted sideband at all")
+    sideband_dbm = spectrum.dbm(wanted, LOAD_OHMS)
+    rel = lambda offset: spectrum.db(found[offset] / wanted)
+    spur_name, spur = spectrum.worst({"usb": rel(f_spur), "lsb": rel(-f_spur)})
+    half = 0.5 * (t0 + t1)
+    known = sorted({f_lo + o for o in (0.0, f_if, -f_if, f_spur, -f_spur, 2 * f_if, -2 * f_if, 3 * f_if, -3 * f_if)})
+    halves = [spectrum.fit(t, v, known, a, b) for a, b in ((t0, half), (half, t1))]
+    return {
+        "sideband_dbm": sideband_dbm,
+        "cg_db": sideband_dbm - if_dbm,
+        "image_dbc": rel(-f_if),
+        "lo_dbc": rel(0.0),
+        "spur_dbc": spur,
+        "spur_side": spur_name,
+        "lo_bin_a_dbc": spectrum.db(halves[0][f_lo] / halves[0][f_lo + f_if]),
+        "lo_bin_b_dbc": spectrum.db(halves[1][f_lo] / halves[1][f_lo + f_if]),
+    }
+
+
+def mean_power_mw(t, currents_and_volts, t0, t1):
+    """Mean power drawn from supplies over [t0, t1], mW: sum of v * i where i flows out of the
+    source's positive terminal (ngspice gives i(vsource) into it, so pass -i)."""
+    total = 0.0
+    for i, v in currents_and_volts:
+        p = np.asarray(i) * np.asarray(v)
+        total += spectrum.fourier(t, p, 0, t0, t1).real
+    return total * 1e3

@@ -1,0 +1,64 @@
+"""iris.measure on synthetic load voltages with known figures."""
+import math
+
+import numpy as np
+import pytest
+
+from iris import measure, spectrum
+
+F_LO = measure.F_LO
+
+
+def load_voltage(sideband_dbm, lo_dbc, usb_spur_dbc, lsb_spur_dbc, image_dbc=-60.0, t_end=26e-9, dt=0.4e-12):
+    a = math.sqrt(2 * measure.LOAD_OHMS * 1e-3 * 10 ** (sideband_dbm / 10))
+    t = np.arange(0, t_end, dt)
+    v = a * np.cos(2 * math.pi * (F_LO + 100e6) * t + 0.4)
+    for dbc, f, ph in ((lo_dbc, F_LO, 1.1), (usb_spur_dbc, F_LO + 250e6, 2.0), (lsb_spur_dbc, F_LO - 250e6, 0.3),
+                       (image_dbc, F_LO - 100e6, 0.9)):
+        v = v + a * 10 ** (dbc / 20) * np.cos(2 * math.pi * f * t + ph)
+    return t, v
+
+
+def test_available_power():
+    # -20 dBm available from 100 ohm differential is 89.4 mV peak EMF (the plan's number).
+    assert measure.available_dbm(0.0894) == pytest.approx(-20.0, abs=0.01)
+    assert measure.available_dbm(0.02828) == pytest.approx(-30.0, abs=0.01)
+    with pytest.raises(ValueError):
+        measure.available_dbm(0.0)
+
+
+@pytest.mark.parametrize("usb,lsb,worst", [(-47.0, -52.0, "usb"), (-52.0, -47.0, "lsb")])
+def test_figures_and_worst_spur_in_both_orders(usb, lsb, worst):
+    t, v = load_voltage(-12.0, -38.0, usb, lsb)
+    got = measure.upconversion(t, v, 100e6, -20.0, 5e-9, 25e-9)
+    assert got["sideband_dbm"] == pytest.approx(-12.0, abs=0.05)
+    assert got["cg_db"] == pytest.approx(8.0, abs=0.05)
+    assert got["lo_dbc"] == pytest.approx(-38.0, abs=0.1)
+    assert got["image_dbc"] == pytest.approx(-60.0, abs=0.3)
+    assert got["spur_dbc"] == pytest.approx(-47.0, abs=0.2)
+    assert got["spur_side"] == worst
+    assert got["lo_bin_a_dbc"] == pytest.approx(-38.0, abs=0.1)
+    assert got["lo_bin_b_dbc"] == pytest.approx(-38.0, abs=0.1)
+
+
+def test_unsettled_lo_shows_in_the_halves():
+    t, v = load_voltage(-12.0, -60.0, -70.0, -70.0)
+    a = math.sqrt(2 * measure.LOAD_OHMS * 1e-3 * 10 ** (-12 / 10))
+    v = v + a * 10 ** (-35 / 20) * np.exp(-t / 8e-9) * np.cos(2 * math.pi * F_LO * t)   # a decaying LO term
+    got = measure.upconversion(t, v, 100e6, -20.0, 5e-9, 25e-9)
+    assert got["lo_bin_a_dbc"] - got["lo_bin_b_dbc"] > 0.5
+
+
+def test_power_from_supplies():
+    t = np.linspace(0, 10e-9, 1001)
+    i = 0.030 + 0.002 * np.sin(2 * math.pi * 250e6 * t)   # 30 mA with ripple
+    assert measure.mean_power_mw(t, [(i, np.full_like(t, 1.8)), (np.full_like(t, 0.004), np.full_like(t, 1.2))], 2e-9, 10e-9) == pytest.approx(
+        30 * 1.8 + 4 * 1.2, rel=1e-3)
+
+
+def test_missing_vector_fails(tmp_path):
+    text = "Title: x\nDate: x\nPlotname: Transient Analysis\nFlags: real\nNo. Variables: 2\nNo. Points: 2\nVariables:\n\t0\ttime\ttime\n\t1\tv(outp)\tvoltage\nValues:\n 0\t0\n\t0\n\n 1\t1e-9\n\t1\n"
+    path = tmp_path / "x.raw"
+    path.write_text(text)
+    with pytest.raises(spectrum.SpectrumError, match="outn"):
+        measure.record(path)
