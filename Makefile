@@ -35,6 +35,10 @@ logic-bench: build/rtl/iris_cal.vvp
 	iverilog -g2012 -o build/rtl/tb_iris_cal.vvp rtl/iris_cal.sv rtl/tb_iris_cal.sv
 	vvp -n build/rtl/tb_iris_cal.vvp
 
+# The logic through the kit's stock OpenROAD flow; prints violations and slack at slow and fast.
+flow:
+	bash flow/run_flow.sh
+
 gmid: deps
 	$(PYTHON) tools/gmid.py --corner tt
 	$(PYTHON) tools/gmid.py --corner ss --temp -40

@@ -61,6 +61,11 @@ module iris_cal (
     logic [3:0]  count;           // cycles within a phase or a decision
     logic [2:0]  dec;             // decision index
     logic signed [8:0] acc_i, acc_q;
+    // Both candidates of the next step, registered every cycle: acc and dec hold still through a
+    // decision's 8 cycles, so at the decision edge the comparator only selects one. This keeps the
+    // comparator-to-register path to a multiplexer (the add-and-saturate chain behind it missed
+    // the slow corner by 37 ps with the comparator at its input).
+    logic signed [8:0] dn_i, up_i, dn_q, up_q;
 
     assign ok = sync[1];
 
@@ -136,8 +141,8 @@ module iris_cal (
                 end
                 SEARCH: begin
                     if (count == STEP_N - 1) begin
-                        acc_i <= step(acc_i, cmp_i, weight(dec));
-                        acc_q <= step(acc_q, cmp_q, weight(dec));
+                        acc_i <= cmp_i ? dn_i : up_i;
+                        acc_q <= cmp_q ? dn_q : up_q;
                         count <= '0;
                         if (dec == DEC_N - 1)
                             state <= DONE;
@@ -148,6 +153,20 @@ module iris_cal (
                 end
                 default: ;  // DONE: codes held until reset
             endcase
+        end
+    end
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            dn_i <= '0;
+            up_i <= '0;
+            dn_q <= '0;
+            up_q <= '0;
+        end else begin
+            dn_i <= step(acc_i, 1'b1, weight(dec));
+            up_i <= step(acc_i, 1'b0, weight(dec));
+            dn_q <= step(acc_q, 1'b1, weight(dec));
+            up_q <= step(acc_q, 1'b0, weight(dec));
         end
     end
 

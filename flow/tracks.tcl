@@ -1,0 +1,8 @@
+# Routing tracks for iris_cal on IHP SG13G2: 0.48 um in x and 0.42 um in y on Metal1..Metal5, the
+# pitch of the standard cells' site (0.48 um) and row (3.78 um = 9 x 0.42 um), so that pins sit on
+# tracks. TopMetal1/TopMetal2 carry only the power grid and keep the platform's pitches.
+foreach layer {Metal1 Metal2 Metal3 Metal4 Metal5} {
+  make_tracks $layer -x_offset 0.0 -x_pitch 0.48 -y_offset 0.0 -y_pitch 0.42
+}
+make_tracks TopMetal1 -x_offset 1.46 -x_pitch 2.28 -y_offset 1.46 -y_pitch 2.28
+make_tracks TopMetal2 -x_offset 2.0 -x_pitch 4.0 -y_offset 2.0 -y_pitch 4.0
