@@ -32,3 +32,22 @@ xl rf vcc vss ind_q10 l={lval}
 xc rf out cap_cmim w={sqrt(cser/1.5e-3)} l={sqrt(cser/1.5e-3)}
 rl out vss 50
 .ends rf_load_side
+
+* IF generator: DC-coupled (the IF pads hold their own DC reference), 50 ohm per leg.
+* It starts the IF coupling networks at their steady state (design review R7). The operating point
+* leaves each coupling capacitor charged to the source's value at t = 0 with the gate at its bias;
+* the steady state wants the gate at bias + Re(H V) instead, where H = j w tau / (1 + j w tau) (times
+* the capacitive divider) is the high-pass of the gate network. A step of that size per leg, 1 ps
+* after t = 0, moves each gate to its steady-state value and leaves each capacitor at its own: for a
+* first-order network the two agree. tau is the gate networks' time constant R_b (C_c + C_g) of
+* if_net (both of its branches are built to the same tau); a constant added at the pad is blocked.
+.subckt gen_if p n amp=0.0894 f=100e6 phase=0 rs=50 tau=61n
+.param wt={2*3.14159265*f*tau}
+.param step={0.5*amp*(wt*wt*cos(phase*3.14159265/180) - wt*sin(phase*3.14159265/180))/(1 + wt*wt)}
+vp ep sp dc 0 sin(0 {amp/2} {f} 0 0 {phase+90})
+vn en sn dc 0 sin(0 {-amp/2} {f} 0 0 {phase+90})
+vsp sp 0 dc 0 pwl(0 0 1p {step})
+vsn sn 0 dc 0 pwl(0 0 1p {-step})
+rp ep p {rs}
+rn en n {rs}
+.ends gen_if

@@ -1,0 +1,52 @@
+top -- the whole iris_upmix on transistors: up-conversion, ripple spur, power, LO leakage
+* The whole circuit (cells/iris_upmix.spice: every analog block as transistors, the calibration
+* logic in d_cosim) with:
+*   LO 24.125 GHz in quadrature, 0 dBm per phase from 50 ohm per leg (Q lags I by 90 degrees);
+*   IF 100 MHz at -20 dBm per channel in quadrature from 50 ohm per leg (wanted sideband LO + IF);
+*   the L-match load (Q = 10 shunt inductors to vcc, series MIM into 100 ohm differential);
+*   vdd with a 20 mVpp, 250 MHz square ripple of 100 ps edges; vcc clean;
+*   clock 250 MHz through a kit buffer; reset released; trim codes loaded through load_en
+*   (code 0 on both axes until the model's calibration gives the codes at this corner).
+* The IF coupling networks start at their steady state (design review R7): see gen_if in
+* lib/sources.sp. One analysis only: a d_cosim (Icarus) instance runs once per ngspice process.
+* Window 5..25 ns (20 ns: coherent for LO +- k x 50 MHz, design review R8); post_top.py prints
+*   cg_db      wanted sideband into 100 ohm over one IF channel's available power (-20 dBm)
+*   spur_dbc   larger of LO +- 250 MHz, relative to the wanted sideband
+*   power_mw   mean power drawn from vcc and vdd over the window
+*   leak0_dbc  the LO bin with code 0 loaded (not the calibrated leakage), and its two halves
+*              lo_bin_a_dbc / lo_bin_b_dbc (must agree within 0.5 dB)
+.include ../cells/iris_upmix.spice
+.include lib/sources.sp
+
+.param flo=24.125e9 fif=100e6 ifamp=0.0894 lval=500p cser=35f
+
+vcc vcc 0 {vcc}
+* 1.2 V rail with its ripple: 20 mVpp square at 250 MHz, 100 ps edges
+vdd vdd 0 dc {vdd} pulse({vdd-0.01} {vdd+0.01} 0 100p 100p 1.9n 4n)
+
+xloi lo_ip lo_in gen_diff amp=0.894 f={flo} phase=0
+xloq lo_qp lo_qn gen_diff amp=0.894 f={flo} phase=-90
+xifi if_ip if_in gen_if amp={ifamp} f={fif} phase=0
+xifq if_qp if_qn gen_if amp={ifamp} f={fif} phase=90
+
+* clock and control inputs through kit cells on vdd (real source impedance and edges)
+vclk clk_src 0 pulse(0 {vdd} 0.5n 50p 50p 1.95n 4n)
+xbclk clk clk_src vdd 0 sg13g2_buf_2
+vhi hi 0 {vdd}
+xtie_rst rst_n hi vdd 0 sg13g2_buf_1
+xtie_len load_en hi vdd 0 sg13g2_buf_1
+xtie_lo lo0 0 vdd 0 sg13g2_buf_1
+
+xdut vcc vdd 0 lo_ip lo_in lo_qp lo_qn if_ip if_in if_qp if_qn rf_p rf_n clk rst_n
++ load_en lo0 lo0 lo0 lo0 lo0 lo0 lo0 lo0 lo0 lo0 lo0 lo0 lo0 lo0
++ cal_done ci6 ci5 ci4 ci3 ci2 ci1 ci0 cq6 cq5 cq4 cq3 cq2 cq1 cq0 iris_upmix
+
+* load: L-match per side into 50 ohm (100 ohm differential)
+xlp rf_p vcc 0 outp rf_load_side lval={lval} cser={cser}
+xln rf_n vcc 0 outn rf_load_side lval={lval} cser={cser}
+
+.control
+save v(outp) v(outn) i(vcc) i(vdd) v(vdd) v(xdut.eip) v(xdut.eqp) v(cal_done)
+tran 0.5p 25n 0 1p
+write top.raw v(outp) v(outn) i(vcc) i(vdd) v(vdd) v(vcc)
+.endc
