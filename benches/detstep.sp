@@ -1,7 +1,8 @@
 detstep -- detector and comparator preamp: settling of a 28-LSB step of LO-frequency amplitude
 * rf+-: a step from 0 to 28 LSB (28 x 0.31 mV = 8.7 mV differential amplitude at 24.125 GHz, in phase
-* with the I LO) at t0 = 5 ns, from 25 ohm per leg, DC at vcc. LO from lo_rep: 0.65 V peak-to-peak
-* differential EMF per axis, 75 ohm per leg (150 ohm differential), quadrature.
+* with the I LO) at t0 = 5 ns, from 25 ohm per leg, DC at vcc. LO from lo_rep: 0.44 V peak-to-peak
+* differential EMF per axis, 75 ohm per leg (150 ohm differential), quadrature: about 0.35 Vpp at the
+* gates, what lo_rep delivers in det_axis at tt.
 * The comparator is idle (clk and az low) and loads the detector as in operation.
 * Prints: det_tau_ns (detector output, 63 % of the settled step), step_residue_lsb (preamp output at
 * t0 + 28 ns, the strobe of the first decision, against the settled value, in LSB), det_gain (V of
@@ -23,8 +24,8 @@ ern rfne vcc rfe 0 -0.5
 rrp rfpe rfp 25
 rrn rfne rfn 25
 * LO: lo_rep's outputs modelled as generators with a DC return
-xloi loip loin gen_diff amp=0.325 f={flo} phase=0 rs=75
-xloq loqp loqn gen_diff amp=0.325 f={flo} phase=-90 rs=75
+xloi loip loin gen_diff amp=0.22 f={flo} phase=0 rs=75
+xloq loqp loqn gen_diff amp=0.22 f={flo} phase=-90 rs=75
 rl1 loip 0 10k
 rl2 loin 0 10k
 rl3 loqp 0 10k

@@ -1,7 +1,7 @@
 noise -- detector and comparator preamp, noise referred to the detector input (rf+-): an estimate
 * ngspice has no periodic noise analysis, so this is an estimate from .noise:
 *  1. .noise of detector + preamp (circuit n) with the passive mixers held in one LO phase: the I
-*     switches at the LO peak (gates at their bias +- 0.14 V, the peak that the LO gives them), the Q
+*     switches at the LO peak (gates at their bias +- 0.09 V, the peak that lo_rep gives them), the Q
 *     switches at their bias. Output: the I preamp's differential output, integrated from 1 MHz to
 *     20 GHz (the preamp's pole sets the band that the latch sees).
 *  2. a transient of the same circuit with its LO running (circuits a, b) for the conversion gain from
@@ -23,28 +23,30 @@ vrfn rfcm vcc dc 0 ac 1
 rnp rfcm nrfp 25
 rnn vcc nrfn 25
 * LO pins held by 10 kohm to ground (as the lo_rep outputs' DC return); the gates are moved off their
-* bias by noiseless currents through the detector's 19 kohm gate resistors: +-0.14 V on the I gates
+* bias by noiseless currents through the detector's 19 kohm gate resistors: +-0.09 V on the I gates
 inp1 nlip 0 0
 xdn vcc vdd 0 nrfp nrfn nlip nlin nlqp nlqn noip noin noqp noqn nibd detector
 rn1 nlip 0 10k
 rn2 nlin 0 10k
 rn3 nlqp 0 10k
 rn4 nlqn 0 10k
-ign1 0 xdn.gip 7.4u
-ign2 xdn.gin 0 7.4u
+ign1 0 xdn.gip 4.6u
+ign2 xdn.gin 0 4.6u
 ibdn vcc nibd 100u
 ibcn vdd nibc 100u
 xcn vdd 0 noip noin 0 0 ncpi ncni nibc comparator
 
 * ---- circuits a (rf in phase with the I LO) and b (rf in phase with the Q LO): conversion gain
+* LO: lo_rep's outputs as generators, 0.44 V peak-to-peak differential EMF from 150 ohm differential:
+* about 0.35 Vpp at the gates, what lo_rep delivers in det_axis at tt
 .subckt detpre vcc vdd rfph=0
 brf rfe 0 v = {arf}*cos(2*pi*{flo}*time + {rfph}*pi/180)
 erp rfpe vcc rfe 0 0.5
 ern rfne vcc rfe 0 -0.5
 rrp rfpe rfp 25
 rrn rfne rfn 25
-xloi loip loin gen_diff amp=0.325 f={flo} phase=0 rs=75
-xloq loqp loqn gen_diff amp=0.325 f={flo} phase=-90 rs=75
+xloi loip loin gen_diff amp=0.22 f={flo} phase=0 rs=75
+xloq loqp loqn gen_diff amp=0.22 f={flo} phase=-90 rs=75
 rl1 loip 0 10k
 rl2 loin 0 10k
 rl3 loqp 0 10k

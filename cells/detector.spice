@@ -1,9 +1,14 @@
 * detector -- LO-leakage detector of iris_upmix (IHP SG13G2)
 *
-* rf+- --C_in--> npn13G2 cascoded tap pair (aimed at 10 dB; about 6 dB from rf+- at tt with the
-* mixers loading it) --C_c--> two double-balanced passive sg13_lv NMOS mixers (I: gates from
-* loip/loin, Q: gates from loqp/loqn, AC-coupled) --R_f--> C_d:
-* DC outputs outip/outin and outqp/outqn for the comparators, tau_det = 2 R_f C_d (differential).
+* rf+- --C_in--> npn13G2 cascoded tap pair, resonant load (ind_q10 1.1 nH || 2 kohm, tuned with the
+* mixers' input at f_LO; about 5x from rf+- to the tap output at tt) --C_c--> two double-balanced
+* passive sg13_lv NMOS mixers (I: gates from loip/loin, Q: gates from loqp/loqn, AC-coupled) --R_f--> C_d:
+* DC outputs outip/outin and outqp/outqn for the comparators. Gain from the LO-frequency amplitude at
+* rf+- to the DC output about 2.7 V/V at tt with lo_rep (3.1 with 0.52 Vpp at the gates), so the output
+* capacitor's kT/C is referred to rf+- divided by 2.7; tau_det = 2 (R_f + mean switch resistance + tap
+* source) C_d, about 3.5 ns at tt.
+* The tap tank's phase at f_LO is part of the detector's axis; lo_rep carries a copy of this tap
+* stage (same pair and cascode, an ind_q10 tank of the same kind) so that its LO follows it over corners.
 *
 * Bias: ib (100 uA sourced by the bias block) into the diode qd (about 0.85 V). An npn copy draws
 * 100 uA from a vcc PMOS mirror, which feeds
@@ -11,12 +16,13 @@
 *     emitters sit on r_tail (about r_rep/20), so the tap current tracks ib and Vbe over temperature;
 *   - the mixer bias: 20 uA through the diode-connected switch replica mnr (gate ng) into r_m (node nvm).
 *     nvm (about 0.65 V) is the DC level of every mixer node and so the comparators' input common mode;
-*     ng = nvm + Vgs(replica at the switches' current density), which sits the switch gates at the edge
-*     of conduction: each switch conducts for half an LO period, so the mixer commutates like a
-*     square wave whatever the LO amplitude, and its gain (2/pi) holds over corners.
-* Supply: vcc about 1.8 mA (tap 1.6 mA, mirrors and replicas 0.22 mA), vdd none (the outputs load it
+*     ng = nvm + Vgs(replica at the switches' current density): a threshold-tracking gate bias that
+*     sits the switch gates at the edge of conduction, so each switch conducts for about half an LO
+*     period whatever the LO amplitude.
+* Supply: vcc 1.68 mA at tt (tap about 1.5 mA, mirrors and replicas 0.2 mA; ib not included), vdd none (the outputs load it
 * with nothing; the comparators' gates take no DC).
 *
+.include ../models/ind.lib
 .subckt detector vcc vdd vss rfp rfn loip loin loqp loqn outip outin outqp outqn ib
 
 * ---- bias
@@ -54,9 +60,15 @@ xrte te vss vss rppd w=4u l=2.0u
 * cascodes, bases at vcc: no Miller on the pair, and the reverse isolation from the mixers to rf+-
 xq3  tap vcc tcp vss npn13G2 Nx=1
 xq4  tan vcc tcn vss npn13G2 Nx=1
-* loads: 300 ohm; gain gm R about 7 before the input divider and the mixers' load
-xrlp vcc tap vss rppd w=2u l=2.0u
-xrln vcc tan vss rppd w=2u l=2.0u
+* loads: resonant. 1.1 nH (Q 10: 1.7 kohm parallel) tunes out the tap node's capacitance (cascode,
+* wiring, inductor, the mixers' coupling caps) at f_LO; 2 kohm in parallel holds the loaded Q near 2
+* with the mixers' input resistance (about 0.3 kohm loaded: tap gain about 5, phase slope about
+* 4 degrees per % of capacitance). A 300 ohm resistive load gave 1.2x at the tap (its pole, and the
+* mixers' load) and 0.7 V/V at the detector output. The inductor carries the 0.8 mA of DC.
+xltp vcc tap vss ind_q10 l=1.1n
+xltn vcc tan vss ind_q10 l=1.1n
+xrlp vcc tap vss rppd w=0.5u l=3.85u
+xrln vcc tan vss rppd w=0.5u l=3.85u
 xw1  tap vss cparasitic c=5f
 xw2  tan vss cparasitic c=5f
 
@@ -85,7 +97,7 @@ xw4  gin vss cparasitic c=5f
 xw5  gqp vss cparasitic c=5f
 xw6  gqn vss cparasitic c=5f
 
-* ---- I mixer: W=5u L=0.13u switches, Ron about 350 ohm at the LO peak (gates 0.57 V + 0.14 V over nvm)
+* ---- I mixer: W=5u L=0.13u switches, Ron about 0.5 kohm at the LO peak (gates 0.57 V + 0.09 V over nvm)
 xm1 xip gip mip vss sg13_lv_nmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 xm2 xin gip min vss sg13_lv_nmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 xm3 xip gin min vss sg13_lv_nmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
@@ -96,15 +108,16 @@ xm6 xqn gqp mqn vss sg13_lv_nmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=
 xm7 xqp gqn mqn vss sg13_lv_nmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 xm8 xqn gqn mqp vss sg13_lv_nmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 
-* ---- output RC: R_f 400 ohm per side, C_d 0.75 pF across: tau = 2 (R_f + Ron + R_tap) C_d, about 2 ns
-* (1.5 pF gave 8 ns: the switches' mean resistance over an LO period is several times their peak Ron);
-* C_d sets the kT/C noise: sqrt(kT/C_d) = 74 uV at the output
-xrfip mip outip vss rppd w=2u l=3u
-xrfin min outin vss rppd w=2u l=3u
-xrfqp mqp outqp vss rppd w=2u l=3u
-xrfqn mqn outqn vss rppd w=2u l=3u
-xcdi outip outin cap_cmim w=22.4u l=22.4u
-xcdq outqp outqn cap_cmim w=22.4u l=22.4u
+* ---- output RC: R_f 100 ohm per side, C_d 0.5 pF across: tau = 2 (R_f + R_sw + R_tap) C_d, about 3.5 ns
+* (the mean switch resistance over an LO period dominates, about 1.5 kohm with lo_rep's 0.35 Vpp at the
+* gates; R_f 400 ohm only added loss and time; 1.0 pF gave 4.9 ns, 0.6 pF 4.1 ns at tt).
+* C_d sets the kT/C noise: sqrt(kT/C_d) = 91 uV at the output, about 34 uV at rf+- through 2.7 V/V.
+xrfip mip outip vss rppd w=2u l=0.77u
+xrfin min outin vss rppd w=2u l=0.77u
+xrfqp mqp outqp vss rppd w=2u l=0.77u
+xrfqn mqn outqn vss rppd w=2u l=0.77u
+xcdi outip outin cap_cmim w=18.3u l=18.3u
+xcdq outqp outqn cap_cmim w=18.3u l=18.3u
 * common-mode caps: hold the outputs' common mode against the LO's charge injection
 xcoip outip vss cap_cmim w=8u l=8u
 xcoin outin vss cap_cmim w=8u l=8u
