@@ -6,7 +6,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from iris import measure, raw  # noqa: E402
 
-T0, T1 = 5e-9, 25e-9
+T0, T1 = 8e-9, 28e-9
 IF_DBM = measure.available_dbm(0.0894)
 
 
@@ -22,6 +22,7 @@ def main():
     print(f"leak0_dbc = {figures['lo_dbc']:.2f}")
     print(f"lo_bin_a_dbc = {figures['lo_bin_a_dbc']:.2f}")
     print(f"lo_bin_b_dbc = {figures['lo_bin_b_dbc']:.2f}")
+    print(f"lo_halves_db = {abs(figures['lo_bin_a_dbc'] - figures['lo_bin_b_dbc']):.2f}")
     print(f"image_dbc = {figures['image_dbc']:.2f}")
     print(f"sideband_dbm = {figures['sideband_dbm']:.2f}")
 

@@ -9,7 +9,7 @@ top -- the whole iris_upmix on transistors: up-conversion, ripple spur, power, L
 *   (code 0 on both axes until the model's calibration gives the codes at this corner).
 * The IF coupling networks start at their steady state (design review R7): see gen_if in
 * lib/sources.sp. One analysis only: a d_cosim (Icarus) instance runs once per ngspice process.
-* Window 5..25 ns (20 ns: coherent for LO +- k x 50 MHz, design review R8); post_top.py prints
+* Window 8..28 ns (20 ns, after 8 ns for the LO coupling networks to settle: coherent for LO +- k x 50 MHz, design review R8); post_top.py prints
 *   cg_db      wanted sideband into 100 ohm over one IF channel's available power (-20 dBm)
 *   spur_dbc   larger of LO +- 250 MHz, relative to the wanted sideband
 *   power_mw   mean power drawn from vcc and vdd over the window
@@ -18,7 +18,8 @@ top -- the whole iris_upmix on transistors: up-conversion, ripple spur, power, L
 .include ../cells/iris_upmix.spice
 .include lib/sources.sp
 
-.param flo=24.125e9 fif=100e6 ifamp=0.0894 lval=500p cser=35f
+* the L-match of the core_cg bench (350 pH shunt, 100 fF series: about 100 ohm per side; see there)
+.param flo=24.125e9 fif=100e6 ifamp=0.0894 lval=350p cser=100f
 
 vcc vcc 0 {vcc}
 * 1.2 V rail with its ripple: 20 mVpp square at 250 MHz, 100 ps edges
@@ -50,6 +51,6 @@ save v(outp) v(outn) i(vcc) i(vdd) v(vdd) v(vcc)
 * reltol 1e-3 here (the configuration sets 1e-4 for the blocks): half the time points of the
 * 1e-4 run on this 24 GHz circuit (4756 against 10625 points in 3 ns, 100 s against 194 s at tt)
 .option reltol=1e-3
-tran 0.5p 25n 0 1p
+tran 0.5p 28n 0 1p
 write top.raw v(outp) v(outn) i(vcc) i(vdd) v(vdd) v(vcc)
 .endc

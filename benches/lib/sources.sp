@@ -27,7 +27,7 @@ cbn cn n 3p
 
 * L-match load for one side: shunt L to vcc, series C into 50 ohm to ground.
 * lval and cser are set by the design of the match (see the core's notes).
-.subckt rf_load_side rf vcc vss out lval=400p cser=60f
+.subckt rf_load_side rf vcc vss out lval=350p cser=100f
 xl rf vcc vss ind_q10 l={lval}
 xc rf out cap_cmim w={sqrt(cser/1.5e-3)} l={sqrt(cser/1.5e-3)}
 rl out vss 50
