@@ -4,7 +4,7 @@ lo_buf bench -- LO swing at the quad bases, mute feed-through, supply current
 * cell until the core lands: 4 x npn13G2 (Nx=2), two bases per output side, their emitters
 * joined in pairs at e ~ 0.5 V by a resistive tail, bases biased through 2k from a Vbe
 * replica, plus 10 fF of wiring per side.
-* gen_diff starts at a cosine peak: its 10 pF DC blocks settle with tau = 1 ns into the
+* gen_diff starts at a cosine peak: its 3 pF DC blocks settle with tau = 0.3 ns into the
 * terminations, so figures are taken over 4-5 ns.
 * Prints lo_vpp_diff (V), lo_mute_db (dB), icc_lobuf_ma (mA, transient average), vib_v.
 .include ../models/ind.lib
