@@ -1,0 +1,195 @@
+core_cg -- conversion gain, emitter-node bias and quad Vcb of the I/Q core with its neighbours
+*
+* Circuit: bias, lo_buf x2 (on), if_net x2, core, trim_dac x2 at code 0, the detector as the tap
+* load on rf+-, and the L-match load per side (benches/lib/sources.sp: rf_load_side).
+* Sources: LO from gen_diff at 0 dBm per phase (I = cos, Q = sin); IF 100 MHz per channel in
+* quadrature (I = cos, Q = -sin), so the wanted sideband is f_LO + f_IF.
+* Run 1: IF at -30 dBm per channel (28.3 mV peak differential EMF): cg_db, lo_bin_a/b_dbc,
+*        e_star_v, dac_headroom_v. Run 2: IF at -10 dBm (283 mV): vcb_max_v.
+* Window: 8..28 ns (20 ns: every tone on the 50 MHz grid after demodulation by exactly f_LO);
+* the first 8 ns let the LO coupling networks settle.
+* The IF coupling networks start at their steady state (design review R7): an AC run at f_IF gives
+* each network node's phasor, and the .ic of each node is its operating point plus the real part
+* of its phasor (the sources are cosines at t = 0).
+*
+* Load design (lval, cser): the quads are current sources into the collector node. A shunt
+* 350 pH (Q = 10: 530 ohm parallel loss) resonates the collector capacitance (4 quad collectors,
+* wiring, the detector's tap input, the inductor's ends, the match's own shunt share) at 24.2 GHz,
+* and a 100 fF series MIM into 50 ohm presents about 100 ohm per side. An AC sweep (lval
+* 200-800 pH, cser 20-200 fF) gave 3 dB more sideband power at 500 pH / 35 fF (380 ohm per side),
+* but there the collectors swing +-0.94 V at IF -10 dBm and the quads' Vcb peaks at 1.66 V (limit
+* 1.6 V, design target 1.2 V). 350 pH / 100 fF trades those 3 dB for a third of the swing.
+*
+* Figures: cg_db, lo_bin_a_dbc, lo_bin_b_dbc, e_star_v (the mean emitter-node voltage farthest from
+* 0.5 V), dac_headroom_v (vdd minus the highest mean e*), vcb_max_v (peak collector-base voltage
+* of any quad device, IF -10 dBm), from benches/post_core_cg.py.
+
+.include ../cells/bias.spice
+.include ../cells/lo_buf.spice
+.include ../cells/if_net.spice
+.include ../cells/core.spice
+.include ../cells/trim_dac.spice
+.include ../cells/detector.spice
+.include ../models/ind.lib
+.include lib/sources.sp
+
+.param ifamp=0.0283 fif=100e6
+.csparam ifamp={ifamp}
+.param lval=350p cser=100f
+
+vcc vcc 0 {vcc}
+vdd vdd 0 {vdd}
+
+* ---- bias; the outputs not used here end in kit resistors at their consumers' diode voltage ----
+xbias vcc vdd 0 ib_loi ib_loq ib_repi ib_repq ib_det ib_daci ib_dacq ib_cmpi ib_cmpq bias_ok bias
+xtri ib_repi 0 0 rppd w=1u l=35u
+xtrq ib_repq 0 0 rppd w=1u l=35u
+xtci ib_cmpi 0 0 rppd w=1u l=19u
+xtcq ib_cmpq 0 0 rppd w=1u l=19u
+
+* ---- LO: 0 dBm per phase, lo_buf on (en at vdd) ------------------------------------------------
+xglo_i lo_ip lo_in gen_diff amp=0.894 f=24.125e9 phase=0
+xglo_q lo_qp lo_qn gen_diff amp=0.894 f=24.125e9 phase=-90
+xlobi vcc 0 lo_ip lo_in bi_p bi_n vdd ib_loi lo_buf
+xlobq vcc 0 lo_qp lo_qn bq_p bq_n vdd ib_loq lo_buf
+xw_bi_p bi_p 0 cparasitic c=10f
+xw_bi_n bi_n 0 cparasitic c=10f
+xw_bq_p bq_p 0 cparasitic c=10f
+xw_bq_n bq_n 0 cparasitic c=10f
+
+* ---- IF in quadrature --------------------------------------------------------------------------
+xgi if_ip if_in gen_diff amp={ifamp} f={fif} phase=0
+xgq if_qp if_qn gen_diff amp={ifamp} f={fif} phase=90
+xifi vcc 0 if_ip if_in gip gin aip ain if_net
+xifq vcc 0 if_qp if_qn gqp gqn aqp aqn if_net
+
+* ---- core, DACs at code 0, detector tap, load ----------------------------------------------------
+xcore vcc 0 gip gin aip ain gqp gqn aqp aqn bi_p bi_n bq_p bq_n eip ein eqp eqn rfp rfn core
+xdaci vcc vdd 0 0 0 0 0 0 0 0 eip ein ib_daci trim_dac
+xdacq vcc vdd 0 0 0 0 0 0 0 0 eqp eqn ib_dacq trim_dac
+xw_eip eip 0 cparasitic c=5f
+xw_ein ein 0 cparasitic c=5f
+xw_eqp eqp 0 cparasitic c=5f
+xw_eqn eqn 0 cparasitic c=5f
+* the detector's LO inputs are quiet here (lo_rep is not in this bench)
+xdet vcc vdd 0 rfp rfn 0 0 0 0 di_p di_n dq_p dq_n ib_det detector
+xw_rfp rfp 0 cparasitic c=10f
+xw_rfn rfn 0 cparasitic c=10f
+xlp rfp vcc 0 outp rf_load_side lval={lval} cser={cser}
+xln rfn vcc 0 outn rf_load_side lval={lval} cser={cser}
+
+* ---- steady-state start of the IF networks (R7) -------------------------------------------------
+.param i_gp=0 i_gn=0 i_ap=0 i_an=0 i_pp=0 i_pn=0 i_cp=0 i_cn=0
+.param q_gp=0 q_gn=0 q_ap=0 q_an=0 q_pp=0 q_pn=0 q_cp=0 q_cn=0
+.ic v(gip)={i_gp} v(gin)={i_gn} v(aip)={i_ap} v(ain)={i_an} v(if_ip)={i_pp} v(if_in)={i_pn}
++ v(xgi.cp)={i_cp} v(xgi.cn)={i_cn}
+.ic v(gqp)={q_gp} v(gqn)={q_gn} v(aqp)={q_ap} v(aqn)={q_an} v(if_qp)={q_pp} v(if_qn)={q_pn}
++ v(xgq.cp)={q_cp} v(xgq.cn)={q_cn}
+
+.control
+* operating point, then the IF networks' phasors at f_IF (I: cos; Q: cos + 90 deg)
+op
+let d_i_gp = v(gip)
+let d_i_gn = v(gin)
+let d_i_ap = v(aip)
+let d_i_an = v(ain)
+let d_i_pp = v(if_ip)
+let d_i_pn = v(if_in)
+let d_i_cp = v(xgi.cp)
+let d_i_cn = v(xgi.cn)
+let d_q_gp = v(gqp)
+let d_q_gn = v(gqn)
+let d_q_ap = v(aqp)
+let d_q_an = v(aqn)
+let d_q_pp = v(if_qp)
+let d_q_pn = v(if_qn)
+let d_q_cp = v(xgq.cp)
+let d_q_cn = v(xgq.cn)
+let acm = ifamp/2
+alter @v.xgi.vp[acmag] = $&acm
+alter @v.xgi.vn[acmag] = $&acm
+alter @v.xgi.vn[acphase] = 180
+alter @v.xgq.vp[acmag] = $&acm
+alter @v.xgq.vn[acmag] = $&acm
+alter @v.xgq.vp[acphase] = 90
+alter @v.xgq.vn[acphase] = 270
+ac lin 1 100e6 100e6
+* t = 0 values at -30 dBm (s_) and at -10 dBm (t_, ten times the phasor)
+let s_i_gp = op1.d_i_gp + real(v(gip))
+let s_i_gn = op1.d_i_gn + real(v(gin))
+let s_i_ap = op1.d_i_ap + real(v(aip))
+let s_i_an = op1.d_i_an + real(v(ain))
+let s_i_pp = op1.d_i_pp + real(v(if_ip))
+let s_i_pn = op1.d_i_pn + real(v(if_in))
+let s_i_cp = op1.d_i_cp + real(v(xgi.cp))
+let s_i_cn = op1.d_i_cn + real(v(xgi.cn))
+let s_q_gp = op1.d_q_gp + real(v(gqp))
+let s_q_gn = op1.d_q_gn + real(v(gqn))
+let s_q_ap = op1.d_q_ap + real(v(aqp))
+let s_q_an = op1.d_q_an + real(v(aqn))
+let s_q_pp = op1.d_q_pp + real(v(if_qp))
+let s_q_pn = op1.d_q_pn + real(v(if_qn))
+let s_q_cp = op1.d_q_cp + real(v(xgq.cp))
+let s_q_cn = op1.d_q_cn + real(v(xgq.cn))
+let t_i_gp = op1.d_i_gp + 10*real(v(gip))
+let t_i_gn = op1.d_i_gn + 10*real(v(gin))
+let t_i_ap = op1.d_i_ap + 10*real(v(aip))
+let t_i_an = op1.d_i_an + 10*real(v(ain))
+let t_i_pp = op1.d_i_pp + 10*real(v(if_ip))
+let t_i_pn = op1.d_i_pn + 10*real(v(if_in))
+let t_i_cp = op1.d_i_cp + 10*real(v(xgi.cp))
+let t_i_cn = op1.d_i_cn + 10*real(v(xgi.cn))
+let t_q_gp = op1.d_q_gp + 10*real(v(gqp))
+let t_q_gn = op1.d_q_gn + 10*real(v(gqn))
+let t_q_ap = op1.d_q_ap + 10*real(v(aqp))
+let t_q_an = op1.d_q_an + 10*real(v(aqn))
+let t_q_pp = op1.d_q_pp + 10*real(v(if_qp))
+let t_q_pn = op1.d_q_pn + 10*real(v(if_qn))
+let t_q_cp = op1.d_q_cp + 10*real(v(xgq.cp))
+let t_q_cn = op1.d_q_cn + 10*real(v(xgq.cn))
+alterparam i_gp = $&s_i_gp
+alterparam i_gn = $&s_i_gn
+alterparam i_ap = $&s_i_ap
+alterparam i_an = $&s_i_an
+alterparam i_pp = $&s_i_pp
+alterparam i_pn = $&s_i_pn
+alterparam i_cp = $&s_i_cp
+alterparam i_cn = $&s_i_cn
+alterparam q_gp = $&s_q_gp
+alterparam q_gn = $&s_q_gn
+alterparam q_ap = $&s_q_ap
+alterparam q_an = $&s_q_an
+alterparam q_pp = $&s_q_pp
+alterparam q_pn = $&s_q_pn
+alterparam q_cp = $&s_q_cp
+alterparam q_cn = $&s_q_cn
+reset
+* run 1: IF -30 dBm
+save outp outn eip ein eqp eqn i(vcc) i(vdd)
+tran 0.5p 28n 0 1p
+write core_cg_m30.raw outp outn eip ein eqp eqn i(vcc) i(vdd)
+* run 2: IF -10 dBm, collector and base nodes of the quads (one IF period after 4 ns)
+setplot ac1
+alterparam i_gp = $&t_i_gp
+alterparam i_gn = $&t_i_gn
+alterparam i_ap = $&t_i_ap
+alterparam i_an = $&t_i_an
+alterparam i_pp = $&t_i_pp
+alterparam i_pn = $&t_i_pn
+alterparam i_cp = $&t_i_cp
+alterparam i_cn = $&t_i_cn
+alterparam q_gp = $&t_q_gp
+alterparam q_gn = $&t_q_gn
+alterparam q_ap = $&t_q_ap
+alterparam q_an = $&t_q_an
+alterparam q_pp = $&t_q_pp
+alterparam q_pn = $&t_q_pn
+alterparam q_cp = $&t_q_cp
+alterparam q_cn = $&t_q_cn
+alterparam ifamp = 0.283
+reset
+save rfp rfn bi_p bi_n bq_p bq_n
+tran 0.5p 18n 0 1p
+write core_cg_m10.raw rfp rfn bi_p bi_n bq_p bq_n
+.endc
+.end

@@ -1,0 +1,98 @@
+* core -- I and Q Gilbert cells of the iris_upmix mixer (IHP SG13G2), vcc rail.
+*
+* Each cell: an npn13G2 switching quad on two sg13_lv NMOS transconductors (gates gip/gin, gqp/gqn),
+* with an sg13_lv PMOS auxiliary device on each transconductor drain (gates aip/ain, aqp/aqn):
+* complementary derivative superposition with pre-distortion (C.-W. Byeon, "A 28 GHz Highly Linear
+* Up-Conversion Mixer for 5G Cellular Communications", Technologies 12(3), 35, 2024, Section 2,
+* Figure 4). The NMOS sits past its gm3 zero (gm3 < 0); the PMOS, in weak inversion, adds gm3 > 0
+* on the same node, cancelling the NMOS's gm3 and pre-distorting against the quad's.
+* Signal: the IF drives gip and aip in phase (and gin, ain), so both devices raise the quad current
+* together: gm per side = gm(NMOS) + gm(PMOS).
+*
+* Emitter nodes eip/ein/eqp/eqn are the IF current inputs of the quads, exposed for the trim DACs.
+* Target 0.5 V: the quad bases are biased by a Vbe replica (qrep) standing on a vcc divider node
+* (nx), so e* = nx + Vbe(replica) - Vbe(quad) follows no absolute Vbe. e* also carries a share of
+* the LO amplitude, which the replica does not see: 0.517 V at tt, but 0.44 V (slow_cold) and
+* 0.62 V (fast_hot) in core_cg, outside 0.5 +- 0.05 V (open; see doc/design_notes.md).
+* LO arrives AC-coupled (the lo_buf holds the coupling capacitors); the base DC is set here through
+* rbb*. Collectors of both cells are summed on rfp/rfn (open collectors; the load's shunt
+* inductors to vcc carry the DC).
+*
+* Quad device names for the common-centroid drawing: q<cell><n>, cell i or q, n = 1..4:
+*   n=1: c=rfp b=lo+ e=e+   n=2: c=rfn b=lo- e=e+   n=3: c=rfn b=lo+ e=e-   n=4: c=rfp b=lo- e=e-
+*
+* Supply: 5.0 mA per cell from vcc at tt (2 x 2.65 mA transconductors less the DAC's 0.35 mA
+* common-mode current from vdd), of which 0.27 mA is each cell's share of the base bias.
+
+.subckt core vcc vss gip gin aip ain gqp gqn aqp aqn loip loin loqp loqn eip ein eqp eqn rfp rfn
+
+* ---- I cell -------------------------------------------------------------------------------------
+* Quad: Nx=1 (AE 0.07 x 0.9 um^2). Each device carries 0..2.4 mA as the LO swings (1.2 mA average:
+* the transconductor's 2.65 mA less the aux's 0.08 mA and the DAC's 0.175 mA), near the fT peak of
+* 2-3 mA per emitter and under Icmax 3.5 mA.
+xqi1 rfp loip eip vss npn13G2 Nx=1
+xqi2 rfn loin eip vss npn13G2 Nx=1
+xqi3 rfn loip ein vss npn13G2 Nx=1
+xqi4 rfp loin ein vss npn13G2 Nx=1
+* Transconductors: 2.65 mA at gm/ID 7.5 (L = 0.13 um, 47 A/m): gm 19.9 mS, past the gm3 zero at
+* gm/ID 8.2, so gm3 < 0 for the aux to cancel. 28 fingers of 2 um match the if_net replica's finger
+* (the replica's Vds of 0.7 V against 0.5 V here costs 8% of the 28:1 ratio).
+* Vds = e* = 0.5 V against Vdsat 0.25 V. gm per side with the aux: 21.8 mS (the DAC's LSB basis).
+xmgip eip gip vss vss sg13_lv_nmos w=56u l=0.13u ng=28 as={56u*0.34u} ad={56u*0.34u} ps={2*(56u+28*0.34u)} pd={2*(56u+28*0.34u)}
+xmgin ein gin vss vss sg13_lv_nmos w=56u l=0.13u ng=28 as={56u*0.34u} ad={56u*0.34u} ps={2*(56u+28*0.34u)} pd={2*(56u+28*0.34u)}
+* Aux: weak inversion (0.65 A/m: 78 uA, gm 1.9 mS) where gm3 > 0 is largest per uA; its gm3 is
+* several times the transconductor's, so it cancels that and pre-distorts against the quad.
+* W from a two-tone sweep in the aux bench with lo_buf driving the bases (OIP3 over the core
+* without aux): 56 um +1.3 dB, 84 um +1.5 dB, 112 um +1.9 dB, 168 um +1.6 dB, 240 um +1.0 dB.
+* Its current is not extra: it comes out of the quad's share of the transconductor's.
+* 56 fingers of 2 um, as the if_net replica (the kit's PMOS threshold depends strongly on finger
+* width). Vsd = vcc - e* = 1.3 V (1.27 V at fast_hot), under 1.5 V.
+xmaip eip aip vcc vcc sg13_lv_pmos w=112u l=0.13u ng=56 as={112u*0.34u} ad={112u*0.34u} ps={2*(112u+56*0.34u)} pd={2*(112u+56*0.34u)}
+xmain ein ain vcc vcc sg13_lv_pmos w=112u l=0.13u ng=56 as={112u*0.34u} ad={112u*0.34u} ps={2*(112u+56*0.34u)} pd={2*(112u+56*0.34u)}
+* Base bias: 2 kOhm rppd from the replica node, against the lo_buf's 100-200 ohm source at 24 GHz;
+* 3 uA of base current drops 6 mV.
+xrbip loip bb vss rppd w=1u l=7u
+xrbin loin bb vss rppd w=1u l=7u
+* wire loads (estimates until drawn): emitter nodes, bases, collectors
+xwei1 eip vss cparasitic c=10f
+xwei2 ein vss cparasitic c=10f
+xwbi1 loip vss cparasitic c=5f
+xwbi2 loin vss cparasitic c=5f
+
+* ---- Q cell (copy of the I cell) ----------------------------------------------------------------
+xqq1 rfp loqp eqp vss npn13G2 Nx=1
+xqq2 rfn loqn eqp vss npn13G2 Nx=1
+xqq3 rfn loqp eqn vss npn13G2 Nx=1
+xqq4 rfp loqn eqn vss npn13G2 Nx=1
+xmgqp eqp gqp vss vss sg13_lv_nmos w=56u l=0.13u ng=28 as={56u*0.34u} ad={56u*0.34u} ps={2*(56u+28*0.34u)} pd={2*(56u+28*0.34u)}
+xmgqn eqn gqn vss vss sg13_lv_nmos w=56u l=0.13u ng=28 as={56u*0.34u} ad={56u*0.34u} ps={2*(56u+28*0.34u)} pd={2*(56u+28*0.34u)}
+xmaqp eqp aqp vcc vcc sg13_lv_pmos w=112u l=0.13u ng=56 as={112u*0.34u} ad={112u*0.34u} ps={2*(112u+56*0.34u)} pd={2*(112u+56*0.34u)}
+xmaqn eqn aqn vcc vcc sg13_lv_pmos w=112u l=0.13u ng=56 as={112u*0.34u} ad={112u*0.34u} ps={2*(112u+56*0.34u)} pd={2*(112u+56*0.34u)}
+xrbqp loqp bb vss rppd w=1u l=7u
+xrbqn loqn bb vss rppd w=1u l=7u
+xweq1 eqp vss cparasitic c=10f
+xweq2 eqn vss cparasitic c=10f
+xwbq1 loqp vss cparasitic c=5f
+xwbq2 loqn vss cparasitic c=5f
+
+* collectors: summing wires of both cells
+xwc1 rfp vss cparasitic c=10f
+xwc2 rfn vss cparasitic c=10f
+
+* ---- Vbe-replica base bias ----------------------------------------------------------------------
+* nx = vcc * rdb/(rda+rdb) plus the replica current through the divider's 0.9 kOhm Thevenin
+* resistance; bb = nx + Vbe(qrep). The replica runs at 160 uA, so with the quads switching
+* (the higher base leads) e* = nx + Vbe(160 uA) - Vbe(quad, on) + (LO's rectified share) = 0.5 V
+* with lo_buf's 0.9 Vpp at the bases. The divider follows vcc, the replica the quads' Vbe over
+* temperature and process.
+* Replica current: rrep from vcc, (vcc - bb)/rrep = 0.49 V / 3 kOhm.
+xrrep vcc bb vss rppd w=2u l=23u
+xqrep bb bb nx vss npn13G2 Nx=1
+* Divider, 0.4 mA: rda 4.4 kOhm, rdb 1.13 kOhm (rppd, ratio set by length, same width); nx 0.5 V
+* with the replica current (set in core_cg with the lo_buf swing of 0.9 Vpp at the bases).
+xrda vcc nx vss rppd w=2u l=33.8u
+xrdb nx vss vss rppd w=2u l=8.7u
+* decoupling: nx and bb quiet at IF and LO (the bases' common mode returns here)
+xcnx nx vss cap_cmim w=25u l=25u
+xcbb bb vss cap_cmim w=25u l=25u
+.ends core

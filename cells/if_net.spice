@@ -1,0 +1,53 @@
+* if_net -- IF input network of one channel of the iris_upmix core (IHP SG13G2), vcc rail.
+*
+* inp/inn: the IF pads' side (AC-coupled, high impedance). gp/gn: gates of the core's NMOS
+* transconductors. ap/an: gates of the core's PMOS auxiliary devices. Both pairs get the IF in
+* phase through their own MIM coupling capacitors, and their DC from a gate-bias replica:
+*   NMOS: diode-connected sg13_lv_nmos, 1/28 of a transconductor, fed from vcc by an rppd resistor
+*         (TC1 +170 ppm/K), so the transconductor runs at a fixed 28 x the replica's current.
+*   PMOS: diode-connected sg13_lv_pmos, 2 x an aux device, drawing its current to vss through an
+*         rhigh resistor; the aux devices run at the replica's current density in weak inversion.
+*         rhigh's TC1 of -2300 ppm/K raises that current when hot, where the aux's gm3 per uA falls.
+* Corner of the high-pass: 1/(2 pi 30 kOhm 2 pF) = 2.7 MHz (gm gates), 1/(2 pi 60 kOhm 5 pF) =
+* 0.5 MHz (aux gates). At 100 MHz the gm gates see 2 pF / (2 pF + 0.04 pF) = 98% of the IF, the
+* aux gates 5 pF / (5 pF + 0.12 pF) = 98%.
+* Input at 100 MHz: 40 kOhm per side to vss in parallel with the two coupling branches (0.3 pF
+* in series per side), about 10 kOhm differential.
+* Supply: 0.10 mA (NMOS replica) + 0.01 mA (PMOS replica) from vcc.
+
+.subckt if_net vcc vss inp inn gp gn ap an
+* input DC reference for the pads (a real pad must not float): rhigh 40 kOhm per side
+xrip inp vss vss rhigh w=0.5u l=14.7u
+xrin inn vss vss rhigh w=0.5u l=14.7u
+
+* ---- NMOS gate bias ---------------------------------------------------------------------------
+* Replica: one 2 um finger against the transconductor's 28 at L = 0.13 um: 2.9 mA / 28 = 104 uA.
+* rbn: (1.8 V - 0.69 V) / 104 uA = 10.7 kOhm rppd.
+xrbn vcc vbn vss rppd w=1u l=41u
+xmrn vbn vbn vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as={2u*0.34u} ad={2u*0.34u} ps={2*(2u+0.34u)} pd={2*(2u+0.34u)}
+xcbn vbn vss cap_cmim w=20u l=20u
+* coupling 2 pF (36.5 um square) and 30 kOhm rhigh bias resistors
+xccgp inp gp cap_cmim w=36.5u l=36.5u
+xccgn inn gn cap_cmim w=36.5u l=36.5u
+xrgp gp vbn vss rhigh w=0.5u l=11u
+xrgn gn vbn vss rhigh w=0.5u l=11u
+
+* ---- PMOS gate bias ---------------------------------------------------------------------------
+* Replica: 16 fingers of 2 um. rbp (154 kOhm rhigh) draws (vcc - Vsg) / rbp = 9 uA; the aux
+* devices (56 fingers, Vsd 1.3 V against the replica's 0.4 V) run at 2.3x its current density
+* (drain-induced barrier lowering): 78 uA each at tt.
+xmrp vbp vbp vcc vcc sg13_lv_pmos w=32u l=0.13u ng=16 as={32u*0.34u} ad={32u*0.34u} ps={2*(32u+16*0.34u)} pd={2*(32u+16*0.34u)}
+xrbp vbp vss vss rhigh w=0.5u l=52u
+xcbp vbp vcc cap_cmim w=20u l=20u
+* coupling 5 pF (57.7 um square) against the aux gate's 0.12 pF, and 60 kOhm rhigh bias resistors
+xccap inp ap cap_cmim w=57.7u l=57.7u
+xccan inn an cap_cmim w=57.7u l=57.7u
+xrap ap vbp vss rhigh w=0.5u l=22u
+xran an vbp vss rhigh w=0.5u l=22u
+
+* wire loads (estimates): gate routes to the core
+xwgp gp vss cparasitic c=5f
+xwgn gn vss cparasitic c=5f
+xwap ap vss cparasitic c=5f
+xwan an vss cparasitic c=5f
+.ends if_net

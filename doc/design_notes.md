@@ -1,0 +1,203 @@
+# Design notes
+
+## LO path and bias
+
+- **Reference started ~0.9 us late on a ramping vcc (bias).** Cause: the start-up NMOS (W/L 1/0.5 um,
+  gate at vcc/2) pulled only a few uA from a mirror gate loaded by ~3 pF of output PMOS gates, and
+  the gate's capacitance to vcc kept the PMOS off while vcc rose. Fix: divider at 0.75 vcc and a
+  2/0.13 um injector (~100 uA); the core is up by vcc ~1.3 V in every order (`startup`).
+- **bias_ok never rose at slow_cold within 4 us.** Cause: the Schmitt trigger's rising threshold sat
+  near 0.9 vdd (feedback NMOS as strong as the input stack) on top of rhigh's +45% at -40 C wcs.
+  Fix: input stack 1 um, feedback devices 0.3/0.5 um (thresholds ~0.35/0.65 vdd); delay now
+  ~0.15 us (fast_hot) to ~0.6 us (slow_cold) after vcc crosses its threshold.
+- **vcc threshold spread 1.44-1.70 V over corners (bias).** Cause: threshold Vbe + 0.4 I0 Rv was
+  mostly PTAT (0.8 V of PTAT against a 0.74 V Vbe). Fix: Rb from the Vbe node to vss adds a
+  (1 + Rv/Rb) Vbe share and the PTAT share drops to 0.5 V, so the slopes cancel: 1.58-1.62 V
+  (all rppd, ratios only).
+- **Reference check tripped at 88% of nominal (bias).** Cause: pull-up sized for a 0.72 V drop at
+  70%, but the inverter threshold is ~0.55 V, not vdd/2 of the drop. Fix: Rpu 170k -> 210k
+  (trip ~75% tt, ~80% slow_cold, ~76% fast_hot, estimated from the nominal drop).
+- **lo_buf tail 2.6 mA instead of 4 mA.** Cause: dVbe between the 0.1 mA/emitter reference and the
+  tail at 1 mA/emitter is ~80 mV in the model (emitter resistance), not Vt ln 10 = 60 mV. Fix:
+  reference degeneration 2k (0.2 V), tail 24 ohm: 3.9 mA tt.
+- **Open: the reference is PTAT/rppd (constant-gm), so every ib spans 0.70x (slow_cold) to 1.41x
+  (fast_hot).** lo_buf then swings 0.62 Vpp at slow_cold (limit 0.5) but draws 6.0 mA with a
+  0.48 V forward pair Vbc at fast_hot; the bias draws 1.21 mA at fast_hot (0.86 mA tt). Either
+  consumers degenerate against it or a CTAT share is added to the outputs.
+- **Open: the tap copy in lo_rep runs in limiting** (0.34 Vpp in, -1.3 dB "gain"), so its phase is
+  a limiter's, not the small-signal tap's; and 0.2 Vpp differential reaches the estimated mixer
+  gates. Both wait for the detector's tap and gate drive (R1, R2).
+- **Bench note:** gen_diff starts at a cosine peak, so its 10 pF DC blocks settle with tau = 1 ns
+  into the terminations; figures taken before ~4 ns carried a 14% differential offset.
+
+## Detector, comparators and logic
+
+- **Tap cascodes wired base-for-emitter (detector).** Cause: `npn13G2 c b e bn` written as c, e, b;
+  the pair saturated and self-heating drove the operating point into a transient start. Fix: port
+  order checked against the kit's subcircuit; the cascode bases sit on vcc.
+- **Detector gain 0.48 V/V, then 0.22 V/V (detector).** Cause: first the tap's output pole (300 ohm
+  against about 40 fF: 40-50 degrees of lag and half the gain), then gates biased below threshold to
+  force square-wave commutation: the switches' mean resistance rose so far that the 1.5 pF output
+  had not settled in 12 ns. Fix: tap current 1.2 -> 1.6 mA, mixer coupling 150 -> 80 fF, gates
+  biased just above threshold by a diode-connected copy of one switch at 4 A/m (Vgs about 0.57 V
+  over the mixer's DC level): 1.0 V/V with C_d = 1.5 pF.
+- **tau_det 8 ns, step residue 0.92 LSB at the strobe (detstep, tt).** Cause: the switches' mean
+  resistance over an LO period with 0.14 V of gate swing is several times their peak Ron; with
+  1.5 pF across the outputs and 700 ohm per side the detector pole was 8 ns. Fix: switches 3 -> 5 um,
+  R_f 700 -> 400 ohm, C_d 1.5 -> 0.75 pF: tau_det 3.3 ns, residue 0.005 LSB; the detector gain fell
+  to 0.69 V/V because the mixers now load the tap harder.
+- **NAND SR latch on the StrongARM outputs gave about 10 mV of hysteresis (comparator).** Cause: the
+  NAND inputs' capacitance depends on the latch's state, so oa and ob were loaded unequally and the
+  previous decision won. Fix: equal inverters on oa and ob (both high when clk rises) into a NOR SR
+  latch: trip point within 0.05 mV of zero on the schematic.
+- **Preamp gain 4.4 instead of 10 (comparator).** Cause: L = 0.13 um pair with gm/gds about 18
+  loaded the 4.7 kohm load with its own output resistance. Fix: pair 100/0.3 um.
+- **Open: noise (noise bench, tt).** vin_uv = 95.7 uV with C_d = 1.5 pF and det_gain 1.0 (limit
+  50 uV). The output capacitance's kT/C alone is 52 uV at the detector output, which the detector
+  gain refers to rf+- nearly 1:1; 0.75 pF makes it worse. The gain from rf+- to the detector output
+  has to rise to about 3 (tap current, gate swing from lo_rep, or a resonant tap load) before the
+  capacitance can be large enough at tau_det <= 4 ns.
+- **Open: comparator offset after auto-zero (6 mismatch samples, tt).** Trip points spread
+  -2.8..+1.8 mV differential at the preamp input (sigma 1.8 mV), against an estimate of 0.14 mV from
+  the latch pair alone. The StrongARM pair's gate capacitance kicks the floating storage nodes down
+  by about 0.28 V at each strobe, so the latch decides with its input pair near cut-off and the
+  cross-coupled devices' mismatch dominates. Candidate fixes: a second preamp stage, a smaller latch
+  pair behind the storage caps with a larger vref, or kickback isolation.
+- **Open: gate drive.** The detector's benches assume 0.56 Vpp differential at the gates from a
+  0.65 Vpp, 150 ohm source; lo_rep now delivers about 0.2 Vpp at its estimated gate load.
+
+## Detector and replica LO
+
+- **Detector gain 0.7 V/V with a resistive tap load (detector).** Cause: the 300 ohm tap load with
+  the mixers' input (the coupling caps into the switches' mean resistance, about 0.35 kohm per
+  side) gave 1.2x from rf+- to the tap, and the output pole lagged. A series output resistor of
+  400 ohm only added loss: the switches' mean resistance sets the mixers' input. Fix: tap load
+  ind_q10 1.1 nH (the resonance of the tap node, found by sweeping 0.3-1.4 nH) in parallel with
+  2 kohm (loaded Q near 2), R_f 400 -> 100 ohm: tap gain 5.4, detector gain 3.1 V/V at tt with the
+  former 0.52 Vpp gate drive; noise (tt) 105.7 -> 23.4 uV at rf+-.
+- **tau_det 4.9 ns at tt with C_d = 1.0 pF (detstep).** Cause: C_d raised for kT/C before the
+  settling was checked; the mean switch resistance, not R_f, sets tau. Fix: C_d 0.6 pF (kT/C
+  referred to rf+- is still 27 uV through 3 V/V): tau_det 3.4 ns, residue 0.01 LSB at tt.
+- **lo_rep tap copy 4x short of its gain: 0.03 Vpp at the gates (det_axis, tt).** Cause: the copy's
+  inductor was the detector's 1.1 nH but its node carried 60 fF of RC-copy shunt capacitance more
+  than the detector's tap node, so it sat far below resonance. Fix: the RC copy's shunt MIM
+  removed (the gate network is its capacitance), tank re-tuned by sweeping.
+- **Gate swing stuck near 0.3 Vpp differential (lo_rep).** Cause: the detector's gate network is
+  lossy (100 fF coupling into 25 fF of switch gates whose channel is partly on), and the series
+  RC lag added little of that loss; the tap copy at 1.1 mA gives about 4.5x from its base. Not
+  fixed within lo_rep's 2 mA: with the tank tuned (below) 0.32-0.35 Vpp reaches the gates at tt and the
+  detector gives 2.7 V/V instead of 3.1. The detector benches (noise, detstep) now drive the gates
+  with that swing; C_d was cut 0.6 -> 0.5 pF because the switches' mean resistance rose
+  (tau_det 4.1 -> 3.5 ns at tt); noise estimate 29.9 uV at tt.
+- **A lag on the CML copy's collectors rotates the axis the wrong way (det_axis, tt).** Cause: at tt
+  the replica already lagged the leakage by about 27 degrees (the leakage is injected from lo_buf's
+  output, so lo_buf's own lag is in both paths; the copy's tank and the RC copy add lag that the
+  leakage path does not have). 40 fF on the CML collectors gave -43 degrees and halved the gate
+  swing. Fix: the copy's tank is tuned instead (ltc 1.1 -> 0.97 nH: the axis moves about 2 degrees
+  per % of L there, as the detector's own tap tank does, same sign): rot 2.9 degrees at tt, gate
+  swing up to 0.35 Vpp. lval, cser and c_rf stand as parameters of lo_rep; ltc must be re-tuned in
+  det_axis when the core's L-match is final.
+- **Rotation +18.5 / -19.3 degrees at slow_cold / fast_hot with the first L-match (det_axis).**
+  Cause: the first match (500 pH, 35 fF: about 380 ohm per side, loaded Q near 5) lagged 21 degrees
+  at tt and its phase moved with the corners' capacitance, which nothing in lo_rep copies. Fix: the
+  core's match is now 350 pH / 100 fF (about 100 ohm per side, phase near 0, low Q); ltc re-tuned
+  0.97 -> 0.89 nH: rot_i 0.3 (tt), 5.3 (slow_cold), -6.0 (fast_hot) degrees, within the plan's 10.
+- **Open: what det_axis leaves out.** The injected leakage follows lo_buf's output, so the quads'
+  own delay (about 0.5-1 ps, 4-9 degrees, partly fixed and trimmable by ltc) is outside the bench;
+  the ib sources are ideal 100 uA at every corner (the bias block spans 0.70-1.41x); the quads'
+  collector capacitance is an estimate (45 fF per side). ltc must be re-tuned with the real core.
+- **Open: gain at fast_hot.** det_gain 1.8 V/V in det_axis at fast_hot (2.6 tt, 3.0 slow_cold):
+  lo_rep's swing falls to 0.27 Vpp and the switches' threshold bias follows temperature but not
+  the swing. A constant-Ron gate bias (the plan's) or more gate swing would hold it.
+
+## Core, IF networks and DACs
+
+- **Aux devices drew 1/80 of the intended current (core, if_net).** Cause: the kit's sg13_lv PMOS
+  threshold depends strongly on finger width: at the same Vsg, 320 um drawn as 8 fingers of 40 um
+  carried 1.3 uA against 218 uA as 160 fingers of 2 um. The aux devices had been widened without
+  keeping the replica's finger. Fix: every aux device, transconductor and DAC unit is drawn in the
+  same 2 um finger as its replica or mirror reference.
+- **First two-tone runs read IM3 20 dB high, with an image at -49 dBm (aux).** Cause: the IF coupling
+  networks started from the operating point, off their steady state by the signal itself; their
+  60 ns decay leaks into every bin of a 20 ns window. Fix: each network node starts at its
+  operating point plus the real part of its AC phasor at each tone (.ic by alterparam and reset),
+  as R7 asks; the image fell to -90 dBm.
+- **LO bins of the two window halves 2.2 dB apart (core_cg, scratch drive).** Cause: the LO coupling
+  into the quad bases (1 pF into 2 kOhm) was still settling from the source's cosine start at 4 ns.
+  Fix: window 8..28 ns; with lo_buf the halves agree within 0.5 dB.
+- **A 16 um aux device raised OIP3 by only 0.7 dB (aux, estimated LO drive of 0.57 Vpp, 380 ohm
+  load).** Cause: the transconductor's gm3 is about 25 dB below what set the measured IM3; the
+  quads' current-dependent switching at 24 GHz was the larger source. Fix then: the aux devices
+  sized against the whole cell by a two-tone sweep (16-320 um at 2 um fingers): 240 um gave +7 dB.
+- **Emitter nodes at 0.59 V and quad Vcb 1.66 V at IF -10 dBm (core_cg, first run with lo_buf).**
+  Cause: lo_buf delivers 0.9 Vpp differential at the bases, not the 0.5 Vpp the base bias had been
+  set with, and e* follows the higher base; and the first L-match (500 pH, 35 fF: 380 ohm per side)
+  let the collectors swing +-0.94 V. Fix: divider rdb 1.5 -> 1.13 kOhm (nx 0.6 -> 0.5 V) and the
+  load retuned to 350 pH / 100 fF (about 100 ohm per side), 3 dB less gain for a third of the swing.
+- **The 240 um aux gave only +1.0 dB once lo_buf drove the bases (aux, tt).** Cause: with lo_buf's
+  0.9 Vpp at the bases and the 100 ohm load, the quads switch harder and swing less, so the IM3 that
+  the aux had been sized against shrank; 240 um over-corrects (IM3 rose 1-3 dB; the gain of the aux's
+  own gm carried the OIP3). Fix (partial): re-swept with lo_buf and the final load, 56-240 um;
+  112 um is best at +1.9 dB. **Open:** the row asks >= 4 dB. Neither W alone nor the estimated drive
+  transfers; the aux's bias density (rbp) and the transconductor's gm/ID are the next knobs, each
+  swept with lo_buf in place.
+- **Open: e* over corners (core_cg, W = 240 um run).** e* = 0.442 V (slow_cold), 0.517 V (tt), 0.622 V
+  (fast_hot), against 0.5 +- 0.05 V. Cause: e* follows the higher base, so it carries a share of the
+  LO amplitude, which lo_buf scales with the PTAT bias (0.7x to 1.41x), on top of the divider's vcc
+  share (+-25 mV). The replica sees no LO. Candidate fixes: sense the mean of e* (resistors from the
+  four emitter nodes) against a vcc-divider 0.5 V and servo bb (a feedback loop, so with its
+  stability shown), or a replica quad driven by the LO.
+- **The aux bench ran over signoff's 30-minute default (aux).** Cause: two whole chains (lo_buf,
+  detector, DACs, bias each) over two IF levels, 28 ns at <= 1 ps. Fix: the bench needs
+  `minutes = 70` in its [[bench]] entry.
+
+## Comparator
+
+Budget for the offset left after auto-zero: 0.5 LSB at the detector input is 0.5 x 0.31 mV x the
+detector gain at the comparator input: 0.42 mV at tt (det_gain 2.69 in `noise`), 0.45 mV at
+slow_cold (2.91), 0.33 mV at fast_hot (2.14; 0.28 mV with det_axis's 1.8 V/V). Figures below are
+from `cmp_offset` (fixed-seed mismatch samples, schematic).
+
+- **Trip point spread -2.8..+1.8 mV after auto-zero (first cut).** Cause: the StrongARM pair hung on
+  the floating storage nodes; its gate charge pulled them about 0.28 V down at each strobe, so the
+  latch decided near cut-off and its own (unstored) offset reached the input divided by a gain of 7
+  only. Fix: the latch moved behind a second resistively loaded stage, DC-coupled, so it kicks a
+  driven node; that stage is auto-zeroed by PMOS switches from each gate to its own drain (the
+  diode connection sets the storage nodes' common mode at every az and stores the stage's own
+  offset but for 1/(1 + A2)).
+- **Two stages: -0.27..+0.30 mV at tt (sigma 0.22 mV, 10 samples).** Cause: the latch's offset, about
+  4 mV at its input, divided by only 23; runs with mismatch on one group of devices at a time put
+  0.19 mV on the latch (most on its 4u x 0.5u cross-coupled pairs) and 0.035 mV on everything
+  else. Its input pair sat at 0.95 V of gate with a strong 4u x 0.13u tail, in strong inversion,
+  with too little gain over the cross-coupled pairs. Fix: cross-coupled pairs 12u (NMOS) and 6u
+  (PMOS) x 0.5u, stage-2 load 2.6 -> 3.9 kohm (latch gates 0.8-0.9 V, gain 3.2 -> 4.1): sigma
+  0.10 mV at tt.
+- **Cross-coupled pairs at L = 1u: 2.8 ns to decide at 30 uV (tt).** Cause: their regeneration time
+  constant grows with L squared. Fix: L = 0.5u and more width (above): 1.1 ns.
+- **Two stages at fast_hot: -0.65..+0.45 mV (4 samples), gain 18.** Cause: the latch's offset grows
+  at ff and 105 C (its input pair further into strong inversion) while the preamp's gain falls
+  (gm/ID and rppd). Not the storage: with the strobes stopped, the two floating nodes drooped by
+  0.7 mV together but by less than a few uV apart over 420 ns. Fix: a weak, current-limited latch
+  tail (2u x 1u), and a third stage, a copy of the second with its own storage caps and switches:
+  preamp gain 47 at fast_hot (97 tt, 192 slow_cold), latch contribution divided by about 3 more;
+  +0.2 mA.
+- **Three stages: step response 63 % time 2.36 ns at tt, 2.74 ns at slow_cold (target 2 ns).** Cause:
+  40u stage-2/3 pairs and a 32u latch pair loading stage 3. Fix: 24u x 0.3u pairs with 3.4 kohm
+  loads, latch pair 16u x 0.5u: 1.87 ns tt, 1.66 ns fast_hot, 2.13 ns slow_cold. Stage 1's
+  200 fF stays (the chain's dominant pole, which the noise bench reads at pop/pon).
+- **Bench: decision time not measured at slow_cold.** Cause: the first check strobe asked for the
+  decision that the search had already left in the SR latch, so its output never moved. Fix: three
+  checks (+30, -30, +30 uV about the trip point); the last two must flip the SR latch.
+- Result (`cmp_offset`, schematic): trip point after auto-zero -0.022..+0.063 mV at tt (10 samples,
+  sigma 0.023 mV, mean +0.016 mV), -0.067..+0.130 mV at fast_hot (10 samples, sigma 0.054 mV),
+  -0.009..+0.065 mV at slow_cold (5 samples); decision 1.15-1.38 ns after clk at 30 uV; vdd
+  0.62-0.70 mA. `noise` with this comparator: 29.4 uV (tt), 43.6 uV (fast_hot).
+- **Open: step response 2.10-2.16 ns at slow_cold** against the 2 ns target, from stage 1's pole
+  (1.47 ns alone); cutting its 200 fF widens the noise band that the noise bench integrates.
+- **Open: a systematic +0.015..+0.04 mV** in the nominal trip point (tt, slow_cold), not traced.
+- **Open: floating storage nodes in an operating point.** With az low the stage-2/3 gates have no
+  DC path; an .op puts them where the switches' leakage leaves them (0.49 V seen against 0.82 V
+  after az). Benches that read pop/pon (noise, detstep) are unaffected; anything reading q2/q3 must
+  run az first. The noise bench leaves out stages 2 and 3 and the latch (divided by 7 or more).
+- **Open: ib is an ideal 100 uA in cmp_offset;** the bias block's 0.70-1.41x over corners is not in
+  the figures (more current at fast_hot raises the gains; stage 1's output falls to about 0.6 V).
