@@ -30,6 +30,16 @@ MOS blocks and logic from 1.14-1.26 V (vdd, shared with baseband logic), -40 to 
 
 RESULTS_TABLE
 
+## Using it
+
+- Start-up: release `rst_n` with the LO on and the IF **off** (or at zero): the calibration starts 16
+  cycles of the 250 MHz clock after `bias_ok` (vcc in range, reference up, settled), mutes the core
+  for auto-zero, and gives final codes and `cal_done` 96 cycles after that. A live IF during the
+  search would steer it.
+- After `cal_done` the codes are kept through a loss of `bias_ok`; only a reset recalibrates.
+- Test mode: `load_en` high applies `load_i`/`load_q` as the trim codes and unmutes the core.
+- Codes are two's complement, -64..+63, 0.25 mV IF-referred per step.
+
 ## What you need
 
 - `signoff`, the sign-off command of this workplace, which the project needs and does not contain:
