@@ -7,7 +7,7 @@ startup bench -- bias start-up in every rail order, bias_ok, cross-rail current
 *   B (bias_ok_vddfirst):   vdd 0-1 us, then vcc 1-2 us
 *   C (bias_ok_vccfirst):   vcc 0-1 us, then vdd 1-2 us
 *   D: vdd up, vcc held at 0 V;  E: vcc up, vdd held at 0 V (cross-rail currents)
-* The logic (d_cosim) attaches to node bias_ok of copy A; rst_n and clk are the integrator's.
+* The logic in d_cosim with these rails runs in benches/startup_logic.sp and startup_slow.sp.
 * i_cross_*_ua: magnitude of the current in the rail held at 0 V (D: vcc, E: vdd).
 * iref_ratio: ib_det current at 4 us over its operating-point value (rails at dc), worst of A-C.
 * t_bias_ok_ns: bias_ok rising, from the moment the last rail is up (1.5 us for A, 2 us for B, C).
