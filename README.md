@@ -28,7 +28,51 @@ MOS blocks and logic from 1.14-1.26 V (vdd, shared with baseband logic), -40 to 
 
 ## Results
 
-RESULTS_TABLE
+All figures are from the schematic (no block is drawn yet), from the `signoff run` of this tree on
+2026-12-20 (a clean clone, as CI runs it), unless the row says otherwise. The model rows have no
+bench yet. The verdict of that run is **SIGNOFF OPEN**: every row that fails stands in
+`signoff/pending` with its reason. Nothing here is signed off.
+
+| row | limit | tt | slow_cold | fast_hot | from |
+|---|---|---|---|---|---|
+| conversion gain, IF -30 dBm (`core_cg.cg_db`) | >= 3 dB | 9.33 | 7.68 | 10.63 | schematic (the core is not drawn yet) |
+| quad peak Vcb, IF -10 dBm (`core_cg.vcb_max_v`) | <= 1.6 V | 1.10 | 0.85 | 1.36 | schematic |
+| OIP3, model (`model.oip3_dbm`) | >= +4 dBm | not built | | | model not built |
+| OIP3 with aux minus without (`aux.oip3_gain_db`) | >= 4 dB, tt | **1.37 (unmet)** | | | schematic; OIP3 11.81 / 10.44 dBm, IM3 slope 1.4: not yet small-signal |
+| LO leakage after calibration, model (`model.leak_dbc`) | <= -40 dBc | not built | | | |
+| calibration cycles (`model.cal_cycles`) | <= 128 | not built (the logic alone: 96) | | | Icarus bench of the RTL |
+| detector rotation (`model.rot_deg`) | <= 25 deg | not built (0.3) | (5.3) | (6.0) | in brackets: `benches/det_axis.sp`, schematic, run outside CI |
+| LO leakage, whole circuit with the model's codes (`top.leak_dbc`) | <= -40 dBc | not built | | | |
+| detector + comparator noise (`noise.vin_uv`) | <= 50 uV | 29.4 | 28.5 | 43.6 | schematic, an estimate from .noise |
+| ripple spur at LO +- 250 MHz (`top.spur_dbc`) | <= -45 dBc | -89.2 | -84.1 | -74.8 | whole circuit on transistors, schematic |
+| power, both rails (`top.power_mw`) | <= 70 mW, tt | 48.2 | (33.0) | (70.3) | whole circuit; in brackets: not a row |
+| whole circuit up-converts, IF -20 dBm (`top.cg_db`) | >= 3 dB | 9.96 | 8.36 | 11.25 | whole circuit on transistors, with the logic in d_cosim |
+| model's gain against the transistors (`model.cg_err_db`) | <= 1 dB | not built | | | |
+| bias start-up in every rail order (`startup.iref_ratio`) | 0.95-1.05 | 1.000 | 1.000 | 1.000 | schematic |
+| logic bench failures / reset unknowns | 0 / 0 | 0 / 0 | | | Icarus; worst residue 2.36 LSB over +-15 deg with noise |
+| flow violations; slack slow / fast (5% derate) | 0; >= 0 ns | 0; +0.221 / +0.076 | | | the kit's stock OpenROAD flow, routed and extracted |
+
+The project's own rows (design review cases kept as rows):
+
+| row | limit | tt | slow_cold | fast_hot |
+|---|---|---|---|---|
+| R4: search starts after bias_ok, vcc 0.5 us late (ns) | >= 50 | 64.5 | 64.3 | 64.9 |
+| R4: vcc when the search starts (V) | >= 1.70 | 1.80 | 1.71 | 1.89 |
+| S3: vcc when the search starts, vcc over 6 us (V) | >= 1.55 | 1.70 | 1.71 | 1.67 |
+| LO swing at the quad bases (Vpp diff) | >= 0.5 | 0.835 | 0.885 | 0.776 |
+| S1: LO left at the bases in mute (dB) | <= -30 | -66.8 | -65.9 | -55.4 |
+| S2: comparator trip after auto-zero, 10 mismatch samples (mV) | +-0.33 | -0.022..+0.063 | | |
+| R3: emitter nodes e* (V) | 0.45-0.55 | 0.514 | **0.439** | **0.615** |
+| R3: DAC headroom (V) | >= 0.45 | 0.687 | 0.700 | 0.645 |
+| R7: LO bin, window halves apart (dB) | <= 0.5 | **1.08** | **0.55** | **1.89** |
+
+Code-zero LO leakage of the whole circuit (no mismatch, not a calibrated figure): -46.5 dBc (tt),
+-38.4 (slow_cold), -43.5 (fast_hot).
+
+CPU time at tt, one thread a run: `top` 11.6 min, `core_cg` 11.5 min, `aux` about 55 min (two
+whole chains at two levels), `startup_slow` 3.5 min, `startup_logic` 1.3 min, `flow` 3.6 min,
+`cmp_offset` 22 s a sample, `logic` 12 s. The whole CI run took CI_TIME on 8 cores; `aux` alone sets
+it, against an aim of 30 minutes (design review R9 is still open).
 
 ## Using it
 

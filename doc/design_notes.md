@@ -24,10 +24,10 @@
   (fast_hot).** lo_buf then swings 0.62 Vpp at slow_cold (limit 0.5) but draws 6.0 mA with a
   0.48 V forward pair Vbc at fast_hot; the bias draws 1.21 mA at fast_hot (0.86 mA tt). Either
   consumers degenerate against it or a CTAT share is added to the outputs.
-- **Open: the tap copy in lo_rep runs in limiting** (0.34 Vpp in, -1.3 dB "gain"), so its phase is
+- **The tap copy in lo_rep ran in limiting (since replaced by a copy of the detector's tap; see "Detector and replica LO")** (0.34 Vpp in, -1.3 dB "gain"), so its phase is
   a limiter's, not the small-signal tap's; and 0.2 Vpp differential reaches the estimated mixer
   gates. Both wait for the detector's tap and gate drive (R1, R2).
-- **Bench note:** gen_diff starts at a cosine peak, so its 10 pF DC blocks settle with tau = 1 ns
+- **Bench note (since fixed: the DC blocks are 3 pF, tau = 0.3 ns):** gen_diff starts at a cosine peak, so its 10 pF DC blocks settled with tau = 1 ns
   into the terminations; figures taken before ~4 ns carried a 14% differential offset.
 
 ## Detector, comparators and logic
@@ -52,18 +52,18 @@
   latch: trip point within 0.05 mV of zero on the schematic.
 - **Preamp gain 4.4 instead of 10 (comparator).** Cause: L = 0.13 um pair with gm/gds about 18
   loaded the 4.7 kohm load with its own output resistance. Fix: pair 100/0.3 um.
-- **Open: noise (noise bench, tt).** vin_uv = 95.7 uV with C_d = 1.5 pF and det_gain 1.0 (limit
+- **Noise 95.7 uV, since fixed (noise bench, tt; see "Detector and replica LO": 29.4 uV now).** vin_uv = 95.7 uV with C_d = 1.5 pF and det_gain 1.0 (limit
   50 uV). The output capacitance's kT/C alone is 52 uV at the detector output, which the detector
   gain refers to rf+- nearly 1:1; 0.75 pF makes it worse. The gain from rf+- to the detector output
   has to rise to about 3 (tap current, gate swing from lo_rep, or a resonant tap load) before the
   capacitance can be large enough at tau_det <= 4 ns.
-- **Open: comparator offset after auto-zero (6 mismatch samples, tt).** Trip points spread
+- **Comparator offset after auto-zero, since fixed (6 mismatch samples, tt; see "Comparator").** Trip points spread
   -2.8..+1.8 mV differential at the preamp input (sigma 1.8 mV), against an estimate of 0.14 mV from
   the latch pair alone. The StrongARM pair's gate capacitance kicks the floating storage nodes down
   by about 0.28 V at each strobe, so the latch decides with its input pair near cut-off and the
   cross-coupled devices' mismatch dominates. Candidate fixes: a second preamp stage, a smaller latch
   pair behind the storage caps with a larger vref, or kickback isolation.
-- **Open: gate drive.** The detector's benches assume 0.56 Vpp differential at the gates from a
+- **Gate drive (since reworked in lo_rep; see "Detector and replica LO").** The detector's benches assume 0.56 Vpp differential at the gates from a
   0.65 Vpp, 150 ohm source; lo_rep now delivers about 0.2 Vpp at its estimated gate load.
 
 ## Detector and replica LO
@@ -201,3 +201,26 @@ from `cmp_offset` (fixed-seed mismatch samples, schematic).
   run az first. The noise bench leaves out stages 2 and 3 and the latch (divided by 7 or more).
 - **Open: ib is an ideal 100 uA in cmp_offset;** the bias block's 0.70-1.41x over corners is not in
   the figures (more current at fast_hot raises the gains; stage 1's output falls to about 0.6 V).
+
+## Whole circuit and benches
+
+- **A d_cosim (Icarus) instance runs once per ngspice process (top, startup).** Cause: a deck that
+  ran `op` (or `ac`, or a second `tran`) before its transient got "This VVP simulation has already
+  run and can not be reused", and the logic then had no ports; two logic instances in one deck
+  failed the same way. Fix: every deck with the logic runs one analysis; the IF coupling networks
+  are preset by a step in the IF generator (gen_if) instead of `op`/`ac`/`alterparam`, and the slow
+  vcc ramp is a bench of its own (startup_slow).
+- **.ic held the gates in `op` too (top, first try).** Cause: `.ic` applies to the operating point
+  as well, so reading the gate bias after `op` read the .ic value (0 V), the transconductors were
+  off and e* sat at 1.67 V, with 4.9 mA flowing back into vdd through the DAC. Fix: as above.
+- **The whole-circuit run took 28 CPU-minutes (top, tt).** Cause: reltol = 1e-4 on a 24 GHz circuit
+  with about 700 devices: 10,625 time points in 3 ns. Fix: reltol = 1e-3 in top alone (4,756
+  points, half the time); the spur and leakage figures move by less than the differences between
+  corners. 11.6 minutes at tt for 28 ns.
+- **The planted fault in bias_ok went uncaught on a 1 us vcc ramp (startup_logic).** Cause: bias_ok's
+  RC delay (0.15-0.6 us) alone outlasted a 1 us ramp, so the vcc sense was never the gate. Fix: a
+  second bench with vcc over 6 us (startup_slow), where only the vcc sense holds bias_ok: 1.70 V at
+  the search's start with it, 0.90 V without.
+- **The logic's slow-corner setup missed by 37 ps (flow).** Cause: the comparator bit fed an add-and-
+  saturate chain of about 11 gate levels into the code registers. Fix: both candidates of each step
+  are registered every cycle and the comparator only selects one (+0.221 ns slow, +0.076 ns fast).
