@@ -85,7 +85,7 @@ First reading (R1-R9)
      - serious
      - One whole-circuit run per corner; faults on short benches; each bench's time recorded.
      - Bench times at tt and the whole CI time in the README.
-     - Open: one whole-circuit run per corner (``top``, 11.6 min at tt); but ``aux`` (two whole chains at two levels, about 55 min) sets the CI time, 34 minutes (141 CPU-minutes) on 8 cores against an aim of 30 minutes.
+     - Open: one whole-circuit run per corner (``top``, 11.6 min at tt); but ``aux`` (two whole chains at two levels, about 30 min) sets the CI time, 34 minutes (141 CPU-minutes) on 8 cores against an aim of 30 minutes.
 
 Second reading (S1-S4)
 ----------------------

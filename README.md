@@ -69,10 +69,10 @@ The project's own rows (design review cases kept as rows):
 Code-zero LO leakage of the whole circuit (no mismatch, not a calibrated figure): -46.5 dBc (tt),
 -38.4 (slow_cold), -43.5 (fast_hot).
 
-CPU time at tt, one thread a run: `top` 11.6 min, `core_cg` 11.5 min, `aux` about 55 min (two
+CPU time at tt, one thread a run: `top` 11.6 min, `core_cg` 11.5 min, `aux` about 30 min (two
 whole chains at two levels), `startup_slow` 3.5 min, `startup_logic` 1.3 min, `flow` 3.6 min,
-`cmp_offset` 22 s a sample, `logic` 12 s. The whole CI run took 34 minutes (141 CPU-minutes) on 8 cores; `aux` alone sets most of it,
-it, against an aim of 30 minutes (design review R9 is still open).
+`cmp_offset` 22 s a sample, `logic` 12 s. The whole CI run took 34 minutes (141 CPU-minutes) on 8
+cores, against an aim of 30 minutes; `aux` sets most of it (design review R9 is still open).
 
 ## Using it
 
