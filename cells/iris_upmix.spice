@@ -26,6 +26,8 @@ xlobi vcc vss lo_ip lo_in bi_p bi_n lo_en ib_loi lo_buf
 xlobq vcc vss lo_qp lo_qn bq_p bq_n lo_en ib_loq lo_buf
 xrepi vcc vss lo_ip lo_in ri_p ri_n ib_repi lo_rep
 xrepq vcc vss lo_qp lo_qn rq_p rq_n ib_repq lo_rep
+* LO routes lo_buf -> quad bases, about 100 um of top metal each: 10 fF; to the detector gates
+* through lo_rep, shorter (about 80 um): 8 fF
 xw_bi_p bi_p vss cparasitic c=10f
 xw_bi_n bi_n vss cparasitic c=10f
 xw_bq_p bq_p vss cparasitic c=10f
@@ -39,6 +41,8 @@ xw_rq_n rq_n vss cparasitic c=8f
 xifi vcc vss if_ip if_in gip gin aip ain if_net
 xifq vcc vss if_qp if_qn gqp gqn aqp aqn if_net
 xcore vcc vss gip gin aip ain gqp gqn aqp aqn bi_p bi_n bq_p bq_n eip ein eqp eqn rf_p rf_n core
+* gate routes if_net -> transconductors, about 50 um: 5 fF; collectors rf+- to the pads and the
+* detector tap, about 100 um: 10 fF
 xw_gip gip vss cparasitic c=5f
 xw_gin gin vss cparasitic c=5f
 xw_gqp gqp vss cparasitic c=5f
@@ -49,6 +53,7 @@ xw_rf_n rf_n vss cparasitic c=10f
 * ---- trim DACs into the emitter nodes --------------------------------------------------------
 xdaci vcc vdd vss bci0 bci1 bci2 bci3 bci4 bci5 bci6 eip ein ib_daci trim_dac
 xdacq vcc vdd vss bcq0 bcq1 bcq2 bcq3 bcq4 bcq5 bcq6 eqp eqn ib_dacq trim_dac
+* DAC outputs -> emitter nodes, about 50 um: 5 fF (the core carries its own 10 fF inside)
 xw_eip eip vss cparasitic c=5f
 xw_ein ein vss cparasitic c=5f
 xw_eqp eqp vss cparasitic c=5f
@@ -58,6 +63,8 @@ xw_eqn eqn vss cparasitic c=5f
 xdet vcc vdd vss rf_p rf_n ri_p ri_n rq_p rq_n di_p di_n dq_p dq_n ib_det detector
 xcmpi vdd vss di_p di_n strobe az ci_p ci_n ib_cmpi comparator
 xcmpq vdd vss dq_p dq_n strobe az cq_p cq_n ib_cmpq comparator
+* detector outputs -> comparators, about 50 um: 5 fF; az and strobe fan out to both
+* comparators, about 100 um: 10 fF
 xw_di_p di_p vss cparasitic c=5f
 xw_di_n di_n vss cparasitic c=5f
 xw_dq_p dq_p vss cparasitic c=5f
@@ -112,6 +119,7 @@ xinvm lo_en a_mute vdd vss sg13g2_inv_1
 xbaz az a_az vdd vss sg13g2_buf_2
 xbstb strobe a_strobe vdd vss sg13g2_buf_2
 xbdone cal_done a_done vdd vss sg13g2_buf_1
+* mute to both lo_bufs, about 100 um: 10 fF; code bits to the DACs, about 50 um: 5 fF each
 xw_lo_en lo_en vss cparasitic c=10f
 xw_bci0 bci0 vss cparasitic c=5f
 xw_bcq0 bcq0 vss cparasitic c=5f
