@@ -1,16 +1,23 @@
-core_cg -- conversion gain, emitter-node bias and quad Vcb of the I/Q core with its neighbours
+core_cg -- conversion gain, emitter-node bias, quad Vcb and MOS voltages of the I/Q core
 *
 * Circuit: bias, lo_buf x2 (on), if_net x2, core, trim_dac x2 at code 0, the detector as the tap
 * load on rf+-, and the L-match load per side (benches/lib/sources.sp: rf_load_side).
 * Sources: LO from gen_diff at 0 dBm per phase (I = cos, Q = sin); IF 100 MHz per channel in
 * quadrature (I = cos, Q = -sin), so the wanted sideband is f_LO + f_IF.
-* Run 1: IF at -30 dBm per channel (28.3 mV peak differential EMF): cg_db, lo_bin_a/b_dbc,
-*        e_star_v, dac_headroom_v. Run 2: IF at -10 dBm (283 mV): vcb_max_v.
-* Window: 8..28 ns (20 ns: every tone on the 50 MHz grid after demodulation by exactly f_LO);
-* the first 8 ns let the LO coupling networks settle.
 * The IF coupling networks start at their steady state (design review R7): an AC run at f_IF gives
 * each network node's phasor, and the .ic of each node is its operating point plus the real part
-* of its phasor (the sources are cosines at t = 0).
+* of its phasor (the sources are cosines at t = 0). The LO networks settle within 0.5 ns: the
+* 10 ns least-squares CG of a 28 ns run moved 0.003 dB between windows starting at 0.5 and 8 ns,
+* and e* 1.2 mV (tt, first cut), so each window starts at 1 ns.
+* Run 1: IF at -30 dBm per channel (28.3 mV peak differential EMF), 0..11 ns, window 1..11 ns
+*        (one IF period): cg_db, lo_dbc, e_star_v, dac_headroom_v.
+* Run 2: IF at -10 dBm (283 mV), 0..3.5 ns, window 1..3.5 ns around the Q channel's peak at
+*        2.5 ns (the sideband's envelope is constant, so the collectors swing fully in any window;
+*        the p and n halves and the I and Q cells are alike): vcb_max_v and the MOS voltages.
+* Time step: a 2 ps largest step gave the same CPU time and CG (0.002 dB) as 1 ps (tt, first cut).
+* reltol 1e-3 here (the configuration sets 1e-4): at tt, against 1e-4, cg_db 9.350 / 9.326,
+* e_star_v 0.5135 / 0.5143, vcb_max_v 1.0927 / 1.0912, mos_v_max_v 1.4289 / 1.4287, in 157 against
+* 327 CPU-seconds for both runs.
 *
 * Load design (lval, cser): the quads are current sources into the collector node. A shunt
 * 350 pH (Q = 10: 530 ohm parallel loss) resonates the collector capacitance (4 quad collectors,
@@ -20,9 +27,10 @@ core_cg -- conversion gain, emitter-node bias and quad Vcb of the I/Q core with 
 * but there the collectors swing +-0.94 V at IF -10 dBm and the quads' Vcb peaks at 1.66 V (limit
 * 1.6 V, design target 1.2 V). 350 pH / 100 fF trades those 3 dB for a third of the swing.
 *
-* Figures: cg_db, lo_bin_a_dbc, lo_bin_b_dbc, e_star_v (the mean emitter-node voltage farthest from
-* 0.5 V), dac_headroom_v (vdd minus the highest mean e*), vcb_max_v (peak collector-base voltage
-* of any quad device, IF -10 dBm), from benches/post_core_cg.py.
+* Figures (benches/post_core_cg.py): cg_db, lo_dbc, e_star_v (the mean emitter-node voltage
+* farthest from 0.5 V), dac_headroom_v (vdd minus the highest mean e*), vcb_max_v (peak
+* collector-base voltage of any quad device), mos_vds_max_v, mos_vgs_max_v, mos_vgd_max_v and
+* mos_v_max_v (the largest of the three) over every sg13_lv device of the core and both DACs.
 
 .include ../cells/bias.spice
 .include ../cells/lo_buf.spice
@@ -164,11 +172,13 @@ alterparam q_pn = $&s_q_pn
 alterparam q_cp = $&s_q_cp
 alterparam q_cn = $&s_q_cn
 reset
+* reltol 1e-3 for the transients (after reset, which restores the configuration's options)
+option reltol=1e-3
 * run 1: IF -30 dBm
 save outp outn eip ein eqp eqn i(vcc) i(vdd)
-tran 0.5p 28n 0 1p
+tran 0.5p 11n 0 1p
 write core_cg_m30.raw outp outn eip ein eqp eqn i(vcc) i(vdd)
-* run 2: IF -10 dBm, collector and base nodes of the quads (one IF period after 4 ns)
+* run 2: IF -10 dBm: every node, for the quads' Vcb and the MOS terminal voltages
 setplot ac1
 alterparam i_gp = $&t_i_gp
 alterparam i_gn = $&t_i_gn
@@ -188,8 +198,9 @@ alterparam q_cp = $&t_q_cp
 alterparam q_cn = $&t_q_cn
 alterparam ifamp = 0.283
 reset
-save rfp rfn bi_p bi_n bq_p bq_n
-tran 0.5p 18n 0 1p
-write core_cg_m10.raw rfp rfn bi_p bi_n bq_p bq_n
+option reltol=1e-3
+save all
+tran 0.5p 3.5n 0 1p
+write core_cg_m10.raw
 .endc
 .end

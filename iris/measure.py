@@ -65,6 +65,26 @@ def upconversion(t, v, f_if, if_dbm, t0, t1, f_spur=250e6, f_lo=F_LO):
     }
 
 
+def conversion(t, v, f_if, if_dbm, t0, t1, f_lo=F_LO, harmonics=3, orders=3):
+    """Conversion gain over a window of one IF period (or a few), by a least-squares fit of the
+    known tones: f_LO + k f_IF (|k| <= orders) and the same around each LO harmonic up to
+    `harmonics`. Used where the window is too short for the demodulated FFT's grid (10 ns: the
+    wanted sideband is on the 100 MHz grid, but 2 f_LO x 10 ns is not whole).
+    Returns sideband_dbm, cg_db, lo_dbc and image_dbc."""
+    freqs = sorted({h * f_lo + k * f_if for h in range(1, harmonics + 1) for k in range(-orders, orders + 1)})
+    found = spectrum.fit(t, v, freqs, t0, t1)
+    wanted = found[f_lo + f_if]
+    if abs(wanted) == 0:
+        raise spectrum.SpectrumError("no wanted sideband at all")
+    sideband_dbm = spectrum.dbm(wanted, LOAD_OHMS)
+    return {
+        "sideband_dbm": sideband_dbm,
+        "cg_db": sideband_dbm - if_dbm,
+        "lo_dbc": spectrum.db(found[f_lo] / wanted),
+        "image_dbc": spectrum.db(found[f_lo - f_if] / wanted),
+    }
+
+
 def mean_power_mw(t, currents_and_volts, t0, t1):
     """Mean power drawn from supplies over [t0, t1], mW: sum of v * i where i flows out of the
     source's positive terminal (ngspice gives i(vsource) into it, so pass -i)."""

@@ -62,3 +62,22 @@ def test_missing_vector_fails(tmp_path):
     path.write_text(text)
     with pytest.raises(spectrum.SpectrumError, match="outn"):
         measure.record(path)
+
+
+def test_conversion_on_a_short_window():
+    # 10 ns: one IF period; 2 f_LO x 10 ns = 482.5 is not whole, and a third LO harmonic is present
+    t, v = load_voltage(-12.0, -45.0, -80.0, -80.0, image_dbc=-50.0, t_end=12e-9, dt=0.2e-12)
+    a = math.sqrt(2 * measure.LOAD_OHMS * 1e-3 * 10 ** (-12 / 10))
+    v = v + 0.3 * a * np.cos(2 * math.pi * (3 * F_LO + 100e6) * t + 0.2)
+    got = measure.conversion(t, v, 100e6, -20.0, 1e-9, 11e-9)
+    assert got["cg_db"] == pytest.approx(8.0, abs=0.01)
+    assert got["lo_dbc"] == pytest.approx(-45.0, abs=0.1)
+    assert got["image_dbc"] == pytest.approx(-50.0, abs=0.1)
+
+
+def test_conversion_finds_the_wanted_side():
+    # the tone on the wrong side (LO - IF) is not read as the wanted sideband
+    t, v = load_voltage(-12.0, -45.0, -80.0, -80.0, image_dbc=+20.0, t_end=12e-9, dt=0.2e-12)
+    got = measure.conversion(t, v, 100e6, -20.0, 1e-9, 11e-9)
+    assert got["cg_db"] == pytest.approx(8.0, abs=0.01)
+    assert got["image_dbc"] == pytest.approx(20.0, abs=0.1)
