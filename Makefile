@@ -4,6 +4,11 @@
 #   make test    what CI runs: unit tests, the logic's build, and `signoff run` on every configuration
 #   make gmid    gm/ID sizing tables from the kit's models (build/gmid/)
 #
+# Longer runs outside CI, their results committed under runs/ (failures too):
+#   make crossings          each block's shortest bench at the crossings of the ranges (runs/crossings.md)
+#   make mismatch-corners   the mismatch rows at slow_cold and fast_hot (runs/mismatch_corners.txt)
+#   make r3-codes           the whole circuit at fast_hot with codes +60 / -60 loaded (runs/r3_codes.txt)
+#
 # Every ngspice run is single-threaded (signoff sets num_threads=1).
 
 SHELL := /bin/bash
@@ -11,7 +16,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all deps top test unit rtl gmid signoff clean logic-bench flow
+.PHONY: all deps top test unit rtl gmid signoff clean logic-bench flow crossings mismatch-corners r3-codes
 
 all: test
 
@@ -46,6 +51,21 @@ gmid: deps
 
 top: deps rtl
 	signoff sim signoff/iris_upmix.toml top --corner tt
+
+crossings: deps rtl
+	$(PYTHON) tools/crossings.py -j 2
+
+# Written by this target: signoff's own output of the mismatch rows' benches at the two other corners.
+mismatch-corners: deps rtl
+	@mkdir -p runs
+	signoff sim signoff/iris_upmix.toml core_offset cmp_offset --corner slow_cold,fast_hot --samples 10 -j 2 \
+	  --out build/mismatch_corners 2>&1 | tee runs/mismatch_corners.txt
+
+# Written by this target: design review R3, the whole circuit with codes near both ends of the range.
+r3-codes: deps rtl
+	@mkdir -p runs
+	signoff sim signoff/iris_upmix.toml top --corner fast_hot --at code_i=60 --at code_q=-60 \
+	  --out build/r3_codes 2>&1 | tee runs/r3_codes.txt
 
 unit: deps
 	$(PYTHON) -m pytest -q tests

@@ -4,6 +4,9 @@ detstep -- detector and comparator preamp: settling of a 28-LSB step of LO-frequ
 * differential EMF per axis, 75 ohm per leg (150 ohm differential), quadrature: about 0.35 Vpp at the
 * gates, what lo_rep delivers in det_axis at tt.
 * The comparator is idle (clk and az low) and loads the detector as in operation.
+* Run: 60 ns at reltol 1e-3 and a 1 ps largest step, the settled value over 55..60 ns (14 tau_det
+* after the step). Against 75 ns at 1e-4 and 0.5 ps (settled over 70..75 ns), at tt: residue
+* 0.0047 / 0.0035 LSB, tau_det 3.44 / 3.46 ns, in 220 against 476 CPU-seconds.
 * Prints: det_tau_ns (detector output, 63 % of the settled step), step_residue_lsb (preamp output at
 * t0 + 28 ns, the strobe of the first decision, against the settled value, in LSB), det_gain (V of
 * DC output per V of rf amplitude, from the settled step).
@@ -37,13 +40,14 @@ xcq vdd 0 oqp oqn 0 0 cpq cnq ibc2 comparator
 .option method=gear reltol=1e-4
 .control
 save v(oip) v(oin) v(oqp) v(oqn) v(xci.pop) v(xci.pon)
-tran 0.5p 75n 0 0.5p
+option reltol=1e-3
+tran 0.5p 60n 0 1p
 let ddet = v(oip)-v(oin)
 let dpre = v(xci.pop)-v(xci.pon)
 meas tran det0 avg ddet from=3n to=5n
 meas tran pre0 avg dpre from=3n to=5n
-meas tran detend avg ddet from=70n to=75n
-meas tran preend avg dpre from=70n to=75n
+meas tran detend avg ddet from=55n to=60n
+meas tran preend avg dpre from=55n to=60n
 meas tran pre28 avg dpre from=32.9n to=33.1n
 let det63 = det0 + 0.632*(detend-det0)
 meas tran t63 when ddet=det63 cross=1

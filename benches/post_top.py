@@ -4,7 +4,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from iris import measure, raw  # noqa: E402
+from iris import measure, raw, spectrum  # noqa: E402
 
 T0, T1 = 2e-9, 22e-9
 IF_DBM = measure.available_dbm(0.0894)
@@ -24,6 +24,15 @@ def main():
     print(f"lo_bin_b_dbc = {figures['lo_bin_b_dbc']:.2f}")
     print(f"lo_halves_db = {abs(figures['lo_bin_a_dbc'] - figures['lo_bin_b_dbc']):.2f}")
     print(f"image_dbc = {figures['image_dbc']:.2f}")
+    means = {}
+    for node in ("eip", "ein", "eqp", "eqn"):
+        key = f"v(xdut.{node})"
+        if key not in data:
+            raise SystemExit(f"{path}: no vector {key}")
+        means[node] = spectrum.fourier(t, data[key], 0, T0, T1).real
+    worst = max(means, key=lambda n: abs(means[n] - 0.5))
+    print(f"e_star_v = {means[worst]:.4f}")
+    print(f"dac_headroom_v = {float(os.environ['SIGNOFF_VDD']) - max(means.values()):.4f}")
     print(f"sideband_dbm = {figures['sideband_dbm']:.2f}")
 
 

@@ -15,6 +15,7 @@ top -- the whole iris_upmix on transistors: up-conversion, ripple spur, power, L
 *   cg_db      wanted sideband into 100 ohm over one IF channel's available power (-20 dBm)
 *   spur_dbc   larger of LO +- 250 MHz, relative to the wanted sideband
 *   power_mw   mean power drawn from vcc and vdd over the window
+*   e_star_v, dac_headroom_v   the mean emitter node farthest from 0.5 V; vdd less the highest
 *   leak0_dbc  the LO bin with code 0 loaded (not the calibrated leakage), and its two halves
 *              lo_bin_a_dbc / lo_bin_b_dbc (must agree within 0.5 dB)
 .include ../cells/iris_upmix.spice
@@ -38,10 +39,41 @@ xbclk clk clk_src vdd 0 sg13g2_buf_2
 vhi hi 0 {vdd}
 xtie_rst rst_n hi vdd 0 sg13g2_buf_1
 xtie_len load_en hi vdd 0 sg13g2_buf_1
-xtie_lo lo0 0 vdd 0 sg13g2_buf_1
+* trim codes for load_en (two's complement, bit k of code + 128): 0 and 0 unless the run sets
+* code_i and code_q (design review R3: codes +-60 with `--at code_i=60 --at code_q=-60`)
+.param code_i=0 code_q=0
+.func bitof(c, k) {floor((c + 128)/pwr(2, k)) - 2*floor((c + 128)/pwr(2, k + 1))}
+vli6 sli6 0 {vdd*bitof(code_i, 6)}
+vli5 sli5 0 {vdd*bitof(code_i, 5)}
+vli4 sli4 0 {vdd*bitof(code_i, 4)}
+vli3 sli3 0 {vdd*bitof(code_i, 3)}
+vli2 sli2 0 {vdd*bitof(code_i, 2)}
+vli1 sli1 0 {vdd*bitof(code_i, 1)}
+vli0 sli0 0 {vdd*bitof(code_i, 0)}
+vlq6 slq6 0 {vdd*bitof(code_q, 6)}
+vlq5 slq5 0 {vdd*bitof(code_q, 5)}
+vlq4 slq4 0 {vdd*bitof(code_q, 4)}
+vlq3 slq3 0 {vdd*bitof(code_q, 3)}
+vlq2 slq2 0 {vdd*bitof(code_q, 2)}
+vlq1 slq1 0 {vdd*bitof(code_q, 1)}
+vlq0 slq0 0 {vdd*bitof(code_q, 0)}
+xtli6 li6 sli6 vdd 0 sg13g2_buf_1
+xtli5 li5 sli5 vdd 0 sg13g2_buf_1
+xtli4 li4 sli4 vdd 0 sg13g2_buf_1
+xtli3 li3 sli3 vdd 0 sg13g2_buf_1
+xtli2 li2 sli2 vdd 0 sg13g2_buf_1
+xtli1 li1 sli1 vdd 0 sg13g2_buf_1
+xtli0 li0 sli0 vdd 0 sg13g2_buf_1
+xtlq6 lq6 slq6 vdd 0 sg13g2_buf_1
+xtlq5 lq5 slq5 vdd 0 sg13g2_buf_1
+xtlq4 lq4 slq4 vdd 0 sg13g2_buf_1
+xtlq3 lq3 slq3 vdd 0 sg13g2_buf_1
+xtlq2 lq2 slq2 vdd 0 sg13g2_buf_1
+xtlq1 lq1 slq1 vdd 0 sg13g2_buf_1
+xtlq0 lq0 slq0 vdd 0 sg13g2_buf_1
 
 xdut vcc vdd 0 lo_ip lo_in lo_qp lo_qn if_ip if_in if_qp if_qn rf_p rf_n clk rst_n
-+ load_en lo0 lo0 lo0 lo0 lo0 lo0 lo0 lo0 lo0 lo0 lo0 lo0 lo0 lo0
++ load_en li6 li5 li4 li3 li2 li1 li0 lq6 lq5 lq4 lq3 lq2 lq1 lq0
 + cal_done ci6 ci5 ci4 ci3 ci2 ci1 ci0 cq6 cq5 cq4 cq3 cq2 cq1 cq0 iris_upmix
 
 * load: L-match per side into 50 ohm (100 ohm differential)
@@ -49,10 +81,10 @@ xlp rf_p vcc 0 outp rf_load_side lval={lval} cser={cser}
 xln rf_n vcc 0 outn rf_load_side lval={lval} cser={cser}
 
 .control
-save v(outp) v(outn) i(vcc) i(vdd) v(vdd) v(vcc)
+save v(outp) v(outn) i(vcc) i(vdd) v(vdd) v(vcc) v(xdut.eip) v(xdut.ein) v(xdut.eqp) v(xdut.eqn)
 * reltol 1e-3 here (the configuration sets 1e-4 for the blocks): half the time points of the
 * 1e-4 run on this 24 GHz circuit (4756 against 10625 points in 3 ns, 100 s against 194 s at tt)
 option reltol=1e-3
 tran 0.5p 22n 0 1p
-write top.raw v(outp) v(outn) i(vcc) i(vdd) v(vdd) v(vcc)
+write top.raw v(outp) v(outn) i(vcc) i(vdd) v(vdd) v(vcc) v(xdut.eip) v(xdut.ein) v(xdut.eqp) v(xdut.eqn)
 .endc
