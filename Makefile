@@ -58,13 +58,13 @@ crossings: deps rtl
 # Written by this target: signoff's own output of the mismatch rows' benches at the two other corners.
 mismatch-corners: deps rtl
 	@mkdir -p runs
-	signoff sim signoff/iris_upmix.toml core_offset cmp_offset --corner slow_cold,fast_hot --samples 10 -j 2 \
+	set -o pipefail; signoff sim signoff/iris_upmix.toml core_offset cmp_offset --corner slow_cold,fast_hot --samples 10 -j 2 \
 	  --out build/mismatch_corners 2>&1 | tee runs/mismatch_corners.txt
 
 # Written by this target: design review R3, the whole circuit with codes near both ends of the range.
 r3-codes: deps rtl
 	@mkdir -p runs
-	signoff sim signoff/iris_upmix.toml top --corner fast_hot --at code_i=60 --at code_q=-60 \
+	set -o pipefail; signoff sim signoff/iris_upmix.toml top --corner fast_hot --at code_i=60 --at code_q=-60 \
 	  --out build/r3_codes 2>&1 | tee runs/r3_codes.txt
 
 unit: deps
