@@ -8,6 +8,7 @@
 #   make crossings          each block's shortest bench at the crossings of the ranges (runs/crossings.md)
 #   make mismatch-corners   the mismatch rows at slow_cold and fast_hot (runs/mismatch_corners.txt)
 #   make r3-codes           the whole circuit at fast_hot with codes +60 / -60 loaded (runs/r3_codes.txt)
+#   make r5-unmute          the LO's return after the mute, at slow_cold (runs/r5_unmute.txt)
 #
 # Every ngspice run is single-threaded (signoff sets num_threads=1).
 
@@ -16,7 +17,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all deps top test unit rtl gmid signoff clean logic-bench flow crossings mismatch-corners r3-codes
+.PHONY: all deps top test unit rtl gmid signoff clean logic-bench flow crossings mismatch-corners r3-codes r5-unmute
 
 all: test
 
@@ -66,6 +67,12 @@ r3-codes: deps rtl
 	@mkdir -p runs
 	set -o pipefail; signoff sim signoff/iris_upmix.toml top --corner fast_hot --at code_i=60 --at code_q=-60 \
 	  --out build/r3_codes 2>&1 | tee runs/r3_codes.txt
+
+# Written by this target: design review R5, the mute bench with en rising again at 5.24 ns.
+r5-unmute: deps
+	@mkdir -p runs
+	set -o pipefail; signoff sim signoff/iris_upmix.toml mute --corner slow_cold --at mute_ns=3 --at t_end=8n \
+	  --out build/r5_unmute 2>&1 | tee runs/r5_unmute.txt
 
 unit: deps
 	$(PYTHON) -m pytest -q tests

@@ -7,12 +7,16 @@ mute -- LO left at rf+- with the core muted, a near-full-range offset on both ax
 * as the logic drives lo_buf's en in the top netlist.
 * Offset: the DACs hold +60 LSB on I and -60 LSB on Q (15 mV IF-referred on each axis, the end of
 * the trim range), which the muted core converts as it would a core offset of that size.
-* Sequence: unmuted from the operating point; en falls at 2.2 ns (the logic's mute).
+* Sequence: unmuted from the operating point; en falls at 2.2 ns (the logic's mute). The run
+* outside CI for design review R5 (`make r5-unmute`) sets mute_ns and t_end so that en rises
+* again (the logic's unmute) and the LO's return is followed.
 * Figures (benches/post_mute.py), LO bin of the differential load voltage over whole LO periods:
 *   lo_on_mv     unmuted, 24 LO periods from 1.0 ns
 *   lo_off_mv    muted, 24 LO periods from 4.0 ns
 *   mute_conv_db lo_off over lo_on (design review T4: a full-range offset must leave at most 0.5 LSB
 *                after the search, which nulls to what auto-zero stored while muted: <= -42 dB)
+*   unmute_ns    (only when en rises again) time from en rising until the LO bin of every later
+*                12-period window stays within 1% of the last one's (0.25 LSB of a 25-LSB offset)
 .include ../cells/bias.spice
 .include ../cells/lo_buf.spice
 .include ../cells/lo_rep.spice
@@ -50,7 +54,9 @@ xw_rq_p rq_p 0 cparasitic c=8f
 xw_rq_n rq_n 0 cparasitic c=8f
 
 * ---- mute: the logic's mute through the top netlist's kit inverter (en high = on) -------------
-vmute mute_src 0 pwl(0 0 2.2n 0 2.24n {vdd})
+.param mute_ns=1000 t_end=5.1n
+.csparam t_end={t_end}
+vmute mute_src 0 pulse(0 {vdd} 2.2n 40p 40p {mute_ns*1n} 10u)
 xinvm lo_en mute_src vdd 0 sg13g2_inv_1
 
 * ---- IF off: pads terminated in 50 ohm per leg (the generators at zero amplitude) ------------
@@ -79,7 +85,7 @@ xln rfn vcc 0 outn rf_load_side lval={lval} cser={cser}
 
 .control
 save outp outn lo_en
-tran 0.5p 5.1n 0 1p
+tran 0.5p $&t_end 0 1p
 write mute.raw outp outn lo_en
 .endc
 .end

@@ -93,3 +93,39 @@ def mean_power_mw(t, currents_and_volts, t0, t1):
         p = np.asarray(i) * np.asarray(v)
         total += spectrum.fourier(t, p, 0, t0, t1).real
     return total * 1e3
+
+
+def first_rise(t, x, level, after=0.0):
+    """The first time after `after` at which x rises through level (linear between points), or None."""
+    t = np.asarray(t, dtype=float)
+    x = np.asarray(x, dtype=float)
+    for k in range(1, len(t)):
+        if t[k] > after and x[k - 1] < level <= x[k]:
+            return float(t[k - 1] + (level - x[k - 1]) * (t[k] - t[k - 1]) / (x[k] - x[k - 1]))
+    return None
+
+
+def lo_settle_time(t, v, t0, periods=12, tol=0.01, f_lo=F_LO):
+    """Time from t0 after which the LO bin of every window of `periods` LO periods (slid by one
+    period) stays within tol of the last whole window's. Fails if the record is too short to tell,
+    or if the bin is still moving near its end."""
+    span = periods / f_lo
+    starts = []
+    s = t0
+    while s + span <= t[-1] + 1e-18:
+        starts.append(s)
+        s += 1 / f_lo
+    if len(starts) < 2 * periods:
+        raise spectrum.SpectrumError("the record after t0 is too short to judge settling")
+    bins = [abs(spectrum.fourier(t, v, f_lo, a, a + span)) for a in starts]
+    final = bins[-1]
+    if final == 0:
+        raise spectrum.SpectrumError("no LO at the end of the record")
+    settled = len(bins)
+    for k in range(len(bins) - 1, -1, -1):
+        if abs(bins[k] - final) > tol * final:
+            break
+        settled = k
+    if settled >= len(bins) - periods:
+        raise spectrum.SpectrumError("the LO bin did not settle within the record")
+    return starts[settled] - t0

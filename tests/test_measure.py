@@ -81,3 +81,32 @@ def test_conversion_finds_the_wanted_side():
     got = measure.conversion(t, v, 100e6, -20.0, 1e-9, 11e-9)
     assert got["cg_db"] == pytest.approx(8.0, abs=0.01)
     assert got["image_dbc"] == pytest.approx(20.0, abs=0.1)
+
+
+def test_first_rise():
+    t = np.linspace(0, 10e-9, 1001)
+    x = np.where((t > 2e-9) & (t < 5e-9), 0.0, 1.2)      # high, low from 2 to 5 ns, high again
+    assert measure.first_rise(t, x, 0.6, after=2.5e-9) == pytest.approx(5e-9, abs=2e-11)
+    assert measure.first_rise(t, x, 0.6, after=6e-9) is None
+
+
+def test_lo_settle_time_known_tau():
+    # LO envelope returning as 1 - exp(-(t - 1 ns)/0.2 ns): within 1% after 0.2 ns x ln(100) = 0.92 ns
+    t = np.arange(0, 6e-9, 0.2e-12)
+    env = np.where(t > 1e-9, 1 - np.exp(-(t - 1e-9) / 0.2e-9), 0.0)
+    v = 0.01 * env * np.cos(2 * math.pi * F_LO * t)
+    got = measure.lo_settle_time(t, v, 1e-9)
+    # a 12-period window (0.5 ns) ending past the 1% point: the window start settles ~0.5 ns earlier
+    assert 0.3e-9 < got < 1.0e-9
+    slower = measure.lo_settle_time(t, 0.01 * np.where(t > 1e-9, 1 - np.exp(-(t - 1e-9) / 0.4e-9), 0.0)
+                                    * np.cos(2 * math.pi * F_LO * t), 1e-9)
+    assert slower > got + 0.5e-9
+
+
+def test_lo_settle_time_fails_when_unsettled_or_short():
+    t = np.arange(0, 3e-9, 0.2e-12)
+    v = (t / 3e-9) * np.cos(2 * math.pi * F_LO * t)          # still ramping at the end
+    with pytest.raises(spectrum.SpectrumError):
+        measure.lo_settle_time(t, v, 0.5e-9)
+    with pytest.raises(spectrum.SpectrumError):
+        measure.lo_settle_time(t, v, 2.5e-9)                  # too short after t0
