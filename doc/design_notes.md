@@ -224,3 +224,25 @@ from `cmp_offset` (fixed-seed mismatch samples, schematic).
 - **The logic's slow-corner setup missed by 37 ps (flow).** Cause: the comparator bit fed an add-and-
   saturate chain of about 11 gate levels into the code registers. Fix: both candidates of each step
   are registered every cycle and the comparator only selects one (+0.221 ns slow, +0.076 ns fast).
+- **CI past its budget on a second machine (every 24 GHz bench).** Cause: windows longer than their
+  figures needed (core_cg 28 ns + 18 ns, top 28 ns) at 0.3-0.6 CPU-minutes per ns under a full
+  machine. Fix: core_cg's conversion gain from a least-squares fit over one IF period (1..11 ns; the
+  gain of 10 ns windows starting at 0.5 and 8 ns agreed within 0.003 dB at tt), its Vcb and device
+  voltages over 1..3.5 ns around the Q channel's peak, both at reltol 1e-3 (cg_db 9.350 against
+  9.326 at 1e-4, 157 against 327 CPU-seconds); top on 2..22 ns; detstep 60 ns at reltol 1e-3.
+- **A `.option` in the control section was undone by `reset` (core_cg).** Cause: `reset` reloads the
+  circuit with the configuration's options, so reltol 1e-3 set before the operating point never
+  reached the transients (the figures equalled the 1e-4 run's to the last digit). Fix: the control
+  command `option reltol=1e-3` after each `reset`, checked by the figures and the time of the run.
+- **Open: top steps at 0.57 ps where the same blocks without the logic step at 1 ps.** Measured on
+  3 ns of top at tt: 4,787 time points with the calibration logic in d_cosim, whatever else was
+  quietened (ripple, IF, clock, comparators), and 3,025 points (82 against 130 CPU-seconds) with the
+  logic's outputs tied instead; a coarser Icarus time precision changed nothing. The logic stays in
+  the whole-circuit bench, so top costs about 20 CPU-minutes a corner on a loaded machine.
+- **The detector axis moves with reltol (det_axis).** At tt, reltol 1e-3 with a 1 ps step gave
+  1.67 degrees of rotation against 0.29 at 1e-4 with 0.5 ps (0.16 ps of the LO period): the axis
+  bench keeps 1e-4 and 0.5 ps, 10 CPU-minutes a run, and its mismatch run stays outside CI.
+- **The core's code-zero offset spreads 17 LSB (sigma) over mismatch (core_offset, tt).** Ten fixed
+  seeds gave -33.5..+18.4 LSB on I and -18.1..+24.5 LSB on Q (worst 33.5 LSB, 8.4 mV), the leakage
+  before trim up to 16.5 mV at the load (-18.6 dBc at -20 dBm IF). The trim range (-64..+63 LSB)
+  holds the worst sample with 47% to spare; the row holds it to 50 LSB (25% to spare).
