@@ -3,6 +3,7 @@
 #   make top     the main job: the whole circuit on transistors at the typical corner, printing its figures
 #   make test    what CI runs: unit tests, the logic's build, and `signoff run` on every configuration
 #   make gmid    gm/ID sizing tables from the kit's models (build/gmid/)
+#   make layout  the drawn I and Q core: build/gds/core.gds and doc/core_layout.png
 #
 # Every ngspice run is single-threaded (signoff sets num_threads=1).
 
@@ -11,7 +12,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all deps top test unit rtl gmid signoff clean logic-bench flow
+.PHONY: all deps top test unit rtl gmid signoff clean logic-bench flow layout
 
 all: test
 
@@ -39,6 +40,12 @@ logic-bench: build/rtl/iris_cal.vvp
 flow:
 	bash flow/run_flow.sh
 
+# The I and Q core's layout (gdstk; the kit's npn13G2 cell and its PCells through KLayout's Python in
+# $$PYTHON_EXE, one PCell a process) and its picture for the docs.
+layout: deps
+	@test -n "$$PYTHON_EXE" || { echo "PYTHON_EXE (KLayout's Python) is not set" >&2; exit 1; }
+	$(PYTHON) layout/core.py --png doc/core_layout.png
+
 gmid: deps
 	$(PYTHON) tools/gmid.py --corner tt
 	$(PYTHON) tools/gmid.py --corner ss --temp -40
@@ -52,7 +59,7 @@ unit: deps
 
 # signoff run on every configuration; SIGNOFF OPEN (exit 0) is the expected verdict while
 # signoff/pending lists rows; FAIL or ERROR stops CI.
-signoff: deps rtl
+signoff: deps rtl layout
 	@echo "== signoff/pending (not met yet, or not built yet):"; cat signoff/pending; echo
 	@set -e; for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config; done
 

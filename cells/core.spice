@@ -53,11 +53,6 @@ xmain ein ain vcc vcc sg13_lv_pmos w=112u l=0.13u ng=56 as={112u*0.34u} ad={112u
 * 3 uA of base current drops 6 mV.
 xrbip loip bb vss rppd w=1u l=7u
 xrbin loin bb vss rppd w=1u l=7u
-* wire loads (estimates until drawn): emitter nodes, bases, collectors
-xwei1 eip vss cparasitic c=10f
-xwei2 ein vss cparasitic c=10f
-xwbi1 loip vss cparasitic c=5f
-xwbi2 loin vss cparasitic c=5f
 
 * ---- Q cell (copy of the I cell) ----------------------------------------------------------------
 xqq1 rfp loqp eqp vss npn13G2 Nx=1
@@ -70,14 +65,6 @@ xmaqp eqp aqp vcc vcc sg13_lv_pmos w=112u l=0.13u ng=56 as={112u*0.34u} ad={112u
 xmaqn eqn aqn vcc vcc sg13_lv_pmos w=112u l=0.13u ng=56 as={112u*0.34u} ad={112u*0.34u} ps={2*(112u+56*0.34u)} pd={2*(112u+56*0.34u)}
 xrbqp loqp bb vss rppd w=1u l=7u
 xrbqn loqn bb vss rppd w=1u l=7u
-xweq1 eqp vss cparasitic c=10f
-xweq2 eqn vss cparasitic c=10f
-xwbq1 loqp vss cparasitic c=5f
-xwbq2 loqn vss cparasitic c=5f
-
-* collectors: summing wires of both cells
-xwc1 rfp vss cparasitic c=10f
-xwc2 rfn vss cparasitic c=10f
 
 * ---- Vbe-replica base bias ----------------------------------------------------------------------
 * nx = vcc * rdb/(rda+rdb) plus the replica current through the divider's 0.9 kOhm Thevenin
