@@ -132,10 +132,11 @@ def npn_terminals(cell, x, y):
     """Metal2 on the npn13G2's collector strip (top, Metal1 y 1.01..1.25), base strip (bottom,
     -1.26..-1.02) and emitter (the cell's own Via1 array under its Metal2 pin shape, which is
     covered here); the pads keep 0.26 um from the emitter's Metal2."""
-    for dx in (-0.25, 0.25):
+    for dx in (-0.72, -0.24, 0.24, 0.72):            # four Via1 for the collector current
         box(cell, VIA[1], x + dx, y + 1.13, VIA_A, VIA_A)
+    for dx in (-0.25, 0.25):
         box(cell, VIA[1], x + dx, y - 1.14, VIA_A, VIA_A)
-    box(cell, METAL[2], x, y + 1.13, 1.0, 0.2)
+    box(cell, METAL[2], x, y + 1.13, 1.76, 0.2)
     box(cell, METAL[2], x, y - 1.14, 1.0, 0.2)
     rect(cell, METAL[2], x - 0.745, y - 0.78, x + 0.745, y + 0.78)
 
@@ -200,7 +201,7 @@ def mixer_cell(npn, nmos, pmos, rb):
         place(c, npn, x, 0.0)
         npn_terminals(c, x, 0.0)
     for x in (xs[0], xs[5]):                                 # dummies: C, B and E on one Metal2
-        rect(c, METAL[2], x - 0.5, -1.24, x + 0.5, 1.23)
+        rect(c, METAL[2], x - 0.88, -1.24, x + 0.88, 1.23)
     # collectors up to the rf buses; rfp: q1, q4 (outer), rfn: q2, q3 (inner)
     for name, ybus in (("q1", Y_RFP), ("q4", Y_RFP), ("q2", Y_RFN), ("q3", Y_RFN)):
         vwire(c, 2, q[name], 1.03, ybus + W_RF / 2 - 0.05, 1.0)
