@@ -14,7 +14,7 @@ Floor plan (um; the rf+- axis is x = 0, the Q cell is the I cell mirrored about 
                    nets), e+ on the outer half, e- on the inner half (each half the mirror of the
                    other), lo+ and lo- alternating; D: dummies, C, B and E tied together
     y  -5 .. -7    lo+, lo- buses (Metal3); the base resistors rb at the outer end
-    y  -9          e+ / e- bus (Metal3), one track, each half under its own pair
+    y -10          e+ / e- bus (Metal3), one track, each half under its own pair
     y -12 .. -28   the transconductor (NMOS) and the aux (PMOS, AUX_ROWS rows in parallel) of each
                    half, centred under it; each half's e node runs down a Metal4 spine to their drains;
                    sources on Metal1 to their tap strips (vss, vcc), which run across the whole core
@@ -49,7 +49,7 @@ Y_RFN, Y_RFP = 5.25, 7.55       # bus centres; width W_RF
 W_RF = 1.5
 Y_LOP, Y_LON = -5.0, -6.8       # lo+ / lo- bus centres; width W_LO
 W_LO = 1.0
-Y_E, W_E = -8.9, 1.2            # e bus
+Y_E, W_E = -10.2, 1.2           # e bus, 2.3 um below the lo- bus
 Y_NMOS = -14.0                  # bottom of the NMOS active area
 Y_PMOS = -20.0                  # bottom of the first PMOS row; rows every ROW_STEP below
 ROW_STEP = 6.0
