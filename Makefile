@@ -4,6 +4,7 @@
 #   make test    what CI runs: unit tests, the logic's build, and `signoff run` on every configuration
 #   make gmid    gm/ID sizing tables from the kit's models (build/gmid/)
 #   make layout  the drawn I and Q core: build/gds/core.gds and doc/core_layout.png
+#   make extracted  the core's extracted netlist that the configurations simulate (multi-finger MOS merged)
 #
 # Every ngspice run is single-threaded (signoff sets num_threads=1).
 
@@ -12,7 +13,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all deps top test unit rtl gmid signoff clean logic-bench flow layout
+.PHONY: all deps top test unit rtl gmid signoff clean logic-bench flow layout extracted
 
 all: test
 
@@ -46,6 +47,12 @@ layout: deps
 	@test -n "$$PYTHON_EXE" || { echo "PYTHON_EXE (KLayout's Python) is not set" >&2; exit 1; }
 	$(PYTHON) layout/core.py --png doc/core_layout.png
 
+# signoff's capacitance-only extraction of the core, then each multi-finger MOS (one device a finger
+# there) written as one device, every capacitor kept: the `extracted` netlist of both configurations.
+extracted: layout
+	signoff extract signoff/iris_core.toml core
+	$(PYTHON) layout/merge_fingers.py build/extracted/core.spice build/extracted/core_merged.spice
+
 gmid: deps
 	$(PYTHON) tools/gmid.py --corner tt
 	$(PYTHON) tools/gmid.py --corner ss --temp -40
@@ -59,7 +66,7 @@ unit: deps
 
 # signoff run on every configuration; SIGNOFF OPEN (exit 0) is the expected verdict while
 # signoff/pending lists rows; FAIL or ERROR stops CI.
-signoff: deps rtl layout
+signoff: deps rtl extracted
 	@echo "== signoff/pending (not met yet, or not built yet):"; cat signoff/pending; echo
 	@set -e; for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config; done
 
