@@ -141,9 +141,9 @@ def npn_terminals(cell, x, y):
     rect(cell, METAL[2], x - 0.745, y - 0.78, x + 0.745, y + 0.78)
 
 
-def mos(kind, w, ng, tap):
+def mos(kind, w, ng):
     """A MOS PCell (Activ 0..W x 0..finger width) with its straps: gate bar on top (Metal1),
-    drain strips to a Metal2 bar, source strips down in Metal1 to a tap strip (tap: 'p' or 'n').
+    drain strips to a Metal2 bar, source strips down in Metal1 to the tap strip drawn below it.
     Returns (cell, geometry)."""
     fw = w / ng
     cell = pcell(kind, w=f"{w:g}u", l=f"{L_MOS:g}u", ng=str(ng))
@@ -224,7 +224,6 @@ def mixer_cell(npn, nmos, pmos, rb):
     hwire(c, 3, q["q1"] - 0.5, q["q2"] + 0.5, Y_E, W_E)
     hwire(c, 3, q["q3"] - 0.5, q["q4"] + 0.5, Y_E, W_E)
     # base resistors: top contact to its lo bus (Metal2), bottom contact to bb (Metal4)
-    rb_bbox = rb.bounding_box()
     for x, ybus in ((x_rbp, Y_LOP), (x_rbn, Y_LON)):
         y0 = Y_RB_TOP - RB_L
         place(c, rb, x - RB_W / 2, y0)
@@ -234,7 +233,6 @@ def mixer_cell(npn, nmos, pmos, rb):
         stack(c, x, y0 - 0.28, 1, 4, RB_W - 0.04, 0.3)
     hwire(c, 4, x_rbn - 0.5, x_rbp + 0.5, Y_RB_TOP - RB_L - 0.28, 0.6)
     vwire(c, 4, x_rbn, Y_BB - W_BB / 2, Y_RB_TOP - RB_L, 0.8)
-    del rb_bbox
     # transconductors and aux rows, each centred under its half; drains to the Metal4 spine
     rows = [(nmos, Y_NMOS)] + [(pmos, Y_PMOS - i * ROW_STEP) for i in range(AUX_ROWS)]
     gate_pads = {"p": [], "n": []}
@@ -385,8 +383,8 @@ def ports(top, geo):
 def build():
     lib = gdstk.Library("core", unit=1e-6, precision=1e-9)
     npn, npn_deps = npn_cell()
-    nmos = mos("nmos", GM_W, GM_NG, "p")
-    pmos = mos("pmos", AUX_W / AUX_ROWS, AUX_NG // AUX_ROWS, "n")
+    nmos = mos("nmos", GM_W, GM_NG)
+    pmos = mos("pmos", AUX_W / AUX_ROWS, AUX_NG // AUX_ROWS)
     rb = pcell("rppd", w=f"{RB_W:g}u", l=f"{RB_L:g}u")
     rda = pcell("rppd", w=f"{RDA_W:g}u", l=f"{RDA_L:g}u")
     rdb = pcell("rppd", w=f"{RDB_W:g}u", l=f"{RDB_L:g}u")
