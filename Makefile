@@ -3,6 +3,8 @@
 #   make top     the main job: the whole circuit on transistors at the typical corner, printing its figures
 #   make test    what CI runs: unit tests, the logic's build, and `signoff run` on every configuration
 #   make gmid    gm/ID sizing tables from the kit's models (build/gmid/)
+#   make layout  the drawn I and Q core: build/gds/core.gds and doc/core_layout.png
+#   make extracted  the core's extracted netlist that the configurations simulate (multi-finger MOS merged)
 #
 # Longer runs outside CI, their results committed under runs/ (failures too):
 #   make crossings          each block's shortest bench at the crossings of the ranges (runs/crossings.md)
@@ -17,7 +19,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all deps top test unit rtl gmid signoff clean logic-bench flow crossings mismatch-corners r3-codes r5-unmute
+.PHONY: all deps top test unit rtl gmid signoff clean logic-bench flow layout extracted crossings mismatch-corners r3-codes r5-unmute
 
 all: test
 
@@ -45,31 +47,43 @@ logic-bench: build/rtl/iris_cal.vvp
 flow:
 	bash flow/run_flow.sh
 
+# The I and Q core's layout (gdstk; the kit's npn13G2 cell and its PCells through KLayout's Python in
+# $$PYTHON_EXE, one PCell a process) and its picture for the docs.
+layout: deps
+	@test -n "$$PYTHON_EXE" || { echo "PYTHON_EXE (KLayout's Python) is not set" >&2; exit 1; }
+	$(PYTHON) layout/core.py --png doc/core_layout.png
+
+# signoff's capacitance-only extraction of the core, then each multi-finger MOS (one device a finger
+# there) written as one device, every capacitor kept: the `extracted` netlist of both configurations.
+extracted: layout
+	signoff extract signoff/iris_core.toml core
+	$(PYTHON) layout/merge_fingers.py build/extracted/core.spice build/extracted/core_merged.spice
+
 gmid: deps
 	$(PYTHON) tools/gmid.py --corner tt
 	$(PYTHON) tools/gmid.py --corner ss --temp -40
 	$(PYTHON) tools/gmid.py --corner ff --temp 105
 
-top: deps rtl
+top: deps rtl extracted
 	signoff sim signoff/iris_upmix.toml top --corner tt
 
-crossings: deps rtl
+crossings: deps rtl extracted
 	$(PYTHON) tools/crossings.py -j 2
 
 # Written by this target: signoff's own output of the mismatch rows' benches at the two other corners.
-mismatch-corners: deps rtl
+mismatch-corners: deps rtl extracted
 	@mkdir -p runs
 	set -o pipefail; signoff sim signoff/iris_upmix.toml core_offset cmp_offset --corner slow_cold,fast_hot --samples 10 -j 2 \
 	  --out build/mismatch_corners 2>&1 | tee runs/mismatch_corners.txt
 
 # Written by this target: design review R3, the whole circuit with codes near both ends of the range.
-r3-codes: deps rtl
+r3-codes: deps rtl extracted
 	@mkdir -p runs
 	set -o pipefail; signoff sim signoff/iris_upmix.toml top --corner fast_hot --at code_i=60 --at code_q=-60 \
 	  --out build/r3_codes 2>&1 | tee runs/r3_codes.txt
 
 # Written by this target: design review R5, the mute bench with en rising again at 5.24 ns.
-r5-unmute: deps
+r5-unmute: deps extracted
 	@mkdir -p runs
 	set -o pipefail; signoff sim signoff/iris_upmix.toml mute --corner slow_cold --at mute_ns=3 --at t_end=8n \
 	  --out build/r5_unmute 2>&1 | tee runs/r5_unmute.txt
@@ -79,7 +93,7 @@ unit: deps
 
 # signoff run on every configuration; SIGNOFF OPEN (exit 0) is the expected verdict while
 # signoff/pending lists rows; FAIL or ERROR stops CI.
-signoff: deps rtl
+signoff: deps rtl extracted
 	@echo "== signoff/pending (not met yet, or not built yet):"; cat signoff/pending; echo
 	@set -e; for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config; done
 
