@@ -56,7 +56,7 @@ layout: deps
 # signoff's capacitance-only extraction of the core, then each multi-finger MOS (one device a finger
 # there) written as one device, every capacitor kept: the `extracted` netlist of both configurations.
 extracted: layout
-	signoff extract signoff/iris_core.toml core
+	signoff extract -D core_netlist= signoff/iris_core.toml core
 	$(PYTHON) layout/merge_fingers.py build/extracted/core.spice build/extracted/core_merged.spice
 
 gmid: deps
