@@ -1,15 +1,19 @@
 lo_buf bench -- LO swing at the quad bases, mute feed-through, supply current
 * Two copies side by side, one on (en = vdd) and one muted (en = 0), each from its own gen_diff
-* at 0 dBm per leg, 50 ohm, 24.125 GHz. The load stands in for the quad bases of one Gilbert
+* at 0 dBm per leg, 50 ohm, 24.125 GHz. Their ib comes from the bias block (ib_loi, ib_loq: the
+* bandgap share), so the swing over corners is the product's; the bias outputs not used here end
+* in kit resistors at their consumers' diode voltage, as in core_cg. The load stands in for the quad bases of one Gilbert
 * cell until the core lands: 4 x npn13G2 (Nx=2), two bases per output side, their emitters
 * joined in pairs at e ~ 0.5 V by a resistive tail, bases biased through 2k from a Vbe
 * replica, plus 10 fF of wiring per side.
 * gen_diff starts at a cosine peak: its 3 pF DC blocks settle with tau = 0.3 ns into the
 * terminations, so figures are taken over 4-5 ns.
-* Prints lo_vpp_diff (V), lo_mute_db (dB), icc_lobuf_ma (mA, transient average), vib_v.
+* Prints lo_vpp_diff (V), lo_mute_db (dB), icc_lobuf_ma (mA, transient average), ib_ua (the
+* bias block's ib_loi), vib_v.
 .include ../models/ind.lib
 .include lib/sources.sp
 .include ../cells/lo_buf.spice
+.include ../cells/bias.spice
 
 .param flo=24.125e9
 vcc vcc 0 {vcc}
@@ -18,9 +22,16 @@ vccm vccm 0 {vcc}
 vdd vdd 0 {vdd}
 ven_on en_on 0 {vdd}
 ven_off en_off 0 0
-* ib from the bias: 100 uA sourced into the diode inside lo_buf
-iib1 vcc ib1 100u
-iib2 vcc ib2 100u
+* ib from the bias block (the muted copy's from ib_loq); the on copy's ib through an ammeter
+xbias vcc vdd 0 ib1m ib2 ib_repi ib_repq ib_det ib_daci ib_dacq ib_cmpi ib_cmpq bias_ok bias
+vmib ib1m ib1 0
+xtri ib_repi 0 0 rppd w=1u l=35u
+xtrq ib_repq 0 0 rppd w=1u l=35u
+xtd ib_det 0 0 rppd w=1u l=35u
+xtci ib_cmpi 0 0 rppd w=1u l=19u
+xtcq ib_cmpq 0 0 rppd w=1u l=19u
+xpdi ib_daci ib_daci vdd vdd sg13_lv_pmos w=70u l=1u ng=35 as=23.8p ad=23.8p ps=163.8u pd=163.8u
+xpdq ib_dacq ib_dacq vdd vdd sg13_lv_pmos w=70u l=1u ng=35 as=23.8p ad=23.8p ps=163.8u pd=163.8u
 
 * ---- DUT on --------------------------------------------------------------------------
 xg1 lp1 ln1 gen_diff amp=0.894 f={flo}
@@ -53,7 +64,7 @@ xl2 qp2 qn2 vcc 0 quadload
 
 .option method=gear reltol=1e-4
 .control
-save v(qp1) v(qn1) v(qp2) v(qn2) i(vccb) v(ib1) v(xl1.e1) v(lp1) v(ln1) v(xb1.cp) v(xb1.cn) v(xb1.ce) v(xb1.et)
+save v(qp1) v(qn1) v(qp2) v(qn2) i(vccb) v(ib1) v(xl1.e1) v(lp1) v(ln1) v(xb1.cp) v(xb1.cn) v(xb1.ce) v(xb1.et) i(vmib)
 tran 0.5p 5n 0
 let vd_on = v(qp1)-v(qn1)
 let vd_off = v(qp2)-v(qn2)
@@ -69,16 +80,18 @@ meas tran vcb1_min min vcb1 from=4n to=5n
 meas tran vcet_min min vce_t from=4n to=5n
 meas tran icc_avg avg i(vccb) from=4n to=5n
 meas tran vib avg v(ib1) from=4n to=5n
+meas tran iib avg i(vmib) from=4n to=5n
 meas tran ve avg v(xl1.e1) from=4n to=5n
 let lo_vpp_diff = von_max - von_min
 let vpp_off = voff_max - voff_min
 let lo_mute_db = 20*log10(vpp_off/lo_vpp_diff)
 let icc_lobuf_ma = -icc_avg*1e3
 let vib_v = vib
+let ib_ua = iib*1e6
 let e_quad_v = ve
 let pair_vcb_max_v = vcb1_max
 let pair_vbc_fwd_max_v = -vcb1_min
 let tail_vce_min_v = vcet_min
-print lo_vpp_diff lo_mute_db icc_lobuf_ma vib_v e_quad_v pair_vcb_max_v pair_vbc_fwd_max_v tail_vce_min_v
+print lo_vpp_diff lo_mute_db icc_lobuf_ma ib_ua vib_v e_quad_v pair_vcb_max_v pair_vbc_fwd_max_v tail_vce_min_v
 .endc
 .end

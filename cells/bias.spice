@@ -5,17 +5,25 @@
 * I0 = Vt*ln(8)/R0 = 25 uA (tt): an npn's gm at a fixed multiple of I0 is 1/R0-referred.
 * Start-up: a divider holds an NMOS on that pulls the mirror gate down while the core is off;
 * once the core's Vbe is up, a second NMOS shorts the divider and the first is off.
-* Outputs: PMOS mirrors from vcc source 100 uA into ib_lo*, ib_rep*, ib_det (consumer npn diode,
-* ~0.95-1.1 V) and ib_cmp* (consumer NMOS diode, ~0.5 V); NMOS mirrors sink 100 uA from ib_dac*
-* (consumer PMOS diode to vdd).
+* Bandgap-referenced share (no amplifier): an npn at I0 with its Vbe held across R1 by an NMOS
+* follower gives a CTAT unit Vbe/R1; summed with PTAT units it gives currents V/R with V flat (all
+* resistors rppd, so a current times an rppd load follows only a voltage and a resistor ratio).
+* Outputs: ib_loi/q and ib_repi/q (100 uA, tt): the bandgap share, for lo_buf and lo_rep, so that
+* tail x load (the LO swing, and with it e*) holds over corners; ib_det and ib_cmp* (100 uA): PTAT
+* units, for the consumers whose gain follows gm. All sourced from vcc into the consumers' diodes
+* (npn diode ~0.95-1.1 V, NMOS diode ~0.5 V).
+* ib_daci/q: sunk from the DAC's PMOS diode (to vdd): the current difference of a replica of the
+* core's NMOS transconductor (same finger, same gate bias as if_net's replica, drains at ~0.5 V)
+* driven by +-Vs/2 about its bias, Vs a resistor ratio of the bandgap share, so the DAC's unit
+* current is gm x a fixed voltage and its IF-referred LSB a voltage (design review T3).
 * bias_ok (vdd logic): high once (a) the reference is >= ~70% of nominal, (b) vcc is above
 * ~1.58-1.60 V, and (c) an RC delay of ~150-550 ns (corners) has run since both held. (a) and (b) reach the vdd domain
 * only as NMOS gate voltages below 0.7 V, so neither rail at 0 V forward-biases a junction to the
 * other. Loss of either condition discharges the RC at once.
 *
 * Ports: vcc vdd vss, ib_loi ib_loq ib_repi ib_repq ib_det ib_daci ib_dacq ib_cmpi ib_cmpq, bias_ok
-* Supply (tt): vcc 0.86 mA (0.73 mA of it sourced into the consumers), vdd ~3 uA (bias_ok high).
-* The reference is PTAT/rppd: every output is ~0.70x at slow_cold and ~1.41x at fast_hot.
+* Supply (tt, DC): vcc about 1.9 mA (PTAT core and sense 0.1 mA, CTAT unit 0.05 mA, seven 100 uA
+* outputs, DAC reference: replica bias 0.1, step 0.2, pair 0.4, mirrors 0.25 mA), vdd ~3 uA.
 .subckt bias vcc vdd vss ib_loi ib_loq ib_repi ib_repq ib_det ib_daci ib_dacq ib_cmpi ib_cmpq bias_ok
 
 * ---- constant-gm core (vcc) ---------------------------------------------------------------
@@ -31,24 +39,103 @@ xcpg pg vcc cap_cmim w=10u l=10u          ; 150 fF: mirror gate filter (pole << 
 xrs1 vcc st vss rhigh w=0.5u l=30u        ; ~90k: divider top, st = 0.75 vcc while the core is off
 xrs2 st vss vss rhigh w=0.5u l=90u        ; ~270k: divider bottom (5 uA static); st <= 1.42 V at 1.89 V
 xms1 pg st vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; injects ~100 uA: charges the ~3 pF of mirror gates in < 100 ns
-xms2 st vb vss vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; core up (vb ~ 0.8 V): st -> 0, xms1 off
+xms2 st sv vss vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; core up (sv ~ 1 V): st -> 0, xms1 off
+* core-current sense for xms2: I0/2.5 into 100k rhigh (~1 V when up, ~0 V when off). xms2's gate
+* on vb (the first cut) let the core rest in a DC state with vb ~ 0.58 V and ~nA at slow_cold:
+* there xms2 already held st low, so the injector never turned on.
+xmst sv pg vcc vcc sg13_lv_pmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.7u pd=10.7u     ; 10 uA (tt) when the core is up
+xrst sv vss vss rhigh w=0.5u l=36u        ; ~100k (rhigh's -2300 ppm/K offsets the PTAT current)
 
-* ---- sourced outputs (vcc), 100 uA each: 4 x the unit, L = 1 um ----------------------------
+* ---- bandgap share: CTAT unit Vbe/R1 (vcc) ------------------------------------------------------
+* xqa runs at I0 from a pg unit; the follower xmf holds xqa's base at Vbe across R1 and carries
+* Vbe/R1 (+ xqa's base current) into the PMOS diode xmpc. Local loop: xqa (gain gm*R at na) and the
+* follower; na is the dominant pole (1 pF), nbg sits at ~2 kOhm. Starts with the PTAT core (na is
+* charged by xmpa as soon as pg is up).
+xmpa na pg vcc vcc sg13_lv_pmos w=12.5u l=1u ng=1 as=4.25p ad=4.25p ps=25.7u pd=25.7u   ; I0 into xqa
+xqa na nbg vss vss npn13G2 Nx=1           ; Vbe at I0, as xq1
+xmf pc na nbg vss sg13_lv_nmos w=20u l=0.5u ng=4 as=5.1p ad=4.25p ps=27.4u pd=23.4u ; follower; wide: Vgs near Vt keeps na <= 1.5 V at slow_cold
+xr1 nbg vss vss rppd w=0.5u l=60u         ; R1 ~ 32k: Vbe/R1 = 25 uA (tt)
+xcna na vss cap_cmim w=26u l=26u          ; 1 pF: dominant pole of the local loop
+xmpc pc pc vcc vcc sg13_lv_pmos w=12.5u l=1u ng=1 as=4.25p ad=4.25p ps=25.7u pd=25.7u   ; CTAT diode, 25 uA (tt)
+xcpc pc vcc cap_cmim w=10u l=10u          ; 150 fF: gate filter, as pg
+
+* ---- sourced outputs (vcc), 100 uA each (tt), L = 1 um ---------------------------------------
+* lo_buf and lo_rep: 3.5 CTAT units (gate pc) + 0.5 PTAT unit (gate pg), ~96 uA at tt. The PTAT
+* share (13%) is set by the LO swing at the quad bases over corners (lo_buf bench): I x R_load must
+* fall slightly with temperature, as the pair's switching and the peaking load's response at 24 GHz
+* improve (CTAT alone: +4.7% / -9.3% at slow_cold / fast_hot; 28% PTAT, a flat I x R_load: -7.4% /
+* +8.6%). Fingers of 12.5 um as the diodes (the kit's PMOS threshold depends on finger width);
+* the half units are single 6.25 um fingers.
 * Vsd 0.6..1.4 V (npn diode at ~1 V, NMOS diode at 0.5 V): saturated, and <= 1.5 V at fast_hot.
-xmo1 ib_loi  pg vcc vcc sg13_lv_pmos w=50u l=1u ng=4 as=10.6p ad=8.5p ps=57u pd=54u  ; lo_buf I
-xmo2 ib_loq  pg vcc vcc sg13_lv_pmos w=50u l=1u ng=4 as=10.6p ad=8.5p ps=57u pd=54u  ; lo_buf Q
-xmo3 ib_repi pg vcc vcc sg13_lv_pmos w=50u l=1u ng=4 as=10.6p ad=8.5p ps=57u pd=54u  ; lo_rep I
-xmo4 ib_repq pg vcc vcc sg13_lv_pmos w=50u l=1u ng=4 as=10.6p ad=8.5p ps=57u pd=54u  ; lo_rep Q
+xmo1c ib_loi pc vcc vcc sg13_lv_pmos w=37.5u l=1u ng=3 as=8.5p ad=8.5p ps=44.4u pd=44.4u  ; lo_buf I: 3 CTAT units
+xmo1h ib_loi pc vcc vcc sg13_lv_pmos w=6.25u l=1u ng=1 as=2.13p ad=2.13p ps=13.2u pd=13.2u  ; half CTAT unit
+xmo1p ib_loi pg vcc vcc sg13_lv_pmos w=6.25u l=1u ng=1 as=2.13p ad=2.13p ps=13.2u pd=13.2u  ; half PTAT unit
+xmo2c ib_loq pc vcc vcc sg13_lv_pmos w=37.5u l=1u ng=3 as=8.5p ad=8.5p ps=44.4u pd=44.4u  ; lo_buf Q: 3 CTAT units
+xmo2h ib_loq pc vcc vcc sg13_lv_pmos w=6.25u l=1u ng=1 as=2.13p ad=2.13p ps=13.2u pd=13.2u  ; half CTAT unit
+xmo2p ib_loq pg vcc vcc sg13_lv_pmos w=6.25u l=1u ng=1 as=2.13p ad=2.13p ps=13.2u pd=13.2u  ; half PTAT unit
+xmo3c ib_repi pc vcc vcc sg13_lv_pmos w=37.5u l=1u ng=3 as=8.5p ad=8.5p ps=44.4u pd=44.4u  ; lo_rep I: 3 CTAT units
+xmo3h ib_repi pc vcc vcc sg13_lv_pmos w=6.25u l=1u ng=1 as=2.13p ad=2.13p ps=13.2u pd=13.2u  ; half CTAT unit
+xmo3p ib_repi pg vcc vcc sg13_lv_pmos w=6.25u l=1u ng=1 as=2.13p ad=2.13p ps=13.2u pd=13.2u  ; half PTAT unit
+xmo4c ib_repq pc vcc vcc sg13_lv_pmos w=37.5u l=1u ng=3 as=8.5p ad=8.5p ps=44.4u pd=44.4u  ; lo_rep Q: 3 CTAT units
+xmo4h ib_repq pc vcc vcc sg13_lv_pmos w=6.25u l=1u ng=1 as=2.13p ad=2.13p ps=13.2u pd=13.2u  ; half CTAT unit
+xmo4p ib_repq pg vcc vcc sg13_lv_pmos w=6.25u l=1u ng=1 as=2.13p ad=2.13p ps=13.2u pd=13.2u  ; half PTAT unit
+* detector and comparators: PTAT units (gain follows gm), 4 x the unit
 xmo5 ib_det  pg vcc vcc sg13_lv_pmos w=50u l=1u ng=4 as=10.6p ad=8.5p ps=57u pd=54u  ; detector
 xmo6 ib_cmpi pg vcc vcc sg13_lv_pmos w=50u l=1u ng=4 as=10.6p ad=8.5p ps=57u pd=54u  ; comparator I
 xmo7 ib_cmpq pg vcc vcc sg13_lv_pmos w=50u l=1u ng=4 as=10.6p ad=8.5p ps=57u pd=54u  ; comparator Q
 
-* ---- sunk outputs (DAC), 100 uA each ---------------------------------------------------------
+* ---- PTAT NMOS diode (for bias_ok) ----------------------------------------------------------
 xmpn nbn pg vcc vcc sg13_lv_pmos w=12.5u l=1u ng=1 as=4.25p ad=4.25p ps=25.7u pd=25.7u  ; 25 uA into the NMOS diode
-* NMOS unit: L = 1 um, gm/ID ~ 10 at 25 uA -> W 5 um; Vgs ~ 0.45 V, sinks need Vds >= 0.15 V
+* NMOS unit: L = 1 um, gm/ID ~ 10 at 25 uA -> W 5 um; Vgs ~ 0.45 V
 xmnd nbn nbn vss vss sg13_lv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.7u pd=10.7u   ; NMOS diode, 25 uA
-xmk1 ib_daci nbn vss vss sg13_lv_nmos w=20u l=1u ng=4 as=4.25p ad=3.4p ps=27u pd=24u  ; DAC I sink, 100 uA (pin ~0.6 V)
-xmk2 ib_dacq nbn vss vss sg13_lv_nmos w=20u l=1u ng=4 as=4.25p ad=3.4p ps=27u pd=24u  ; DAC Q sink, 100 uA
+
+* ---- DAC unit reference: replica transconductor on a bandgap-derived step (vcc) -------------
+* Gate bias: a copy of if_net's NMOS replica (rppd from vcc into one 2 um / 0.13 um finger), so
+* the replica runs at the core transconductors' current density at every corner.
+xrbn vcc vg0 vss rppd w=1u l=41u          ; 10.7k, as if_net's rbn
+xmrn vg0 vg0 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; as if_net's xmrn
+xcg0 vg0 vss cap_cmim w=20u l=20u         ; 0.6 pF
+* Step: I_s (4 CTAT units, ~96 uA tt) sourced into vgp, down Rs/2 + Rs/2 through vg0, sunk from
+* vgm: vgp - vgm = Vs = I_s x Rs ~ 165 mV = Vbe x Rs/R1, a resistor ratio of a junction voltage,
+* symmetric about vg0 (no net current into the diode). The sink is the same units mirrored by NMOS.
+* Vs is CTAT on purpose: with a flat Vs (1 PTAT + 3 CTAT units, I_s x Rs within +-1.2%) the LSB
+* still ran -8.8% / +5.3% at slow_cold / fast_hot (the replica's gm x Vs against the core's
+* transconductance from the IF pads, with its aux devices and the quads, in the dac bench); the
+* CTAT Vs takes that out (0.262 / 0.267 / 0.256 mV).
+xmsc1 vgp pc vcc vcc sg13_lv_pmos w=50u l=1u ng=4 as=10.6p ad=8.5p ps=57u pd=54u   ; 4 CTAT units
+xrsa vgp vg0 vss rppd w=1u l=3.3u         ; Rs/2 ~ 0.86k
+xrsb vg0 vgm vss rppd w=1u l=3.3u         ; Rs/2 ~ 0.86k
+xmsc2 nsd pc vcc vcc sg13_lv_pmos w=50u l=1u ng=4 as=10.6p ad=8.5p ps=57u pd=54u   ; 4 CTAT units into the sink's diode
+xmsd nsd nsd vss vss sg13_lv_nmos w=20u l=1u ng=10 as=3.74p ad=3.4p ps=25.5u pd=23.4u   ; I_s diode (2 um fingers)
+xmss vgm nsd vss vss sg13_lv_nmos w=20u l=1u ng=10 as=3.74p ad=3.4p ps=25.5u pd=23.4u   ; sinks I_s from vgm
+xcgp vgp vss cap_cmim w=10u l=10u         ; 150 fF each: keep the gates quiet
+xcgm vgm vss cap_cmim w=10u l=10u
+* Replica pair: 2 fingers each (the core's finger), at vg0 +- Vs/2: I_a - I_b = gm_rep x Vs
+* (the transconductor sits near its gm3 zero, so the odd error is small; the even one cancels).
+* Matching: the pair's threshold mismatch enters as dVt/Vs; 2 fingers of 0.26 um^2 each side keep
+* the current at 4 x 0.1 mA (not simulated with mismatch yet).
+xmra ra vgp vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.02p ad=0.68p ps=6.04u pd=4.68u
+xmrb rb vgm vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.02p ad=0.68p ps=6.04u pd=4.68u
+* npn cascodes hold both drains near the core's e* (0.45-0.5 V), as the quads hold the core's
+xqca y vcas ra vss npn13G2 Nx=1
+xqcb pb vcas rb vss npn13G2 Nx=1
+* cascode base: the core's Vbe-replica base bias at a tenth of its current
+xrr vcc vcas vss rppd w=0.5u l=57.7u      ; 30k
+xqr vcas vcas nxr vss npn13G2 Nx=1
+xrda2 vcc nxr vss rppd w=0.5u l=84.5u     ; 44k
+xrdb2 nxr vss vss rppd w=0.5u l=21.7u     ; 11.3k
+xcvc vcas vss cap_cmim w=20u l=20u
+* Difference: I_b mirrored 1:1 (L = 2 um for matching) into y against I_a; the rest, I_a - I_b
+* (~0.23 mA tt), comes from the diode xmp5, mirrored 1:1 into the NMOS diode (8 fingers) and
+* 3/8 of it sunk from each DAC's ib: ~86 uA, a DAC LSB of 0.267 mV IF-referred at tt (dac bench).
+* LSB x 63 >= 16 mV is the range; the design LSB of 0.25 mV gave 15.75 mV.
+xmp3 pb pb vcc vcc sg13_lv_pmos w=40u l=2u ng=4 as=8.5p ad=6.8p ps=48u pd=44u
+xmp4 y pb vcc vcc sg13_lv_pmos w=40u l=2u ng=4 as=8.5p ad=6.8p ps=48u pd=44u
+xmp5 y y vcc vcc sg13_lv_pmos w=40u l=2u ng=4 as=8.5p ad=6.8p ps=48u pd=44u
+xmp6 nd y vcc vcc sg13_lv_pmos w=40u l=2u ng=4 as=8.5p ad=6.8p ps=48u pd=44u
+xmnd2 nd nd vss vss sg13_lv_nmos w=40u l=1u ng=8 as=7.65p ad=6.8p ps=49.7u pd=48.0u
+xmk1 ib_daci nd vss vss sg13_lv_nmos w=15u l=1u ng=3 as=3.4p ad=2.55p ps=21.8u pd=16.8u  ; DAC I sink
+xmk2 ib_dacq nd vss vss sg13_lv_nmos w=15u l=1u ng=3 as=3.4p ad=2.55p ps=21.8u pd=16.8u  ; DAC Q sink
 
 * ---- vcc level sense (vcc) ------------------------------------------------------------------
 * I_v = (vcc - Vbe)/Rv - Vbe/Rb, mirrored by npn against 0.4*I0 (PTAT) from the core. They cross

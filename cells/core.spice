@@ -90,8 +90,8 @@ xrrep vcc bb vss rppd w=2u l=23u
 xqrep bb bb nx vss npn13G2 Nx=1
 * Divider, 0.4 mA: rda 4.4 kOhm, rdb 1.13 kOhm (rppd, ratio set by length, same width); nx 0.5 V
 * with the replica current (set in core_cg with the lo_buf swing of 0.9 Vpp at the bases).
-xrda vcc nx vss rppd w=2u l=33.8u
-xrdb nx vss vss rppd w=2u l=8.7u
+xrda vcc nx vss rppd w=4u l=29.5u
+xrdb nx vss vss rppd w=4u l=9.05u
 * decoupling: nx and bb quiet at IF and LO (the bases' common mode returns here)
 xcnx nx vss cap_cmim w=25u l=25u
 xcbb bb vss cap_cmim w=25u l=25u
