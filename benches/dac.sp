@@ -185,19 +185,23 @@ meas dc ipn_05 find ipn at=0.5
 let e_dn = vecmax(abs(idn - idn_05))
 let e_sn = vecmax(abs(ipn - ipn_05))
 let lsb3 = ({$pdp}.idp_05 - idn_05)/127
+let ed0 = {$pd0}.e_d0
+let edp = {$pdp}.e_dp
+let es0 = {$pd0}.e_s0
+let esp = {$pdp}.e_sp
 let ed = e_dn
-if {$pd0}.e_d0 > ed
-  let ed = {$pd0}.e_d0
+if ed0 > ed
+  let ed = ed0
 end
-if {$pdp}.e_dp > ed
-  let ed = {$pdp}.e_dp
+if edp > ed
+  let ed = edp
 end
 let es = e_sn
-if {$pd0}.e_s0 > es
-  let es = {$pd0}.e_s0
+if es0 > es
+  let es = es0
 end
-if {$pdp}.e_sp > es
-  let es = {$pdp}.e_sp
+if esp > es
+  let es = esp
 end
 let dac_iv_err_lsb = ed/lsb3
 let iv_se_err_lsb = es/lsb3
@@ -210,6 +214,9 @@ let gd_ms = {$pac}.gd_ms
 let gd_phase_deg = {$pac}.gd_phase_deg
 let i_lsb_ua = {$pac}.i_lsb_ua
 let e_static_v = {$pac}.e_static_v
-print lsb_mv range_mv up_mv dn_mv gd_ms gd_phase_deg i_lsb_ua e_static_v dac_iv_err_lsb iv_se_err_lsb lsb3_ua
+let iv_err_m64_lsb = e_dn/lsb3
+let iv_err_0_lsb = ed0/lsb3
+let iv_err_p63_lsb = edp/lsb3
+print lsb_mv range_mv up_mv dn_mv gd_ms gd_phase_deg i_lsb_ua e_static_v dac_iv_err_lsb iv_err_m64_lsb iv_err_0_lsb iv_err_p63_lsb iv_se_err_lsb lsb3_ua
 .endc
 .end

@@ -5,7 +5,8 @@ lo_buf bench -- LO swing at the quad bases, mute feed-through, supply current
 * in kit resistors at their consumers' diode voltage, as in core_cg. The load stands in for the quad bases of one Gilbert
 * cell until the core lands: 4 x npn13G2 (Nx=2), two bases per output side, their emitters
 * joined in pairs at e ~ 0.5 V by a resistive tail, bases biased through 2k from a Vbe
-* replica, plus 10 fF of wiring per side.
+* replica, plus 10 fF of wiring per side (all the kit's rppd and MIM: 333 ohm, 280 ohm, 2k, 167 ohm,
+* 20 pF).
 * gen_diff starts at a cosine peak: its 3 pF DC blocks settle with tau = 0.3 ns into the
 * terminations, so figures are taken over 4-5 ns.
 * Prints lo_vpp_diff (V), lo_mute_db (dB), icc_lobuf_ma (mA, transient average), ib_ua (the
@@ -44,18 +45,18 @@ xb2 vccm 0 lp2 ln2 qp2 qn2 en_off ib2 lo_buf
 .subckt quadload qp qn vcc vss
 * Vbe replica for the quad bases: 1.5 mA per Nx=2 device, emitter at 0.5 V by 333 ohm
 xqrep qb qb erep vss npn13G2 Nx=2
-rerep erep vss 333
-rfeed vcc qb 280
-cqb qb vss 20p
-rb1 qb qp 2k
-rb2 qb qn 2k
+xrerep erep vss vss rppd w=4u l=5.1u
+xrfeed vcc qb vss rppd w=4u l=4.3u
+xcqb qb vss cap_cmim w=115u l=115u
+xrb1 qb qp vss rppd w=1u l=7.7u
+xrb2 qb qn vss rppd w=1u l=7.7u
 * quads: pair A (qp, qn) on e1, pair B (qn, qp) on e2, 3 mA per pair
 xqa vcc qp e1 vss npn13G2 Nx=2
 xqb vcc qn e1 vss npn13G2 Nx=2
 xqc vcc qn e2 vss npn13G2 Nx=2
 xqd vcc qp e2 vss npn13G2 Nx=2
-re1 e1 vss 167
-re2 e2 vss 167
+xre1 e1 vss vss rppd w=4u l=2.57u
+xre2 e2 vss vss rppd w=4u l=2.57u
 xw1 qp vss cparasitic c=10f
 xw2 qn vss cparasitic c=10f
 .ends quadload

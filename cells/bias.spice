@@ -4,12 +4,14 @@
 * equal currents into npn13G2 Nx=1 (diode) and Nx=8 with R0 in its emitter, so
 * I0 = Vt*ln(8)/R0 = 25 uA (tt): an npn's gm at a fixed multiple of I0 is 1/R0-referred.
 * Start-up: a divider holds an NMOS on that pulls the mirror gate down while the core is off;
-* once the core's Vbe is up, a second NMOS shorts the divider and the first is off.
+* once the core's current is up (a PMOS copy of I0 into a resistor), a second NMOS shorts the
+* divider and the first is off.
 * Bandgap-referenced share (no amplifier): an npn at I0 with its Vbe held across R1 by an NMOS
-* follower gives a CTAT unit Vbe/R1; summed with PTAT units it gives currents V/R with V flat (all
-* resistors rppd, so a current times an rppd load follows only a voltage and a resistor ratio).
-* Outputs: ib_loi/q and ib_repi/q (100 uA, tt): the bandgap share, for lo_buf and lo_rep, so that
-* tail x load (the LO swing, and with it e*) holds over corners; ib_det and ib_cmp* (100 uA): PTAT
+* follower gives a CTAT unit Vbe/R1; summed with PTAT units (Vt ln 8/R0) it gives currents
+* (a Vbe + b Vt ln 8)/R, all resistors rppd, so a current times an rppd load follows only junction
+* voltages and resistor ratios. Each consumer's mix of the two is set by what must hold.
+* Outputs: ib_loi/q and ib_repi/q (100 uA, tt): 7/8 CTAT, 1/8 PTAT, for lo_buf and lo_rep, so that
+* the LO swing at the quad bases (and with it e*) holds over corners; ib_det and ib_cmp* (100 uA): PTAT
 * units, for the consumers whose gain follows gm. All sourced from vcc into the consumers' diodes
 * (npn diode ~0.95-1.1 V, NMOS diode ~0.5 V).
 * ib_daci/q: sunk from the DAC's PMOS diode (to vdd): the current difference of a replica of the
@@ -49,14 +51,16 @@ xrst sv vss vss rhigh w=0.5u l=36u        ; ~100k (rhigh's -2300 ppm/K offsets t
 * ---- bandgap share: CTAT unit Vbe/R1 (vcc) ------------------------------------------------------
 * xqa runs at I0 from a pg unit; the follower xmf holds xqa's base at Vbe across R1 and carries
 * Vbe/R1 (+ xqa's base current) into the PMOS diode xmpc. Local loop: xqa (gain gm*R at na) and the
-* follower; na is the dominant pole (1 pF), nbg sits at ~2 kOhm. Starts with the PTAT core (na is
-* charged by xmpa as soon as pg is up).
+* follower; na is the dominant pole (1 pF), nbg sits at ~2 kOhm. Loop broken at xmf's gate (AC,
+* voltage injection): DC gain 50 / 55 / 59 dB, unity gain at 98 / 119 / 145 MHz, phase margin
+* 91 degrees at slow_cold / tt / fast_hot. Starts with the PTAT core (na is charged by xmpa as
+* soon as pg is up).
 xmpa na pg vcc vcc sg13_lv_pmos w=12.5u l=1u ng=1 as=4.25p ad=4.25p ps=25.7u pd=25.7u   ; I0 into xqa
 xqa na nbg vss vss npn13G2 Nx=1           ; Vbe at I0, as xq1
 xmf pc na nbg vss sg13_lv_nmos w=20u l=0.5u ng=4 as=5.1p ad=4.25p ps=27.4u pd=23.4u ; follower; wide: Vgs near Vt keeps na <= 1.5 V at slow_cold
-xr1 nbg vss vss rppd w=0.5u l=60u         ; R1 ~ 32k: Vbe/R1 = 25 uA (tt)
+xr1 nbg vss vss rppd w=0.5u l=60u         ; R1 ~ 31k: Vbe/R1 = 24 uA (tt)
 xcna na vss cap_cmim w=26u l=26u          ; 1 pF: dominant pole of the local loop
-xmpc pc pc vcc vcc sg13_lv_pmos w=12.5u l=1u ng=1 as=4.25p ad=4.25p ps=25.7u pd=25.7u   ; CTAT diode, 25 uA (tt)
+xmpc pc pc vcc vcc sg13_lv_pmos w=12.5u l=1u ng=1 as=4.25p ad=4.25p ps=25.7u pd=25.7u   ; CTAT diode, 24 uA (tt)
 xcpc pc vcc cap_cmim w=10u l=10u          ; 150 fF: gate filter, as pg
 
 * ---- sourced outputs (vcc), 100 uA each (tt), L = 1 um ---------------------------------------

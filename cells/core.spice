@@ -80,16 +80,20 @@ xwc1 rfp vss cparasitic c=10f
 xwc2 rfn vss cparasitic c=10f
 
 * ---- Vbe-replica base bias ----------------------------------------------------------------------
-* nx = vcc * rdb/(rda+rdb) plus the replica current through the divider's 0.9 kOhm Thevenin
-* resistance; bb = nx + Vbe(qrep). The replica runs at 160 uA, so with the quads switching
-* (the higher base leads) e* = nx + Vbe(160 uA) - Vbe(quad, on) + (LO's rectified share) = 0.5 V
-* with lo_buf's 0.9 Vpp at the bases. The divider follows vcc, the replica the quads' Vbe over
-* temperature and process.
+* nx = vcc * rdb/(rda+rdb) plus the replica current through the divider's Thevenin resistance
+* R_th; bb = nx + Vbe(qrep). The replica runs at 160 uA, so with the quads switching (the higher
+* base leads) e* = nx + Vbe(160 uA) - Vbe(quad, on) + (LO's rectified share) = 0.5 V with
+* lo_buf's 0.84 Vpp at the bases (held over corners by the bias's bandgap share).
+* nx moves with vcc by (a + r)/(1 + r) and with Vbe(qrep) by -r/(1 + r), a = rdb/(rda+rdb),
+* r = R_th/rrep. From slow_cold to fast_hot vcc rises 0.18 V and Vbe falls ~0.13 V, while the
+* rest of e* (the PTAT Vbe(160 uA) - Vbe(quad) and the LO share) falls ~40 mV; with R_th 0.9k
+* (r = 0.30) nx rose 99 mV and e* 59 mV (0.489 / 0.548 V, short core_cg runs). R_th 0.45k (r =
+* 0.15) cuts nx's rise to 77 mV: e* 0.488 / 0.529 V, for 0.38 mA more in the divider.
 * Replica current: rrep from vcc, (vcc - bb)/rrep = 0.49 V / 3 kOhm.
 xrrep vcc bb vss rppd w=2u l=23u
 xqrep bb bb nx vss npn13G2 Nx=1
-* Divider, 0.4 mA: rda 4.4 kOhm, rdb 1.13 kOhm (rppd, ratio set by length, same width); nx 0.5 V
-* with the replica current (set in core_cg with the lo_buf swing of 0.9 Vpp at the bases).
+* Divider, 0.71 mA: rda 1.92 kOhm, rdb 0.59 kOhm (rppd, w = 4 um for the current, ratio set by
+* length); R_th 0.45 kOhm; nx 0.5 V at tt with the replica current.
 xrda vcc nx vss rppd w=4u l=29.5u
 xrdb nx vss vss rppd w=4u l=9.05u
 * decoupling: nx and bb quiet at IF and LO (the bases' common mode returns here)

@@ -24,7 +24,8 @@
 * common mode that copies lo_buf's (0.83 vcc), so the 50 ohm match is lo_buf's alone.
 *
 * Ports: vcc vss  inp inn (LO, in parallel with lo_buf)  outp outn (to the detector's gate caps)
-*        ib (100 uA in, diode near 0.99 V)
+*        ib (100 uA in, diode near 0.99 V; the bias block's bandgap share, as lo_buf's, so the CML
+*        copy's tail and the tap copy's current hold over corners as lo_buf's do)
 * Supply (tt, det_axis): 1.65 mA (0.7 mA CML tail, 1.1 mA tap copy less the shared reference,
 * 20 uA divider).
 *

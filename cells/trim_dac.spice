@@ -2,17 +2,19 @@
 *
 * vdd rail (MOS). b6..b0: vdd-level logic, two's complement, b6 the sign bit, b0 the LSB.
 * outp/outn: into the core's emitter nodes (e+ and e- of one Gilbert cell, 0.5 V).
-* ib: gate bias. The bias block sinks 100 uA out of this pin through the diode-connected PMOS md1
-* (35 units) and rc; every unit source mirrors md1: one unit is 2.73 uA at tt (100 uA / 35, less
-* 4% for md1's larger Vsd).
+* ib: gate bias. The bias block sinks its DAC reference out of this pin through the diode-connected
+* PMOS md1 (35 units) and rc; every unit source mirrors md1. That reference is not a bias current
+* but 3/8 of the current difference of a replica of the core's NMOS transconductor driven by a
+* fixed step Vs (a resistor ratio of a junction voltage, see bias): ~86 uA at tt, so one unit is
+* ~2.6 uA (dac bench, outputs at 0.5 V) and tracks gm x Vs (design review T3).
 *
 * Transfer: I(outn) - I(outp) = 2 x code x Iu, code = -64 b6 + 32 b5 + ... + b0.
 *   Bits 0..5 (2^k units) steer to outn when high, to outp when low; bit 6 (64 units, weight -64)
 *   steers to outp when high. One fixed unit always flows into outp. Code 0 then gives zero
-*   differential current; every code keeps 128 units = 350 uA of common-mode current.
-* LSB: 2 Iu = 5.47 uA differential = gm x 0.25 mV for the core's gm of 21.8 mS per side
-* (transconductor 19.9 mS plus aux 1.9 mS, tt). Range -64..+63 LSB = -16.0..+15.75 mV
-* IF-referred.
+*   differential current; every code keeps 128 units (~0.3 mA) of common-mode current.
+* LSB: 2 Iu over the core's differential transconductance from the IF pads (17.3 mS at tt with the
+* aux devices, if_net's coupling and the quads, dac bench): 0.262 / 0.267 / 0.256 mV at
+* slow_cold / tt / fast_hot; range -64..+63 LSB, +-16.1 mV or more IF-referred (dac bench).
 * With outn on e- (and outp on e+), a positive code acts like a positive IF offset on (gp - gn):
 * it takes current from the e- side of the quad, as a lower gate voltage on gn would.
 *
@@ -23,7 +25,7 @@
 * Wells: current sources, cascodes and the bias devices in the vdd well; the output switches in a
 * well on vcc, so with vcc up and vdd at 0 V no junction on outp/outn (0.5 V) forward-biases.
 * Logic inputs through the kit's buffer and inverter cells (complementary switch gates).
-* Supply: 0.35 mA units + 0.10 mA bias = 0.45 mA from vdd.
+* Supply: ~0.3 mA units + ~0.09 mA bias from vdd (tt).
 
 .subckt trim_dac vcc vdd vss b0 b1 b2 b3 b4 b5 b6 outp outn ib
 * bias: md1 = 35 units in parallel; rc (2 kOhm rppd) sets the cascode gate (the ib pin) 0.2 V below
