@@ -16,7 +16,8 @@ dac bench -- the trim DAC's IF-referred LSB and range, and its current against o
 *              the largest change of I(outn) - I(outp) from its value at 0.5 V, in that DAC's LSB
 *              (its differential current per code at 0.5 V). iv_se_err_lsb: the same for each
 *              output's own current (a common-mode change, printed for reference).
-* DC and AC only: seconds a corner.
+* DC and AC only: about 20-40 s of CPU a corner (three operating points, one AC point, three DC
+* sweeps of 71 points).
 .include ../cells/bias.spice
 .include ../cells/if_net.spice
 .include ../cells/core.spice

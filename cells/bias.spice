@@ -24,8 +24,10 @@
 * other. Loss of either condition discharges the RC at once.
 *
 * Ports: vcc vdd vss, ib_loi ib_loq ib_repi ib_repq ib_det ib_daci ib_dacq ib_cmpi ib_cmpq, bias_ok
-* Supply (tt, DC): vcc about 1.9 mA (PTAT core and sense 0.1 mA, CTAT unit 0.05 mA, seven 100 uA
-* outputs, DAC reference: replica bias 0.1, step 0.2, pair 0.4, mirrors 0.25 mA), vdd ~3 uA.
+* Supply (DC, outputs into their consumers' diodes): vcc 1.63 mA at tt (1.37 slow_cold, 1.96
+* fast_hot): PTAT core, start-up sense and vcc sense ~0.1 mA, CTAT unit 0.05 mA, seven ~100 uA
+* outputs 0.7 mA, DAC reference ~0.8 mA (replica bias 0.1, step 0.1, pair 0.4, mirrors 0.2 mA);
+* vdd ~3 uA (bias_ok high) besides the two DAC references it sinks (~86 uA each).
 .subckt bias vcc vdd vss ib_loi ib_loq ib_repi ib_repq ib_det ib_daci ib_dacq ib_cmpi ib_cmpq bias_ok
 
 * ---- constant-gm core (vcc) ---------------------------------------------------------------
@@ -99,19 +101,19 @@ xmnd nbn nbn vss vss sg13_lv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.7u pd=10.
 xrbn vcc vg0 vss rppd w=1u l=41u          ; 10.7k, as if_net's rbn
 xmrn vg0 vg0 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; as if_net's xmrn
 xcg0 vg0 vss cap_cmim w=20u l=20u         ; 0.6 pF
-* Step: I_s (4 CTAT units, ~96 uA tt) sourced into vgp, down Rs/2 + Rs/2 through vg0, sunk from
+* Step: I_s (2 CTAT units, ~48 uA tt) sourced into vgp, down Rs/2 + Rs/2 through vg0, sunk from
 * vgm: vgp - vgm = Vs = I_s x Rs ~ 165 mV = Vbe x Rs/R1, a resistor ratio of a junction voltage,
 * symmetric about vg0 (no net current into the diode). The sink is the same units mirrored by NMOS.
 * Vs is CTAT on purpose: with a flat Vs (1 PTAT + 3 CTAT units, I_s x Rs within +-1.2%) the LSB
 * still ran -8.8% / +5.3% at slow_cold / fast_hot (the replica's gm x Vs against the core's
 * transconductance from the IF pads, with its aux devices and the quads, in the dac bench); the
-* CTAT Vs takes that out (0.262 / 0.267 / 0.256 mV).
-xmsc1 vgp pc vcc vcc sg13_lv_pmos w=50u l=1u ng=4 as=10.6p ad=8.5p ps=57u pd=54u   ; 4 CTAT units
-xrsa vgp vg0 vss rppd w=1u l=3.3u         ; Rs/2 ~ 0.86k
-xrsb vg0 vgm vss rppd w=1u l=3.3u         ; Rs/2 ~ 0.86k
-xmsc2 nsd pc vcc vcc sg13_lv_pmos w=50u l=1u ng=4 as=10.6p ad=8.5p ps=57u pd=54u   ; 4 CTAT units into the sink's diode
-xmsd nsd nsd vss vss sg13_lv_nmos w=20u l=1u ng=10 as=3.74p ad=3.4p ps=25.5u pd=23.4u   ; I_s diode (2 um fingers)
-xmss vgm nsd vss vss sg13_lv_nmos w=20u l=1u ng=10 as=3.74p ad=3.4p ps=25.5u pd=23.4u   ; sinks I_s from vgm
+* CTAT Vs takes that out (0.265 / 0.269 / 0.257 mV).
+xmsc1 vgp pc vcc vcc sg13_lv_pmos w=25u l=1u ng=2 as=6.4p ad=4.25p ps=32u pd=29u     ; 2 CTAT units
+xrsa vgp vg0 vss rppd w=1u l=6.8u         ; Rs/2 ~ 1.77k
+xrsb vg0 vgm vss rppd w=1u l=6.8u         ; Rs/2 ~ 1.77k
+xmsc2 nsd pc vcc vcc sg13_lv_pmos w=25u l=1u ng=2 as=6.4p ad=4.25p ps=32u pd=29u     ; 2 CTAT units into the sink's diode
+xmsd nsd nsd vss vss sg13_lv_nmos w=10u l=1u ng=5 as=2.04p ad=1.7p ps=13.4u pd=11.4u    ; I_s diode (2 um fingers)
+xmss vgm nsd vss vss sg13_lv_nmos w=10u l=1u ng=5 as=2.04p ad=1.7p ps=13.4u pd=11.4u    ; sinks I_s from vgm
 xcgp vgp vss cap_cmim w=10u l=10u         ; 150 fF each: keep the gates quiet
 xcgm vgm vss cap_cmim w=10u l=10u
 * Replica pair: 2 fingers each (the core's finger), at vg0 +- Vs/2: I_a - I_b = gm_rep x Vs
@@ -130,14 +132,14 @@ xrda2 vcc nxr vss rppd w=0.5u l=84.5u     ; 44k
 xrdb2 nxr vss vss rppd w=0.5u l=21.7u     ; 11.3k
 xcvc vcas vss cap_cmim w=20u l=20u
 * Difference: I_b mirrored 1:1 (L = 2 um for matching) into y against I_a; the rest, I_a - I_b
-* (~0.23 mA tt), comes from the diode xmp5, mirrored 1:1 into the NMOS diode (8 fingers) and
-* 3/8 of it sunk from each DAC's ib: ~86 uA, a DAC LSB of 0.267 mV IF-referred at tt (dac bench).
+* (~0.23 mA tt), comes from the diode xmp5, mirrored 1:4 into the NMOS diode (2 fingers) and
+* 3/2 of that sunk from each DAC's ib: ~86 uA, a DAC LSB of 0.269 mV IF-referred at tt (dac bench).
 * LSB x 63 >= 16 mV is the range; the design LSB of 0.25 mV gave 15.75 mV.
 xmp3 pb pb vcc vcc sg13_lv_pmos w=40u l=2u ng=4 as=8.5p ad=6.8p ps=48u pd=44u
 xmp4 y pb vcc vcc sg13_lv_pmos w=40u l=2u ng=4 as=8.5p ad=6.8p ps=48u pd=44u
 xmp5 y y vcc vcc sg13_lv_pmos w=40u l=2u ng=4 as=8.5p ad=6.8p ps=48u pd=44u
-xmp6 nd y vcc vcc sg13_lv_pmos w=40u l=2u ng=4 as=8.5p ad=6.8p ps=48u pd=44u
-xmnd2 nd nd vss vss sg13_lv_nmos w=40u l=1u ng=8 as=7.65p ad=6.8p ps=49.7u pd=48.0u
+xmp6 nd y vcc vcc sg13_lv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.7u pd=20.7u
+xmnd2 nd nd vss vss sg13_lv_nmos w=10u l=1u ng=2 as=2.55p ad=1.7p ps=15.1u pd=10.7u
 xmk1 ib_daci nd vss vss sg13_lv_nmos w=15u l=1u ng=3 as=3.4p ad=2.55p ps=21.8u pd=16.8u  ; DAC I sink
 xmk2 ib_dacq nd vss vss sg13_lv_nmos w=15u l=1u ng=3 as=3.4p ad=2.55p ps=21.8u pd=16.8u  ; DAC Q sink
 

@@ -7,7 +7,7 @@
 * tail off and mutes the core (its quads then get no LO).
 * Cross-coupled dummy npn13G2 (emitter tied to base) neutralise the pair's Cbc, so that the LO
 * which reaches the quad bases in mute stays > 42 dB below the on-state swing (design review T4;
-* lo_buf bench: -66 / -66 / -56 dB at tt / slow_cold / fast_hot).
+* lo_buf bench: -65.9 / -64.7 / -54.5 dB at tt / slow_cold / fast_hot).
 *
 * Ports: vcc vss  inp inn (LO in, 50 ohm per leg on chip)  outp outn (to the quad bases)
 *        en (vdd logic, high = on)  ib (100 uA in, diode near 0.95 V; the bias block's bandgap
@@ -57,7 +57,7 @@ xcc2 cn outn cap_cmim w=11.5u l=11.5u    ; 200 fF coupling, side n
 * I_ref*R_ref = I_tail*R_tail + dVbe (+ base-feed drop): 100u*2k = 4m*24 + 85 mV (dVbe from the
 * model at these densities, incl. emitter resistance). The resistors are one type; dVbe is PTAT and
 * takes a share of the reference drop, which the bias's mix of CTAT and PTAT units allows for: the
-* swing at the quad bases, not I x R_load, is what the mix holds (0.84 / 0.84 / 0.84 Vpp diff at
+* swing at the quad bases, not I x R_load, is what the mix holds (0.846 / 0.851 / 0.823 Vpp diff at
 * tt / slow_cold / fast_hot, lo_buf bench).
 xqr ib ib er vss npn13G2 Nx=1            ; reference diode; ib pin sits near 0.95 V (tt)
 xrer er vss vss rppd w=0.5u l=3.75u      ; ~2k reference degeneration (0.2 V)

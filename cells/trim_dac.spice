@@ -13,8 +13,8 @@
 *   steers to outp when high. One fixed unit always flows into outp. Code 0 then gives zero
 *   differential current; every code keeps 128 units (~0.3 mA) of common-mode current.
 * LSB: 2 Iu over the core's differential transconductance from the IF pads (17.3 mS at tt with the
-* aux devices, if_net's coupling and the quads, dac bench): 0.262 / 0.267 / 0.256 mV at
-* slow_cold / tt / fast_hot; range -64..+63 LSB, +-16.1 mV or more IF-referred (dac bench).
+* aux devices, if_net's coupling and the quads, dac bench): 0.265 / 0.269 / 0.257 mV at
+* slow_cold / tt / fast_hot; range -64..+63 LSB: 16.7 / 16.9 / 16.2 mV IF-referred (dac bench).
 * With outn on e- (and outp on e+), a positive code acts like a positive IF offset on (gp - gn):
 * it takes current from the e- side of the quad, as a lower gate voltage on gn would.
 *
