@@ -33,21 +33,46 @@ xc rf out cap_cmim w={sqrt(cser/1.5e-3)} l={sqrt(cser/1.5e-3)}
 rl out vss 50
 .ends rf_load_side
 
-* IF generator: DC-coupled (the IF pads hold their own DC reference), 50 ohm per leg.
-* It starts the IF coupling networks at their steady state (design review R7). The operating point
-* leaves each coupling capacitor charged to the source's value at t = 0 with the gate at its bias;
-* the steady state wants the gate at bias + Re(H V) instead, where H = j w tau / (1 + j w tau) (times
-* the capacitive divider) is the high-pass of the gate network. A step of that size per leg, 1 ps
-* after t = 0, moves each gate to its steady-state value and leaves each capacitor at its own: for a
-* first-order network the two agree. tau is the gate networks' time constant R_b (C_c + C_g) of
-* if_net (both of its branches are built to the same tau); a constant added at the pad is blocked.
-.subckt gen_if p n amp=0.0894 f=100e6 phase=0 rs=50 tau=61n
+* IF generators: DC-coupled (the IF pads hold their own DC reference), 50 ohm per leg. They start
+* the IF coupling networks at their steady state (design review R7) whatever their time constants.
+* Each tone's EMF is zero in the operating point and until t_on, the first peak of its cosine
+* (t_on = 0 for phase 0, a quarter period for phase 90), and switches on there with a 1 ps edge. At
+* a peak the waveform has no slope, so each gate, which gets the switch-on edge through its coupling
+* capacitor, lands on its steady-state value bias + Re(H V): H = j w tau / (1 + j w tau) (times the
+* capacitive divider) is the high-pass of the gate network, and at a peak Re(H V) = V (w tau)^2 /
+* (1 + (w tau)^2). The edge is that value; a DC of V / (1 + (w tau)^2) stays at the pad, where it is
+* blocked. A branch whose tau differs from the given one starts off by V / (w tau)^2 at most (20 uV
+* per leg at 100 MHz, -20 dBm, tau 75 ns), against V / (w tau) (0.6 mV) for a switch-on at a zero
+* crossing, the first cut's start, which left a decaying offset on the gates of the branch whose tau
+* differed from the preset (design review R7). tau: 75 ns, the time constant of if_net's NMOS gate
+* branch with the core's gates as load (tt, from an AC run); its PMOS branch's is 360 ns, where the
+* start is off by V / (w tau)^2 < 1 uV either way.
+
+* One tone's EMF: v(a) - v(b) = amp cos(2 pi f t + phase) from its first peak t_on on, zero before.
+.subckt if_emf a b amp=0.0447 f=100e6 phase=0 tau=75n
 .param wt={2*3.14159265*f*tau}
-.param step={0.5*amp*(wt*wt*cos(phase*3.14159265/180) - wt*sin(phase*3.14159265/180))/(1 + wt*wt)}
-vp ep sp dc 0 sin(0 {amp/2} {f} 0 0 {phase+90})
-vn en sn dc 0 sin(0 {-amp/2} {f} 0 0 {phase+90})
-vsp sp 0 dc 0 pwl(0 0 1p {step})
-vsn sn 0 dc 0 pwl(0 0 1p {-step})
+.param ton={(180 - phase - 180*floor((180 - phase)/180))/(360*f)}
+.param vpk={amp*cos(3.14159265*(360*f*ton + phase)/180)}
+.param dc_left={-vpk/(1 + wt*wt)}
+* the sine holds its value at t_on (the peak) before t_on; the PWL cancels it until then
+vs a m sin(0 {amp} {f} {ton} 0 {360*f*ton + phase + 90})
+vc m b pwl(0 {-vpk} {ton + 0.5p} {-vpk} {ton + 1.5p} {dc_left})
+.ends if_emf
+
+* One tone per channel: peak differential EMF amp, v(p) - v(n) = amp cos(2 pi f t + phase).
+.subckt gen_if p n amp=0.0894 f=100e6 phase=0 rs=50 tau=75n
+xep ep 0 if_emf amp={amp/2} f={f} phase={phase} tau={tau}
+xen en 0 if_emf amp={-amp/2} f={f} phase={phase} tau={tau}
 rp ep p {rs}
 rn en n {rs}
 .ends gen_if
+
+* Two tones per channel (the two-tone test), each of peak differential EMF amp.
+.subckt gen_2t p n amp=0.0159 f1=200e6 f2=250e6 phase=0 rs=50 tau=75n
+xep1 ep mp if_emf amp={amp/2} f={f1} phase={phase} tau={tau}
+xep2 mp 0 if_emf amp={amp/2} f={f2} phase={phase} tau={tau}
+xen1 en mn if_emf amp={-amp/2} f={f1} phase={phase} tau={tau}
+xen2 mn 0 if_emf amp={-amp/2} f={f2} phase={phase} tau={tau}
+rp ep p {rs}
+rn en n {rs}
+.ends gen_2t
