@@ -9,7 +9,7 @@ top -- the whole iris_upmix on transistors: up-conversion, ripple spur, power, L
 *   (code 0 on both axes until the model's calibration gives the codes at this corner).
 * The IF coupling networks start at their steady state (design review R7): each channel's IF
 * switches on at its first peak (gen_if in lib/sources.sp), which leaves both branches of if_net
-* (75 and 360 ns) settled. One analysis only: a d_cosim (Icarus) instance runs once per ngspice process.
+* (92 and 360 ns at tt) settled. One analysis only: a d_cosim (Icarus) instance runs once per ngspice process.
 * Window 8..28 ns (20 ns, after 8 ns for the LO coupling networks to settle: coherent for LO +- k x 50 MHz, design review R8); post_top.py prints
 *   cg_db      wanted sideband into 100 ohm over one IF channel's available power (-20 dBm)
 *   spur_dbc   larger of LO +- 250 MHz, relative to the wanted sideband
@@ -28,8 +28,8 @@ vdd vdd 0 dc {vdd} pulse({vdd-0.01} {vdd+0.01} 0 100p 100p 1.9n 4n)
 
 xloi lo_ip lo_in gen_diff amp=0.894 f={flo} phase=0
 xloq lo_qp lo_qn gen_diff amp=0.894 f={flo} phase=-90
-xifi if_ip if_in gen_if amp={ifamp} f={fif} phase=0 tau=75n
-xifq if_qp if_qn gen_if amp={ifamp} f={fif} phase=90 tau=75n
+xifi if_ip if_in gen_if amp={ifamp} f={fif} phase=0 tau=92n
+xifq if_qp if_qn gen_if amp={ifamp} f={fif} phase=90 tau=92n
 
 * clock and control inputs through kit cells on vdd (real source impedance and edges)
 vclk clk_src 0 pulse(0 {vdd} 0.5n 50p 50p 1.95n 4n)

@@ -8,11 +8,16 @@
 *   PMOS: diode-connected sg13_lv_pmos, 2 x an aux device, drawing its current to vss through an
 *         rhigh resistor; the aux devices run at the replica's current density in weak inversion.
 *         rhigh's TC1 of -2300 ppm/K raises that current when hot, where the aux's gm3 per uA falls.
-* Corner of the high-pass: 1/(2 pi 30 kOhm 2 pF) = 2.7 MHz (gm gates), 1/(2 pi 60 kOhm 5 pF) =
-* 0.5 MHz (aux gates). At 100 MHz the gm gates see 2 pF / (2 pF + 0.04 pF) = 98% of the IF, the
-* aux gates 5 pF / (5 pF + 0.12 pF) = 98%.
-* Input at 100 MHz: 40 kOhm per side to vss in parallel with the two coupling branches (0.3 pF
-* in series per side), about 10 kOhm differential.
+* Gate networks (AC run of if_net with the core's gates as load, tt / slow_cold / fast_hot):
+*   gm gates:  2.5 pF against the NMOS gate's 0.09 pF: 96.4 / 96.7 / 96.0% of the IF at 100 MHz;
+*              tau = 92 / 146 / 53 ns, high-pass corner 1.7 / 1.1 / 3.0 MHz.
+*   aux gates: 5 pF against the PMOS gate's 0.13 pF: 97.5 / 97.7 / 97.2%;
+*              tau = 360 / 570 / 206 ns, corner 0.44 / 0.27 / 0.78 MHz.
+* (2 pF on the gm gates gave 95.5 / 95.9 / 95.1%, too close to the plan's 95% floor for
+* if_net.) The two branches' time constants differ; the benches start both at their steady state
+* (benches/lib/sources.sp, gen_if: each tone switches on at a peak, design review R7).
+* Input at 100 MHz: 40 kOhm per side to vss in parallel with the two coupling branches: 6.7 / 6.9 /
+* 6.0 kOhm differential.
 * Supply: 0.10 mA (NMOS replica) + 0.01 mA (PMOS replica) from vcc.
 
 .subckt if_net vcc vss inp inn gp gn ap an
@@ -26,9 +31,10 @@ xrin inn vss vss rhigh w=0.5u l=14.7u
 xrbn vcc vbn vss rppd w=1u l=41u
 xmrn vbn vbn vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as={2u*0.34u} ad={2u*0.34u} ps={2*(2u+0.34u)} pd={2*(2u+0.34u)}
 xcbn vbn vss cap_cmim w=20u l=20u
-* coupling 2 pF (36.5 um square) and 30 kOhm rhigh bias resistors
-xccgp inp gp cap_cmim w=36.5u l=36.5u
-xccgn inn gn cap_cmim w=36.5u l=36.5u
+* coupling 2.5 pF (40.8 um square) and 30 kOhm rhigh bias resistors (35.6 kOhm in the
+* kit's model of a 0.5 um wide rhigh; the aux's 60 kOhm: 70.6 kOhm)
+xccgp inp gp cap_cmim w=40.8u l=40.8u
+xccgn inn gn cap_cmim w=40.8u l=40.8u
 xrgp gp vbn vss rhigh w=0.5u l=11u
 xrgn gn vbn vss rhigh w=0.5u l=11u
 

@@ -41,15 +41,15 @@ rl out vss 50
 * capacitor, lands on its steady-state value bias + Re(H V): H = j w tau / (1 + j w tau) (times the
 * capacitive divider) is the high-pass of the gate network, and at a peak Re(H V) = V (w tau)^2 /
 * (1 + (w tau)^2). The edge is that value; a DC of V / (1 + (w tau)^2) stays at the pad, where it is
-* blocked. A branch whose tau differs from the given one starts off by V / (w tau)^2 at most (20 uV
-* per leg at 100 MHz, -20 dBm, tau 75 ns), against V / (w tau) (0.6 mV) for a switch-on at a zero
+* blocked. A branch whose tau differs from the given one starts off by V / (w tau)^2 at most (13 uV
+* per leg at 100 MHz, -20 dBm, tau 92 ns), against V / (w tau) (0.8 mV) for a switch-on at a zero
 * crossing, the first cut's start, which left a decaying offset on the gates of the branch whose tau
-* differed from the preset (design review R7). tau: 75 ns, the time constant of if_net's NMOS gate
-* branch with the core's gates as load (tt, from an AC run); its PMOS branch's is 360 ns, where the
-* start is off by V / (w tau)^2 < 1 uV either way.
+* differed from the preset (design review R7). tau: 92 ns, the time constant of if_net's NMOS gate
+* branch with the core's gates as load (tt, from an AC run; 146 ns slow_cold, 53 ns fast_hot); its
+* PMOS branch's is 360 ns (570, 206), where the start is off by V / (w tau)^2 < 1 uV.
 
 * One tone's EMF: v(a) - v(b) = amp cos(2 pi f t + phase) from its first peak t_on on, zero before.
-.subckt if_emf a b amp=0.0447 f=100e6 phase=0 tau=75n
+.subckt if_emf a b amp=0.0447 f=100e6 phase=0 tau=92n
 .param wt={2*3.14159265*f*tau}
 .param ton={(180 - phase - 180*floor((180 - phase)/180))/(360*f)}
 .param vpk={amp*cos(3.14159265*(360*f*ton + phase)/180)}
@@ -60,7 +60,7 @@ vc m b pwl(0 {-vpk} {ton + 0.5p} {-vpk} {ton + 1.5p} {dc_left})
 .ends if_emf
 
 * One tone per channel: peak differential EMF amp, v(p) - v(n) = amp cos(2 pi f t + phase).
-.subckt gen_if p n amp=0.0894 f=100e6 phase=0 rs=50 tau=75n
+.subckt gen_if p n amp=0.0894 f=100e6 phase=0 rs=50 tau=92n
 xep ep 0 if_emf amp={amp/2} f={f} phase={phase} tau={tau}
 xen en 0 if_emf amp={-amp/2} f={f} phase={phase} tau={tau}
 rp ep p {rs}
@@ -68,7 +68,7 @@ rn en n {rs}
 .ends gen_if
 
 * Two tones per channel (the two-tone test), each of peak differential EMF amp.
-.subckt gen_2t p n amp=0.0159 f1=200e6 f2=250e6 phase=0 rs=50 tau=75n
+.subckt gen_2t p n amp=0.0159 f1=200e6 f2=250e6 phase=0 rs=50 tau=92n
 xep1 ep mp if_emf amp={amp/2} f={f1} phase={phase} tau={tau}
 xep2 mp 0 if_emf amp={amp/2} f={f2} phase={phase} tau={tau}
 xen1 en mn if_emf amp={-amp/2} f={f1} phase={phase} tau={tau}
