@@ -37,13 +37,16 @@ xqi4 rfp loin ein vss npn13G2 Nx=1
 * Transconductors: 2.65 mA at gm/ID 7.5 (L = 0.13 um, 47 A/m): gm 19.9 mS, past the gm3 zero at
 * gm/ID 8.2, so gm3 < 0 for the aux to cancel. 28 fingers of 2 um match the if_net replica's finger
 * (the replica's Vds of 0.7 V against 0.5 V here costs 8% of the 28:1 ratio).
-* Vds = e* = 0.5 V against Vdsat 0.25 V. gm per side with the aux: 21.8 mS (the DAC's LSB basis).
+* Vds = e* = 0.5 V against Vdsat 0.25 V. gm per side with the aux: 20.4 mS at tt (the aux at 20 uA;
+* 21.8 mS with the first cut's 78 uA, the basis the DAC's LSB was set on).
 xmgip eip gip vss vss sg13_lv_nmos w=56u l=0.13u ng=28 as={56u*0.34u} ad={56u*0.34u} ps={2*(56u+28*0.34u)} pd={2*(56u+28*0.34u)}
 xmgin ein gin vss vss sg13_lv_nmos w=56u l=0.13u ng=28 as={56u*0.34u} ad={56u*0.34u} ps={2*(56u+28*0.34u)} pd={2*(56u+28*0.34u)}
-* Aux: weak inversion (0.65 A/m: 78 uA, gm 1.9 mS) where gm3 > 0 is largest per uA; its gm3 is
-* several times the transconductor's, so it cancels that and pre-distorts against the quad.
-* W from a two-tone sweep in the aux bench with lo_buf driving the bases (OIP3 over the core
-* without aux): 56 um +1.3 dB, 84 um +1.5 dB, 112 um +1.9 dB, 168 um +1.6 dB, 240 um +1.0 dB.
+* Aux: deep weak inversion (0.18 A/m: about 20 uA, gm 0.5 mS), where gm3 > 0 per uA is largest:
+* there its gm3 cancels the transconductor's (gm3 < 0, past the zero). Bias from the aux bench's
+* two-tone sweep at this width (if_net's PMOS replica density, 0.125x to 8x of the first cut's
+* 78 uA): OIP3 over the core without aux +6.5 dB at 0.25x, +3.5 dB at 1x (over-cancelled), +7.4 dB
+* at 8x (where the aux's gm rivals the NMOS's and moves the DAC's LSB basis by a third).
+* W from the first cut's sweep at 78 uA (56-240 um, +1.0 to +1.9 dB; 112 um best).
 * Its current is not extra: it comes out of the quad's share of the transconductor's.
 * 56 fingers of 2 um, as the if_net replica (the kit's PMOS threshold depends strongly on finger
 * width). Vsd = vcc - e* = 1.3 V (1.27 V at fast_hot), under 1.5 V.

@@ -5,7 +5,7 @@
 * phase through their own MIM coupling capacitors, and their DC from a gate-bias replica:
 *   NMOS: diode-connected sg13_lv_nmos, 1/28 of a transconductor, fed from vcc by an rppd resistor
 *         (TC1 +170 ppm/K), so the transconductor runs at a fixed 28 x the replica's current.
-*   PMOS: diode-connected sg13_lv_pmos, 2 x an aux device, drawing its current to vss through an
+*   PMOS: diode-connected sg13_lv_pmos, 8/7 of an aux device, drawing its current to vss through an
 *         rhigh resistor; the aux devices run at the replica's current density in weak inversion.
 *         rhigh's TC1 of -2300 ppm/K raises that current when hot, where the aux's gm3 per uA falls.
 * Gate networks (AC run of if_net with the core's gates as load, tt / slow_cold / fast_hot):
@@ -39,10 +39,15 @@ xrgp gp vbn vss rhigh w=0.5u l=11u
 xrgn gn vbn vss rhigh w=0.5u l=11u
 
 * ---- PMOS gate bias ---------------------------------------------------------------------------
-* Replica: 16 fingers of 2 um. rbp (154 kOhm rhigh) draws (vcc - Vsg) / rbp = 9 uA; the aux
+* Replica: 64 fingers of 2 um. rbp (154 kOhm rhigh) draws (vcc - Vsg) / rbp = 9 uA; the aux
 * devices (56 fingers, Vsd 1.3 V against the replica's 0.4 V) run at 2.3x its current density
-* (drain-induced barrier lowering): 78 uA each at tt.
-xmrp vbp vbp vcc vcc sg13_lv_pmos w=32u l=0.13u ng=16 as={32u*0.34u} ad={32u*0.34u} ps={2*(32u+16*0.34u)} pd={2*(32u+16*0.34u)}
+* (drain-induced barrier lowering): about 20 uA each at tt, deep in weak inversion.
+* Density from a two-tone sweep of the aux bench (-30 dBm per tone, tt, aux at 112 um; OIP3 with
+* aux, no-aux core 12.4 dBm): aux current 8x 19.8 dBm (and +2 dB of gain: the aux's gm then rivals
+* the NMOS's), 4x 18.2, 2x 16.6, 1x (16 fingers, the first cut) 15.9, 0.5x 17.0, 0.35x 18.4,
+* 0.25x 18.9, 0.17x 17.5. Near 0.25x the aux's gm3 cancels the transconductor's (its gm is then
+* 0.5 mS); at 1x it over-cancels.
+xmrp vbp vbp vcc vcc sg13_lv_pmos w=128u l=0.13u ng=64 as={128u*0.34u} ad={128u*0.34u} ps={2*(128u+64*0.34u)} pd={2*(128u+64*0.34u)}
 xrbp vbp vss vss rhigh w=0.5u l=52u
 xcbp vbp vcc cap_cmim w=20u l=20u
 * coupling 5 pF (57.7 um square) against the aux gate's 0.12 pF, and 60 kOhm rhigh bias resistors
