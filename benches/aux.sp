@@ -103,8 +103,10 @@ xln_n rfn_n vcc 0 outn_n rf_load_side lval=350p cser=100f
 * reltol 1e-3 (the configuration sets 1e-4): compared at -30 dBm per tone on this bench (window
 * 8..28 ns, the core of the first cut's sizes), OIP3 with aux 15.84 against 16.04 dBm at 1e-4,
 * without 12.44 against 12.79 dBm, gain 3.40 against 3.25 dB; CPU for both levels 324 s at 1e-3
-* against about 1020 s at 1e-4.
-.option reltol=1e-3
+* against about 1020 s at 1e-4. A maximum step of 2 ps instead of 1 ps (36% fewer points) moved
+* the OIP3s by 0.9 to 1.4 dB and lifted the LO and image bins from -117..-133 to -85..-95 dBm:
+* kept 1 ps.
+option reltol=1e-3
 * run 1: -30 dBm per tone per channel (window: the last 20 ns)
 save outp_a outn_a outp_n outn_n
 tran 0.5p 28n 0 1p
@@ -113,7 +115,7 @@ write aux_m30.raw outp_a outn_a outp_n outn_n
 alterparam ifamp = 0.050281
 reset
 * reset reloads the configuration's options: set reltol again
-.option reltol=1e-3
+option reltol=1e-3
 save outp_a outn_a outp_n outn_n
 tran 0.5p 28n 0 1p
 write aux_m25.raw outp_a outn_a outp_n outn_n

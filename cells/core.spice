@@ -39,14 +39,18 @@ xqi4 rfp loin ein vss npn13G2 Nx=1
 * (the replica's Vds of 0.7 V against 0.5 V here costs 8% of the 28:1 ratio).
 * Vds = e* = 0.5 V against Vdsat 0.25 V. gm per side with the aux: 20.4 mS at tt (the aux at 20 uA;
 * 21.8 mS with the first cut's 78 uA, the basis the DAC's LSB was set on).
+* gm/ID at this current, swept in the aux bench with the aux at 20 uA (fingers with the replica's
+* current following them): 20 fingers OIP3 18.7 dBm with aux (11.8 without), CG -1.1 dB; 28
+* fingers 18.9 (12.4); 40 fingers 17.0 (12.9), CG +1.1 dB. No clear gain: 28 kept.
 xmgip eip gip vss vss sg13_lv_nmos w=56u l=0.13u ng=28 as={56u*0.34u} ad={56u*0.34u} ps={2*(56u+28*0.34u)} pd={2*(56u+28*0.34u)}
 xmgin ein gin vss vss sg13_lv_nmos w=56u l=0.13u ng=28 as={56u*0.34u} ad={56u*0.34u} ps={2*(56u+28*0.34u)} pd={2*(56u+28*0.34u)}
 * Aux: deep weak inversion (0.18 A/m: about 20 uA, gm 0.5 mS), where gm3 > 0 per uA is largest:
-* there its gm3 cancels the transconductor's (gm3 < 0, past the zero). Bias from the aux bench's
-* two-tone sweep at this width (if_net's PMOS replica density, 0.125x to 8x of the first cut's
-* 78 uA): OIP3 over the core without aux +6.5 dB at 0.25x, +3.5 dB at 1x (over-cancelled), +7.4 dB
-* at 8x (where the aux's gm rivals the NMOS's and moves the DAC's LSB basis by a third).
-* W from the first cut's sweep at 78 uA (56-240 um, +1.0 to +1.9 dB; 112 um best).
+* there its gm3 cancels the transconductor's (gm3 < 0, past the zero). Bias from a two-tone sweep
+* of the aux bench at this width (if_net's PMOS replica density, 0.125x to 8x of the first cut's
+* 78 uA; -30 dBm per tone, tt, schematic; the core without aux at 12.4 dBm): OIP3 0.125x 16.2,
+* 0.17x 17.5, 0.25x 18.9 (kept), 0.35x 18.4, 0.5x 17.0, 1x 15.9 (over-cancelled), 2x 16.6, 4x 18.2,
+* 8x 19.8 dBm (there the aux's gm rivals the NMOS's: +2 dB of gain, the DAC's LSB basis +30%).
+* W = 112 um from the first cut's sweep at 78 uA (56-240 um), on its unsettled bench.
 * Its current is not extra: it comes out of the quad's share of the transconductor's.
 * 56 fingers of 2 um, as the if_net replica (the kit's PMOS threshold depends strongly on finger
 * width). Vsd = vcc - e* = 1.3 V (1.27 V at fast_hot), under 1.5 V.
