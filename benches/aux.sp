@@ -12,13 +12,15 @@ aux -- OIP3 of the core with its PMOS auxiliary devices against the same core wi
 * Run 1: ifamp 28.3 mV (-30 dBm per tone per channel); run 2: 50.3 mV (-25 dBm) for the IM3 slope.
 * Levels: at -35 dBm the aux chain's weaker product sat at -109 to -114 dBm, within 10 dB of bins
 * that carry no product (LO, image: -104 to -122 dBm at reltol 1e-4), and the 1e-3 and 1e-4 runs
-* disagreed by 1.5 dB on its OIP3; at -30 dBm the products are -86 to -98 dBm.
+* disagreed by 1.5 dB on its OIP3; at -30 dBm the products are -86 to -103 dBm, and the bins that
+* carry none (LO, both tones' images, the products' images) -122 to -132 dBm (tt, this deck).
 * Start: each tone switches on at its own first peak (lib/sources.sp: gen_2t, if_emf), which puts
 * every IF coupling branch at its steady state whatever its time constant (design review R7). The
-* LO networks settle in the lead-in; window: the last 20 ns (every tone on the 50 MHz grid after
-* demodulation by exactly f_LO).
+* LO networks settle in the 8 ns lead-in (20 ns windows from 4, 6, 8, 10 and 12 ns gave OIP3s
+* within 0.3 dB); window: the last 20 ns (every tone on the 50 MHz grid after demodulation by
+* exactly f_LO).
 * benches/post_aux.py prints oip3_dbm, oip3_noaux_dbm, oip3_gain_db, cg_aux_db, cg_noaux_db,
-* im3_slope, im3_slope_noaux.
+* im3_slope, im3_slope_noaux, and each side's intercept.
 
 .include ../cells/bias.spice
 .include ../cells/lo_buf.spice
