@@ -47,11 +47,16 @@ rl out vss 50
 * differed from the preset (design review R7). tau: 92 ns, the time constant of if_net's NMOS gate
 * branch with the core's gates as load (tt, from an AC run; 146 ns slow_cold, 53 ns fast_hot); its
 * PMOS branch's is 360 ns (570, 206), where the start is off by V / (w tau)^2 < 1 uV.
-* Run on core_cg's circuit at tt with the IF at -20 dBm (28 ns, reltol 1e-3, schematic): the LO bin
-* of 10 ns least-squares fits sliding by 2 ns over 4..28 ns stays at 134-152 uV with no trend (139 uV
-* steady with the IF at zero), the gates' differential DC within 2 uV (gm) and 38 uV (aux, steady);
-* with the first cut's start it fell from 775 to 622 uV, the Q gates 386 -> 327 uV (gm) and 1.85 mV
-* (aux) off. The fit's own scatter (+-9 uV at tt) comes from tones the fit leaves out.
+* Runs on core_cg's circuit with the IF at -20 dBm (28 ns, reltol 1e-3, schematic), LO bin of 10 ns
+* least-squares fits sliding by 2 ns over 4..28 ns: tt (if_net's first 2 pF, preset 75 ns): 134-152
+* uV with no trend (139 uV steady with the IF at zero), the gates' differential DC within 2 uV (gm)
+* and 38 uV (aux, steady); with the first cut's start it fell from 775 to 622 uV, the Q gates off
+* by 386 -> 327 uV (gm) and 1.85 mV (aux). fast_hot (this if_net and preset): 206-266 uV, the gm
+* gates 42 -> 34 uV off (V / (w tau)^2 at tau 53 ns). What still moves in the window: the gm gates'
+* common mode, kicked through Cgd when the LO starts and e* rises, decays with the gate network's
+* tau (-130 uV over 12 ns at tt, -243 uV at fast_hot, the same with the IF at zero); it moves the
+* gain by 0.03-0.08% over the window, and that drift of the sideband leaks into 10 ns fits of the
+* LO bin 60 dB below it.
 
 * One tone's EMF: v(a) - v(b) = amp cos(2 pi f t + phase) from its first peak t_on on, zero before.
 .subckt if_emf a b amp=0.0447 f=100e6 phase=0 tau=92n
