@@ -14,6 +14,12 @@ aux -- OIP3 of the core with its PMOS auxiliary devices against the same core wi
 * that carry no product (LO, image: -104 to -122 dBm at reltol 1e-4), and the 1e-3 and 1e-4 runs
 * disagreed by 1.5 dB on its OIP3; at -30 dBm the products are -86 to -103 dBm, and the bins that
 * carry none (LO, both tones' images, the products' images) -122 to -132 dBm (tt, this deck).
+* Against reltol 1e-4 at -30 dBm (tt, these sizes): OIP3 with aux 18.91 against 19.97 dBm, without
+* 12.38 against 13.26, gain 6.53 against 6.71 dB; the aux chain's single products moved by up to
+* 8 dB (its two sides swap), and at 1e-4 the empty bins rise to -107..-109 dBm (the adaptive step
+* breaks the I/Q symmetry that the 1 ps step keeps), 1-9 dB under the aux chain's products, which
+* sit 20-30 dB over the empty bins at 1e-3. So the aux chain's OIP3 is known to about 1 dB; the
+* gain agrees within 0.2 dB between the two tolerances.
 * Start: each tone switches on at its own first peak (lib/sources.sp: gen_2t, if_emf), which puts
 * every IF coupling branch at its steady state whatever its time constant (design review R7). The
 * LO networks settle in the 8 ns lead-in (20 ns windows from 4, 6, 8, 10 and 12 ns gave OIP3s
