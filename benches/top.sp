@@ -7,8 +7,9 @@ top -- the whole iris_upmix on transistors: up-conversion, ripple spur, power, L
 *   vdd with a 20 mVpp, 250 MHz square ripple of 100 ps edges; vcc clean;
 *   clock 250 MHz through a kit buffer; reset released; trim codes loaded through load_en
 *   (code 0 on both axes until the model's calibration gives the codes at this corner).
-* The IF coupling networks start at their steady state (design review R7): see gen_if in
-* lib/sources.sp. One analysis only: a d_cosim (Icarus) instance runs once per ngspice process.
+* The IF coupling networks start at their steady state (design review R7): each channel's IF
+* switches on at its first peak (gen_if in lib/sources.sp), which leaves both branches of if_net
+* (92 and 360 ns at tt) settled. One analysis only: a d_cosim (Icarus) instance runs once per ngspice process.
 * Window 2..22 ns (20 ns: coherent for LO +- k x 50 MHz, design review R8). The LO networks settle
 * within 0.5 ns (core_cg: the conversion gain of 10 ns windows starting at 0.5 and 8 ns agreed
 * within 0.003 dB); load_en applies the codes combinationally from the operating point on. post_top.py prints
@@ -30,8 +31,8 @@ vdd vdd 0 dc {vdd} pulse({vdd-0.01} {vdd+0.01} 0 100p 100p 1.9n 4n)
 
 xloi lo_ip lo_in gen_diff amp=0.894 f={flo} phase=0
 xloq lo_qp lo_qn gen_diff amp=0.894 f={flo} phase=-90
-xifi if_ip if_in gen_if amp={ifamp} f={fif} phase=0
-xifq if_qp if_qn gen_if amp={ifamp} f={fif} phase=90
+xifi if_ip if_in gen_if amp={ifamp} f={fif} phase=0 tau=92n
+xifq if_qp if_qn gen_if amp={ifamp} f={fif} phase=90 tau=92n
 
 * clock and control inputs through kit cells on vdd (real source impedance and edges)
 vclk clk_src 0 pulse(0 {vdd} 0.5n 50p 50p 1.95n 4n)
