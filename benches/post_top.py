@@ -6,7 +6,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from iris import measure, raw, spectrum  # noqa: E402
 
-T0, T1 = 2e-9, 22e-9
+T0, T1 = 3e-9, 23e-9
 IF_DBM = measure.available_dbm(0.0894)
 
 

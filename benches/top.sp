@@ -10,9 +10,10 @@ top -- the whole iris_upmix on transistors: up-conversion, ripple spur, power, L
 * The IF coupling networks start at their steady state (design review R7): each channel's IF
 * switches on at its first peak (gen_if in lib/sources.sp), which leaves both branches of if_net
 * (92 and 360 ns at tt) settled. One analysis only: a d_cosim (Icarus) instance runs once per ngspice process.
-* Window 2..22 ns (20 ns: coherent for LO +- k x 50 MHz, design review R8). The LO networks settle
-* within 0.5 ns (core_cg: the conversion gain of 10 ns windows starting at 0.5 and 8 ns agreed
-* within 0.003 dB); load_en applies the codes combinationally from the operating point on. post_top.py prints
+* Window 3..23 ns (20 ns: coherent for LO +- k x 50 MHz, design review R8), after the Q channel's
+* switch-on at 2.5 ns. The LO networks settle within 0.5 ns (core_cg: the conversion gain of 10 ns
+* windows starting at 0.5 and 8 ns agreed within 0.003 dB); load_en applies the codes
+* combinationally from the operating point on. post_top.py prints
 *   cg_db      wanted sideband into 100 ohm over one IF channel's available power (-20 dBm)
 *   spur_dbc   larger of LO +- 250 MHz, relative to the wanted sideband
 *   power_mw   mean power drawn from vcc and vdd over the window
@@ -86,6 +87,6 @@ save v(outp) v(outn) i(vcc) i(vdd) v(vdd) v(vcc) v(xdut.eip) v(xdut.ein) v(xdut.
 * reltol 1e-3 here (the configuration sets 1e-4 for the blocks): half the time points of the
 * 1e-4 run on this 24 GHz circuit (4756 against 10625 points in 3 ns, 100 s against 194 s at tt)
 option reltol=1e-3
-tran 0.5p 22n 0 1p
+tran 0.5p 23n 0 1p
 write top.raw v(outp) v(outn) i(vcc) i(vdd) v(vdd) v(vcc) v(xdut.eip) v(xdut.ein) v(xdut.eqp) v(xdut.eqn)
 .endc
