@@ -38,8 +38,8 @@ AUX_ROWS = 2
 L_MOS = 0.13
 RB_W, RB_L = 1.0, 7.0           # base resistors xrb*: rppd
 RREP_W, RREP_L = 2.0, 23.0      # replica feed xrrep: rppd
-RDA_W, RDA_L = 2.0, 33.8        # divider top xrda: rppd
-RDB_W, RDB_L = 2.0, 8.7         # divider bottom xrdb: rppd
+RDA_W, RDA_L = 4.0, 29.5        # divider top xrda: rppd
+RDB_W, RDB_L = 4.0, 9.05        # divider bottom xrdb: rppd
 CMIM_W = CMIM_L = 25.0          # xcnx, xcbb: cap_cmim
 
 # ---- placement -------------------------------------------------------------------------------------
@@ -280,7 +280,7 @@ def mixer_cell(npn, nmos, pmos, rb):
 # ---- the Vbe-replica base bias, on the axis below both cells --------------------------------------------
 Y_QREP = -36.0                  # qrep centre
 Y_RTOP = -33.0                  # top of the bias resistors' bodies
-X_RDA, X_RDB, X_RREP = -6.0, -10.0, 6.0
+X_RDA, X_RDB, X_RREP = -6.0, -12.0, 6.0
 X_VCC = 3.8                     # the bias block's vcc drop (Metal3)
 X_CAP = 17.0                    # inner edge of the MIMs, mirrored: cnx left (nx), cbb right (bb)
 Y_CAP = -45.0                   # top edge of the MIMs
