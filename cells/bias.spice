@@ -133,7 +133,8 @@ xrdb2 nxr vss vss rppd w=0.5u l=21.7u     ; 11.3k
 xcvc vcas vss cap_cmim w=20u l=20u
 * Difference: I_b mirrored 1:1 (L = 2 um for matching) into y against I_a; the rest, I_a - I_b
 * (~0.23 mA tt), comes from the diode xmp5, mirrored 1:4 into the NMOS diode (2 fingers) and
-* 3/2 of that sunk from each DAC's ib: ~86 uA, a DAC LSB of 0.269 mV IF-referred at tt (dac bench).
+* 3/2 of that sunk from each DAC's ib: ~86 uA, a DAC LSB of 0.281 mV IF-referred at tt (dac bench, with
+* the aux devices at their final bias; 0.269 mV before, when they took 78 uA and added 1.4 mS).
 * LSB x 63 >= 16 mV is the range; the design LSB of 0.25 mV gave 15.75 mV.
 xmp3 pb pb vcc vcc sg13_lv_pmos w=40u l=2u ng=4 as=8.5p ad=6.8p ps=48u pd=44u
 xmp4 y pb vcc vcc sg13_lv_pmos w=40u l=2u ng=4 as=8.5p ad=6.8p ps=48u pd=44u
