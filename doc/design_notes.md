@@ -30,6 +30,27 @@
 - **Bench note (since fixed: the DC blocks are 3 pF, tau = 0.3 ns):** gen_diff starts at a cosine peak, so its 10 pF DC blocks settled with tau = 1 ns
   into the terminations; figures taken before ~4 ns carried a 14% differential offset.
 
+- **e* 0.439-0.615 V and 70.3 mW at fast_hot (core_cg, top).** Cause: lo_buf's tail followed the
+  PTAT reference (0.70-1.41x), and the core's base-bias divider (Thevenin 0.9k) raised its node
+  99 mV from slow_cold to fast_hot. Fix: a Vbe/R1 current in bias (an npn at I0 with an NMOS
+  follower; the loop broken at the follower's gate gives 50-59 dB, unity gain at 98-145 MHz, 91
+  degrees of phase margin at the three corners) feeding lo_buf and lo_rep at 7/8 of it plus 1/8
+  PTAT: LO swing 0.851 / 0.846 / 0.823 Vpp (slow_cold / tt / fast_hot, schematic). Divider
+  Thevenin cut to 0.45k: e* 0.479 / 0.499 / 0.520 V (core_cg, schematic); top at fast_hot 60.6 mW.
+- **A flat I x R_load gave no flat swing (lo_buf).** Cause: the pair's switching and the peaking
+  load's response at 24 GHz improve at fast_hot, so 28% PTAT left -7.4% / +8.6%. Fix: the PTAT
+  share set from the swing itself (13%).
+- **Reference off at slow_cold in a plain operating point (bias).** Cause: the start-up shut-off
+  NMOS sensed vb, which rested at 0.58 V with nA of current and already held the injector off.
+  Fix: it senses a PMOS copy of I0 into 100k rhigh.
+- **Output current fell as the mirror grew (bias).** Cause: fingers of 7.25 and 19.75 um against a
+  12.5 um diode (the kit's PMOS threshold depends on finger width). Fix: 12.5 um fingers, half units
+  as single 6.25 um fingers.
+- **Open: the bias block draws 1.63 mA from vcc at tt (1.37 slow_cold, 1.96 fast_hot)** against the
+  plan's 1.2 mA; 0.8 mA of it is the DAC reference (replica bias, step, pair, mirrors).
+- **Open: e* still follows vcc through the core's divider** (about 38 mV from 1.71 to 1.89 V); a
+  bandgap-derived replica node would need a port on the core.
+
 ## Detector, comparators and logic
 
 - **Tap cascodes wired base-for-emitter (detector).** Cause: `npn13G2 c b e bn` written as c, e, b;
@@ -151,6 +172,29 @@
   detector, DACs, bias each) over two IF levels, 28 ns at <= 1 ps. Fix: the bench needs
   `minutes = 70` in its [[bench]] entry.
 
+- **DAC LSB 0.227 / 0.249 / 0.262 mV with a flat replica step (dac).** Cause: the replica's
+  gm x Vs does not track the core's transconductance from the IF pads (aux, coupling, quads). Fix:
+  Vs from the Vbe/R1 current alone (CTAT): 0.265 / 0.269 / 0.257 mV; then 0.281 mV at tt once the
+  aux devices moved to a quarter of their current (gm per side 21.8 to 20.4 mS).
+- **Range 15.75 mV at the design LSB of 0.25 mV.** Cause: 63 x LSB. Fix: LSB about 0.26-0.28 mV;
+  range at least 16 mV at every corner (row range_mv).
+- **The IF start left a decaying offset on the branch whose time constant differed from the preset
+  (top, a core_cg-like bench).** Cause: gen_if stepped every branch for 61 ns, but the gm branch is
+  75 ns and the aux branch 360 ns; the Q gates started 0.4 mV (gm) and 1.9 mV (aux) off, and the
+  code-zero LO bin fell 775 to 622 uV through the window. Fix: each tone switches on at its own
+  peak, which leaves every branch settled whatever its time constant; the LO bin is flat at tt.
+  Open: the gm gates' common mode still drifts 0.1-0.25 mV after the LO starts, which moves the gain
+  by 0.03-0.08% and the halves figure by up to 1.4 dB at fast_hot.
+- **The aux bench's -35 dBm level sat near the numerical floor.** Cause: the aux chain's products
+  were within 10 dB of the empty bins, so reltol 1e-3 and 1e-4 differed by 1.5 dB. Fix: levels -30
+  and -25 dBm (no-aux IM3 slope 3.04).
+- **The aux devices at 78 uA over-cancelled the transconductor's gm3 (OIP3 +3.5 dB over no aux).**
+  Fix: the bias sweep (the paper's OIP3-against-gate-bias method) peaks at a quarter of that
+  current: +6.5 dB at tt (aux bench, schematic). A transconductor of 20 or 40 fingers at the same
+  current gave no gain.
+- **if_net's notes claimed 98% of the IF at the gm gates; measured 95.1% at fast_hot.** Fix:
+  coupling 2.5 pF, 96.0%.
+
 ## Comparator
 
 Budget for the offset left after auto-zero: 0.5 LSB at the detector input is 0.5 x 0.31 mV x the
@@ -246,3 +290,24 @@ from `cmp_offset` (fixed-seed mismatch samples, schematic).
   seeds gave -33.5..+18.4 LSB on I and -18.1..+24.5 LSB on Q (worst 33.5 LSB, 8.4 mV), the leakage
   before trim up to 16.5 mV at the load (-18.6 dBc at -20 dBm IF). The trim range (-64..+63 LSB)
   holds the worst sample with 47% to spare; the row holds it to 50 LSB (25% to spare).
+
+## Drawn core
+
+- **Time-out on the first extracted core_cg.** Cause: Magic extracts each multi-finger MOS as one
+  device a finger (336 for 8); core_cg at tt stopped at 30 minutes. Fix: layout/merge_fingers.py
+  writes each finger group as one device with every capacitor kept (1310 against 1790+ CPU-s on the
+  old deck).
+- **V1.b and M2.b at the npn emitters.** Cause: the kit's npn13G2 has its own Via1 array under a
+  Metal2 pin shape, which the deck counts as Metal2. Fix: the pin covered with Metal2, the B/C pads
+  0.26 um from it.
+- **pSD.b between side-by-side PMOS; Cnt.g/Cnt.h at the gate bars.** Fix: one pSD over both; the
+  bar extended 0.1 um past the outer contacts.
+- **LVS: a tap strip reached vcc only through the well; bb in four pieces.** Fix: the strips joined
+  in Metal2; the bb bus drawn.
+- **What extraction moved (core_cg on the old 28 ns deck, schematic without wire loads against
+  extracted; tt / slow_cold / fast_hot):** cg 8.99 / 7.51 / 10.14 to 9.63 / 7.87 / 11.09 dB (the
+  extracted collector capacitance, 12.7-13.9 fF, tunes the 350 pH tank; not run apart); e* 0.521 /
+  0.445 / 0.624 to 0.506 / 0.434 / 0.604 V; LO swing at the bases 0.954 to 0.859 Vpp at tt (the base
+  wiring, 7.5-8.1 fF and 2.7 fF between lo+ and lo-); code-zero LO bin 1-2.5 dB higher (-47.8 to
+  -45.4 dBc at tt; cause not traced; left: lo+ and lo- couple 0.80-0.84 and 0.94-0.99 fF to each e
+  node, rfp 7.0 and rfn 5.7 fF to vss). These runs predate the bias block's bandgap share.
