@@ -37,15 +37,16 @@ First reading (R1-R9)
      - npn tap amplifier before the passive mixers, tau_det <= 4 ns, gates driven from lo_rep and
        biased from a constant-Ron replica.
      - ``benches/detstep.sp`` (residue at the strobe), ``noise`` bench (``noise.vin_uv``).
-     - Met at the three corners: ``noise`` 29.4 / 28.5 / 43.6 uV (CI); ``detstep`` tau 3.48 / 3.79 / 2.92 ns, residue 0.009 / 0.097 / 0.001 LSB (run outside CI).
+     - Met at the three corners: ``noise`` (CI) and ``detstep`` as row ``r2_step_residue`` in CI (60 ns at reltol 1e-3; residue 0.005 LSB at tt). The axis angle at the crossings is not run (``det_axis`` costs 10 CPU-minutes a run).
    * - R3
      - Emitter nodes at 0.86-1.07 V at fast_hot starve the DAC; with vdd at 0 V the DAC's
        drains forward-bias into the vdd well.
      - serious
      - Vbe-replica base bias, e* = 0.5 +- 0.05 V; DAC output wells on vcc.
      - ``core_cg`` prints ``e_star_v`` and ``dac_headroom_v``; ``startup`` prints the cross-rail
-       current with one rail at 0 V.
-     - Open: e* 0.514 V at tt but 0.439 (slow_cold) and 0.615 (fast_hot), row ``r3_e_star`` pending; DAC headroom met (>= 0.645 V, row ``r3_dac_headroom``); cross-rail current with a rail at 0 V below 0.1 nA (``startup``).
+       current with one rail at 0 V; ``dac`` prints the output current against 0.35-0.70 V at codes
+       -64, 0, +63 (row ``dac_iv``); ``make r3-codes`` runs ``top`` at fast_hot with codes +60 / -60.
+     - Met: e* within 0.45-0.55 V at the three corners with the drawn core (row ``r3_e_star``; the bias block's bandgap share for lo_buf and a stiffer divider), DAC headroom (row ``r3_dac_headroom``), DAC current within 0.06 LSB over 0.35-0.70 V (row ``dac_iv``). ``top`` with codes +-60 at fast_hot: ``runs/r3_codes.txt``.
    * - R4
      - Calibration runs before vcc and the bias are up and keeps codes found on latch offsets.
      - serious
@@ -58,8 +59,9 @@ First reading (R1-R9)
      - Unmuting through the gate-bias network takes 16-45 ns; the first strobes see 2-3 LSB.
      - moderate
      - Mute by switching the lo_buf tails off; gm and aux stay biased.
-     - ``benches/unmute.sp``: detector output at every strobe against settled.
-     - Not built yet (pending ``r5_unmute``): the whole signal path at 24 GHz over a search is longer than CI allows; it will be a make target with its result under ``runs/``.
+     - ``make r5-unmute``: the mute bench at slow_cold with en rising again, the LO's return to within
+       1% (0.25 LSB of a 25 LSB offset) timed; the detector's own settling is ``detstep`` (R2).
+     - Met at slow_cold: the LO at rf+- is back within 1% 0.54 ns after en rises (``runs/r5_unmute.txt``), against 15 cycles (60 ns) to the first strobe; the detector and preamp settle to 0.005 LSB in 28 ns (``detstep``). The whole search at 24 GHz on transistors is not run.
    * - R6
      - Codes wrap at the ends of the range (-63.9 LSB ends at +63, then wraps to -64).
      - moderate
@@ -73,7 +75,7 @@ First reading (R1-R9)
      - Benches preset the coupling networks at their steady state and print the LO bin of each
        window half.
      - ``top`` and ``core_cg`` print ``lo_bin_a_dbc`` and ``lo_bin_b_dbc``.
-     - Open: ``top`` presets the IF networks (``gen_if``), yet its LO bin halves differ by 1.08 / 0.55 / 1.89 dB (row ``r7_lo_halves`` pending); ``core_cg`` 0.62 dB at tt.
+     - Open, attempt 2: each IF tone now switches on at its first peak, which settles every coupling branch whatever its time constant (LO bin flat on core_cg's circuit at tt, 0.11 dB between halves); the gm gates' common mode still drifts after the LO starts, and ``top`` reads more than 0.5 dB at some corners (row ``r7_lo_halves`` pending with its numbers).
    * - R8
      - A 20 ns window holds 482.5 LO cycles: a plain FFT buries a -45 dBc spur and a -40 dBc LO.
      - moderate
@@ -85,7 +87,7 @@ First reading (R1-R9)
      - serious
      - One whole-circuit run per corner; faults on short benches; each bench's time recorded.
      - Bench times at tt and the whole CI time in the README.
-     - Open: one whole-circuit run per corner (``top``, 11.6 min at tt); but ``aux`` (two whole chains at two levels, about 30 min) sets the CI time, 34 minutes (141 CPU-minutes) on 8 cores against an aim of 30 minutes.
+     - Open: see T1 below.
 
 Second reading (S1-S4)
 ----------------------
@@ -113,7 +115,7 @@ shortest bench that shows it.
      - ``lo_buf`` bench, row ``lo_mute`` (muted swing at the bases relative to on, every corner).
        Not run yet: the muted leakage of the whole circuit with a near-full-range core offset, and
        that vector in the model's auto-zero (the model is not built).
-     - Fixed in lo_buf: muted LO at the bases -66.8 / -65.9 / -55.4 dB relative to on (row ``lo_mute``). Not built yet: the whole circuit's muted leakage with a large core offset, and the model's use of it (pending ``s1_muted_leakage``).
+     - Met: muted LO at the bases -54.5 to -65.9 dB relative to on (row ``lo_mute``, now at -42 dB from T4); the whole LO path muted with codes +60 / -60 converts at most -42 dB of the unmuted (row ``s1_muted_leakage``, every corner). Not built yet: that vector in the model's auto-zero (pending ``s2_offset_in_model``).
    * - S2
      - Output offset storage leaves the latch offset; 20 mV of latch offset over a gain of 10 is
        3.3 LSB on one axis, about -38 dBc, and no bench measured it.
@@ -141,3 +143,57 @@ shortest bench that shows it.
      - ``rtl/tb_iris_cal.sv``: loss of bias_ok after cal_done holds codes, no strobe; row
        ``logic_bench``.
      - Fixed: codes held through a loss of bias_ok after cal_done, no strobe (logic bench); the use notes in the README say that the IF stays off until cal_done.
+
+Second round of the plan (T1-T5)
+--------------------------------
+
+The plan's changes after the first cut were read once more against the requirements; the cases
+below were shown with numbers, and each has its test or run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 20 10
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - status
+   * - T1
+     - The CPU budget did not close: the windows the plan names add to about 266 ns of 24 GHz
+       transients, 160-266 CPU-minutes, and a 2-core machine twice as slow would pass CI's 120 minutes.
+     - serious
+     - Budget of 120 CPU-minutes on the developers' machine; each window only as long as its figure
+       (core_cg 11 + 3.5 ns, top 23 ns, mute 5 ns, core_offset 3.4 ns); aux on its own blocks; the
+       bias_ok fault aimed at a 20-second bench; reltol changes shown by comparison runs.
+     - ``.ci/run`` prints its wall and CPU time; bench times in the README.
+     - Open (pending ``r9_ci_time``): the times of the clean-clone run stand in the README.
+   * - T2
+     - A bench that forks processes defeats "half its allowance".
+     - serious
+     - Each bench's ``minutes`` from its CPU time; aux as one ngspice process.
+     - ``aux`` as a plain deck, ``minutes = 24`` against 9.8 CPU-minutes at tt on a loaded machine.
+     - Met for aux; top's allowance is 40 minutes against about 20 CPU-minutes a corner (see T1).
+   * - T3
+     - An LSB from the transconductor's bias current moves with I_D/gm, 0.18-0.33 mV.
+     - serious
+     - The DAC's unit current from a replica transconductor driven by a bandgap-derived step.
+     - ``dac`` bench: rows ``lsb_mv`` (0.20-0.30 mV) and ``range_mv`` (at least 16 mV) at every
+       corner; the crossings in ``runs/crossings.md``.
+     - Met at the three corners (``dac``).
+   * - T4
+     - A shallow mute lets auto-zero store part of the leakage: at -30 dB a 16 mV offset leaves
+       about -34 dBc.
+     - serious
+     - Mute limit from the residual: the muted core converts at most -42 dB of the switched one.
+     - Rows ``lo_mute`` (-42 dB) and ``s1_muted_leakage`` (the LO path muted with codes +60 / -60),
+       every corner; the crossings in ``runs/crossings.md``.
+     - Met at the three corners.
+   * - T5
+     - The aux comparison could hold two views of the core (extracted against a hand copy).
+     - moderate
+     - Both chains from the same core netlist; the no-aux chain with its aux gates at vcc.
+     - ``aux`` prints ``cg_aux_db`` and ``cg_noaux_db``; their difference is the aux devices' share.
+     - Met: one ``core`` subcircuit in both chains (the extracted one once drawn); CG 9.36 against
+       9.16 dB at tt (schematic), 0.2 dB for the aux's 0.5 mS.
