@@ -8,6 +8,8 @@ noise -- detector and comparator preamp, noise referred to the detector input (r
 *     the LO-frequency amplitude at rf+- to the preamp output; the noise divided by it is vin_uv.
 * Folded noise from around f_LO and its harmonics (the tap's own noise) is not in a static .noise;
 * the figure is the estimate that the specification names.
+* The transient runs at reltol 1e-3 with a 1 ps largest step: at fast_hot, against 1e-4 and 0.5 ps,
+* vin_uv 44.20 / 43.57 uV, in 229 CPU-seconds against about 790 s (both on a loaded machine).
 * Prints vin_uv (rms, uV at rf+-), det_gain (V/V), the I and Q axis angles (degrees, detector output
 * against the phase of the LO at loip/loin and loqp/loqn), and out_noise_uv at the preamp output.
 .include ../cells/detector.spice
@@ -65,7 +67,8 @@ noise v(xcn.pop,xcn.pon) vrfn dec 20 1e6 2e10
 setplot noise2
 let out_noise_uv = 1e6*onoise_total
 save v(xa.oip) v(xa.oin) v(xa.oqp) v(xa.oqn) v(xb.oip) v(xb.oin) v(xb.oqp) v(xb.oqn) v(xa.xc.pop) v(xa.xc.pon)
-tran 0.5p 24n 0 0.5p
+option reltol=1e-3
+tran 0.5p 24n 0 1p
 let dai = v(xa.oip)-v(xa.oin)
 let daq = v(xa.oqp)-v(xa.oqn)
 let dbi = v(xb.oip)-v(xb.oin)
