@@ -14,18 +14,36 @@ from pathlib import Path
 
 CORNERS = ("tt", "slow_cold", "fast_hot")
 NETLIST = {"schematic": "schematic", "layout": "extracted", "extracted": "extracted", "model": "model"}
+# benches whose deck holds the core: with the core drawn, signoff simulates its extracted netlist
+# there and the other blocks' schematics (its values say "schematic" for such a mix)
+CORE_DECKS = ("cells/core.spice", "cells/iris_upmix.spice")
+
+
+def holds_core(config_dir, bench):
+    deck = bench.get("deck")
+    if not deck:
+        return False
+    text = (config_dir / deck).read_text()
+    return any(name in text for name in CORE_DECKS)
 
 
 def rows_of(config):
-    """{row name: spec table} from a configuration and the files it includes."""
+    """({row name: spec table}, {bench name: bench table}, drawn cells) from a configuration and the
+    files it includes."""
     data = tomllib.loads(Path(config).read_text())
-    rows = {}
+    rows, benches, drawn = {}, {}, set()
     if "include" in data:
         for inc in [data["include"]] if isinstance(data["include"], str) else data["include"]:
-            rows.update(rows_of(inc))
+            r, b, d = rows_of(inc)
+            rows.update(r), benches.update(b), drawn.update(d)
     for spec in data.get("spec", []):
         rows[spec["name"]] = spec
-    return rows
+    for bench in data.get("bench", []):
+        benches[bench["name"]] = bench
+    drawn |= {c["name"] for c in data.get("cell", []) if c.get("layout")}
+    if data.get("library", {}).get("layout"):
+        drawn |= set(data["library"].get("cells", []))
+    return rows, benches, drawn
 
 
 def limit_text(spec):
@@ -51,12 +69,13 @@ def fmt(v):
 
 
 def main(config, values):
-    rows = rows_of(config)
+    rows, benches, drawn = rows_of(config)
+    root = Path(".")
     got = {}
     with open(values, newline="") as f:
         for rec in csv.DictReader(f):
             where = rec["where"]
-            corner = where.split("_sample_")[0] if "_sample_" in where else where
+            corner = where.split(" sample ")[0]
             got.setdefault(rec["row"], {}).setdefault(corner, []).append((float(rec["value"]), rec["netlist"]))
     print("| row | figure | limit | tt | slow_cold | fast_hot | worst margin | from |")
     print("|---|---|---|---|---|---|---|---|")
@@ -75,6 +94,9 @@ def main(config, values):
             cells = ["no value"] + cells[1:]
         worst = fmt(min(margins)) if margins else ""
         tag = " (stretch)" if spec.get("stretch") else ""
+        bench = benches.get(spec["figure"].split(".")[0], {})
+        if "core" in drawn and nets == {"schematic"} and holds_core(root, bench):
+            nets = {"core extracted, other blocks schematic"}
         print(f"| {name}{tag} | `{spec['figure']}` | {limit_text(spec)} | {' | '.join(cells)} | {worst} | {', '.join(sorted(nets))} |")
 
 
