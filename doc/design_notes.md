@@ -311,3 +311,8 @@ from `cmp_offset` (fixed-seed mismatch samples, schematic).
   wiring, 7.5-8.1 fF and 2.7 fF between lo+ and lo-); code-zero LO bin 1-2.5 dB higher (-47.8 to
   -45.4 dBc at tt; cause not traced; left: lo+ and lo- couple 0.80-0.84 and 0.94-0.99 fF to each e
   node, rfp 7.0 and rfn 5.7 fF to vss). These runs predate the bias block's bandgap share.
+- **Open: the code-zero segment of core_offset still drifts.** In the CI run's sample 1 at tt the LO
+  bin over 6-period windows falls from 22.2 to 21.3 mV between 0.5 and 1.3 ns (the I and Q segments
+  hold within 0.5%), so the first segment's 12-period window reads its offset to about 2%: 0.8 LSB
+  at the worst sample's 39 LSB, against the row's 11 LSB of margin. Not traced (a bias node
+  settling after the start is the likely cause).
