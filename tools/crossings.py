@@ -70,8 +70,9 @@ def main():
         if name not in CROSSINGS:
             sys.exit(f"unknown crossing {name}")
     doc = ["# Crossings of the specification's ranges", "",
-           f"Written by tools/crossings.py on {datetime.date.today().isoformat()} (`make crossings`), from the schematic",
-           "(the core drawn in signoff/iris_core.toml is not used here). Each block's shortest bench ran once at each",
+           f"Written by tools/crossings.py on {datetime.date.today().isoformat()} (`make crossings`). Wherever a bench holds",
+           "the core, it is the drawn core's extracted netlist (build/extracted/core_merged.spice, through",
+           "signoff/iris_upmix.toml); every other block is its schematic. Each block's shortest bench ran once at each",
            "crossing below; the figure lines and verdicts are signoff's own output. A failed run is kept as it ran.", ""]
     failures = 0
     for crossing in crossings:
