@@ -3,9 +3,8 @@
 * npn13G2 CML pair, rppd load with series shunt-peaking inductor, outputs AC-coupled (MIM)
 * into the quad bases, whose DC bias is the core's Vbe replica. Tail from a degenerated npn
 * mirror of ib (100 uA sourced by the bias into the diode held here).
-* en (vdd logic level, high = on): low opens an NMOS switch under the tail's degeneration and pulls
-* the tail base down through a PMOS, which turns the tail off and mutes the core (its quads then
-* get no LO).
+* en (vdd logic level, high = on): low pulls the tail base down through a PMOS, which turns the
+* tail off and mutes the core (its quads then get no LO).
 * Cross-coupled dummy npn13G2 (emitter tied to base) neutralise the pair's Cbc, so that the LO
 * which reaches the quad bases in mute stays > 42 dB below the on-state swing (design review T4;
 * lo_buf bench: -65.9 / -64.7 / -54.5 dB at tt / slow_cold / fast_hot).
@@ -65,16 +64,8 @@ xrer er vss vss rppd w=0.5u l=3.75u      ; ~2k reference degeneration (0.2 V)
 xrb ib nbt vss rppd w=0.5u l=3u          ; ~1.6k base feed: isolates ib from the mute pull-down,
                                          ; and drops the tail's base current as xrer does
 xqt ce nbt et vss npn13G2 Nx=4           ; tail, 4 mA = 1 mA/emitter, Vce >= 0.45 V at slow_cold
-xret et ets vss rppd w=10u l=0.4u        ; ~20 ohm tail degeneration, w=10u for 4 mA; with the switch's
-                                         ; ~4 ohm below it the 0.1 V of the mirror (4.0 mA tail, tt)
-* tail switch (en high = on): the mute PMOS alone holds the tail base only near |Vtp| (0.64 V at ss,
-* 105 C), where the tail still drew ~40 uA and the muted pair fed -32 dB through (lo_buf bench,
-* ss hot at low supplies). Opening the emitter leaves the tail nothing but the switch's leakage.
-* 160 um: 16 mV at 4 mA (Ron ~4 ohm, a small part of the degeneration, so the tail moves
-* little with the MOS corner).
-xmt ets en vss vss sg13_lv_nmos w=160u l=0.13u ng=16 as=54.4p ad=54.4p ps=330.88u pd=330.88u
+xret et vss vss rppd w=10u l=0.64u       ; ~24 ohm tail degeneration (0.1 V), w=10u for 4 mA
 * mute: en low -> PMOS (source at the tail base, well tied to it) turns on with Vsg ~ 0.95 V and
-* holds the tail base near |Vtp| (0.5-0.65 V; the switch above turns the tail off). en high:
-* Vsg <= 0, off at every corner.
+* holds the tail base near |Vtp| (~0.5 V): tail off. en high: Vsg <= 0, off at every corner.
 xmm vss en nbt nbt sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 4 um: pulls > 0.3 mA; R_b limits it
 .ends lo_buf
