@@ -39,12 +39,12 @@ iris_upmix is signed off: the model rows have no bench yet, and the rows and par
 `signoff/pending`.
 
 Where each figure comes from:
-- the clean-clone run `bash .ci/run` of this tree on 2026-12-21 (02:08-03:05 UTC), for every row
-  except those of `top` and `aux`. That run ended **SIGNOFF FAIL** for iris_upmix: `top` (three
+- the clean-clone run `bash .ci/run` of commit a5ef9a4 on 2026-12-21 (02:08-03:05 UTC), for every
+  row except those of `top` and `aux`; the circuits have not changed since. That run ended **SIGNOFF FAIL** for iris_upmix: `top` (three
   corners) and `aux` ran past their allowances (40 and 24 minutes) on a machine that carried other
   runs besides CI (about 11 processes on 8 cores), so they gave no figures;
 - `signoff sim signoff/iris_upmix.toml top --corner tt,slow_cold,fast_hot` and
-  `signoff sim signoff/iris_upmix.toml aux --corner tt` on the same tree afterwards (29 and 14
+  `signoff sim signoff/iris_upmix.toml aux --corner tt` on that commit afterwards (29 and 14
   CPU-minutes a run, about 8 processes on 8 cores), for the rows of `top` and `aux`;
 - `noise` in the CI run had its transient at reltol 1e-4; the tree now runs it at 1e-3 (fast_hot
   44.20 against 43.57 uV, `signoff sim`), and `startup_slow`'s clock pauses between reset and 5 us
@@ -52,7 +52,9 @@ Where each figure comes from:
 
 "core extracted" means the drawn core's extracted netlist with the other blocks as schematics; the
 model rows have no bench yet. The table was written by `tools/results_table.py` from those runs'
-values; margins are to the limit at the worst corner (or sample).
+values; margins are to the limit at the worst corner (or sample). Rows with fewer corners in the
+configuration (power, function_tt, oip3_aux) are judged there alone; the other corners' figures of
+`top` are printed for reference.
 
 Configuration iris_upmix (kind models: the locked rows, then the project's own rows):
 
