@@ -10,6 +10,7 @@ signoff's own output. "Generated" files are written by the command named; "by ha
 | mismatch_corners.txt | core_offset and cmp_offset, 10 fixed-seed samples at slow_cold and fast_hot | `signoff sim signoff/iris_upmix.toml core_offset cmp_offset --corner slow_cold,fast_hot --samples 10 -j 1 --out build/mismatch_corners` (`make mismatch-corners`' command, one core) | generated |
 | det_mismatch.toml | the det_axis bench and its rows (rotation within 10 degrees per axis, the plan's budget), samples = 10, tt; includes signoff/iris_upmix.toml | by hand | configuration |
 | det_mismatch.txt | the detector's axes over fixed-seed mismatch samples at tt | `signoff sim runs/det_mismatch.toml det_axis --corner tt --samples 6 -j 2 --out build/det_mismatch` (the command is also its first line) | generated |
+| det_mismatch_fast_hot.txt | the detector's axes over 2 fixed-seed samples at fast_hot | `signoff sim runs/det_mismatch.toml det_axis --corner fast_hot --samples 2 -j 2 --out build/det_mismatch_fast_hot` (also its first line) | generated |
 | r3_codes.txt | design review R3: the whole circuit at fast_hot with codes +60 / -60 | `signoff sim signoff/iris_upmix.toml top --corner fast_hot --at code_i=60 --at code_q=-60 --out build/r3_codes` (`make r3-codes`' command) | generated |
 | r5_unmute.txt | design review R5: the mute bench at slow_cold with en rising again at 5.24 ns | `signoff sim signoff/iris_upmix.toml mute --corner slow_cold --at mute_ns=3 --at t_end=8n --out build/r5_unmute` (`make r5-unmute`' command) | generated |
 | lo_buf_tail_switch.txt | the lo_buf bench with a tail switch tried in lo_buf (commit d9d14a4, since taken out), at ss_hot_low, ss_mos_bcs and the locked corners | the commands it lists, each above its output | generated, with a header by hand |
