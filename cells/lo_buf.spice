@@ -17,7 +17,7 @@
 .subckt lo_buf vcc vss inp inn outp outn en ib
 
 * ---- input: on-chip 50 ohm per leg to an AC-grounded common mode --------------------------
-* vcm = 0.83 vcc (1.49 V tt): keeps the tail's Vce >= 0.45 V at slow_cold while the pair's
+* vcm = 0.83 vcc (1.49 V tt): keeps the tail's Vce at 0.36 V at slow_cold (measured; 0.45 V was the aim) while the pair's
 * peak forward Vbc stays <= 0.35 V (collector at vcc - I*R on the on side).
 xrt1 inp vcm vss rppd w=4u l=0.5u        ; 50 ohm termination, leg p (w=4u for 2 mA pulses of base current and EM)
 xrt2 inn vcm vss rppd w=4u l=0.5u        ; 50 ohm termination, leg n
@@ -63,7 +63,7 @@ xqr ib ib er vss npn13G2 Nx=1            ; reference diode; ib pin sits near 0.9
 xrer er vss vss rppd w=0.5u l=3.75u      ; ~2k reference degeneration (0.2 V)
 xrb ib nbt vss rppd w=0.5u l=3u          ; ~1.6k base feed: isolates ib from the mute pull-down,
                                          ; and drops the tail's base current as xrer does
-xqt ce nbt et vss npn13G2 Nx=4           ; tail, 4 mA = 1 mA/emitter, Vce >= 0.45 V at slow_cold
+xqt ce nbt et vss npn13G2 Nx=4           ; tail, 4 mA = 1 mA/emitter, Vce 0.36 V at slow_cold (measured)
 xret et vss vss rppd w=10u l=0.64u       ; ~24 ohm tail degeneration (0.1 V), w=10u for 4 mA
 * mute: en low -> PMOS (source at the tail base, well tied to it) turns on with Vsg ~ 0.95 V and
 * holds the tail base near |Vtp| (~0.5 V): tail off. en high: Vsg <= 0, off at every corner.

@@ -132,7 +132,7 @@ notes). The aim (30 minutes, 120 CPU-minutes, every run within half its allowanc
 - Mismatch at slow_cold and fast_hot (`make mismatch-corners`, 10 fixed seeds each): the core's
   offset at most 40.5 LSB (row limit 50), the comparator's trip point -0.067..+0.130 mV.
 - The detector over mismatch (6 fixed seeds at tt, `runs/det_mismatch.txt`): axis rotation -1.1 to
-  +3.3 degrees; 10 seeds and the other corners are still to run (pending `det_mismatch`).
+  +3.3 degrees, and 2 seeds at fast_hot -5.8 to +6.7 degrees; 10 seeds at tt and slow_cold are still to run (pending `det_mismatch`).
 - Design review R3 (`make r3-codes`): the whole circuit at fast_hot with codes +60 / -60 loaded
   converts at 9.95 dB with e* 0.514 V, DAC headroom 0.746 V and the ripple spur at -57.7 dBc.
 - Design review R5 (`make r5-unmute`): at slow_cold the LO at rf+- is back within 1% of its settled

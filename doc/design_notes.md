@@ -316,3 +316,21 @@ from `cmp_offset` (fixed-seed mismatch samples, schematic).
   hold within 0.5%), so the first segment's 12-period window reads its offset to about 2%: 0.8 LSB
   at the worst sample's 39 LSB, against the row's 11 LSB of margin. Not traced (a bias node
   settling after the start is the likely cause).
+
+## Crossings (runs/crossings.md)
+
+- **LO left at the quad bases in mute, -32.2 dB at ss hot low supplies and -40.2 dB at ss MOS with
+  bcs HBT (lo_buf).** Cause: the mute PMOS, gate at 0 V, pulls the tail base down only to |Vtp| plus
+  overdrive (0.64 V at ss, 105 C), and the HBT tail still conducts about 40 uA there, so the pair
+  keeps some gain. Fix (open): an NMOS switch (160/0.13 um) under the tail's degeneration gave -57
+  to -72 dB, but its gate slowed the top's kit inverter's mute edges by 1.1-1.6 ns and the unmute no
+  longer settled in R5's record; it needs a stronger mute driver or a smaller switch with the
+  degeneration re-set, and R5 re-run (runs/lo_buf_tail_switch.txt).
+- **Aux PMOS |Vds| over 1.5 V at vcc 1.89 V or with e* low (core).** Cause: the aux device sits
+  between vcc and e*, so it takes every error of e*. Fix (open): R3's e* held over the crossings,
+  or a cascode or a lower rail for the aux.
+- **LSB 0.307 mV at ff MOS with wcs passives (trim_dac).** Cause: the replica transconductor tracks
+  the core's resistive loading from the IF pads only in part (13.5 mS there against 18.3 mS at ss
+  MOS with bcs passives). Fix (open): a replica that copies that loading.
+- **Noise 57.3 uV at ff MOS with wcs passives (comparator).** The detector's gain holds (2.42 V/V);
+  the comparator's first stage gives 1.74 against 7.2 elsewhere. Not traced.
