@@ -40,7 +40,7 @@ iris_upmix is signed off: the model rows have no bench yet, and the rows and par
 
 Where each figure comes from:
 - the clean-clone run `bash .ci/run` of commit a5ef9a4 on 2026-12-21 (02:08-03:05 UTC), for every
-  row except those of `top` and `aux`; the circuits have not changed since. That run ended **SIGNOFF FAIL** for iris_upmix: `top` (three
+  row except those of `top` and `aux`; the circuits have not changed since (comments only). That run ended **SIGNOFF FAIL** for iris_upmix: `top` (three
   corners) and `aux` ran past their allowances (40 and 24 minutes) on a machine that carried other
   runs besides CI (about 11 processes on 8 cores), so they gave no figures;
 - `signoff sim signoff/iris_upmix.toml top --corner tt,slow_cold,fast_hot` and
