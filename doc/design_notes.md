@@ -334,3 +334,7 @@ from `cmp_offset` (fixed-seed mismatch samples, schematic).
   MOS with bcs passives). Fix (open): a replica that copies that loading.
 - **Noise 57.3 uV at ff MOS with wcs passives (comparator).** The detector's gain holds (2.42 V/V);
   the comparator's first stage gives 1.74 against 7.2 elsewhere. Not traced.
+- **The muted LO is still settling in mute's window (mute, tt).** Read from the CI run's waveform: en
+  falls at 2.2 ns, the LO at the load drops from 34.1 mV to 38 uV within 0.3 ns and then decays
+  slowly (20.1 uV at 3.5 ns, 18.1 uV at 4.5 ns, 12-period windows), so mute_conv_db (window from
+  4.0 ns) reads about 0.5 dB on the high side of its settled value.
