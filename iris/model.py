@@ -256,13 +256,13 @@ def printed(log: str, names) -> dict:
     return out
 
 
-def run_cal(p: ModelParams, workdir: Path, osdi=OSDI, vvp=VVP) -> dict:
+def run_cal(p: ModelParams, workdir: Path, osdi=OSDI, vvp=VVP, template=CAL_DECK) -> dict:
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     for path in (osdi, vvp):
         if not Path(path).is_file():
             raise ModelError(f"{path} is missing (`make rtl`, and openvaf for the model)")
-    deck = write_deck(CAL_DECK, p, workdir / "model_cal.sp", osdi, vvp)
+    deck = write_deck(template, p, workdir / "model_cal.sp", osdi, vvp)
     log, cpu = ngspice(deck, workdir)
     if re.search(r"t_done.*(failed|out of interval)|measure.*t_done.*fail", log, re.I) or \
             not re.search(r"^t_done\s*=", log, re.M):
@@ -370,7 +370,7 @@ def linearity(raw_path: Path) -> dict:
             "op1db_dbm": op1db, "irr_db": irr, "cg_db": cg}
 
 
-def run_lin(p: ModelParams, workdir: Path, osdi=OSDI) -> dict:
+def run_lin(p: ModelParams, workdir: Path, osdi=OSDI, template=LIN_DECK) -> dict:
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     if not Path(osdi).is_file():
@@ -378,7 +378,7 @@ def run_lin(p: ModelParams, workdir: Path, osdi=OSDI) -> dict:
     raw_path = workdir / "model_lin.raw"
     if raw_path.exists():
         raw_path.unlink()
-    deck = write_deck(LIN_DECK, p, workdir / "model_lin.sp", osdi, VVP)
+    deck = write_deck(template, p, workdir / "model_lin.sp", osdi, VVP)
     _, cpu = ngspice(deck, workdir)
     out = linearity(raw_path)
     out["cpu_lin_s"] = cpu

@@ -338,3 +338,19 @@ from `cmp_offset` (fixed-seed mismatch samples, schematic).
   falls at 2.2 ns, the LO at the load drops from 34.1 mV to 38 uV within 0.3 ns and then decays
   slowly (20.1 uV at 3.5 ns, 18.1 uV at 4.5 ns, 12-period windows), so mute_conv_db (window from
   4.0 ns) reads about 0.5 dB on the high side of its settled value.
+
+## Model
+
+- **OIP3 read 4.1 dB low (iris/model.py on model_lin).** Cause: the first cut took OIP3 at the
+  two-tone level pair whose IM3 slope was nearest 3; with f(x) = x + k3 x^3 the slope is 3 at every
+  level, so it took -10 dBm per tone, where the tones are already 2.7 dB compressed (factor
+  1 + 9/4 k3 a^2 with both tones on the channel): +3.96 dBm against the analytic +8.06 dBm (k3 = -1.5,
+  g = 1.2). Fix: the lowest pair whose IM3 stands above the reading floor and whose slope is within
+  3 +- 0.3; now +8.06 dBm at -40 dBm per tone (tests/test_model.py).
+- **A real number for a complex gain stopped the deck (iris/model.py).** Cause: ModelParams.as_spice
+  writes name_re / name_im only for values that are Python complex, so g_i = 1.2 reached the deck as
+  `g_i=1.2` and ngspice stopped on an undefined g_i_re. Fix: the runner turns every complex field
+  into a complex before writing the block.
+- **model_lin cost 27 CPU-s (limit 30).** Cause: 64 model instances at 1 ps steps over 20 ns, and
+  ngspice's own threads. Fix: fixed 5 ps steps (the record is then uniform, so the 20 ns window reads
+  no leakage between grid tones; IM3 read to the analytic 0.01 dB) and one thread: 2.3 CPU-s.
