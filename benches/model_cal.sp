@@ -21,6 +21,9 @@ model_cal -- the complex-envelope model with the calibration logic: start-up lea
 *               -20 dBm) in quadrature: (F1(if_ref) / 2) |g_i + j g_q|, F1 the fundamental of f
 *   leak0_dbc   the same with the codes at zero (l0 alone), the leakage before trim
 *   done_final  cal_done at the end of the run (1 when it stands)
+* CPU: 2.1-3.2 s a run (ngspice on one thread with Icarus in d_cosim; iris/model.py's runs, model only).
+* Load the model with pre_osdi (below); build it with
+*   openvaf models/iris_upmix.va -o build/models/iris_upmix.osdi
 
 * ---- parameters (iris/model.py writes this block from ModelParams; the values below only let the
 * ---- deck run on its own: an untrimmed leakage of (+20, -12) LSB, no rotation)

@@ -12,6 +12,7 @@ model_lin -- the complex-envelope model's linearity: two-tone IM3, compression, 
 * negatives) on the 50 MHz grid of the window. Fixed 5 ps steps (tmax) keep the piecewise-linear
 * reading of the record far under the smallest IM3 read (see iris/model.py).
 * iris/model.py reads model_lin.raw and computes oip3_dbm, im3_slope, op1db_dbm, irr_db and cg_db.
+* CPU: 2.3-2.5 s a run on one thread (iris/model.py's runs, model only).
 
 * ---- parameters (iris/model.py writes this block from ModelParams; the values below only let the
 * ---- deck run on its own)

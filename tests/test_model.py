@@ -133,6 +133,18 @@ def test_muted_conversion_is_left_after_the_search(built, tmp_path):
     assert residue_lsb(p, r) == pytest.approx(7.2, abs=1.5)
 
 
+def test_comparator_noise_is_injected_and_seeded(built, tmp_path):
+    # 10 LSB rms at the comparator inputs (vn_rf |h|): the search no longer nulls, and the same seed
+    # gives the same codes again
+    change = dict(l0=(20.3 * G - 12.6 * (-1j) * G) * LSB, vn_rf=10 * G * LSB, seed=2)
+    deck = model.write_deck(model.CAL_DECK, params(**change), tmp_path / "deck.sp")
+    assert ".option seed=2" in deck.read_text()
+    p, first = cal(built, tmp_path / "a", **change)
+    _, again = cal(built, tmp_path / "b", **change)
+    assert (first["code_i"], first["code_q"]) == (again["code_i"], again["code_q"])
+    assert residue_lsb(p, first) > 3
+
+
 # ---- failures must raise ------------------------------------------------------------------------
 def test_cal_done_never_rising_raises(built, tmp_path):
     # reset held low through the run: the logic never starts
