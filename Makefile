@@ -19,14 +19,14 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all deps top test unit rtl gmid signoff clean logic-bench flow layout extracted crossings mismatch-corners r3-codes r5-unmute
+.PHONY: all deps top test unit rtl model-va gmid signoff clean logic-bench flow layout extracted crossings mismatch-corners r3-codes r5-unmute
 
 all: test
 
 build/.deps: requirements.txt
 	@mkdir -p build
 	$(PYTHON) -m pip install --no-cache-dir -q -r requirements.txt
-	@for tool in ngspice iverilog vvp signoff; do command -v $$tool >/dev/null || { echo "missing tool: $$tool" >&2; exit 1; }; done
+	@for tool in ngspice iverilog vvp openvaf signoff; do command -v $$tool >/dev/null || { echo "missing tool: $$tool" >&2; exit 1; }; done
 	@touch $@
 
 deps: build/.deps
@@ -36,6 +36,12 @@ rtl: build/rtl/iris_cal.vvp
 build/rtl/iris_cal.vvp: rtl/iris_cal.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
+
+# The complex-envelope model, compiled by OpenVAF for ngspice (pre_osdi in the model's decks).
+model-va: build/models/iris_upmix.osdi
+build/models/iris_upmix.osdi: models/iris_upmix.va
+	@mkdir -p build/models
+	openvaf $< -o $@
 
 # The logic's self-checking Icarus bench (behavioural loop: offsets, rotations, noise,
 # saturation, bias_ok and load_en cases) and its reset test; prints failures and reset_unknowns.
@@ -64,7 +70,7 @@ gmid: deps
 	$(PYTHON) tools/gmid.py --corner ss --temp -40
 	$(PYTHON) tools/gmid.py --corner ff --temp 105
 
-top: deps rtl extracted
+top: deps rtl model-va extracted
 	signoff sim signoff/iris_upmix.toml top --corner tt
 
 crossings: deps rtl extracted
@@ -93,7 +99,7 @@ unit: deps
 
 # signoff run on every configuration; SIGNOFF OPEN (exit 0) is the expected verdict while
 # signoff/pending lists rows; FAIL or ERROR stops CI.
-signoff: deps rtl extracted
+signoff: deps rtl model-va extracted
 	@echo "== signoff/pending (not met yet, or not built yet):"; cat signoff/pending; echo
 	@set -e; for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config; done
 

@@ -51,6 +51,8 @@ class ModelParams:
         out = {}
         for f in fields(self):
             v = getattr(self, f.name)
+            if f.type in (complex, "complex"):
+                v = complex(v)
             if isinstance(v, complex):
                 out[f"{f.name}_re"], out[f"{f.name}_im"] = v.real, v.imag
             elif isinstance(v, list):
