@@ -8,11 +8,17 @@
 //   comparator: cmp = (reading + noise) > 0, noise Gaussian of SIGMA LSB rms from a seeded generator,
 //   decided at the rising edge of strobe, held by the SR latch until the next strobe.
 // Checks: a grid of offsets over +-64 LSB and rotations up to +-15 degrees; the ends of the range;
+// in every grid and range case, each decision's codes against a reference search with the plan's
+// weights (28 16 12 8 5 3 2 1, saturated to [-64, +63]) fed the same comparator decisions;
 // bias_ok low, late and glitching, before and after cal_done; load_en; reset recalibrates;
 // a reset test that counts unknown outputs.
-// Prints: failures = N, worst_residue_lsb = X (rotations to 15 deg), worst_residue_10deg_lsb = X, reset_unknowns = N, cal_cycles = N, and the counts.
+// Listed misses: each file named by a plusarg +case0=PATH, +case1=PATH, ... (tests/cases) is one
+// single pass of the search; its residue is printed as a listed miss and not counted in failures.
+// A file that can't be read or parsed, or a search that does not finish, is a failure.
+// Prints: failures = N, worst_residue_lsb = X (rotations to 15 deg), worst_residue_10deg_lsb = X,
+// reset_unknowns = N, cal_cycles = N, listed_misses = N, listed_passes = N, and the counts.
 // Build and run: iverilog -g2012 -o build/rtl/tb_iris_cal.vvp rtl/iris_cal.sv rtl/tb_iris_cal.sv
-//                vvp -n build/rtl/tb_iris_cal.vvp
+//                vvp -n build/rtl/tb_iris_cal.vvp +case0=tests/cases/... (the Makefile's logic-bench)
 module tb_iris_cal;
     localparam real PERIOD   = 4.0;     // 250 MHz
     localparam real SIGMA    = 0.1;     // comparator noise, LSB rms (the noise budget)
@@ -33,6 +39,7 @@ module tb_iris_cal;
 
     // the analog loop
     real off_i = 0.0, off_q = 0.0, th_i = 0.0, th_q = 0.0;
+    real sigma = SIGMA;                 // a listed case may set its own (0: the review's arithmetic)
     integer seed = 20240611;
     int strobes = 0;
     function automatic real gauss();
@@ -49,12 +56,50 @@ module tb_iris_cal;
         strobes++;
         di = res_i() * $cos(th_i * 3.14159265358979 / 180.0) + res_q() * $sin(th_i * 3.14159265358979 / 180.0);
         dq = res_q() * $cos(th_q * 3.14159265358979 / 180.0) + res_i() * $sin(th_q * 3.14159265358979 / 180.0);
-        di = di + SIGMA * gauss();
-        dq = dq + SIGMA * gauss();
+        di = di + sigma * gauss();
+        dq = dq + sigma * gauss();
         #0.3;  // latch resolution
         cmp_i = di > 0.0;
         cmp_q = dq > 0.0;
     end
+
+    // each decision as the logic took it: the comparator outputs it sampled and the codes after it
+    // (the decision edge ends the strobe cycle; the latch holds cmp until the next strobe)
+    localparam int DEC_MAX = 16;
+    int  dec_n = 0;
+    bit  dec_ci[DEC_MAX], dec_cq[DEC_MAX];
+    int  dec_code_i[DEC_MAX], dec_code_q[DEC_MAX];
+    always @(negedge strobe) begin
+        #0.05;
+        if (dec_n < DEC_MAX) begin
+            dec_ci[dec_n] = cmp_i;
+            dec_cq[dec_n] = cmp_q;
+            dec_code_i[dec_n] = $signed(code_i);
+            dec_code_q[dec_n] = $signed(code_q);
+        end
+        dec_n++;
+    end
+
+    // the plan's search: weights 28 16 12 8 5 3 2 1, down on cmp high, saturated to [-64, +63]
+    function automatic int ref_weight(input int k);
+        case (k)
+            0: ref_weight = 28;
+            1: ref_weight = 16;
+            2: ref_weight = 12;
+            3: ref_weight = 8;
+            4: ref_weight = 5;
+            5: ref_weight = 3;
+            6: ref_weight = 2;
+            default: ref_weight = 1;
+        endcase
+    endfunction
+    function automatic int ref_step(input int acc, input bit cmp, input int w);
+        int nx;
+        nx = cmp ? acc - w : acc + w;
+        if (nx > 63) nx = 63;
+        if (nx < -64) nx = -64;
+        ref_step = nx;
+    endfunction
 
     int passed = 0, failed = 0, unknowns = 0;
     real worst = 0.0, worst10 = 0.0;
@@ -97,11 +142,29 @@ module tb_iris_cal;
         ideal = $rtoi(c >= 0 ? c + 0.5 : c - 0.5);
     endfunction
 
+    // the decisions of the last search against the plan's search fed the same comparator outputs
+    task automatic check_decisions();
+        int ri, rq, k, bad;
+        ri = 0; rq = 0; bad = -1;
+        for (k = 0; k < 8 && k < dec_n && bad < 0; k++) begin
+            ri = ref_step(ri, dec_ci[k], ref_weight(k));
+            rq = ref_step(rq, dec_cq[k], ref_weight(k));
+            if (dec_code_i[k] != ri || dec_code_q[k] != rq) bad = k;
+        end
+        if (bad >= 0)
+            check(1'b0, $sformatf("decision %0d: codes %0d %0d, the plan's search gives %0d %0d", bad,
+                                  dec_code_i[bad], dec_code_q[bad], ri, rq));
+        else
+            check(dec_n == 8, $sformatf("%0d decisions, not 8", dec_n));
+    endtask
+
     task automatic run_case(input real oi, input real oq, input real ti, input real tq, input bit range_end);
         real ei, eq, mag;
         off_i = oi; off_q = oq; th_i = ti; th_q = tq;
+        dec_n = 0;
         calibrate(0, cycles);
         check(cal_done === 1'b1 && cycles == CAL_N, $sformatf("cal_done at cycle %0d", cycles));
+        check_decisions();
         ei = res_i();
         eq = res_q();
         mag = $sqrt(ei * ei + eq * eq);
@@ -120,8 +183,82 @@ module tb_iris_cal;
         end
     endtask
 
+    // One listed case from a file: lines "key value" (off_i, off_q in LSB; th_i, th_q in degrees, as
+    // in the loop model above; sigma in LSB rms), '#' starts a comment. One single pass of the
+    // search; the residue is printed as a listed miss (or plainly as a pass) and counted apart.
+    int listed_misses = 0, listed_passes = 0;
+    task automatic listed_case(input string path);
+        int fd, r, have, lineno;
+        string line, key;
+        real val, ei, eq, mag;
+        fd = $fopen(path, "r");
+        if (fd == 0) begin
+            check(1'b0, {"listed case: cannot open ", path});
+            return;
+        end
+        have = 0;
+        lineno = 0;
+        while ($fgets(line, fd) != 0) begin
+            lineno++;
+            key = "";
+            r = $sscanf(line, "%s", key);
+            if (r != 1 || key.len() == 0 || key[0] == "#")
+                continue;
+            r = $sscanf(line, "%s %f", key, val);
+            if (r != 2) begin
+                check(1'b0, $sformatf("listed case %s line %0d: no number after %s", path, lineno, key));
+                have = -1;
+                break;
+            end
+            if (key == "off_i") begin
+                off_i = val; have |= 1;
+            end else if (key == "off_q") begin
+                off_q = val; have |= 2;
+            end else if (key == "th_i") begin
+                th_i = val; have |= 4;
+            end else if (key == "th_q") begin
+                th_q = val; have |= 8;
+            end else if (key == "sigma") begin
+                sigma = val; have |= 16;
+            end else begin
+                check(1'b0, $sformatf("listed case %s line %0d: unknown key %s", path, lineno, key));
+                have = -1;
+            end
+            if (have < 0) break;
+        end
+        $fclose(fd);
+        if (have != 31) begin
+            if (have >= 0)
+                check(1'b0, $sformatf("listed case %s: off_i, off_q, th_i, th_q and sigma not all given", path));
+            sigma = SIGMA;
+            return;
+        end
+        dec_n = 0;
+        calibrate(0, cycles);
+        // the logic itself must still finish on time and follow the plan's search
+        check(cal_done === 1'b1 && cycles == CAL_N, $sformatf("listed case %s: cal_done at cycle %0d", path, cycles));
+        check_decisions();
+        sigma = SIGMA;
+        ei = res_i();
+        eq = res_q();
+        mag = $sqrt(ei * ei + eq * eq);
+        // -40 dBc is 3.58 LSB combined (0.89 mV at 0.25 mV a code)
+        if (mag > BOUND) begin
+            listed_misses++;
+            $display("listed miss: %s (offset %0.2f %0.2f LSB, rotation %0.1f %0.1f deg, single pass): codes %0d %0d, residue %0.2f %0.2f LSB, %0.2f LSB combined (%0.1f dBc); not counted in failures",
+                     path, off_i, off_q, th_i, th_q, $signed(code_i), $signed(code_q), ei, eq, mag,
+                     20.0 * $log10(mag / 3.58) - 40.0);
+        end else begin
+            listed_passes++;
+            $display("LISTED CASE PASSES, though listed as a miss: %s (offset %0.2f %0.2f LSB, rotation %0.1f %0.1f deg, single pass): codes %0d %0d, residue %0.2f %0.2f LSB, %0.2f LSB combined (%0.1f dBc), within the bench's bound of %0.2f LSB",
+                     path, off_i, off_q, th_i, th_q, $signed(code_i), $signed(code_q), ei, eq, mag,
+                     20.0 * $log10(mag / 3.58) - 40.0, BOUND);
+        end
+    endtask
+
     initial begin
         int n, i, j, k, held, strobes0;
+        string case_path;
         static real ths[5] = '{-15.0, -10.0, 0.0, 10.0, 15.0};
         static real ends[8] = '{63.6, 63.9, 64.5, 80.0, -63.6, -63.9, -64.5, -80.0};
         logic [6:0] ci, cq;
@@ -278,6 +415,12 @@ module tb_iris_cal;
 
         calibrate(0, cycles);
         $display("cal_cycles = %0d", cycles);
+
+        // ---- listed cases (tests/cases), each a single pass, reported apart from the failures
+        for (n = 0; $value$plusargs($sformatf("case%0d=%%s", n), case_path); n++)
+            listed_case(case_path);
+        $display("listed_misses = %0d", listed_misses);
+        $display("listed_passes = %0d", listed_passes);
         $display("failures = %0d", failed);
         $display("%0d passed, %0d failed", passed, failed);
         $finish;
