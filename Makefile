@@ -38,10 +38,13 @@ build/rtl/iris_cal.vvp: rtl/iris_cal.sv
 	iverilog -g2012 -o $@ $<
 
 # The logic's self-checking Icarus bench (behavioural loop: offsets, rotations, noise,
-# saturation, bias_ok and load_en cases) and its reset test; prints failures and reset_unknowns.
+# saturation, bias_ok and load_en cases, each decision against the plan's search) and its reset
+# test; prints failures and reset_unknowns. Design review R1's two 25-degree cases run as single
+# passes from tests/cases and are printed as listed misses, apart from the failures.
+LOGIC_CASES := +case0=tests/cases/r1_rot25_plus6_minus16.txt +case1=tests/cases/r1_rot25_minus14p5_minus6p5.txt
 logic-bench: build/rtl/iris_cal.vvp
 	iverilog -g2012 -o build/rtl/tb_iris_cal.vvp rtl/iris_cal.sv rtl/tb_iris_cal.sv
-	vvp -n build/rtl/tb_iris_cal.vvp
+	vvp -n build/rtl/tb_iris_cal.vvp $(LOGIC_CASES)
 
 # The logic through the kit's stock OpenROAD flow; prints violations and slack at slow and fast.
 flow:
