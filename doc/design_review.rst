@@ -30,7 +30,7 @@ First reading (R1-R9)
        sub-binary weights 28 16 12 8 5 3 2 1 with one redundant decision.
      - ``rtl/tb_iris_cal.sv`` grid over +-64 LSB and +-15 degrees with noise (worst residue
        printed); the two 25-degree cases in ``tests/cases`` as listed misses; ``model.rot_deg``.
-     - Logic bench met: worst residue 2.36 LSB over +-15 degrees with noise (``logic_bench``). Rotation 0.3 / 5.3 / 6.0 degrees (tt / slow_cold / fast_hot) in ``det_axis``, run outside CI. The two 25-degree cases run in the logic bench as single passes with no noise (both axes read e_own cos 25 + e_other sin 25): (+6, -16) ends at codes (-3, 13), residue (3, -3) LSB, 4.24 LSB combined, -38.5 dBc, a listed miss; (-14.5, -6.5) ends at codes (13, 7), residue 1.58 LSB, -47.1 dBc, and passes with the sub-binary weights (the review's 13.7 LSB was with plain binary weights). Not built yet: ``model.rot_deg``.
+     - Logic bench met: worst residue 2.36 LSB over +-15 degrees with noise (``logic_bench``). Rotation 0.3 / 5.3 / 6.0 degrees (tt / slow_cold / fast_hot) in ``det_axis``, run outside CI. The two 25-degree cases run in the logic bench as single passes with no noise (both axes read e_own cos 25 + e_other sin 25): (+6, -16) ends at codes (-3, 13), residue (3, -3) LSB, 4.24 LSB combined, -38.5 dBc, a listed miss; (-14.5, -6.5) ends at codes (13, 7), residue 1.58 LSB, -47.1 dBc, and passes with the sub-binary weights (the review worked its 13.7 LSB before they were chosen). Not built yet: ``model.rot_deg``.
    * - R2
      - A detector coupled through 15 fF is noisy (53-77 uV at tau 2 ns) or slow (14-24 ns).
      - serious
