@@ -1,30 +1,8 @@
-* comparator -- auto-zeroed comparator of the iris_upmix calibration (IHP SG13G2, vdd)
-*
-* inp/inn (the detector's DC outputs, common mode about 0.65 V)
-*   -> stage 1: resistively loaded NMOS pair, gain 5.7-9.0 (fast_hot..slow_cold), outputs pop/pon;
-*      its 200 fF per side is the chain's dominant pole (the noise bench reads pop/pon)
-*   -> series storage caps cs1/cs2 (700 fF) -> stage 2: resistively loaded NMOS pair, gain 2.9-4.6
-*   -> series storage caps cs3/cs4 (700 fF) -> stage 3: a copy of stage 2, outputs q3p/q3n
-*   -> StrongARM latch, DC-coupled (clk high evaluates) -> inverters -> NOR SR latch -> outp/outn.
-* Preamp gain (input to the latch's gates) 47 (fast_hot), 97 (tt), 192 (slow_cold); step response
-* to 63 % in 1.7-2.1 ns.
-* outp = 1 when v(inp) > v(inn) at the rising edge of clk; the SR latch holds the decision while clk
-* is low.
-* Auto-zero (az high, core muted, clk low): PMOS switches tie each stage-2 and stage-3 gate to its own
-* drain. Each stage then sits at its diode-connected operating point, and each pair of storage caps
-* holds the previous stage's output offset (the detector's offset included) on one plate and the
-* next stage's own offset, reduced by (1 + A), on the other. Not stored: stage 2's offset / (1 + A2)
-* and stage 3's / (1 + A3) A2, divided again by A1 at the input, and the latch's offset divided by
-* the whole preamp gain.
-* Kickback: the latch hangs on stage 3's driven outputs (3.4 kohm), not on a floating node; the
-* floating gates see it only through stage 3's Cgd (a few fF against 700 fF). The diode connection
-* sets the floating nodes' common mode at every az (0.75-0.90 V), so the latch's gates sit at a
-* defined level at every corner. (A first version hung the latch pair on the floating storage nodes:
-* its gate charge pulled them 0.28 V down at each strobe; see doc/design_notes.md.)
-* Bias: ib (100 uA sourced by the bias block) into the diode xmnd (about 0.5 V).
-* vdd: 0.66 mA at tt (three tails of 0.2 mA, 0.63-0.68 mA over corners), about 10 uA more while
-* strobing once in eight cycles.
-*
+* ==================================================================================================
+* cells/comparator.spice -- Auto-zeroed preamplifier and StrongARM comparator
+* ==================================================================================================
+* Ports, operation and sizing: the datasheet of the blocks, section 8.
+
 .subckt comparator vdd vss inp inn clk az outp outn ib
 
 * ---- bias
@@ -40,8 +18,8 @@ xmnt3 pt3 ib vss vss sg13_lv_nmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd
 * ---- stage 1: W=100u L=0.3u at 100 uA each, gm/ID about 22 (gm 2.2 mS, weak-moderate inversion:
 * the gain per volt of load drop is highest there); L=0.3u for gm/gds about 25 (at L=0.13u the device's
 * own output resistance halved the gain); load 4.7 kohm (0.47 V drop): gain 7.1 at tt (5.7-9.0)
-xm1 pon inp pt vss sg13_lv_nmos w=100u l=0.3u ng=1 as=34p ad=34p ps=200.7u pd=200.7u
-xm2 pop inn pt vss sg13_lv_nmos w=100u l=0.3u ng=1 as=34p ad=34p ps=200.7u pd=200.7u
+xm1  pon inp pt vss sg13_lv_nmos w=100u l=0.3u ng=1 as=34p ad=34p ps=200.7u pd=200.7u
+xm2  pop inn pt vss sg13_lv_nmos w=100u l=0.3u ng=1 as=34p ad=34p ps=200.7u pd=200.7u
 xrl1 vdd pon vss rppd w=1u l=18u
 xrl2 vdd pop vss rppd w=1u l=18u
 * band limit: 200 fF per side with the storage path's load: tau 1.2-1.5 ns, the chain's dominant pole
@@ -60,8 +38,8 @@ xcs2 pop g2b cap_cmim w=21.6u l=21.6u
 * (sigma(dVth) 2 mV for the pair, stored but for 1/(1 + A2)); the narrower pair than 40u took 0.4 ns
 * off the chain's step response; load 3.4 kohm (0.34 V drop): outputs at 0.75-0.90 V (the az
 * switches need Vsg >= 0.7 V at slow_cold), gain 2.9-4.6
-xm3 q2p g2a pt2 vss sg13_lv_nmos w=24u l=0.3u ng=1 as=8.16p ad=8.16p ps=48.68u pd=48.68u
-xm4 q2n g2b pt2 vss sg13_lv_nmos w=24u l=0.3u ng=1 as=8.16p ad=8.16p ps=48.68u pd=48.68u
+xm3  q2p g2a pt2 vss sg13_lv_nmos w=24u l=0.3u ng=1 as=8.16p ad=8.16p ps=48.68u pd=48.68u
+xm4  q2n g2b pt2 vss sg13_lv_nmos w=24u l=0.3u ng=1 as=8.16p ad=8.16p ps=48.68u pd=48.68u
 xrl3 vdd q2p vss rppd w=1u l=13u
 xrl4 vdd q2n vss rppd w=1u l=13u
 xw3  q2p vss cparasitic c=5f
@@ -73,8 +51,8 @@ xcs4 q2p g3b cap_cmim w=21.6u l=21.6u
 
 * ---- stage 3: a copy of stage 2 (its own az switches); outputs q3p/q3n drive the latch. Two stages
 * left the latch's offset (about 5 mV at fast_hot) divided by only 18: 0.65 mV at the input
-xm5 q3p g3a pt3 vss sg13_lv_nmos w=24u l=0.3u ng=1 as=8.16p ad=8.16p ps=48.68u pd=48.68u
-xm6 q3n g3b pt3 vss sg13_lv_nmos w=24u l=0.3u ng=1 as=8.16p ad=8.16p ps=48.68u pd=48.68u
+xm5  q3p g3a pt3 vss sg13_lv_nmos w=24u l=0.3u ng=1 as=8.16p ad=8.16p ps=48.68u pd=48.68u
+xm6  q3n g3b pt3 vss sg13_lv_nmos w=24u l=0.3u ng=1 as=8.16p ad=8.16p ps=48.68u pd=48.68u
 xrl5 vdd q3p vss rppd w=1u l=13u
 xrl6 vdd q3n vss rppd w=1u l=13u
 xw5  q3p vss cparasitic c=5f
@@ -125,11 +103,11 @@ xib2 ib_ ob vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u 
 
 * ---- NOR SR latch: ia high (oa fell: q3p > q3n) sets outp; minimum devices, it drives one logic input
 xna1 na   ib_  vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xna2 outp outn na   vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xna2 outp outn na  vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xna3 outp ib_  vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xna4 outp outn vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xnb1 nb   ia   vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xnb2 outn outp nb   vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xnb2 outn outp nb  vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xnb3 outn ia   vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xnb4 outn outp vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 .ends comparator

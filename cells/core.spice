@@ -1,28 +1,7 @@
-* core -- I and Q Gilbert cells of the iris_upmix mixer (IHP SG13G2), vcc rail.
-*
-* Each cell: an npn13G2 switching quad on two sg13_lv NMOS transconductors (gates gip/gin, gqp/gqn),
-* with an sg13_lv PMOS auxiliary device on each transconductor drain (gates aip/ain, aqp/aqn):
-* complementary derivative superposition with pre-distortion (C.-W. Byeon, "A 28 GHz Highly Linear
-* Up-Conversion Mixer for 5G Cellular Communications", Technologies 12(3), 35, 2024, Section 2,
-* Figure 4). The NMOS sits past its gm3 zero (gm3 < 0); the PMOS, in weak inversion, adds gm3 > 0
-* on the same node, cancelling the NMOS's gm3 and pre-distorting against the quad's.
-* Signal: the IF drives gip and aip in phase (and gin, ain), so both devices raise the quad current
-* together: gm per side = gm(NMOS) + gm(PMOS).
-*
-* Emitter nodes eip/ein/eqp/eqn are the IF current inputs of the quads, exposed for the trim DACs.
-* Target 0.5 V: the quad bases are biased by a Vbe replica (qrep) standing on a vcc divider node
-* (nx), so e* = nx + Vbe(replica) - Vbe(quad) follows no absolute Vbe. e* also carries a share of
-* the LO amplitude, which the replica does not see: 0.517 V at tt, but 0.44 V (slow_cold) and
-* 0.62 V (fast_hot) in core_cg, outside 0.5 +- 0.05 V (open; see doc/design_notes.md).
-* LO arrives AC-coupled (the lo_buf holds the coupling capacitors); the base DC is set here through
-* rbb*. Collectors of both cells are summed on rfp/rfn (open collectors; the load's shunt
-* inductors to vcc carry the DC).
-*
-* Quad device names for the common-centroid drawing: q<cell><n>, cell i or q, n = 1..4:
-*   n=1: c=rfp b=lo+ e=e+   n=2: c=rfn b=lo- e=e+   n=3: c=rfn b=lo+ e=e-   n=4: c=rfp b=lo- e=e-
-*
-* Supply: 5.0 mA per cell from vcc at tt (2 x 2.65 mA transconductors less the DAC's 0.35 mA
-* common-mode current from vdd), of which 0.27 mA is each cell's share of the base bias.
+* ==================================================================================================
+* cells/core.spice -- I and Q Gilbert cells with derivative superposition
+* ==================================================================================================
+* Ports, operation and sizing: the datasheet of the blocks, section 5.
 
 .subckt core vcc vss gip gin aip ain gqp gqn aqp aqn loip loin loqp loqn eip ein eqp eqn rfp rfn
 
@@ -62,10 +41,10 @@ xrbip loip bb vss rppd w=1u l=7u
 xrbin loin bb vss rppd w=1u l=7u
 
 * ---- Q cell (copy of the I cell) ----------------------------------------------------------------
-xqq1 rfp loqp eqp vss npn13G2 Nx=1
-xqq2 rfn loqn eqp vss npn13G2 Nx=1
-xqq3 rfn loqp eqn vss npn13G2 Nx=1
-xqq4 rfp loqn eqn vss npn13G2 Nx=1
+xqq1  rfp loqp eqp vss npn13G2 Nx=1
+xqq2  rfn loqn eqp vss npn13G2 Nx=1
+xqq3  rfn loqp eqn vss npn13G2 Nx=1
+xqq4  rfp loqn eqn vss npn13G2 Nx=1
 xmgqp eqp gqp vss vss sg13_lv_nmos w=56u l=0.13u ng=28 as={56u*0.34u} ad={56u*0.34u} ps={2*(56u+28*0.34u)} pd={2*(56u+28*0.34u)}
 xmgqn eqn gqn vss vss sg13_lv_nmos w=56u l=0.13u ng=28 as={56u*0.34u} ad={56u*0.34u} ps={2*(56u+28*0.34u)} pd={2*(56u+28*0.34u)}
 xmaqp eqp aqp vcc vcc sg13_lv_pmos w=112u l=0.13u ng=56 as={112u*0.34u} ad={112u*0.34u} ps={2*(112u+56*0.34u)} pd={2*(112u+56*0.34u)}
@@ -88,8 +67,8 @@ xrrep vcc bb vss rppd w=2u l=23u
 xqrep bb bb nx vss npn13G2 Nx=1
 * Divider, 0.71 mA: rda 1.92 kOhm, rdb 0.59 kOhm (rppd, w = 4 um for the current, ratio set by
 * length); R_th 0.45 kOhm; nx 0.5 V at tt with the replica current.
-xrda vcc nx vss rppd w=4u l=29.5u
-xrdb nx vss vss rppd w=4u l=9.05u
+xrda vcc nx  vss rppd w=4u l=29.5u
+xrdb nx  vss vss rppd w=4u l=9.05u
 * decoupling: nx and bb quiet at IF and LO (the bases' common mode returns here)
 xcnx nx vss cap_cmim w=25u l=25u
 xcbb bb vss cap_cmim w=25u l=25u

@@ -1,43 +1,24 @@
-* detector -- LO-leakage detector of iris_upmix (IHP SG13G2)
-*
-* rf+- --C_in--> npn13G2 cascoded tap pair, resonant load (ind_q10 1.1 nH || 2 kohm, tuned with the
-* mixers' input at f_LO; about 5x from rf+- to the tap output at tt) --C_c--> two double-balanced
-* passive sg13_lv NMOS mixers (I: gates from loip/loin, Q: gates from loqp/loqn, AC-coupled) --R_f--> C_d:
-* DC outputs outip/outin and outqp/outqn for the comparators. Gain from the LO-frequency amplitude at
-* rf+- to the DC output about 2.7 V/V at tt with lo_rep (3.1 with 0.52 Vpp at the gates), so the output
-* capacitor's kT/C is referred to rf+- divided by 2.7; tau_det = 2 (R_f + mean switch resistance + tap
-* source) C_d, about 3.5 ns at tt.
-* The tap tank's phase at f_LO is part of the detector's axis; lo_rep carries a copy of this tap
-* stage (same pair and cascode, an ind_q10 tank of the same kind) so that its LO follows it over corners.
-*
-* Bias: ib (100 uA sourced by the bias block) into the diode qd (about 0.85 V). An npn copy draws
-* 100 uA from a vcc PMOS mirror, which feeds
-*   - the tap's base-bias replica qr + r_rep: V(nbb) = Vbe(0.1 mA) + 0.1 mA * r_rep; the pair's
-*     emitters sit on r_tail (about r_rep/20), so the tap current tracks ib and Vbe over temperature;
-*   - the mixer bias: 20 uA through the diode-connected switch replica mnr (gate ng) into r_m (node nvm).
-*     nvm (about 0.65 V) is the DC level of every mixer node and so the comparators' input common mode;
-*     ng = nvm + Vgs(replica at the switches' current density): a threshold-tracking gate bias that
-*     sits the switch gates at the edge of conduction, so each switch conducts for about half an LO
-*     period whatever the LO amplitude.
-* Supply: vcc 1.68 mA at tt (tap about 1.5 mA, mirrors and replicas 0.2 mA; ib not included), vdd none (the outputs load it
-* with nothing; the comparators' gates take no DC).
-*
+* ==================================================================================================
+* cells/detector.spice -- Tap amplifier and passive I/Q leakage detector
+* ==================================================================================================
+* Ports, operation and sizing: the datasheet of the blocks, section 7.
+
 .include ../models/ind.lib
 .subckt detector vcc vdd vss rfp rfn loip loin loqp loqn outip outin outqp outqn ib
 
 * ---- bias
 * diode at ib: Nx=1 at 0.1 mA, Vbe about 0.80 V at 27 C
-xqd  ib ib vss vss npn13G2 Nx=1
+xqd ib ib vss vss npn13G2 Nx=1
 * copy of ib into the vcc PMOS mirror
-xqm  npm ib vss vss npn13G2 Nx=1
+xqm npm ib vss vss npn13G2 Nx=1
 * PMOS mirror on vcc, L=0.5u for matching, |Vgs| about 0.7 V at 0.1 mA (gm/ID 6); |Vds| < 1.0 V
-xmp1 npm npm vcc vcc sg13_lv_pmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xmp2 nbb npm vcc vcc sg13_lv_pmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xmp3 ng  npm vcc vcc sg13_lv_pmos w=2u  l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmp1 npm npm vcc vcc sg13_lv_pmos w=10u l=0.5u ng=1 as=3.4p  ad=3.4p  ps=20.68u pd=20.68u
+xmp2 nbb npm vcc vcc sg13_lv_pmos w=10u l=0.5u ng=1 as=3.4p  ad=3.4p  ps=20.68u pd=20.68u
+xmp3 ng  npm vcc vcc sg13_lv_pmos w=2u  l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u  pd=4.68u
 * tap base-bias replica: Vbe(0.1 mA) + 0.1 mA * 3.0 kohm = about 1.10 V at the tap bases
-xqr  nbb nbb nre vss npn13G2 Nx=1
+xqr   nbb nbb nre vss npn13G2 Nx=1
 xrrep nre vss vss rppd w=1u l=11.2u
-xcbb nbb vss cap_cmim w=15u l=15u
+xcbb  nbb vss cap_cmim w=15u l=15u
 * mixer bias: diode-connected copy of one switch at 20 uA (4 A/m: Vgs about 0.57 V, just above threshold
 * with the body effect); r_m sets nvm = 20 uA * 33 kohm, about 0.65 V
 xmnr ng ng nvm vss sg13_lv_nmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
@@ -53,13 +34,13 @@ xcin rfn tbn cap_cmim w=4.5u l=4.5u
 xrbp nbb tbp vss rppd w=0.5u l=9.2u
 xrbn nbb tbn vss rppd w=0.5u l=9.2u
 * pair: Nx=1 at 0.8 mA each (gm 31 mS, fT about 280 GHz): small input capacitance on rf+-
-xq1  tcp tbp te vss npn13G2 Nx=1
-xq2  tcn tbn te vss npn13G2 Nx=1
+xq1 tcp tbp te vss npn13G2 Nx=1
+xq2 tcn tbn te vss npn13G2 Nx=1
 * tail: 1.6 mA at about 0.21 V (r_rep/r_tail sized with the 54 mV Vbe step from 0.1 to 0.8 mA)
 xrte te vss vss rppd w=4u l=2.0u
 * cascodes, bases at vcc: no Miller on the pair, and the reverse isolation from the mixers to rf+-
-xq3  tap vcc tcp vss npn13G2 Nx=1
-xq4  tan vcc tcn vss npn13G2 Nx=1
+xq3 tap vcc tcp vss npn13G2 Nx=1
+xq4 tan vcc tcn vss npn13G2 Nx=1
 * loads: resonant. 1.1 nH (Q 10: 1.7 kohm parallel) tunes out the tap node's capacitance (cascode,
 * wiring, inductor, the mixers' coupling caps) at f_LO; 2 kohm in parallel holds the loaded Q near 2
 * with the mixers' input resistance (about 0.3 kohm loaded: tap gain about 5, phase slope about
@@ -92,10 +73,10 @@ xrgip ng gip vss rhigh w=0.5u l=7u
 xrgin ng gin vss rhigh w=0.5u l=7u
 xrgqp ng gqp vss rhigh w=0.5u l=7u
 xrgqn ng gqn vss rhigh w=0.5u l=7u
-xw3  gip vss cparasitic c=5f
-xw4  gin vss cparasitic c=5f
-xw5  gqp vss cparasitic c=5f
-xw6  gqn vss cparasitic c=5f
+xw3   gip vss cparasitic c=5f
+xw4   gin vss cparasitic c=5f
+xw5   gqp vss cparasitic c=5f
+xw6   gqn vss cparasitic c=5f
 
 * ---- I mixer: W=5u L=0.13u switches, Ron about 0.5 kohm at the LO peak (gates 0.57 V + 0.09 V over nvm)
 xm1 xip gip mip vss sg13_lv_nmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
@@ -116,8 +97,8 @@ xrfip mip outip vss rppd w=2u l=0.77u
 xrfin min outin vss rppd w=2u l=0.77u
 xrfqp mqp outqp vss rppd w=2u l=0.77u
 xrfqn mqn outqn vss rppd w=2u l=0.77u
-xcdi outip outin cap_cmim w=18.3u l=18.3u
-xcdq outqp outqn cap_cmim w=18.3u l=18.3u
+xcdi  outip outin cap_cmim w=18.3u l=18.3u
+xcdq  outqp outqn cap_cmim w=18.3u l=18.3u
 * common-mode caps: hold the outputs' common mode against the LO's charge injection
 xcoip outip vss cap_cmim w=8u l=8u
 xcoin outin vss cap_cmim w=8u l=8u

@@ -1,18 +1,8 @@
-* iris_upmix -- top level: 24.125 GHz I/Q up-conversion mixer with start-up LO-leakage calibration.
-* IHP SG13G2, hand-written SPICE. Includes the leaf blocks (cells/*.spice) and runs the calibration
-* logic (rtl/iris_cal.sv, compiled to build/rtl/iris_cal.vvp by `make rtl`) in ngspice's d_cosim
-* through bridges of 30-40 ps edges into the kit's standard cells on vdd.
-*
-* Ports
-*   vcc vdd vss                       1.71-1.89 V HBT rail; 1.14-1.26 V MOS and logic rail; ground
-*   lo_ip lo_in lo_qp lo_qn           LO in quadrature, 24.125 GHz, 0 dBm per phase, 50 ohm per leg
-*   if_ip if_in if_qp if_qn           IF I and Q, AC-coupled, high impedance
-*   rf_p rf_n                         open collectors into the L-match load
-*   clk rst_n                         250 MHz clock; reset, active low
-*   load_en load_i6..0 load_q6..0     test mode: load trim codes (two's complement)
-*   cal_done code_i6..0 code_q6..0    calibration done; trim codes read back
-*
-* Inter-block wiring is estimated with the kit's cparasitic on each net (dropped once drawn).
+* ==================================================================================================
+* cells/iris_upmix.spice -- Top level: I/Q up-mixer with leakage calibration
+* ==================================================================================================
+* Ports, operation and sizing: the datasheet of the blocks, section 9.
+
 .include iris_upmix_leaves.spice
 
 .subckt iris_upmix vcc vdd vss lo_ip lo_in lo_qp lo_qn if_ip if_in if_qp if_qn rf_p rf_n clk rst_n
@@ -38,15 +28,15 @@ xw_rq_p rq_p vss cparasitic c=8f
 xw_rq_n rq_n vss cparasitic c=8f
 
 * ---- IF networks and the mixer core ----------------------------------------------------------
-xifi vcc vss if_ip if_in gip gin aip ain if_net
-xifq vcc vss if_qp if_qn gqp gqn aqp aqn if_net
+xifi  vcc vss if_ip if_in gip gin aip ain if_net
+xifq  vcc vss if_qp if_qn gqp gqn aqp aqn if_net
 xcore vcc vss gip gin aip ain gqp gqn aqp aqn bi_p bi_n bq_p bq_n eip ein eqp eqn rf_p rf_n core
 * gate routes if_net -> transconductors, about 50 um: 5 fF; collectors rf+- to the pads and the
 * detector tap, about 100 um: 10 fF
-xw_gip gip vss cparasitic c=5f
-xw_gin gin vss cparasitic c=5f
-xw_gqp gqp vss cparasitic c=5f
-xw_gqn gqn vss cparasitic c=5f
+xw_gip  gip  vss cparasitic c=5f
+xw_gin  gin  vss cparasitic c=5f
+xw_gqp  gqp  vss cparasitic c=5f
+xw_gqn  gqn  vss cparasitic c=5f
 xw_rf_p rf_p vss cparasitic c=10f
 xw_rf_n rf_n vss cparasitic c=10f
 
@@ -60,17 +50,17 @@ xw_eqp eqp vss cparasitic c=5f
 xw_eqn eqn vss cparasitic c=5f
 
 * ---- leakage detector and comparators --------------------------------------------------------
-xdet vcc vdd vss rf_p rf_n ri_p ri_n rq_p rq_n di_p di_n dq_p dq_n ib_det detector
+xdet  vcc vdd vss rf_p rf_n ri_p ri_n rq_p rq_n di_p di_n dq_p dq_n ib_det detector
 xcmpi vdd vss di_p di_n strobe az ci_p ci_n ib_cmpi comparator
 xcmpq vdd vss dq_p dq_n strobe az cq_p cq_n ib_cmpq comparator
 * detector outputs -> comparators, about 50 um: 5 fF; az and strobe fan out to both
 * comparators, about 100 um: 10 fF
-xw_di_p di_p vss cparasitic c=5f
-xw_di_n di_n vss cparasitic c=5f
-xw_dq_p dq_p vss cparasitic c=5f
-xw_dq_n dq_n vss cparasitic c=5f
+xw_di_p   di_p   vss cparasitic c=5f
+xw_di_n   di_n   vss cparasitic c=5f
+xw_dq_p   dq_p   vss cparasitic c=5f
+xw_dq_n   dq_n   vss cparasitic c=5f
 xw_strobe strobe vss cparasitic c=10f
-xw_az az vss cparasitic c=10f
+xw_az     az     vss cparasitic c=10f
 
 * ---- calibration logic (rtl/iris_cal.sv) in d_cosim ------------------------------------------
 * One input vector and one output vector, in the module's port order (MSB first):
@@ -87,52 +77,52 @@ adac [d_ci6 d_ci5 d_ci4 d_ci3 d_ci2 d_ci1 d_ci0 d_cq6 d_cq5 d_cq4 d_cq3 d_cq2 d_
 + [a_ci6 a_ci5 a_ci4 a_ci3 a_ci2 a_ci1 a_ci0 a_cq6 a_cq5 a_cq4 a_cq3 a_cq2 a_cq1 a_cq0 a_mute a_az a_strobe a_done] iris_dac
 .model iris_dac dac_bridge out_low=0 out_high={vdd} t_rise=40p t_fall=40p
 * the kit's cells on vdd drive every logic output; each net carries a wire estimate
-xbci0 bci0 a_ci0 vdd vss sg13g2_buf_1
-xbcq0 bcq0 a_cq0 vdd vss sg13g2_buf_1
-xoci0 code_i0 a_ci0 vdd vss sg13g2_buf_1
-xocq0 code_q0 a_cq0 vdd vss sg13g2_buf_1
-xbci1 bci1 a_ci1 vdd vss sg13g2_buf_1
-xbcq1 bcq1 a_cq1 vdd vss sg13g2_buf_1
-xoci1 code_i1 a_ci1 vdd vss sg13g2_buf_1
-xocq1 code_q1 a_cq1 vdd vss sg13g2_buf_1
-xbci2 bci2 a_ci2 vdd vss sg13g2_buf_1
-xbcq2 bcq2 a_cq2 vdd vss sg13g2_buf_1
-xoci2 code_i2 a_ci2 vdd vss sg13g2_buf_1
-xocq2 code_q2 a_cq2 vdd vss sg13g2_buf_1
-xbci3 bci3 a_ci3 vdd vss sg13g2_buf_1
-xbcq3 bcq3 a_cq3 vdd vss sg13g2_buf_1
-xoci3 code_i3 a_ci3 vdd vss sg13g2_buf_1
-xocq3 code_q3 a_cq3 vdd vss sg13g2_buf_1
-xbci4 bci4 a_ci4 vdd vss sg13g2_buf_1
-xbcq4 bcq4 a_cq4 vdd vss sg13g2_buf_1
-xoci4 code_i4 a_ci4 vdd vss sg13g2_buf_1
-xocq4 code_q4 a_cq4 vdd vss sg13g2_buf_1
-xbci5 bci5 a_ci5 vdd vss sg13g2_buf_1
-xbcq5 bcq5 a_cq5 vdd vss sg13g2_buf_1
-xoci5 code_i5 a_ci5 vdd vss sg13g2_buf_1
-xocq5 code_q5 a_cq5 vdd vss sg13g2_buf_1
-xbci6 bci6 a_ci6 vdd vss sg13g2_buf_1
-xbcq6 bcq6 a_cq6 vdd vss sg13g2_buf_1
-xoci6 code_i6 a_ci6 vdd vss sg13g2_buf_1
-xocq6 code_q6 a_cq6 vdd vss sg13g2_buf_1
-xinvm lo_en a_mute vdd vss sg13g2_inv_1
-xbaz az a_az vdd vss sg13g2_buf_2
-xbstb strobe a_strobe vdd vss sg13g2_buf_2
+xbci0  bci0    a_ci0 vdd vss sg13g2_buf_1
+xbcq0  bcq0    a_cq0 vdd vss sg13g2_buf_1
+xoci0  code_i0 a_ci0 vdd vss sg13g2_buf_1
+xocq0  code_q0 a_cq0 vdd vss sg13g2_buf_1
+xbci1  bci1    a_ci1 vdd vss sg13g2_buf_1
+xbcq1  bcq1    a_cq1 vdd vss sg13g2_buf_1
+xoci1  code_i1 a_ci1 vdd vss sg13g2_buf_1
+xocq1  code_q1 a_cq1 vdd vss sg13g2_buf_1
+xbci2  bci2    a_ci2 vdd vss sg13g2_buf_1
+xbcq2  bcq2    a_cq2 vdd vss sg13g2_buf_1
+xoci2  code_i2 a_ci2 vdd vss sg13g2_buf_1
+xocq2  code_q2 a_cq2 vdd vss sg13g2_buf_1
+xbci3  bci3    a_ci3 vdd vss sg13g2_buf_1
+xbcq3  bcq3    a_cq3 vdd vss sg13g2_buf_1
+xoci3  code_i3 a_ci3 vdd vss sg13g2_buf_1
+xocq3  code_q3 a_cq3 vdd vss sg13g2_buf_1
+xbci4  bci4    a_ci4 vdd vss sg13g2_buf_1
+xbcq4  bcq4    a_cq4 vdd vss sg13g2_buf_1
+xoci4  code_i4 a_ci4 vdd vss sg13g2_buf_1
+xocq4  code_q4 a_cq4 vdd vss sg13g2_buf_1
+xbci5  bci5    a_ci5 vdd vss sg13g2_buf_1
+xbcq5  bcq5    a_cq5 vdd vss sg13g2_buf_1
+xoci5  code_i5 a_ci5 vdd vss sg13g2_buf_1
+xocq5  code_q5 a_cq5 vdd vss sg13g2_buf_1
+xbci6  bci6    a_ci6 vdd vss sg13g2_buf_1
+xbcq6  bcq6    a_cq6 vdd vss sg13g2_buf_1
+xoci6  code_i6 a_ci6 vdd vss sg13g2_buf_1
+xocq6  code_q6 a_cq6 vdd vss sg13g2_buf_1
+xinvm  lo_en a_mute vdd vss sg13g2_inv_1
+xbaz   az     a_az     vdd vss sg13g2_buf_2
+xbstb  strobe a_strobe vdd vss sg13g2_buf_2
 xbdone cal_done a_done vdd vss sg13g2_buf_1
 * mute to both lo_bufs, about 100 um: 10 fF; code bits to the DACs, about 50 um: 5 fF each
 xw_lo_en lo_en vss cparasitic c=10f
-xw_bci0 bci0 vss cparasitic c=5f
-xw_bcq0 bcq0 vss cparasitic c=5f
-xw_bci1 bci1 vss cparasitic c=5f
-xw_bcq1 bcq1 vss cparasitic c=5f
-xw_bci2 bci2 vss cparasitic c=5f
-xw_bcq2 bcq2 vss cparasitic c=5f
-xw_bci3 bci3 vss cparasitic c=5f
-xw_bcq3 bcq3 vss cparasitic c=5f
-xw_bci4 bci4 vss cparasitic c=5f
-xw_bcq4 bcq4 vss cparasitic c=5f
-xw_bci5 bci5 vss cparasitic c=5f
-xw_bcq5 bcq5 vss cparasitic c=5f
-xw_bci6 bci6 vss cparasitic c=5f
-xw_bcq6 bcq6 vss cparasitic c=5f
+xw_bci0  bci0  vss cparasitic c=5f
+xw_bcq0  bcq0  vss cparasitic c=5f
+xw_bci1  bci1  vss cparasitic c=5f
+xw_bcq1  bcq1  vss cparasitic c=5f
+xw_bci2  bci2  vss cparasitic c=5f
+xw_bcq2  bcq2  vss cparasitic c=5f
+xw_bci3  bci3  vss cparasitic c=5f
+xw_bcq3  bcq3  vss cparasitic c=5f
+xw_bci4  bci4  vss cparasitic c=5f
+xw_bcq4  bcq4  vss cparasitic c=5f
+xw_bci5  bci5  vss cparasitic c=5f
+xw_bcq5  bcq5  vss cparasitic c=5f
+xw_bci6  bci6  vss cparasitic c=5f
+xw_bcq6  bcq6  vss cparasitic c=5f
 .ends iris_upmix

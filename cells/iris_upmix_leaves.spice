@@ -1,5 +1,8 @@
-* The leaf blocks of iris_upmix, one file each. signoff replaces these with its own copies of the
-* listed cells; a plain ngspice run reads them from here.
+* ==================================================================================================
+* cells/iris_upmix_leaves.spice -- The leaf blocks, for a plain ngspice run
+* ==================================================================================================
+* Ports, operation and sizing: the datasheet of the blocks, section 9.
+
 .include bias.spice
 .include lo_buf.spice
 .include lo_rep.spice

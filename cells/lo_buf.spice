@@ -1,56 +1,46 @@
-* lo_buf -- 24.125 GHz LO buffer for one Gilbert cell (I or Q), IHP SG13G2, vcc rail.
-*
-* npn13G2 CML pair, rppd load with series shunt-peaking inductor, outputs AC-coupled (MIM)
-* into the quad bases, whose DC bias is the core's Vbe replica. Tail from a degenerated npn
-* mirror of ib (100 uA sourced by the bias into the diode held here).
-* en (vdd logic level, high = on): low pulls the tail base down through a PMOS, which turns the
-* tail off and mutes the core (its quads then get no LO).
-* Cross-coupled dummy npn13G2 (emitter tied to base) neutralise the pair's Cbc, so that the LO
-* which reaches the quad bases in mute stays > 42 dB below the on-state swing (design review T4;
-* lo_buf bench: -65.9 / -64.7 / -54.5 dB at tt / slow_cold / fast_hot).
-*
-* Ports: vcc vss  inp inn (LO in, 50 ohm per leg on chip)  outp outn (to the quad bases)
-*        en (vdd logic, high = on)  ib (100 uA in, diode near 0.95 V; the bias block's bandgap
-*        share, about 7/8 Vbe/R1 and 1/8 PTAT, so the swing at the bases holds over corners)
-* Supply: 4.0 mA tail + 0.1 mA reference + 0.1 mA input common-mode divider, tt.
+* ==================================================================================================
+* cells/lo_buf.spice -- 24.125 GHz CML LO buffer with mute
+* ==================================================================================================
+* Ports, operation and sizing: the datasheet of the blocks, section 2.
+
 .include ../models/ind.lib
 .subckt lo_buf vcc vss inp inn outp outn en ib
 
 * ---- input: on-chip 50 ohm per leg to an AC-grounded common mode --------------------------
 * vcm = 0.83 vcc (1.49 V tt): keeps the tail's Vce at 0.36 V at slow_cold (measured; 0.45 V was the aim) while the pair's
 * peak forward Vbc stays <= 0.35 V (collector at vcc - I*R on the on side).
-xrt1 inp vcm vss rppd w=4u l=0.5u        ; 50 ohm termination, leg p (w=4u for 2 mA pulses of base current and EM)
-xrt2 inn vcm vss rppd w=4u l=0.5u        ; 50 ohm termination, leg n
-xrc1 vcc vcm vss rppd w=0.5u l=17u       ; 2.9k: divider top, 100 uA across the divider
-xrc2 vcm vss vss rppd w=0.5u l=85u       ; 14.3k: divider bottom (ratio 0.83)
-xccm vcm vss cap_cmim w=30u l=30u        ; 1.35 pF: AC ground of the terminations, |Z| = 5 ohm at f_LO
+xrt1 inp vcm vss rppd w=4u   l=0.5u  ; 50 ohm termination, leg p (w=4u for 2 mA pulses of base current and EM)
+xrt2 inn vcm vss rppd w=4u   l=0.5u  ; 50 ohm termination, leg n
+xrc1 vcc vcm vss rppd w=0.5u l=17u   ; 2.9k: divider top, 100 uA across the divider
+xrc2 vcm vss vss rppd w=0.5u l=85u   ; 14.3k: divider bottom (ratio 0.83)
+xccm vcm vss cap_cmim w=30u l=30u    ; 1.35 pF: AC ground of the terminations, |Z| = 5 ohm at f_LO
 
 * ---- switching pair -----------------------------------------------------------------------
 * Nx=2: 2 mA per emitter at the peak of the 4 mA tail, just below the fT peak (2-3 mA/emitter).
-xq1 cn inp ce vss npn13G2 Nx=2           ; pair device, leg p (collector drives outn: inverting)
-xq2 cp inn ce vss npn13G2 Nx=2           ; pair device, leg n
+xq1 cn inp ce vss npn13G2 Nx=2  ; pair device, leg p (collector drives outn: inverting)
+xq2 cp inn ce vss npn13G2 Nx=2  ; pair device, leg n
 * neutralisation: same device, emitter tied to base (never conducts), so its Cbc tracks the pair's
 * Cbc over corners and bias; base on the opposite input cancels the feed-through in mute and the
 * Miller capacitance when on.
-xqn1 cn inn inn vss npn13G2 Nx=2         ; dummy: Cbc from inn onto cn cancels xq1's inp->cn
-xqn2 cp inp inp vss npn13G2 Nx=2         ; dummy: Cbc from inp onto cp cancels xq2's inn->cp
+xqn1 cn inn inn vss npn13G2 Nx=2  ; dummy: Cbc from inn onto cn cancels xq1's inp->cn
+xqn2 cp inp inp vss npn13G2 Nx=2  ; dummy: Cbc from inp onto cp cancels xq2's inn->cp
 
 * ---- loads: R with series shunt-peaking L ------------------------------------------------
 * R = 110 ohm: 4 mA x 110 ohm = 0.44 V differential peak at the collectors (hard-switched);
 * L = 300 pH against ~75 fF per side (coupled load, pair and dummy Ccs/Cbc, L and R parasitics):
 * m = L/(R^2 C) ~ 0.33, flat to ~30 GHz.
-xrl1 vcc lp1 vss rppd w=4u l=1.4u        ; 110 ohm load, side p (w=4u: 4 mA peak, EM)
-xrl2 vcc ln1 vss rppd w=4u l=1.4u        ; 110 ohm load, side n
-xlp lp1 cp vss ind_q10 l=300p            ; shunt peaking, side p (estimate, models/ind.lib)
-xln ln1 cn vss ind_q10 l=300p            ; shunt peaking, side n
-xwc1 cp vss cparasitic c=8f              ; wiring, collector to coupling cap, per side (estimate)
+xrl1 vcc lp1 vss rppd w=4u l=1.4u  ; 110 ohm load, side p (w=4u: 4 mA peak, EM)
+xrl2 vcc ln1 vss rppd w=4u l=1.4u  ; 110 ohm load, side n
+xlp  lp1 cp vss ind_q10 l=300p     ; shunt peaking, side p (estimate, models/ind.lib)
+xln  ln1 cn vss ind_q10 l=300p     ; shunt peaking, side n
+xwc1 cp vss cparasitic c=8f        ; wiring, collector to coupling cap, per side (estimate)
 xwc2 cn vss cparasitic c=8f
 
 * ---- output coupling into the quad bases -----------------------------------------------
 * 200 fF against ~50 fF of quad bases and wiring: 80% of the collector swing reaches the bases;
 * with the core's base-bias resistor the high-pass corner sits far below f_LO.
-xcc1 cp outp cap_cmim w=11.5u l=11.5u    ; 200 fF coupling, side p
-xcc2 cn outn cap_cmim w=11.5u l=11.5u    ; 200 fF coupling, side n
+xcc1 cp outp cap_cmim w=11.5u l=11.5u  ; 200 fF coupling, side p
+xcc2 cn outn cap_cmim w=11.5u l=11.5u  ; 200 fF coupling, side n
 
 * ---- tail: degenerated mirror of ib ------------------------------------------------------
 * Reference 100 uA in Nx=1 (density 0.1 mA/emitter), tail 4 mA in Nx=4 (1 mA/emitter):
@@ -59,13 +49,13 @@ xcc2 cn outn cap_cmim w=11.5u l=11.5u    ; 200 fF coupling, side n
 * takes a share of the reference drop, which the bias's mix of CTAT and PTAT units allows for: the
 * swing at the quad bases, not I x R_load, is what the mix holds (0.846 / 0.851 / 0.823 Vpp diff at
 * tt / slow_cold / fast_hot, lo_buf bench).
-xqr ib ib er vss npn13G2 Nx=1            ; reference diode; ib pin sits near 0.95 V (tt)
-xrer er vss vss rppd w=0.5u l=3.75u      ; ~2k reference degeneration (0.2 V)
-xrb ib nbt vss rppd w=0.5u l=3u          ; ~1.6k base feed: isolates ib from the mute pull-down,
+xqr  ib ib er vss npn13G2 Nx=1       ; reference diode; ib pin sits near 0.95 V (tt)
+xrer er vss vss rppd w=0.5u l=3.75u  ; ~2k reference degeneration (0.2 V)
+xrb  ib nbt vss rppd w=0.5u l=3u     ; ~1.6k base feed: isolates ib from the mute pull-down,
                                          ; and drops the tail's base current as xrer does
-xqt ce nbt et vss npn13G2 Nx=4           ; tail, 4 mA = 1 mA/emitter, Vce 0.36 V at slow_cold (measured)
-xret et vss vss rppd w=10u l=0.64u       ; ~24 ohm tail degeneration (0.1 V), w=10u for 4 mA
+xqt  ce nbt et vss npn13G2 Nx=4     ; tail, 4 mA = 1 mA/emitter, Vce 0.36 V at slow_cold (measured)
+xret et vss vss rppd w=10u l=0.64u  ; ~24 ohm tail degeneration (0.1 V), w=10u for 4 mA
 * mute: en low -> PMOS (source at the tail base, well tied to it) turns on with Vsg ~ 0.95 V and
 * holds the tail base near |Vtp| (~0.5 V): tail off. en high: Vsg <= 0, off at every corner.
-xmm vss en nbt nbt sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 4 um: pulls > 0.3 mA; R_b limits it
+xmm vss en nbt nbt sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; 4 um: pulls > 0.3 mA; R_b limits it
 .ends lo_buf

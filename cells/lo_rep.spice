@@ -1,37 +1,8 @@
-* lo_rep -- replica LO path for the detector (I or Q), IHP SG13G2, vcc rail.
-*
-* The detector's LO passes copies of the stages that the leakage passes, so that its axis follows
-* the leakage over corners:
-*   1. a scaled copy of lo_buf: npn13G2 CML pair, rppd load with series shunt peaking, degenerated
-*      tail mirror and neutralising dummies, at 0.7 mA (lo_buf: 4 mA), no mute; it limits, as lo_buf;
-*   2. a copy of the detector's tap stage, run in its linear region: the same 30 fF input coupling,
-*      npn13G2 Nx=1 pair and Nx=1 cascodes (bases at vcc), an ind_q10 resonant load of the same
-*      kind as the detector's; 1.1 mA (detector: 1.6 mA). Its input is attenuated (30 fF into a
-*      45 fF shunt) to about 20 mV per side, so its phase is the small-signal tap's, not a limiter's;
-*   3. the output tank's phase: the leakage current develops rf+- across the core's L-match (shunt
-*      ind_q10 lval to vcc, series MIM cser into 50 ohm, and the collector capacitance c_rf of the
-*      quads, the detector and the wiring), whose phase theta_load is near 0 with the values below
-*      (a 21 degree lag with the first match, 500 pH and 35 fF). A series RC after the tap copy
-*      cannot give such a lag without loading the tank
-*      (the gate network is its capacitance) and rotated the axis the wrong way; the copy's tank is
-*      tuned instead (ltc = 0.89 nH, below the node's resonance near 1.05 nH) so that the whole
-*      replica matches the leakage path at tt in the det_axis bench (0.97 nH with the first match).
-*      The tank then moves with capacitance as the detector's tap tank does (both about 2 degrees
-*      per % of C, same sign in the axis), not as the L-match does.
-* The tap-copy tank drives the detector's 100 fF gate coupling caps through 20 ohm of wiring
-* isolation; about 0.32 Vpp differential reaches the gates at tt (their DC is the detector's).
-* Inputs sit in parallel with lo_buf's on the LO lines: no termination here, only a 5k bias to a
-* common mode that copies lo_buf's (0.83 vcc), so the 50 ohm match is lo_buf's alone.
-*
-* Ports: vcc vss  inp inn (LO, in parallel with lo_buf)  outp outn (to the detector's gate caps)
-*        ib (100 uA in, diode near 0.99 V; the bias block's bandgap share, as lo_buf's, so the CML
-*        copy's tail and the tap copy's current hold over corners as lo_buf's do)
-* Supply (tt, det_axis): 1.65 mA (0.7 mA CML tail, 1.1 mA tap copy less the shared reference,
-* 20 uA divider).
-*
-* Parameters: lval, cser (the core's L-match, 350 pH and 100 fF as in core_cg; not final) and
-* c_rf (estimated collector capacitance at rf+-) give theta_load below for reference; ltc is the
-* tap copy's inductor, tuned at tt against them: re-tune it in det_axis when the match is final.
+* ==================================================================================================
+* cells/lo_rep.spice -- Replica LO path for the leakage detector
+* ==================================================================================================
+* Ports, operation and sizing: the datasheet of the blocks, section 3.
+
 .include ../models/ind.lib
 .subckt lo_rep vcc vss inp inn outp outn ib lval=350p cser=100f c_rf=60f ltc=0.89n
 
@@ -46,60 +17,60 @@
 .param tlag = {(b_l + b_s + w0*c_rf)/(g_l + g_s)}
 
 * ---- input bias (no termination) ---------------------------------------------------------
-xrt1 inp vcm vss rppd w=0.5u l=9.5u      ; 5k: bias only, negligible against lo_buf's 50 ohm
-xrt2 inn vcm vss rppd w=0.5u l=9.5u      ; 5k
-xrc1 vcc vcm vss rppd w=0.5u l=85u       ; 14.3k: divider top, 20 uA
-xrc2 vcm vss vss rppd w=0.5u l=420u      ; 70k: divider bottom, ratio 0.83 as lo_buf's
-xccm vcm vss cap_cmim w=15u l=15u        ; 340 fF: holds vcm
+xrt1 inp vcm vss rppd w=0.5u l=9.5u  ; 5k: bias only, negligible against lo_buf's 50 ohm
+xrt2 inn vcm vss rppd w=0.5u l=9.5u  ; 5k
+xrc1 vcc vcm vss rppd w=0.5u l=85u   ; 14.3k: divider top, 20 uA
+xrc2 vcm vss vss rppd w=0.5u l=420u  ; 70k: divider bottom, ratio 0.83 as lo_buf's
+xccm vcm vss cap_cmim w=15u l=15u    ; 340 fF: holds vcm
 
 * ---- 1. CML pair, lo_buf scaled ----------------------------------------------------------
 * Nx=1 at a 0.7 mA tail (lo_buf: Nx=2 at 4 mA); load x2 lo_buf's against half the device and load
 * capacitance: the same pole and peaking, a third of the swing (limiting at the 0 dBm LO).
-xq1 cn inp ce vss npn13G2 Nx=1           ; pair, leg p (collector cn: inverting, as lo_buf)
-xq2 cp inn ce vss npn13G2 Nx=1           ; pair, leg n
-xqn1 cn inn inn vss npn13G2 Nx=1         ; neutralising dummy, as in lo_buf
-xqn2 cp inp inp vss npn13G2 Nx=1         ; neutralising dummy
-xrl1 vcc lp1 vss rppd w=2u l=1.55u       ; 220 ohm: 0.7 mA x 220 = 0.15 V per side
-xrl2 vcc ln1 vss rppd w=2u l=1.55u       ; 220 ohm
-xlp lp1 cp vss ind_q10 l=600p            ; shunt peaking, x2 lo_buf's against half the C
-xln ln1 cn vss ind_q10 l=600p
-xwc1 cp vss cparasitic c=4f              ; wiring, per side (estimate)
+xq1  cn inp ce  vss npn13G2 Nx=1    ; pair, leg p (collector cn: inverting, as lo_buf)
+xq2  cp inn ce  vss npn13G2 Nx=1    ; pair, leg n
+xqn1 cn inn inn vss npn13G2 Nx=1    ; neutralising dummy, as in lo_buf
+xqn2 cp inp inp vss npn13G2 Nx=1    ; neutralising dummy
+xrl1 vcc lp1 vss rppd w=2u l=1.55u  ; 220 ohm: 0.7 mA x 220 = 0.15 V per side
+xrl2 vcc ln1 vss rppd w=2u l=1.55u  ; 220 ohm
+xlp  lp1 cp vss ind_q10 l=600p      ; shunt peaking, x2 lo_buf's against half the C
+xln  ln1 cn vss ind_q10 l=600p
+xwc1 cp vss cparasitic c=4f         ; wiring, per side (estimate)
 xwc2 cn vss cparasitic c=4f
 
 * ---- tail: degenerated mirror of ib (as lo_buf) --------------------------------------------
 * I_ref*R_ref = I_tail*R_tail + dVbe: 100u*2k = 0.7m*200 + ~60 mV (Nx=1 both, density 7:1)
-xqr ib ib er vss npn13G2 Nx=1            ; reference diode
-xrer er vss vss rppd w=0.5u l=3.75u      ; ~2k (0.2 V)
-xrb ib nbt vss rppd w=0.5u l=3u          ; ~1.6k base feed (as lo_buf; no mute here)
-xqt ce nbt et vss npn13G2 Nx=1           ; tail 0.7 mA
-xret et vss vss rppd w=2u l=1.38u        ; ~200 ohm (0.14 V)
+xqr  ib ib er vss npn13G2 Nx=1       ; reference diode
+xrer er vss vss rppd w=0.5u l=3.75u  ; ~2k (0.2 V)
+xrb  ib nbt vss rppd w=0.5u l=3u     ; ~1.6k base feed (as lo_buf; no mute here)
+xqt  ce nbt et vss npn13G2 Nx=1      ; tail 0.7 mA
+xret et vss vss rppd w=2u l=1.38u    ; ~200 ohm (0.14 V)
 
 * ---- 2. tap-stage copy ---------------------------------------------------------------------
 * input: the detector's 30 fF series coupling into the base, here from the CML collectors, with a
 * 45 fF shunt MIM that divides the limited CML swing (0.12 V per side pp) to about 20 mV at the base
-xcc1 cp tbp cap_cmim w=4.5u l=4.5u       ; 30 fF, as the detector's input coupling
-xcc2 cn tbn cap_cmim w=4.5u l=4.5u
-xcs1 tbp vss cap_cmim w=5.5u l=5.5u        ; 45 fF shunt: attenuator, keeps the pair near linear
+xcc1 cp  tbp cap_cmim w=4.5u l=4.5u  ; 30 fF, as the detector's input coupling
+xcc2 cn  tbn cap_cmim w=4.5u l=4.5u
+xcs1 tbp vss cap_cmim w=5.5u l=5.5u  ; 45 fF shunt: attenuator, keeps the pair near linear
 xcs2 tbn vss cap_cmim w=5.5u l=5.5u
 * base bias from ib's diode node (Vbe_ref + 0.2 V) through 5k, as the detector's 5k feeds
-xrbt1 ib tbp vss rppd w=0.5u l=9.2u      ; 5k base bias, side p
-xrbt2 ib tbn vss rppd w=0.5u l=9.2u      ; 5k base bias, side n
+xrbt1 ib tbp vss rppd w=0.5u l=9.2u  ; 5k base bias, side p
+xrbt2 ib tbn vss rppd w=0.5u l=9.2u  ; 5k base bias, side n
 * pair: Nx=1 at 0.55 mA each (detector: 0.8 mA); resistive common tail (differential virtual ground)
-xqa1 tcp tbp tte vss npn13G2 Nx=1        ; tap copy, side p (inverting, as the detector's xq1)
-xqa2 tcn tbn tte vss npn13G2 Nx=1        ; tap copy, side n
-xrtt tte vss vss rppd w=2u l=0.8u       ; ~125 ohm common tail: 1.1 mA at ~0.14 V
+xqa1 tcp tbp tte vss npn13G2 Nx=1  ; tap copy, side p (inverting, as the detector's xq1)
+xqa2 tcn tbn tte vss npn13G2 Nx=1  ; tap copy, side n
+xrtt tte vss vss rppd w=2u l=0.8u  ; ~125 ohm common tail: 1.1 mA at ~0.14 V
 * cascodes, bases at vcc, as the detector's
-xqa3 tap vcc tcp vss npn13G2 Nx=1        ; c b e: cascode, side p
-xqa4 tan vcc tcn vss npn13G2 Nx=1        ; cascode, side n
+xqa3 tap vcc tcp vss npn13G2 Nx=1  ; c b e: cascode, side p
+xqa4 tan vcc tcn vss npn13G2 Nx=1  ; cascode, side n
 * resonant load: ind_q10 as the detector's (1.1 nH there), here 0.89 nH: the node (cascode, wiring,
 * gate network) resonates near 1.05 nH; 0.89 nH sets the replica's phase (see 3. above; the axis
 * moves about 1.9 degrees per % of ltc). 2 kohm in parallel with the inductor's 1.35 kohm and the
 * lossy gate network: loaded Q near 2
 xltp vcc tap vss ind_q10 l={ltc}
 xltn vcc tan vss ind_q10 l={ltc}
-xrlp vcc tap vss rppd w=0.5u l=3.85u      ; 2 kohm
+xrlp vcc tap vss rppd w=0.5u l=3.85u  ; 2 kohm
 xrln vcc tan vss rppd w=0.5u l=3.85u
-xw1  tap vss cparasitic c=5f             ; wiring, as the detector's tap node
+xw1  tap vss cparasitic c=5f          ; wiring, as the detector's tap node
 xw2  tan vss cparasitic c=5f
 
 * ---- 3. gate feed: 20 ohm per side (wiring isolation; the output tank's phase is in ltc) --------

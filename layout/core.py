@@ -1,26 +1,11 @@
 #!/usr/bin/env python3
-"""core -- layout of the I and Q mixer core of iris_upmix (cells/core.spice), IHP SG13G2.
+# ==================================================================================================
+# layout/core.py -- Layout of the drawn I and Q mixer core
+# ==================================================================================================
+"""Writes build/gds/core.gds from the kit's npn13G2 cell and PCells; floor plan and layers in
+the datasheet of the blocks, section 12.
 
     python3 layout/core.py [--png doc/core_layout.png]      (make layout)
-
-Writes build/gds/core.gds. The npn13G2 is the kit's own cell from sg13g2_pr.gds; the MOS devices,
-rppd resistors and MIM capacitors are the kit's PCells (KLayout library SG13_dev), each written by
-layout/pcell.py under $PYTHON_EXE, one PCell a process. All wiring is hand placed here.
-
-Floor plan (um; the rf+- axis is x = 0, the Q cell is the I cell mirrored about it):
-    y   8 .. 4.5   rfp, rfn buses (Metal3), joined on the axis, where their ports are
-    y   0          quad row, per cell D q1 q2 q3 q4 D from the outer edge (npn13G2, pitch NPN_PITCH):
-                   rfp on the outer pair, rfn on the inner pair (common centroid of the two collector
-                   nets), e+ on the outer half, e- on the inner half (each half the mirror of the
-                   other), lo+ and lo- alternating; D: dummies, C, B and E tied together
-    y  -5 .. -7    lo+, lo- buses (Metal3); the base resistors rb at the outer end
-    y -10          e+ / e- bus (Metal3), one track, each half under its own pair
-    y -12 .. -28   the transconductor (NMOS) and the aux (PMOS, AUX_ROWS rows in parallel) of each
-                   half, centred under it; each half's e node runs down a Metal4 spine to their drains;
-                   sources on Metal1 to their tap strips (vss, vcc), which run across the whole core
-    y -29.5        bb bus (Metal4)
-    y < -31        Vbe-replica base bias on the axis: qrep, rrep, rda, rdb and the two MIM caps
-Metal1/2: device straps; Metal3: horizontal buses; Metal4: emitter drops, e spines and bb.
 """
 import argparse
 import datetime

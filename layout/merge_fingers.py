@@ -1,14 +1,10 @@
 #!/usr/bin/env python3
-"""Merge the finger-by-finger MOS devices of an extracted netlist into one multi-finger device each.
+# ==================================================================================================
+# layout/merge_fingers.py -- One device a multi-finger MOS in extracted netlists
+# ==================================================================================================
+"""Merge the finger-by-finger MOS devices of an extracted netlist (datasheet of the blocks, section 12).
 
     python3 layout/merge_fingers.py build/extracted/core.spice build/extracted/core_merged.spice
-
-Magic extracts every gate stripe of a PCell as its own device (336 sg13_lv devices for the core's
-8 multi-finger ones), which doubles a core_cg run. Fingers with the same gate, bulk, model and
-finger size and the same pair of source/drain nets are written as one device with ng = the number
-of fingers, w = the sum of their widths, and the junction areas and perimeters summed per node
-(a finger drawn the other way round gives its drain area to the source node). Every other line,
-each capacitor among them, is kept as it is.
 """
 import re
 import sys

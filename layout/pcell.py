@@ -1,7 +1,10 @@
-"""Write one of the kit's PCells (IHP SG13G2, KLayout library SG13_dev) to its own GDS file.
+# ==================================================================================================
+# layout/pcell.py -- One kit PCell written to its own GDS
+# ==================================================================================================
+"""Run under KLayout's Python ($PYTHON_EXE), one PCell a process, by layout/core.py:
 
-Run under KLayout's Python ($PYTHON_EXE), one PCell a process, by layout/core.py:
     $PYTHON_EXE layout/pcell.py OUT.gds CELL NAME=VALUE ...
+
 e.g. `nmos w=56u l=0.13u ng=28`. Values are passed as the PCell's own strings.
 """
 import os

@@ -1,3 +1,6 @@
+# ==================================================================================================
+# layout/png.py -- A GDS drawn to a PNG in kit colours
+# ==================================================================================================
 """Draw a GDS file to a small PNG with the kit's layer colours (KLayout's Python, $PYTHON_EXE).
 
     $PYTHON_EXE layout/png.py IN.gds OUT.png

@@ -1,36 +1,8 @@
 `timescale 1ns/1ps
-// iris_cal: start-up LO-leakage calibration of the iris_upmix I/Q mixer.
-//
-// Parallel successive-approximation search on the I and Q trim codes, one redundant decision
-// per axis, sub-binary weights 28 16 12 8 5 3 2 1 (sum 75 covers +-64 LSB with 11 LSB of
-// redundancy, which absorbs the detector's cross-axis rotation and comparator noise).
-//
-// Sequence (250 MHz clock, cycles counted from the later of reset release and bias_ok rising):
-//   cycles  0..15  bias_ok must hold (2 of these cycles are the synchroniser)   mute = 1
-//   cycles 16..23  mute and az: the comparators store their offsets            mute = 1, az = 1
-//   cycles 24..31  unmute, the detector settles                                mute = 0
-//   cycles 32..95  8 decisions of 8 cycles each: new trial codes at cycle 0, strobe (comparator
-//                  clock) high in cycle 7, the decision is taken at the edge that ends cycle 7
-//   cycle  96      codes final, cal_done = 1
-//
-// Comparator sign convention: cmp high means the residual (untrimmed leakage plus the DAC's
-// contribution, projected on that axis by the detector) is positive, so the code steps DOWN by the
-// decision's weight; cmp low steps it UP. The benches and the top netlist wire the detector and
-// comparator polarity to match (a positive code adds positive leakage on its axis).
-//
-// Trial and final codes live in a 9-bit signed accumulator and are saturated to [-64, +63] at
-// every step, so a search that runs into an end of the range stays there and never wraps.
-//
-// bias_ok: loss of bias_ok before cal_done restarts the whole sequence (codes back to 0); after
-// cal_done the codes and cal_done are kept through any loss of bias_ok, and only rst_n recalibrates
-// (a supply dip must not recalibrate on a live IF).
-//
-// load_en (test mode) overrides the codes with load_i/load_q, unmutes the core and holds az and
-// strobe low; the search state underneath is unchanged.
-//
-// cmp_i/cmp_q come from the comparators' SR latches, which resolve within a fraction of the strobe
-// cycle and hold their value while strobe is low; they are sampled once per decision, at the edge
-// that ends the strobe cycle.
+// ==================================================================================================
+// rtl/iris_cal.sv -- Start-up SAR search of the two trim codes
+// ==================================================================================================
+// Ports, sequence and checks: the datasheet of the blocks, section 10.
 module iris_cal (
     input  logic       clk,
     input  logic       rst_n,     // asynchronous, active low

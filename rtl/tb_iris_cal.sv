@@ -1,24 +1,8 @@
 `timescale 1ns/1ps
-// Self-checking bench of iris_cal around a behavioural model of the analog loop.
-//
-// Loop model (in LSB at the detector input):
-//   leakage e = untrimmed offset + code, per axis (a positive code adds positive leakage);
-//   detector I reads  e_i*cos(th_i) + e_q*sin(th_i), detector Q reads e_q*cos(th_q) + e_i*sin(th_q)
-//   (th_i = -th_q is a pure rotation of the detector axes; other pairs rotate each DAC vector alone);
-//   comparator: cmp = (reading + noise) > 0, noise Gaussian of SIGMA LSB rms from a seeded generator,
-//   decided at the rising edge of strobe, held by the SR latch until the next strobe.
-// Checks: a grid of offsets over +-64 LSB and rotations up to +-15 degrees; the ends of the range;
-// in every grid and range case, each decision's codes against a reference search with the plan's
-// weights (28 16 12 8 5 3 2 1, saturated to [-64, +63]) fed the same comparator decisions;
-// bias_ok low, late and glitching, before and after cal_done; load_en; reset recalibrates;
-// a reset test that counts unknown outputs.
-// Listed misses: each file named by a plusarg +case0=PATH, +case1=PATH, ... (tests/cases) is one
-// single pass of the search; its residue is printed as a listed miss and not counted in failures.
-// A file that can't be read or parsed, or a search that does not finish, is a failure.
-// Prints: failures = N, worst_residue_lsb = X (rotations to 15 deg), worst_residue_10deg_lsb = X,
-// reset_unknowns = N, cal_cycles = N, listed_misses = N, listed_passes = N, and the counts.
-// Build and run: iverilog -g2012 -o build/rtl/tb_iris_cal.vvp rtl/iris_cal.sv rtl/tb_iris_cal.sv
-//                vvp -n build/rtl/tb_iris_cal.vvp +case0=tests/cases/... (the Makefile's logic-bench)
+// ==================================================================================================
+// rtl/tb_iris_cal.sv -- Self-checking bench of iris_cal around a loop model
+// ==================================================================================================
+// Loop model, checks and figures: the datasheet of the blocks, section 11.
 module tb_iris_cal;
     localparam real PERIOD   = 4.0;     // 250 MHz
     localparam real SIGMA    = 0.1;     // comparator noise, LSB rms (the noise budget)
