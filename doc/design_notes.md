@@ -338,3 +338,21 @@ from `cmp_offset` (fixed-seed mismatch samples, schematic).
   falls at 2.2 ns, the LO at the load drops from 34.1 mV to 38 uV within 0.3 ns and then decays
   slowly (20.1 uV at 3.5 ns, 18.1 uV at 4.5 ns, 12-period windows), so mute_conv_db (window from
   4.0 ns) reads about 0.5 dB on the high side of its settled value.
+
+## Planted faults and the logic bench
+
+- **The logic bench passed a search with a wrong weight (weight 10 for 12 in iris_cal's table).**
+  Cause: the bench judged only the residue, and 28 16 10 8 5 3 2 1 still converges (worst residue
+  2.12 LSB, within the 2.5 LSB bound); a weight of 4 for 5 failed only three fixed-code checks.
+  Fix: in every grid and range case the bench replays the comparator decisions through the plan's
+  search (28 16 12 8 5 3 2 1, saturated) and checks the codes after each decision. Run on copies
+  with weights 10 for 12, 4 for 5, 1 for 2, 12 and 16 swapped, either clamp dropped and an
+  unsigned step: each fails (`make logic-bench`).
+- **Design review R1's second 25-degree case, (-14.5, -6.5) LSB, is trimmed.** With the
+  sub-binary weights and no comparator noise it ends at residue 1.58 LSB (-47.1 dBc); the review
+  worked its 13.7 LSB before those weights were chosen. The first case, (+6, -16) LSB, still
+  misses: 4.24 LSB (-38.5 dBc). Both stay in tests/cases, printed by the logic bench apart from
+  its failures.
+- **The trim DAC's notes gave an LSB of 0.269 mV at tt; the dac bench gives 0.281 mV.** Cause: the
+  figures were written before the aux devices' final bias (the bias block's notes had the newer
+  one). Fix: the datasheet of the blocks gives both, each with its run.
