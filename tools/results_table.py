@@ -3,11 +3,15 @@
 It reads the figures that signoff recorded and the limits of the configuration's rows, and writes a
 Markdown table: each row's value at each corner (the range over the samples of a mismatch row),
 its margin to the limit at the worst corner, and the netlist it came from. It judges nothing:
-met or missed is signoff's verdict, in its report.
+met or missed is signoff's verdict, in its report. A values.csv line that cannot be read stops it
+(read_values, which tools/datasheet.py uses too).
 
     python3 tools/results_table.py signoff/iris_upmix.toml build/signoff/iris_upmix/spec/values.csv
 """
 import csv
+import io
+import math
+import re
 import sys
 import tomllib
 from pathlib import Path
@@ -68,15 +72,64 @@ def fmt(v):
     return f"{v:.4g}"
 
 
+class ValuesError(ValueError):
+    """values.csv is missing, or a line of it cannot be read."""
+
+
+FIELDS = ("row", "where", "value", "unit", "netlist")
+WHERE = re.compile(r"^([a-z][a-z0-9_]*)(?: sample ([1-9][0-9]*))?$")
+
+
+def read_values(values):
+    """{row: {corner: [(value, netlist), ...]}} from signoff's values.csv, in the file's order. A
+    missing file, a header without signoff's columns, a short or long line, an empty field (the unit
+    may be empty), a 'where' that is neither CORNER nor 'CORNER sample N', or a value that is not a
+    finite number raises ValuesError naming the line: nothing is skipped or read as zero."""
+    path = Path(values)
+    try:
+        text = path.read_text()
+    except OSError as err:
+        raise ValuesError(f"{path}: {err.strerror or err}") from None
+    reader = csv.reader(io.StringIO(text))
+    header = next(reader, None)
+    if header is None or tuple(h.strip() for h in header) != FIELDS:
+        raise ValuesError(f"{path}:1: header {header!r} is not {','.join(FIELDS)}")
+    got = {}
+    for rec in reader:
+        line = reader.line_num
+        if not rec or rec == [""]:
+            raise ValuesError(f"{path}:{line}: empty line")
+        if len(rec) != len(FIELDS):
+            raise ValuesError(f"{path}:{line}: {len(rec)} fields, not {len(FIELDS)}: {rec!r}")
+        row, where, value, _unit, netlist = rec
+        if not row or not netlist:
+            raise ValuesError(f"{path}:{line}: empty row name or netlist: {rec!r}")
+        m = WHERE.match(where)
+        if not m:
+            raise ValuesError(f"{path}:{line}: unreadable where {where!r}")
+        try:
+            number = float(value)
+        except ValueError:
+            raise ValuesError(f"{path}:{line}: value {value!r} is not a number") from None
+        if not math.isfinite(number):
+            raise ValuesError(f"{path}:{line}: value {value!r} is not finite")
+        got.setdefault(row, {}).setdefault(m.group(1), []).append((number, netlist))
+    return got
+
+
+def source(root, spec, nets, benches, drawn):
+    """The netlist a row's figures came from, in words: signoff's netlist names, except that a bench
+    whose deck holds the core, with the core drawn, reads 'core extracted, other blocks schematic'."""
+    bench = benches.get(spec["figure"].split(".")[0], {})
+    if "core" in drawn and nets == {"schematic"} and holds_core(root, bench):
+        nets = {"core extracted, other blocks schematic"}
+    return ", ".join(sorted(nets))
+
+
 def main(config, values):
     rows, benches, drawn = rows_of(config)
     root = Path(".")
-    got = {}
-    with open(values, newline="") as f:
-        for rec in csv.DictReader(f):
-            where = rec["where"]
-            corner = where.split(" sample ")[0]
-            got.setdefault(rec["row"], {}).setdefault(corner, []).append((float(rec["value"]), rec["netlist"]))
+    got = read_values(values)
     print("| row | figure | limit | tt | slow_cold | fast_hot | worst margin | from |")
     print("|---|---|---|---|---|---|---|---|")
     for name, spec in rows.items():
@@ -94,10 +147,7 @@ def main(config, values):
             cells = ["no value"] + cells[1:]
         worst = fmt(min(margins)) if margins else ""
         tag = " (stretch)" if spec.get("stretch") else ""
-        bench = benches.get(spec["figure"].split(".")[0], {})
-        if "core" in drawn and nets == {"schematic"} and holds_core(root, bench):
-            nets = {"core extracted, other blocks schematic"}
-        print(f"| {name}{tag} | `{spec['figure']}` | {limit_text(spec)} | {' | '.join(cells)} | {worst} | {', '.join(sorted(nets))} |")
+        print(f"| {name}{tag} | `{spec['figure']}` | {limit_text(spec)} | {' | '.join(cells)} | {worst} | {source(root, spec, nets, benches, drawn)} |")
 
 
 if __name__ == "__main__":
