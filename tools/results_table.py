@@ -126,6 +126,13 @@ def source(root, spec, nets, benches, drawn):
     return ", ".join(sorted(nets))
 
 
+def cell(numbers):
+    """One corner's figure: the value, or the range over a mismatch row's samples."""
+    if len(numbers) == 1:
+        return fmt(numbers[0])
+    return f"{fmt(min(numbers))}..{fmt(max(numbers))} ({len(numbers)} samples)"
+
+
 def main(config, values):
     rows, benches, drawn = rows_of(config)
     root = Path(".")
@@ -142,7 +149,7 @@ def main(config, values):
             numbers = [v for v, _ in vals]
             nets |= {NETLIST.get(n, n) for _, n in vals}
             margins += [margin(spec, v) for v in numbers]
-            cells.append(fmt(numbers[0]) if len(numbers) == 1 else f"{fmt(min(numbers))}..{fmt(max(numbers))} ({len(numbers)} samples)")
+            cells.append(cell(numbers))
         if not margins:
             cells = ["no value"] + cells[1:]
         worst = fmt(min(margins)) if margins else ""

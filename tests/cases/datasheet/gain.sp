@@ -1,0 +1,2 @@
+test bench stand-in for tests/test_datasheet.py (never simulated)
+.end
