@@ -354,3 +354,30 @@ from `cmp_offset` (fixed-seed mismatch samples, schematic).
 - **model_lin cost 27 CPU-s (limit 30).** Cause: 64 model instances at 1 ps steps over 20 ns, and
   ngspice's own threads. Fix: fixed 5 ps steps (the record is then uniform, so the 20 ns window reads
   no leakage between grid tones; IM3 read to the analytic 0.01 dB) and one thread: 2.3 CPU-s.
+
+## Datasheet
+
+- **The two-tone record is not uniform (model_lin, read by tools/datasheet.py).** Cause: ngspice
+  takes its start-up steps (50 fs doubling up to 5 ps) and ends on a short step at 20 ns, so the
+  record has 4008 points, not 4001 on a 5 ps grid, and an FFT of the raw points is wrong. Fix: the
+  envelope is read on a uniform 5 ps grid, linear between the record's points (as the model runner
+  reads it), and each tone of the FFT must agree with the runner's reading within 0.05 dB.
+- **The test run's folder was ignored by git (tests/cases/datasheet/run/spec).** Cause: the
+  ignore pattern `spec/` (signoff's folders in the root) matches a folder of that name at any depth.
+  Fix: that folder is named back in with a `!` line.
+- **No datasheet from the clean-clone run (a5ef9a4, 2026-12-21).** Cause: `top` and `aux` ran past
+  their allowances there and gave no figures (rows ripple_spur, power, function_tt, function,
+  oip3_aux), the stretch rows irr and op1db and every model row have no bench yet, and the model
+  bench's run folders do not exist. The generator lists each of them and writes nothing; the
+  generated sections stay unwritten until a whole run of the tree with the model bench exists.
+- **Open: conversion gain against IF frequency has no data.** The model bench's gain block run
+  takes its AC analysis at 100 MHz alone and writes no sweep, so plot (a) fails with that message;
+  it needs an AC sweep of the IF path written to the run folder (gain*.raw with gd, or the
+  collector and pad vectors).
+- **Open: the model bench does not print leak0_dbc.** The leakage before trim is read from the
+  model's calibration log in the run folder (model/cal/model_cal.log), checked against the bench's
+  leak_dbc and values.csv.
+- **Open: iris/model.py's `_component` reads the envelope's DC bin at half its value.** Cause:
+  `spectrum.fourier` returns the mean at f = 0 (not doubled), and `_component` halves every bin.
+  No figure uses f = 0 (the leakage comes from the calibration deck); the datasheet's spectrum
+  takes its own FFT.
