@@ -278,11 +278,13 @@ from `cmp_offset` (fixed-seed mismatch samples, schematic).
   circuit with the configuration's options, so reltol 1e-3 set before the operating point never
   reached the transients (the figures equalled the 1e-4 run's to the last digit). Fix: the control
   command `option reltol=1e-3` after each `reset`, checked by the figures and the time of the run.
-- **Open: top steps at 0.57 ps where the same blocks without the logic step at 1 ps.** Measured on
-  3 ns of top at tt: 4,787 time points with the calibration logic in d_cosim, whatever else was
-  quietened (ripple, IF, clock, comparators), and 3,025 points (82 against 130 CPU-seconds) with the
-  logic's outputs tied instead; a coarser Icarus time precision changed nothing. The logic stays in
-  the whole-circuit bench, so top costs about 20 CPU-minutes a corner on a loaded machine.
+- **top stepped at 0.57 ps where the same blocks without the logic stepped at 1 ps.** Measured on
+  3 ns of top at tt: 4,787 time points with the calibration logic in d_cosim (Icarus or Verilator
+  alike), 3,681 with the logic's dac_bridges alone (driven from constant inputs), 3,025 with the
+  logic's outputs tied to sources. Cause: ngspice lowers the truncation-error tolerance from
+  trtol = 7 to xtrtol = 1 whenever an XSPICE code model is in the circuit, so every 24 GHz node is
+  held to a seven times tighter local error. Fix: `xtrtol=7` in the configuration's options, the
+  tolerance of every bench without the logic: 3,044 points (104 against 194 CPU-seconds).
 - **The detector axis moves with reltol (det_axis).** At tt, reltol 1e-3 with a 1 ps step gave
   1.67 degrees of rotation against 0.29 at 1e-4 with 0.5 ps (0.16 ps of the LO period): the axis
   bench keeps 1e-4 and 0.5 ps, 10 CPU-minutes a run, and its mismatch run stays outside CI.
