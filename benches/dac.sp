@@ -1,23 +1,9 @@
-dac bench -- the trim DAC's IF-referred LSB and range, and its current against output voltage
-*
-* Circuit: bias, if_net x2, core, trim_dac x2 on the core's emitter nodes (as in the top netlist),
-* the L-match load per side with an ammeter in each collector line. A third trim_dac, fed by a
-* second bias block, drives bench sources for the current-voltage check (design review R3).
-* No LO: the I cell's quad bases are steered statically by kit resistors (bi_p about 0.1 V above
-* the base-bias node, bi_n about 0.1 V below), so the I cell's e+ current leaves on rfp and its
-* e- current on rfn; the Q cell's bases stay balanced (its currents split evenly, no differential).
-* Then the differential collector current d = i(rfp) - i(rfn) carries the I cell's e+ minus e-
-* current, and both the DAC and the IF are referred through the same quads:
-*   lsb_mv   = (d(+63) - d(-64)) / 127 over Gd, Gd = d / (v(if_ip) - v(if_in)) from an AC run at
-*              100 MHz at code 0 (IF from gen_diff, 50 ohm per leg, through if_net: the core's gm
-*              with its aux devices and the gate coupling), all at the same corner in this run;
-*   range_mv = the smaller of |d(-64) - d(0)| and |d(+63) - d(0)| over Gd;
-*   dac_iv_err_lsb: DAC 3's outputs both on one source swept 0.35..0.70 V at codes -64, 0, +63;
-*              the largest change of I(outn) - I(outp) from its value at 0.5 V, in that DAC's LSB
-*              (its differential current per code at 0.5 V). iv_se_err_lsb: the same for each
-*              output's own current (a common-mode change, printed for reference).
-* DC and AC only: about 20-40 s of CPU a corner (three operating points, one AC point, three DC
-* sweeps of 71 points).
+* ==================================================================================================
+* benches/dac.sp -- Trim DAC: IF-referred LSB, range, output current
+* ==================================================================================================
+* Circuit, stimulus and figures: the description of the benches, section 9.
+* DC and AC only: about 20-40 s of CPU a corner.
+
 .include ../cells/bias.spice
 .include ../cells/if_net.spice
 .include ../cells/core.spice
@@ -28,26 +14,26 @@ dac bench -- the trim DAC's IF-referred LSB and range, and its current against o
 vcc vcc 0 {vcc}
 vdd vdd 0 {vdd}
 
-* ---- bias; the outputs not used here end in kit resistors at their consumers' diode voltage ----
+* ---- bias; unused outputs into kit resistors at their consumers' diode voltage -----------------
 xbias vcc vdd 0 ib_loi ib_loq ib_repi ib_repq ib_det ib_daci ib_dacq ib_cmpi ib_cmpq bias_ok bias
-xtli ib_loi 0 0 rppd w=1u l=35u
-xtlq ib_loq 0 0 rppd w=1u l=35u
+xtli ib_loi  0 0 rppd w=1u l=35u
+xtlq ib_loq  0 0 rppd w=1u l=35u
 xtri ib_repi 0 0 rppd w=1u l=35u
 xtrq ib_repq 0 0 rppd w=1u l=35u
-xtd ib_det 0 0 rppd w=1u l=35u
+xtd  ib_det  0 0 rppd w=1u l=35u
 xtci ib_cmpi 0 0 rppd w=1u l=19u
 xtcq ib_cmpq 0 0 rppd w=1u l=19u
 
-* ---- IF: gen_diff with no sine (DC), AC set in .control; I channel only --------------------------
-xgi if_ip if_in gen_diff amp=0 f=100e6 phase=0
-xgq if_qp if_qn gen_diff amp=0 f=100e6 phase=0
+* ---- IF: no sine (DC); the I channel's AC set in .control ---------------------------------------
+xgi  if_ip if_in gen_diff amp=0 f=100e6 phase=0
+xgq  if_qp if_qn gen_diff amp=0 f=100e6 phase=0
 xifi vcc 0 if_ip if_in gip gin aip ain if_net
 xifq vcc 0 if_qp if_qn gqp gqn aqp aqn if_net
 
 * ---- core; quad bases: I steered, Q balanced (2k to the base-bias node inside the core) ----------
-xcore vcc 0 gip gin aip ain gqp gqn aqp aqn bi_p bi_n bq_p bq_n eip ein eqp eqn rfp rfn core
-xsp bi_p vcc 0 rppd w=1u l=30.8u          ; 8k from vcc: bi_p ~ bb + 0.1 V
-xsn bi_n 0 0 rppd w=1u l=92.3u            ; 24k to vss: bi_n ~ bb - 0.1 V
+xcore   vcc 0 gip gin aip ain gqp gqn aqp aqn bi_p bi_n bq_p bq_n eip ein eqp eqn rfp rfn core
+xsp     bi_p vcc 0 rppd w=1u l=30.8u  ; 8k from vcc: bi_p ~ bb + 0.1 V
+xsn     bi_n 0   0 rppd w=1u l=92.3u  ; 24k to vss: bi_n ~ bb - 0.1 V
 xw_bi_p bi_p 0 cparasitic c=10f
 xw_bi_n bi_n 0 cparasitic c=10f
 xw_bq_p bq_p 0 cparasitic c=10f
@@ -69,23 +55,23 @@ xw_eqp eqp 0 cparasitic c=5f
 xw_eqn eqn 0 cparasitic c=5f
 
 * ---- load: ammeters in the collector lines, L-match per side ------------------------------------
-vmp rfp rfpl 0
-vmn rfn rfnl 0
+vmp    rfp rfpl 0
+vmn    rfn rfnl 0
 xw_rfp rfp 0 cparasitic c=10f
 xw_rfn rfn 0 cparasitic c=10f
-xlp rfpl vcc 0 outp rf_load_side lval=350p cser=100f
-xln rfnl vcc 0 outn rf_load_side lval=350p cser=100f
+xlp    rfpl vcc 0 outp rf_load_side lval=350p cser=100f
+xln    rfnl vcc 0 outn rf_load_side lval=350p cser=100f
 
 * ---- DAC 3 on bench sources (R3), its own bias block ---------------------------------------------
 xbias3 vcc vdd 0 u1 u2 u3 u4 u5 ib_dac3 u6 u7 u8 ok3 bias
-xtu1 u1 0 0 rppd w=1u l=35u
-xtu2 u2 0 0 rppd w=1u l=35u
-xtu3 u3 0 0 rppd w=1u l=35u
-xtu4 u4 0 0 rppd w=1u l=35u
-xtu5 u5 0 0 rppd w=1u l=35u
-xtu7 u7 0 0 rppd w=1u l=19u
-xtu8 u8 0 0 rppd w=1u l=19u
-xpu6 u6 u6 vdd vdd sg13_lv_pmos w=70u l=1u ng=35 as=23.8p ad=23.8p ps=163.8u pd=163.8u
+xtu1   u1 0 0 rppd w=1u l=35u
+xtu2   u2 0 0 rppd w=1u l=35u
+xtu3   u3 0 0 rppd w=1u l=35u
+xtu4   u4 0 0 rppd w=1u l=35u
+xtu5   u5 0 0 rppd w=1u l=35u
+xtu7   u7 0 0 rppd w=1u l=19u
+xtu8   u8 0 0 rppd w=1u l=19u
+xpu6   u6 u6 vdd vdd sg13_lv_pmos w=70u l=1u ng=35 as=23.8p ad=23.8p ps=163.8u pd=163.8u  ; ib_dacq's load: trim_dac's md1
 vc0 c0 0 dc 0
 vc1 c1 0 dc 0
 vc2 c2 0 dc 0
@@ -96,7 +82,7 @@ vc6 c6 0 dc 0
 xdac3 vcc vdd 0 c0 c1 c2 c3 c4 c5 c6 o3p o3n ib_dac3 trim_dac
 vm3p o3p vo 0
 vm3n o3n vo 0
-vsw vo 0 dc 0.5
+vsw  vo  0  dc 0.5
 
 .control
 set num_threads=1
@@ -127,7 +113,7 @@ alter vb6 dc = {$p0}.vh
 op
 let d = i(vmp) - i(vmn)
 set pn = $curplot
-* ---- code 0 again, AC at 100 MHz: the core's differential transconductance from the IF pads -----
+* ---- code 0, AC at 100 MHz: the core's transconductance from the IF pads ------------------------
 alter vb6 dc = 0
 alter @v.xgi.vp[acmag] = 0.5
 alter @v.xgi.vn[acmag] = 0.5
@@ -148,7 +134,7 @@ end
 let i_lsb_ua = slope*1e6
 let e_static_v = {$p0}.em
 set pac = $curplot
-* ---- R3: DAC 3's current against output voltage at -64, 0, +63 ------------------------------------
+* ---- R3: DAC 3's current against output voltage at 0, +63, -64 -------------------------------------
 dc vsw 0.35 0.70 0.005
 let id0 = i(vm3n) - i(vm3p)
 let ip0 = i(vm3p)

@@ -1,64 +1,57 @@
-lo_buf bench -- LO swing at the quad bases, mute feed-through, supply current
-* Two copies side by side, one on (en = vdd) and one muted (en = 0), each from its own gen_diff
-* at 0 dBm per leg, 50 ohm, 24.125 GHz. Their ib comes from the bias block (ib_loi, ib_loq: the
-* bandgap share), so the swing over corners is the product's; the bias outputs not used here end
-* in kit resistors at their consumers' diode voltage, as in core_cg. The load stands in for the quad bases of one Gilbert
-* cell until the core lands: 4 x npn13G2 (Nx=2), two bases per output side, their emitters
-* joined in pairs at e ~ 0.5 V by a resistive tail, bases biased through 2k from a Vbe
-* replica, plus 10 fF of wiring per side (all the kit's rppd and MIM: 333 ohm, 280 ohm, 2k, 167 ohm,
-* 20 pF).
-* gen_diff starts at a cosine peak: its 3 pF DC blocks settle with tau = 0.3 ns into the
-* terminations, so figures are taken over 4-5 ns.
-* Prints lo_vpp_diff (V), lo_mute_db (dB), icc_lobuf_ma (mA, transient average), ib_ua (the
-* bias block's ib_loi), vib_v.
+* ==================================================================================================
+* benches/lo_buf.sp -- LO buffer: swing, mute feed-through, supply current
+* ==================================================================================================
+* Circuit, stimulus and figures: the description of the benches, section 6.
+
 .include ../models/ind.lib
 .include lib/sources.sp
 .include ../cells/lo_buf.spice
 .include ../cells/bias.spice
 
 .param flo=24.125e9
-vcc vcc 0 {vcc}
-vccb vccb 0 {vcc}
-vccm vccm 0 {vcc}
-vdd vdd 0 {vdd}
-ven_on en_on 0 {vdd}
+vcc     vcc    0 {vcc}
+vccb    vccb   0 {vcc}   ; the on copy's supply
+vccm    vccm   0 {vcc}   ; the muted copy's supply
+vdd     vdd    0 {vdd}
+ven_on  en_on  0 {vdd}
 ven_off en_off 0 0
-* ib from the bias block (the muted copy's from ib_loq); the on copy's ib through an ammeter
-xbias vcc vdd 0 ib1m ib2 ib_repi ib_repq ib_det ib_daci ib_dacq ib_cmpi ib_cmpq bias_ok bias
-vmib ib1m ib1 0
-xtri ib_repi 0 0 rppd w=1u l=35u
-xtrq ib_repq 0 0 rppd w=1u l=35u
-xtd ib_det 0 0 rppd w=1u l=35u
-xtci ib_cmpi 0 0 rppd w=1u l=19u
-xtcq ib_cmpq 0 0 rppd w=1u l=19u
-xpdi ib_daci ib_daci vdd vdd sg13_lv_pmos w=70u l=1u ng=35 as=23.8p ad=23.8p ps=163.8u pd=163.8u
-xpdq ib_dacq ib_dacq vdd vdd sg13_lv_pmos w=70u l=1u ng=35 as=23.8p ad=23.8p ps=163.8u pd=163.8u
 
-* ---- DUT on --------------------------------------------------------------------------
+* ---- bias: ib_loi into the on copy (through an ammeter), ib_loq into the muted copy -------------
+xbias vcc vdd 0 ib1m ib2 ib_repi ib_repq ib_det ib_daci ib_dacq ib_cmpi ib_cmpq bias_ok bias
+vmib  ib1m ib1 0
+xtri  ib_repi 0 0 rppd w=1u l=35u
+xtrq  ib_repq 0 0 rppd w=1u l=35u
+xtd   ib_det  0 0 rppd w=1u l=35u
+xtci  ib_cmpi 0 0 rppd w=1u l=19u
+xtcq  ib_cmpq 0 0 rppd w=1u l=19u
+xpdi  ib_daci ib_daci vdd vdd sg13_lv_pmos w=70u l=1u ng=35 as=23.8p ad=23.8p ps=163.8u pd=163.8u
+xpdq  ib_dacq ib_dacq vdd vdd sg13_lv_pmos w=70u l=1u ng=35 as=23.8p ad=23.8p ps=163.8u pd=163.8u
+
+* ---- lo_buf on ---------------------------------------------------------------------------------
 xg1 lp1 ln1 gen_diff amp=0.894 f={flo}
 xb1 vccb 0 lp1 ln1 qp1 qn1 en_on ib1 lo_buf
-* ---- DUT muted -----------------------------------------------------------------------
+* ---- lo_buf muted ------------------------------------------------------------------------------
 xg2 lp2 ln2 gen_diff amp=0.894 f={flo}
 xb2 vccm 0 lp2 ln2 qp2 qn2 en_off ib2 lo_buf
 
-* ---- quad-base load model (bench stand-in for the core) ------------------------------
+* ---- quad-base load: the bench's stand-in for one Gilbert cell's quad bases ---------------------
 .subckt quadload qp qn vcc vss
-* Vbe replica for the quad bases: 1.5 mA per Nx=2 device, emitter at 0.5 V by 333 ohm
-xqrep qb qb erep vss npn13G2 Nx=2
-xrerep erep vss vss rppd w=4u l=5.1u
-xrfeed vcc qb vss rppd w=4u l=4.3u
-xcqb qb vss cap_cmim w=115u l=115u
-xrb1 qb qp vss rppd w=1u l=7.7u
-xrb2 qb qn vss rppd w=1u l=7.7u
+* Vbe replica for the quad bases: 1.5 mA per Nx=2 device
+xqrep  qb qb erep vss npn13G2 Nx=2
+xrerep erep vss vss rppd w=4u l=5.1u        ; 333 ohm: replica emitter at 0.5 V
+xrfeed vcc qb vss rppd w=4u l=4.3u          ; 280 ohm feed from vcc
+xcqb   qb vss cap_cmim w=115u l=115u        ; 20 pF: AC ground of the base bias
+xrb1   qb qp vss rppd w=1u l=7.7u           ; 2k base bias, side p
+xrb2   qb qn vss rppd w=1u l=7.7u           ; 2k base bias, side n
 * quads: pair A (qp, qn) on e1, pair B (qn, qp) on e2, 3 mA per pair
-xqa vcc qp e1 vss npn13G2 Nx=2
-xqb vcc qn e1 vss npn13G2 Nx=2
-xqc vcc qn e2 vss npn13G2 Nx=2
-xqd vcc qp e2 vss npn13G2 Nx=2
-xre1 e1 vss vss rppd w=4u l=2.57u
-xre2 e2 vss vss rppd w=4u l=2.57u
-xw1 qp vss cparasitic c=10f
-xw2 qn vss cparasitic c=10f
+xqa    vcc qp e1 vss npn13G2 Nx=2
+xqb    vcc qn e1 vss npn13G2 Nx=2
+xqc    vcc qn e2 vss npn13G2 Nx=2
+xqd    vcc qp e2 vss npn13G2 Nx=2
+xre1   e1 vss vss rppd w=4u l=2.57u         ; 167 ohm tail, pair A (e ~ 0.5 V)
+xre2   e2 vss vss rppd w=4u l=2.57u         ; 167 ohm tail, pair B
+xw1    qp vss cparasitic c=10f              ; wiring, per side
+xw2    qn vss cparasitic c=10f
 .ends quadload
 xl1 qp1 qn1 vcc 0 quadload
 xl2 qp2 qn2 vcc 0 quadload
@@ -66,6 +59,7 @@ xl2 qp2 qn2 vcc 0 quadload
 .option method=gear reltol=1e-4
 .control
 save v(qp1) v(qn1) v(qp2) v(qn2) i(vccb) v(ib1) v(xl1.e1) v(lp1) v(ln1) v(xb1.cp) v(xb1.cn) v(xb1.ce) v(xb1.et) i(vmib)
+* figures over 4-5 ns: the sources' DC blocks settle with tau = 0.3 ns
 tran 0.5p 5n 0
 let vd_on = v(qp1)-v(qn1)
 let vd_off = v(qp2)-v(qn2)
