@@ -1,36 +1,8 @@
-core_cg -- conversion gain, emitter-node bias, quad Vcb and MOS voltages of the I/Q core
-*
-* Circuit: bias, lo_buf x2 (on), if_net x2, core, trim_dac x2 at code 0, the detector as the tap
-* load on rf+-, and the L-match load per side (benches/lib/sources.sp: rf_load_side).
-* Sources: LO from gen_diff at 0 dBm per phase (I = cos, Q = sin); IF 100 MHz per channel in
-* quadrature (I = cos, Q = -sin), so the wanted sideband is f_LO + f_IF.
-* The IF coupling networks start at their steady state (design review R7): an AC run at f_IF gives
-* each network node's phasor, and the .ic of each node is its operating point plus the real part
-* of its phasor (the sources are cosines at t = 0). The LO networks settle within 0.5 ns: the
-* 10 ns least-squares CG of a 28 ns run moved 0.003 dB between windows starting at 0.5 and 8 ns,
-* and e* 1.2 mV (tt, first cut), so each window starts at 1 ns.
-* Run 1: IF at -30 dBm per channel (28.3 mV peak differential EMF), 0..11 ns, window 1..11 ns
-*        (one IF period): cg_db, lo_dbc, e_star_v, dac_headroom_v.
-* Run 2: IF at -10 dBm (283 mV), 0..3.5 ns, window 1..3.5 ns around the Q channel's peak at
-*        2.5 ns (the sideband's envelope is constant, so the collectors swing fully in any window;
-*        the p and n halves and the I and Q cells are alike): vcb_max_v and the MOS voltages.
-* Time step: a 2 ps largest step gave the same CPU time and CG (0.002 dB) as 1 ps (tt, first cut).
-* reltol 1e-3 here (the configuration sets 1e-4): at tt, against 1e-4, cg_db 9.350 / 9.326,
-* e_star_v 0.5135 / 0.5143, vcb_max_v 1.0927 / 1.0912, mos_v_max_v 1.4289 / 1.4287, in 157 against
-* 327 CPU-seconds for both runs.
-*
-* Load design (lval, cser): the quads are current sources into the collector node. A shunt
-* 350 pH (Q = 10: 530 ohm parallel loss) resonates the collector capacitance (4 quad collectors,
-* wiring, the detector's tap input, the inductor's ends, the match's own shunt share) at 24.2 GHz,
-* and a 100 fF series MIM into 50 ohm presents about 100 ohm per side. An AC sweep (lval
-* 200-800 pH, cser 20-200 fF) gave 3 dB more sideband power at 500 pH / 35 fF (380 ohm per side),
-* but there the collectors swing +-0.94 V at IF -10 dBm and the quads' Vcb peaks at 1.66 V (limit
-* 1.6 V, design target 1.2 V). 350 pH / 100 fF trades those 3 dB for a third of the swing.
-*
-* Figures (benches/post_core_cg.py): cg_db, lo_dbc, e_star_v (the mean emitter-node voltage
-* farthest from 0.5 V), dac_headroom_v (vdd minus the highest mean e*), vcb_max_v (peak
-* collector-base voltage of any quad device), mos_vds_max_v, mos_vgs_max_v, mos_vgd_max_v and
-* mos_v_max_v (the largest of the three) over every sg13_lv device of the core and both DACs.
+* ==================================================================================================
+* benches/core_cg.sp -- Core conversion gain, e* bias, quad Vcb, MOS voltages
+* ==================================================================================================
+* Circuit, stimulus, windows and figures: the description of the benches, section 7.
+* Figures: benches/post_core_cg.py, from core_cg_m30.raw and core_cg_m10.raw.
 
 .include ../cells/bias.spice
 .include ../cells/lo_buf.spice
@@ -43,50 +15,51 @@ core_cg -- conversion gain, emitter-node bias, quad Vcb and MOS voltages of the 
 
 .param ifamp=0.0283 fif=100e6
 .csparam ifamp={ifamp}
+* the L-match: 500 pH / 35 fF gave 3 dB more sideband but a quad Vcb of 1.66 V (limit 1.6 V)
 .param lval=350p cser=100f
 
 vcc vcc 0 {vcc}
 vdd vdd 0 {vdd}
 
-* ---- bias; the outputs not used here end in kit resistors at their consumers' diode voltage ----
+* ---- bias; unused outputs into kit resistors at their consumers' diode voltage -----------------
 xbias vcc vdd 0 ib_loi ib_loq ib_repi ib_repq ib_det ib_daci ib_dacq ib_cmpi ib_cmpq bias_ok bias
-xtri ib_repi 0 0 rppd w=1u l=35u
-xtrq ib_repq 0 0 rppd w=1u l=35u
-xtci ib_cmpi 0 0 rppd w=1u l=19u
-xtcq ib_cmpq 0 0 rppd w=1u l=19u
+xtri  ib_repi 0 0 rppd w=1u l=35u
+xtrq  ib_repq 0 0 rppd w=1u l=35u
+xtci  ib_cmpi 0 0 rppd w=1u l=19u
+xtcq  ib_cmpq 0 0 rppd w=1u l=19u
 
 * ---- LO: 0 dBm per phase, lo_buf on (en at vdd) ------------------------------------------------
-xglo_i lo_ip lo_in gen_diff amp=0.894 f=24.125e9 phase=0
-xglo_q lo_qp lo_qn gen_diff amp=0.894 f=24.125e9 phase=-90
-xlobi vcc 0 lo_ip lo_in bi_p bi_n vdd ib_loi lo_buf
-xlobq vcc 0 lo_qp lo_qn bq_p bq_n vdd ib_loq lo_buf
+xglo_i  lo_ip lo_in gen_diff amp=0.894 f=24.125e9 phase=0
+xglo_q  lo_qp lo_qn gen_diff amp=0.894 f=24.125e9 phase=-90
+xlobi   vcc 0 lo_ip lo_in bi_p bi_n vdd ib_loi lo_buf
+xlobq   vcc 0 lo_qp lo_qn bq_p bq_n vdd ib_loq lo_buf
 xw_bi_p bi_p 0 cparasitic c=10f
 xw_bi_n bi_n 0 cparasitic c=10f
 xw_bq_p bq_p 0 cparasitic c=10f
 xw_bq_n bq_n 0 cparasitic c=10f
 
 * ---- IF in quadrature --------------------------------------------------------------------------
-xgi if_ip if_in gen_diff amp={ifamp} f={fif} phase=0
-xgq if_qp if_qn gen_diff amp={ifamp} f={fif} phase=90
+xgi  if_ip if_in gen_diff amp={ifamp} f={fif} phase=0
+xgq  if_qp if_qn gen_diff amp={ifamp} f={fif} phase=90
 xifi vcc 0 if_ip if_in gip gin aip ain if_net
 xifq vcc 0 if_qp if_qn gqp gqn aqp aqn if_net
 
 * ---- core, DACs at code 0, detector tap, load ----------------------------------------------------
-xcore vcc 0 gip gin aip ain gqp gqn aqp aqn bi_p bi_n bq_p bq_n eip ein eqp eqn rfp rfn core
-xdaci vcc vdd 0 0 0 0 0 0 0 0 eip ein ib_daci trim_dac
-xdacq vcc vdd 0 0 0 0 0 0 0 0 eqp eqn ib_dacq trim_dac
+xcore  vcc 0 gip gin aip ain gqp gqn aqp aqn bi_p bi_n bq_p bq_n eip ein eqp eqn rfp rfn core
+xdaci  vcc vdd 0 0 0 0 0 0 0 0 eip ein ib_daci trim_dac
+xdacq  vcc vdd 0 0 0 0 0 0 0 0 eqp eqn ib_dacq trim_dac
 xw_eip eip 0 cparasitic c=5f
 xw_ein ein 0 cparasitic c=5f
 xw_eqp eqp 0 cparasitic c=5f
 xw_eqn eqn 0 cparasitic c=5f
-* the detector's LO inputs are quiet here (lo_rep is not in this bench)
-xdet vcc vdd 0 rfp rfn 0 0 0 0 di_p di_n dq_p dq_n ib_det detector
+* the detector's LO inputs quiet (no lo_rep here)
+xdet   vcc vdd 0 rfp rfn 0 0 0 0 di_p di_n dq_p dq_n ib_det detector
 xw_rfp rfp 0 cparasitic c=10f
 xw_rfn rfn 0 cparasitic c=10f
-xlp rfp vcc 0 outp rf_load_side lval={lval} cser={cser}
-xln rfn vcc 0 outn rf_load_side lval={lval} cser={cser}
+xlp    rfp vcc 0 outp rf_load_side lval={lval} cser={cser}
+xln    rfn vcc 0 outn rf_load_side lval={lval} cser={cser}
 
-* ---- steady-state start of the IF networks (R7) -------------------------------------------------
+* ---- steady-state start of the IF networks (R7): operating point + Re(phasor at f_IF) -----------
 .param i_gp=0 i_gn=0 i_ap=0 i_an=0 i_pp=0 i_pn=0 i_cp=0 i_cn=0
 .param q_gp=0 q_gn=0 q_ap=0 q_an=0 q_pp=0 q_pn=0 q_cp=0 q_cn=0
 .ic v(gip)={i_gp} v(gin)={i_gn} v(aip)={i_ap} v(ain)={i_an} v(if_ip)={i_pp} v(if_in)={i_pn}
@@ -172,13 +145,16 @@ alterparam q_pn = $&s_q_pn
 alterparam q_cp = $&s_q_cp
 alterparam q_cn = $&s_q_cn
 reset
-* reltol 1e-3 for the transients (after reset, which restores the configuration's options)
+* reltol 1e-3 (reset restores the configuration's 1e-4): at tt, 1e-3 / 1e-4, cg_db 9.350 / 9.326,
+* e_star_v 0.5135 / 0.5143, vcb_max_v 1.0927 / 1.0912, mos_v_max_v 1.4289 / 1.4287, in 157 / 327
+* CPU-seconds for both runs
 option reltol=1e-3
-* run 1: IF -30 dBm
+* run 1: IF -30 dBm; window 1..11 ns (the LO networks settle within 0.5 ns: 0.003 dB, 1.2 mV on e*)
 save outp outn eip ein eqp eqn i(vcc) i(vdd)
+* 1 ps largest step: 2 ps gave the same CPU time and CG (0.002 dB), tt, first cut
 tran 0.5p 11n 0 1p
 write core_cg_m30.raw outp outn eip ein eqp eqn i(vcc) i(vdd)
-* run 2: IF -10 dBm: every node, for the quads' Vcb and the MOS terminal voltages
+* run 2: IF -10 dBm, window 1..3.5 ns: every node, for the quads' Vcb and the MOS voltages
 setplot ac1
 alterparam i_gp = $&t_i_gp
 alterparam i_gn = $&t_i_gn

@@ -1,20 +1,9 @@
-core_offset -- the core's IF-referred offset on each axis: its code-zero LO leakage vector in DAC LSB
-*
-* bias, lo_buf x2 (on), if_net x2 with the IF pads terminated in 50 ohm per leg (IF off), core,
-* trim_dac x2, the L-match load. Run with mismatch (fixed seeds): every device draws its own.
-* Codes from kit buffers driven by bench pulses: (0, 0) from the operating point; I at +32 from
-* 1.4 ns; I back to 0 and Q at +32 from 2.4 ns.
-* The LO bin of the differential load voltage over 12 whole LO periods in each segment, 0.4 ns
-* after each code change: L0 (codes 0, 0) from 0.8 ns, L_I from 1.8 ns, L_Q from 2.8 ns.
-* Windows and reltol: against 24-period windows 0.5 ns after each change at reltol 1e-4, the
-* worst of ten samples (tt, seed 5) moved from (-33.49, -14.78) to (-34.00, -14.75) LSB, in 40
-* against 120 CPU-seconds.
-* The DAC vectors per LSB are D_I = (L_I - L0)/32 and D_Q = (L_Q - L0)/32; the leakage is resolved
-* on them, L0 = a D_I + b D_Q, so the code that nulls it is (-a, -b) (benches/post_core_offset.py):
-*   offset_i_lsb, offset_q_lsb  a and b; offset_lsb the larger magnitude (the trim range is
-*                               -64..+63: a worst offset within 50 LSB leaves it 25% to spare)
-*   leak0_uv                    |L0| at the load; dac_i_uv, dac_q_uv |D_I|, |D_Q| per LSB
-*   dac_iq_deg                  the angle from D_I to D_Q (90 degrees with ideal quadrature)
+* ==================================================================================================
+* benches/core_offset.sp -- Core's code-zero LO leakage in DAC LSB
+* ==================================================================================================
+* Circuit, stimulus, windows and figures: the description of the benches, section 10.
+* Figures: benches/post_core_offset.py, from core_offset.raw. One mismatch sample a run.
+
 .include ../cells/bias.spice
 .include ../cells/lo_buf.spice
 .include ../cells/if_net.spice
@@ -28,51 +17,54 @@ core_offset -- the core's IF-referred offset on each axis: its code-zero LO leak
 vcc vcc 0 {vcc}
 vdd vdd 0 {vdd}
 
+* ---- bias; unused outputs into kit resistors at their consumers' diode voltage -----------------
 xbias vcc vdd 0 ib_loi ib_loq ib_repi ib_repq ib_det ib_daci ib_dacq ib_cmpi ib_cmpq bias_ok bias
-* the outputs not used here end in kit resistors at their consumers' diode voltage
-xtri ib_repi 0 0 rppd w=1u l=35u
-xtrq ib_repq 0 0 rppd w=1u l=35u
-xtdt ib_det 0 0 rppd w=1u l=35u
-xtci ib_cmpi 0 0 rppd w=1u l=19u
-xtcq ib_cmpq 0 0 rppd w=1u l=19u
+xtri  ib_repi 0 0 rppd w=1u l=35u
+xtrq  ib_repq 0 0 rppd w=1u l=35u
+xtdt  ib_det  0 0 rppd w=1u l=35u
+xtci  ib_cmpi 0 0 rppd w=1u l=19u
+xtcq  ib_cmpq 0 0 rppd w=1u l=19u
 
 * ---- LO: 0 dBm per phase into lo_buf (en high) ----------------------------------------------
-xglo_i lo_ip lo_in gen_diff amp=0.894 f=24.125e9 phase=0
-xglo_q lo_qp lo_qn gen_diff amp=0.894 f=24.125e9 phase=-90
-xlobi vcc 0 lo_ip lo_in bi_p bi_n hi ib_loi lo_buf
-xlobq vcc 0 lo_qp lo_qn bq_p bq_n hi ib_loq lo_buf
+xglo_i  lo_ip lo_in gen_diff amp=0.894 f=24.125e9 phase=0
+xglo_q  lo_qp lo_qn gen_diff amp=0.894 f=24.125e9 phase=-90
+xlobi   vcc 0 lo_ip lo_in bi_p bi_n hi ib_loi lo_buf
+xlobq   vcc 0 lo_qp lo_qn bq_p bq_n hi ib_loq lo_buf
 xw_bi_p bi_p 0 cparasitic c=10f
 xw_bi_n bi_n 0 cparasitic c=10f
 xw_bq_p bq_p 0 cparasitic c=10f
 xw_bq_n bq_n 0 cparasitic c=10f
 
-* ---- IF off: pads terminated in 50 ohm per leg (the generators at zero amplitude) ------------
-xgi if_ip if_in gen_diff amp=0 f=100e6 phase=0
-xgq if_qp if_qn gen_diff amp=0 f=100e6 phase=90
+* ---- IF off: pads terminated in 50 ohm per leg (the generators at zero amplitude) ---------------
+xgi  if_ip if_in gen_diff amp=0 f=100e6 phase=0
+xgq  if_qp if_qn gen_diff amp=0 f=100e6 phase=90
 xifi vcc 0 if_ip if_in gip gin aip ain if_net
 xifq vcc 0 if_qp if_qn gqp gqn aqp aqn if_net
 
 * ---- core, DACs through kit buffers, load --------------------------------------------------------
-vhi hi 0 {vdd}
-vsi si 0 pwl(0 0 1.4n 0 1.44n {vdd} 2.4n {vdd} 2.44n 0)
-vsq sq 0 pwl(0 0 2.4n 0 2.44n {vdd})
-xtlo blo 0 vdd 0 sg13g2_buf_1
-xti b5i si vdd 0 sg13g2_buf_1
-xtq b5q sq vdd 0 sg13g2_buf_1
+vhi    hi 0 {vdd}
+vsi    si 0 pwl(0 0 1.4n 0 1.44n {vdd} 2.4n {vdd} 2.44n 0)  ; I at +32 from 1.4 ns to 2.4 ns
+vsq    sq 0 pwl(0 0 2.4n 0 2.44n {vdd})                     ; Q at +32 from 2.4 ns
+xtlo   blo 0  vdd 0 sg13g2_buf_1
+xti    b5i si vdd 0 sg13g2_buf_1
+xtq    b5q sq vdd 0 sg13g2_buf_1
 * b0..b6: +32 is b5 alone
-xdaci vcc vdd 0 blo blo blo blo blo b5i blo eip ein ib_daci trim_dac
-xdacq vcc vdd 0 blo blo blo blo blo b5q blo eqp eqn ib_dacq trim_dac
-xcore vcc 0 gip gin aip ain gqp gqn aqp aqn bi_p bi_n bq_p bq_n eip ein eqp eqn rfp rfn core
+xdaci  vcc vdd 0 blo blo blo blo blo b5i blo eip ein ib_daci trim_dac
+xdacq  vcc vdd 0 blo blo blo blo blo b5q blo eqp eqn ib_dacq trim_dac
+xcore  vcc 0 gip gin aip ain gqp gqn aqp aqn bi_p bi_n bq_p bq_n eip ein eqp eqn rfp rfn core
 xw_eip eip 0 cparasitic c=5f
 xw_ein ein 0 cparasitic c=5f
 xw_eqp eqp 0 cparasitic c=5f
 xw_eqn eqn 0 cparasitic c=5f
 xw_rfp rfp 0 cparasitic c=10f
 xw_rfn rfn 0 cparasitic c=10f
-xlp rfp vcc 0 outp rf_load_side lval={lval} cser={cser}
-xln rfn vcc 0 outn rf_load_side lval={lval} cser={cser}
+xlp    rfp vcc 0 outp rf_load_side lval={lval} cser={cser}
+xln    rfn vcc 0 outn rf_load_side lval={lval} cser={cser}
 
 .control
+* reltol 1e-3 and 12-period windows 0.4 ns after each change: against 24 periods 0.5 ns after at 1e-4,
+* the worst of ten samples (tt, seed 5) moved from (-33.49, -14.78) to (-34.00, -14.75) LSB, in 40
+* against 120 CPU-seconds
 option reltol=1e-3
 save outp outn
 tran 0.5p 3.35n 0 1p

@@ -1,89 +1,75 @@
-det_axis -- detector axes against the leakage they must detect: the whole detector path as in the chip
-* LO I and Q from gen_diff (0 dBm per phase, 50 ohm per leg, Q lags I by 90 degrees) into lo_buf
-* (en high, ib 100 uA) and lo_rep (ib 100 uA) in parallel, as in the top netlist. lo_buf drives an
-* estimated quad-base load (4 x npn13G2 Nx=2 per cell, emitters near 0.5 V, the lo_buf bench's
-* load); lo_rep drives the detector's gates (with the top netlist's 8 fF of wiring).
-* rf+-: the L-match load per side (rf_load_side, lval 350 pH and cser 100 fF as in the core's core_cg bench,
-* not final) with the collector capacitance of the core's quads and wiring estimated as 45 fF per side
-* (lo_rep's c_rf = 60 fF adds the detector's input and the inductor's end).
-* Leakage: the core's LO leakage is the quads' commutated offset current, in phase with the LO at the
-* quad bases. It is injected here as a small current into the L-match node, proportional to the
-* differential voltage at the I (circuit a) or Q (circuit b) quad bases; circuit c has none and gives
-* the detector's own offset. The quads' own switching delay (about 0.5-1 ps) is not in the injection.
-* Prints:
-*   rot_i_deg, rot_q_deg: angle between each axis's leakage vector (detector outputs I, Q) and its own
-*     detector axis (I leakage against the I output, Q leakage against the Q output), folded to
-*     -90..90 degrees (the comparator's sense is set in the logic);
-*   det_gain_i, det_gain_q: V of detector output (leakage vector length) per V of LO-frequency
-*     amplitude (differential) at rf+-;
-*   sign_i, sign_q: +1 if the detector output has the leakage's sign, -1 if inverted;
-*   rf_amp_mv (differential amplitude at rf+- in circuit a), lo_gate_vpp (differential peak-to-peak at
-*   the I gates), icc_rep_ma (one lo_rep), icc_det_ma (detector), offset_i_mv, offset_q_mv (circuit c).
+* ==================================================================================================
+* benches/det_axis.sp -- Detector axes against the leakage they detect
+* ==================================================================================================
+* Circuit, stimulus, window and figures: the description of the benches, section 11.
+
 .include ../cells/lo_buf.spice
 .include ../cells/lo_rep.spice
 .include ../cells/detector.spice
 .include ../models/ind.lib
 .include lib/sources.sp
+* gleak: leakage current per V at the quad bases; lval, cser: core_cg's L-match (not final)
 .param flo=24.125e9 gleak=120u lval=350p cser=100f
 vcc vcc 0 {vcc}
 vdd vdd 0 {vdd}
 
 * ---- quad-base load of one Gilbert cell (the lo_buf bench's estimate) --------------------------
 .subckt quadload qp qn vcc vss
-xqrep qb qb erep vss npn13G2 Nx=2
+xqrep qb qb erep vss npn13G2 Nx=2  ; Vbe replica for the quad bases
 rerep erep vss 333
 rfeed vcc qb 280
-cqb qb vss 20p
-rb1 qb qp 2k
-rb2 qb qn 2k
-xqa vcc qp e1 vss npn13G2 Nx=2
-xqb vcc qn e1 vss npn13G2 Nx=2
-xqc vcc qn e2 vss npn13G2 Nx=2
-xqd vcc qp e2 vss npn13G2 Nx=2
-re1 e1 vss 167
-re2 e2 vss 167
-xw1 qp vss cparasitic c=10f
-xw2 qn vss cparasitic c=10f
+cqb   qb vss 20p
+rb1   qb qp 2k
+rb2   qb qn 2k
+xqa   vcc qp e1 vss npn13G2 Nx=2
+xqb   vcc qn e1 vss npn13G2 Nx=2
+xqc   vcc qn e2 vss npn13G2 Nx=2
+xqd   vcc qp e2 vss npn13G2 Nx=2
+re1   e1 vss 167
+re2   e2 vss 167
+xw1   qp vss cparasitic c=10f
+xw2   qn vss cparasitic c=10f
 .ends quadload
 
-* ---- one whole detector path; leak = 1 (I leakage), 2 (Q leakage), 0 (none) -------------------
+* ---- one whole detector path; leakage from the I (gi) or Q (gq) quad bases, or none ------------
 .subckt path vcc vdd gi=0 gq=0
-xgi lip lin gen_diff amp=0.894 f={flo} phase=0
-xgq lqp lqn gen_diff amp=0.894 f={flo} phase=-90
-ibi vcc ibi 100u
-ibq vcc ibq 100u
-iri vcc iri 100u
-irq vcc irq 100u
-ibd vcc ibd 100u
-xbi vcc 0 lip lin bip bin vdd ibi lo_buf
-xbq vcc 0 lqp lqn bqp bqn vdd ibq lo_buf
-xli bip bin vcc 0 quadload
-xlq bqp bqn vcc 0 quadload
+xgi  lip lin gen_diff amp=0.894 f={flo} phase=0
+xgq  lqp lqn gen_diff amp=0.894 f={flo} phase=-90
+ibi  vcc ibi 100u
+ibq  vcc ibq 100u
+iri  vcc iri 100u
+irq  vcc irq 100u
+ibd  vcc ibd 100u
+xbi  vcc 0 lip lin bip bin vdd ibi lo_buf
+xbq  vcc 0 lqp lqn bqp bqn vdd ibq lo_buf
+xli  bip bin vcc 0 quadload
+xlq  bqp bqn vcc 0 quadload
 vccr vccr 0 {vcc}
-xri vccr 0 lip lin rip rin iri lo_rep lval={lval} cser={cser} c_rf=60f
-xrq vccr 0 lqp lqn rqp rqn irq lo_rep lval={lval} cser={cser} c_rf=60f
-xw1 rip 0 cparasitic c=8f
-xw2 rin 0 cparasitic c=8f
-xw3 rqp 0 cparasitic c=8f
-xw4 rqn 0 cparasitic c=8f
+xri  vccr 0 lip lin rip rin iri lo_rep lval={lval} cser={cser} c_rf=60f
+xrq  vccr 0 lqp lqn rqp rqn irq lo_rep lval={lval} cser={cser} c_rf=60f
+xw1  rip 0 cparasitic c=8f  ; the top netlist's wiring
+xw2  rin 0 cparasitic c=8f
+xw3  rqp 0 cparasitic c=8f
+xw4  rqn 0 cparasitic c=8f
 * rf+-: L-match per side and the core's collector capacitance (estimate)
-xlp rfp vcc 0 outp rf_load_side lval={lval} cser={cser}
-xln rfn vcc 0 outn rf_load_side lval={lval} cser={cser}
-xcp rfp 0 cparasitic c=45f
-xcn rfn 0 cparasitic c=45f
-* leakage current (bench stimulus, stands for the quads' commutated offset): into rfp, out of rfn
-gli rfn rfp bip bin {gi}
-glq rfn rfp bqp bqn {gq}
+xlp  rfp vcc 0 outp rf_load_side lval={lval} cser={cser}
+xln  rfn vcc 0 outn rf_load_side lval={lval} cser={cser}
+xcp  rfp 0 cparasitic c=45f  ; quads and wiring, per side (estimate)
+xcn  rfn 0 cparasitic c=45f
+* leakage current (stands for the quads' commutated offset): into rfp, out of rfn
+gli  rfn rfp bip bin {gi}
+glq  rfn rfp bqp bqn {gq}
 vccd vccd 0 {vcc}
-xd vccd vdd 0 rfp rfn rip rin rqp rqn oip oin oqp oqn ibd detector
+xd   vccd vdd 0 rfp rfn rip rin rqp rqn oip oin oqp oqn ibd detector
 .ends path
-xa vcc vdd path gi={gleak} gq=0
-xb vcc vdd path gi=0 gq={gleak}
-xc vcc vdd path gi=0 gq=0
+xa vcc vdd path gi={gleak} gq=0  ; I leakage
+xb vcc vdd path gi=0 gq={gleak}  ; Q leakage
+xc vcc vdd path gi=0 gq=0        ; none: the detector's own offset
 
 .option method=gear reltol=1e-4
 .control
 save v(xa.oip) v(xa.oin) v(xa.oqp) v(xa.oqn) v(xb.oip) v(xb.oin) v(xb.oqp) v(xb.oqn) v(xc.oip) v(xc.oin) v(xc.oqp) v(xc.oqn) v(xa.rfp) v(xa.rfn) v(xb.rfp) v(xb.rfn) v(xa.xd.gip) v(xa.xd.gin) v(xa.bip) v(xa.bin) i(v.xa.vccr) i(v.xa.vccd)
+* detector outputs averaged over 14-16 ns, peak-to-peak readings over 15-16 ns
 tran 0.5p 16n 0 0.5p
 let dai = v(xa.oip)-v(xa.oin)
 let daq = v(xa.oqp)-v(xa.oqn)

@@ -1,15 +1,8 @@
-detstep -- detector and comparator preamp: settling of a 28-LSB step of LO-frequency amplitude
-* rf+-: a step from 0 to 28 LSB (28 x 0.31 mV = 8.7 mV differential amplitude at 24.125 GHz, in phase
-* with the I LO) at t0 = 5 ns, from 25 ohm per leg, DC at vcc. LO from lo_rep: 0.44 V peak-to-peak
-* differential EMF per axis, 75 ohm per leg (150 ohm differential), quadrature: about 0.35 Vpp at the
-* gates, what lo_rep delivers in det_axis at tt.
-* The comparator is idle (clk and az low) and loads the detector as in operation.
-* Run: 60 ns at reltol 1e-3 and a 1 ps largest step, the settled value over 55..60 ns (14 tau_det
-* after the step). Against 75 ns at 1e-4 and 0.5 ps (settled over 70..75 ns), at tt: residue
-* 0.0047 / 0.0035 LSB, tau_det 3.44 / 3.46 ns, in 220 against 476 CPU-seconds.
-* Prints: det_tau_ns (detector output, 63 % of the settled step), step_residue_lsb (preamp output at
-* t0 + 28 ns, the strobe of the first decision, against the settled value, in LSB), det_gain (V of
-* DC output per V of rf amplitude, from the settled step).
+* ==================================================================================================
+* benches/detstep.sp -- Detector and preamp settling after a 28-LSB step
+* ==================================================================================================
+* Circuit, stimulus, window and figures: the description of the benches, section 12.
+
 .include ../cells/detector.spice
 .include ../cells/comparator.spice
 .include ../models/ind.lib
@@ -17,37 +10,42 @@ detstep -- detector and comparator preamp: settling of a 28-LSB step of LO-frequ
 .param lsb=0.31m nstep=28 t0=5n flo=24.125e9
 vcc vcc 0 {vcc}
 vdd vdd 0 {vdd}
-* the detector's and the comparator's bias currents (the bias block sources them)
+* ---- bias currents of the detector and the I comparator (the bias block sources them) -----------
 ibd vcc ibd 100u
 ibc vdd ibc 100u
-* rf: amplitude step at t0, cosine in phase with the I LO; DC at vcc through the bench's 25 ohm
+* ---- rf: amplitude step at t0, in phase with the I LO; DC at vcc through 25 ohm per leg ---------
 brf rfe 0 v = (time > t0 ? nstep*lsb : 0) * cos(2*pi*flo*time)
 erp rfpe vcc rfe 0 0.5
 ern rfne vcc rfe 0 -0.5
 rrp rfpe rfp 25
 rrn rfne rfn 25
-* LO: lo_rep's outputs modelled as generators with a DC return
+* ---- LO: lo_rep's outputs as generators with a DC return (about 0.35 Vpp at the gates) ----------
 xloi loip loin gen_diff amp=0.22 f={flo} phase=0 rs=75
 xloq loqp loqn gen_diff amp=0.22 f={flo} phase=-90 rs=75
-rl1 loip 0 10k
-rl2 loin 0 10k
-rl3 loqp 0 10k
-rl4 loqn 0 10k
-xd vcc vdd 0 rfp rfn loip loin loqp loqn oip oin oqp oqn ibd detector
-xci vdd 0 oip oin 0 0 cpi cni ibc comparator
+rl1  loip 0 10k
+rl2  loin 0 10k
+rl3  loqp 0 10k
+rl4  loqn 0 10k
+* ---- detector, comparators idle (clk and az low) ------------------------------------------------
+xd   vcc vdd 0 rfp rfn loip loin loqp loqn oip oin oqp oqn ibd detector
+xci  vdd 0 oip oin 0 0 cpi cni ibc comparator
 ibc2 vdd ibc2 100u
-xcq vdd 0 oqp oqn 0 0 cpq cnq ibc2 comparator
+xcq  vdd 0 oqp oqn 0 0 cpq cnq ibc2 comparator
 .option method=gear reltol=1e-4
 .control
 save v(oip) v(oin) v(oqp) v(oqn) v(xci.pop) v(xci.pon)
+* reltol 1e-3, 1 ps, 60 ns: against 1e-4, 0.5 ps, 75 ns (settled over 70..75 ns), at tt, residue
+* 0.0047 / 0.0035 LSB, tau_det 3.44 / 3.46 ns, in 220 against 476 CPU-seconds
 option reltol=1e-3
 tran 0.5p 60n 0 1p
 let ddet = v(oip)-v(oin)
 let dpre = v(xci.pop)-v(xci.pon)
 meas tran det0 avg ddet from=3n to=5n
 meas tran pre0 avg dpre from=3n to=5n
+* settled over 55..60 ns: 14 tau_det after the step
 meas tran detend avg ddet from=55n to=60n
 meas tran preend avg dpre from=55n to=60n
+* t0 + 28 ns: the strobe of the first decision
 meas tran pre28 avg dpre from=32.9n to=33.1n
 let det63 = det0 + 0.632*(detend-det0)
 meas tran t63 when ddet=det63 cross=1
