@@ -1,34 +1,17 @@
-cmp_offset -- comparator trip point after auto-zero, preamp gain, decision time (one mismatch sample a run)
-* The comparator's inputs come from a model of the detector's outputs: 100 ohm per side, 0.5 pF across
-* and 0.1 pF per side to ground, common mode 0.65 V, with a differential offset vos of its own (5 mV:
-* present during az, so the stored offset includes it, as in the calibration).
-* Sequence (250 MHz cycles of 4 ns; az and clk never high together):
-*   4-36 ns     az high for 8 cycles, input at the detector's offset only
-*   40-72 ns    gain: +0.1 mV for 16 ns, then -0.1 mV for 16 ns (small: the preamp's gain reaches
-*               190), stages read at the end of each; cmp_tau_ns from the first step
-*   128 ns on   a successive-approximation search for the trip point: 12 decisions, one every 8
-*               cycles (strobe high for the 8th cycle, as the calibration logic does), each step half
-*               the last from 2 mV (range +-4 mV, resolution 1 uV); the step is added 1 ns after clk
-*               falls, down when outp is high, up when it is low, so the input settles for 27 ns.
-*   512-576 ns  three checks at the found trip point +30 uV, -30 uV, +30 uV: after the second outp must
-*               be low, after the third high; the decision time is read at these two, where the SR
-*               latch must flip (clk rising to the SR latch's output at vdd/2).
-* The last decision of the search is 444 ns after az ends (the calibration's last is 288 ns after),
-* so the storage nodes' droop is inside the figure.
-* Prints: trip_mv (differential input at the trip point, less the input during az; mV),
-*   cmp_gain (the three preamp stages, comparator input to the latch's input, V/V), cmp_gain1 (stage 1),
-*   cmp_tau_ns (63 % time of the latch input's response to the 0.1 mV step, ns),
-*   t_dec_ns (slower of the two checks' decisions, ns), check_ok (1 if both checks went the right way),
-*   idd_ua (vdd current averaged over one 32 ns decision period, uA; ib comes from the bias block).
-* A run is one mismatch sample: signoff loads the kit's statistical models for a row with samples
-* (mc_mm_switch marks the deck as one that needs them; the kit's models do not read it).
+* ==================================================================================================
+* benches/cmp_offset.sp -- Comparator trip point, gain and decision time
+* ==================================================================================================
+* Circuit, sequence and figures: the description of the benches, section 14.
+* One mismatch sample a run.
+
 .include ../cells/comparator.spice
+* mc_mm_switch marks a deck that needs the kit's statistical models (the models do not read it)
 .param mc_mm_switch=1
+* vos: the detector's own offset, present during az; tp: one decision, 8 cycles of 4 ns
 .param vcm=0.65 vos=5m tp=32n t0=128n nsearch=12
-vdd vdd 0 {vdd}
-* the bias block sources ib
-vbb vbb 0 {vdd}
-ibias vbb ib 100u
+vdd   vdd 0 {vdd}
+vbb   vbb 0 {vdd}
+ibias vbb ib 100u  ; ib, as the bias block sources it (not in vdd's current)
 
 * ---- search accumulator (bench only): 1 pF integrator, one charge packet of +-w_k per decision
 * w_k = 2 mV / 2^k; the packet flows 5-6 ns after the k-th strobe rises (clk low, SR latch holding)
@@ -42,12 +25,12 @@ vstp stp 0 pwl(0 0 40n 0 40.05n 0.1m 56n 0.1m 56.05n -0.1m 72n -0.1m 72.05n 0
 + {t0+nsearch*tp-12n} 0 {t0+nsearch*tp-11.9n} 30u {t0+nsearch*tp+18n} 30u {t0+nsearch*tp+18.1n} -30u
 + {t0+nsearch*tp+50n} -30u {t0+nsearch*tp+50.1n} 30u)
 
-* ---- the detector's outputs
+* ---- the detector's outputs: 100 ohm per side, 0.5 pF across, 0.1 pF per side, 0.65 V common mode
 bsp srcp 0 v = {vcm} + 0.5*({vos} + v(acc) + v(stp))
 bsn srcn 0 v = {vcm} - 0.5*({vos} + v(acc) + v(stp))
 rsp srcp inp 100
 rsn srcn inn 100
-cd inp inn 0.5p
+cd  inp inn 0.5p
 cdp inp 0 0.1p
 cdn inn 0 0.1p
 
@@ -75,8 +58,8 @@ meas tran t63 when d2=d63 cross=1 td=40n
 let cmp_tau_ns = 1e9*(t63 - 40.025n)
 meas tran accend find v(acc) at=500n
 let trip_mv = 1e3*accend
-* checks: strobes at 512 ns (trip + 30 uV), 544 ns (trip - 30 uV: outp falls) and 576 ns (trip + 30 uV:
-* outp rises)
+* checks: strobes at 512 ns (trip + 30 uV), 544 ns (trip - 30 uV: outp falls) and 576 ns
+* (trip + 30 uV: outp rises)
 meas tran outlo find v(outp) at=547.9n
 meas tran outhi find v(outp) at=579.9n
 let vh = 0.5*v(vdd)[0]

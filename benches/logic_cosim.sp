@@ -1,22 +1,18 @@
-logic_cosim -- iris_cal in ngspice through d_cosim (Icarus), kit buffers on vdd
-* The logic is rtl/iris_cal.sv compiled by Icarus to build/rtl/iris_cal.vvp:
-*   mkdir -p build/rtl && iverilog -g2012 -o build/rtl/iris_cal.vvp rtl/iris_cal.sv
-* d_cosim takes one input vector and one output vector, in the module's port order (bits MSB first):
-*   in : clk rst_n bias_ok cmp_i cmp_q load_en load_i[6:0] load_q[6:0]
-*   out: code_i[6:0] code_q[6:0] mute az strobe cal_done
-* Inputs: 250 MHz clock from a pulse source with 50 ps edges; rst_n released at 20 ns with bias_ok
-* already high; the comparators' behaviour is a fixed pattern: cmp_i high at every strobe (residual
-* positive: the I code steps down to -64), cmp_q low (the Q code steps up to +63). load_en low.
-* Outputs leave through dac_bridges with 40 ps edges into the kit's sg13g2_buf_1 on vdd.
-* Prints cal_cycles (cycles from reset release to cal_done) and the final codes.
-vdd vdd 0 {vdd}
-vclk clk 0 pulse(0 {vdd} 2n 50p 50p 1.95n 4n)
-vrst rst_n 0 pwl(0 0 20n 0 20.05n {vdd})
-vbok bias_ok 0 pwl(0 0 10n 0 10.05n {vdd})
-vci cmp_i 0 {vdd}
-vcq cmp_q 0 0
-vlo lo 0 0
+* ==================================================================================================
+* benches/logic_cosim.sp -- Calibration logic in ngspice through d_cosim
+* ==================================================================================================
+* Circuit, stimulus and figures: the description of the benches, section 16.
+* Needs build/rtl/iris_cal.vvp (make rtl). d_cosim's vectors follow the module's port order.
 
+vdd  vdd     0 {vdd}
+vclk clk     0 pulse(0 {vdd} 2n 50p 50p 1.95n 4n)  ; 250 MHz
+vrst rst_n   0 pwl(0 0 20n 0 20.05n {vdd})
+vbok bias_ok 0 pwl(0 0 10n 0 10.05n {vdd})
+vci  cmp_i   0 {vdd}                                ; residual positive: I code down to -64
+vcq  cmp_q   0 0                                    ; Q code up to +63
+vlo  lo      0 0
+
+* ---- in: clk rst_n bias_ok cmp_i cmp_q load_en load_i[6:0] load_q[6:0] --------------------------
 aadc [clk rst_n bias_ok cmp_i cmp_q lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo]
 + [dclk drst dbok dci dcq dle dli6 dli5 dli4 dli3 dli2 dli1 dli0 dlq6 dlq5 dlq4 dlq3 dlq2 dlq1 dlq0] adc_vdd
 .model adc_vdd adc_bridge in_low=0.6 in_high=0.6 rise_delay=30p fall_delay=30p
@@ -25,6 +21,7 @@ adut [dclk drst dbok dci dcq dle dli6 dli5 dli4 dli3 dli2 dli1 dli0 dlq6 dlq5 dl
 + [dci6 dci5 dci4 dci3 dci2 dci1 dci0 dcq6 dcq5 dcq4 dcq3 dcq2 dcq1 dcq0 dmute daz dstb ddone] iris
 .model iris d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/iris_cal.vvp"]
 
+* ---- out: code_i[6:0] code_q[6:0] mute az strobe cal_done ----------------------------------------
 adac [dci6 dci5 dci4 dci3 dci2 dci1 dci0 dcq6 dcq5 dcq4 dcq3 dcq2 dcq1 dcq0 dmute daz dstb ddone]
 + [aci6 aci5 aci4 aci3 aci2 aci1 aci0 acq6 acq5 acq4 acq3 acq2 acq1 acq0 amute aaz astb adone] dac_vdd
 .model dac_vdd dac_bridge out_low=0 out_high={vdd} t_rise=40p t_fall=40p
