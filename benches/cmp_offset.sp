@@ -25,7 +25,7 @@ vstp stp 0 pwl(0 0 40n 0 40.05n 0.1m 56n 0.1m 56.05n -0.1m 72n -0.1m 72.05n 0
 + {t0+nsearch*tp-12n} 0 {t0+nsearch*tp-11.9n} 30u {t0+nsearch*tp+18n} 30u {t0+nsearch*tp+18.1n} -30u
 + {t0+nsearch*tp+50n} -30u {t0+nsearch*tp+50.1n} 30u)
 
-* ---- the detector's outputs: 100 ohm per side, 0.5 pF across, 0.1 pF per side, 0.65 V common mode
+* ---- the detector's outputs: 100 ohm per side, 0.5 pF across, 0.1 pF per side, vcm 0.65 V
 bsp srcp 0 v = {vcm} + 0.5*({vos} + v(acc) + v(stp))
 bsn srcn 0 v = {vcm} - 0.5*({vos} + v(acc) + v(stp))
 rsp srcp inp 100

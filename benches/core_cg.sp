@@ -21,14 +21,14 @@
 vcc vcc 0 {vcc}
 vdd vdd 0 {vdd}
 
-* ---- bias; unused outputs into kit resistors at their consumers' diode voltage -----------------
+* ---- bias; unused outputs into kit resistors at their consumers' diode voltage -------------------
 xbias vcc vdd 0 ib_loi ib_loq ib_repi ib_repq ib_det ib_daci ib_dacq ib_cmpi ib_cmpq bias_ok bias
 xtri  ib_repi 0 0 rppd w=1u l=35u
 xtrq  ib_repq 0 0 rppd w=1u l=35u
 xtci  ib_cmpi 0 0 rppd w=1u l=19u
 xtcq  ib_cmpq 0 0 rppd w=1u l=19u
 
-* ---- LO: 0 dBm per phase, lo_buf on (en at vdd) ------------------------------------------------
+* ---- LO: 0 dBm per phase, lo_buf on (en at vdd) --------------------------------------------------
 xglo_i  lo_ip lo_in gen_diff amp=0.894 f=24.125e9 phase=0
 xglo_q  lo_qp lo_qn gen_diff amp=0.894 f=24.125e9 phase=-90
 xlobi   vcc 0 lo_ip lo_in bi_p bi_n vdd ib_loi lo_buf
@@ -38,7 +38,7 @@ xw_bi_n bi_n 0 cparasitic c=10f
 xw_bq_p bq_p 0 cparasitic c=10f
 xw_bq_n bq_n 0 cparasitic c=10f
 
-* ---- IF in quadrature --------------------------------------------------------------------------
+* ---- IF in quadrature ----------------------------------------------------------------------------
 xgi  if_ip if_in gen_diff amp={ifamp} f={fif} phase=0
 xgq  if_qp if_qn gen_diff amp={ifamp} f={fif} phase=90
 xifi vcc 0 if_ip if_in gip gin aip ain if_net
@@ -59,7 +59,7 @@ xw_rfn rfn 0 cparasitic c=10f
 xlp    rfp vcc 0 outp rf_load_side lval={lval} cser={cser}
 xln    rfn vcc 0 outn rf_load_side lval={lval} cser={cser}
 
-* ---- steady-state start of the IF networks (R7): operating point + Re(phasor at f_IF) -----------
+* ---- steady-state start of the IF networks (R7): operating point + Re(phasor at f_IF) ------------
 .param i_gp=0 i_gn=0 i_ap=0 i_an=0 i_pp=0 i_pn=0 i_cp=0 i_cn=0
 .param q_gp=0 q_gn=0 q_ap=0 q_an=0 q_pp=0 q_pn=0 q_cp=0 q_cn=0
 .ic v(gip)={i_gp} v(gin)={i_gn} v(aip)={i_ap} v(ain)={i_an} v(if_ip)={i_pp} v(if_in)={i_pn}

@@ -17,7 +17,7 @@
 vcc vcc 0 {vcc}
 vdd vdd 0 {vdd}
 
-* ---- bias; unused outputs into kit resistors at their consumers' diode voltage -----------------
+* ---- bias; unused outputs into kit resistors at their consumers' diode voltage -------------------
 xbias vcc vdd 0 ib_loi ib_loq ib_repi ib_repq ib_det ib_daci ib_dacq ib_cmpi ib_cmpq bias_ok bias
 xtri  ib_repi 0 0 rppd w=1u l=35u
 xtrq  ib_repq 0 0 rppd w=1u l=35u
@@ -25,7 +25,7 @@ xtdt  ib_det  0 0 rppd w=1u l=35u
 xtci  ib_cmpi 0 0 rppd w=1u l=19u
 xtcq  ib_cmpq 0 0 rppd w=1u l=19u
 
-* ---- LO: 0 dBm per phase into lo_buf (en high) ----------------------------------------------
+* ---- LO: 0 dBm per phase into lo_buf (en high) ---------------------------------------------------
 xglo_i  lo_ip lo_in gen_diff amp=0.894 f=24.125e9 phase=0
 xglo_q  lo_qp lo_qn gen_diff amp=0.894 f=24.125e9 phase=-90
 xlobi   vcc 0 lo_ip lo_in bi_p bi_n hi ib_loi lo_buf
@@ -35,7 +35,7 @@ xw_bi_n bi_n 0 cparasitic c=10f
 xw_bq_p bq_p 0 cparasitic c=10f
 xw_bq_n bq_n 0 cparasitic c=10f
 
-* ---- IF off: pads terminated in 50 ohm per leg (the generators at zero amplitude) ---------------
+* ---- IF off: pads terminated in 50 ohm per leg (the generators at zero amplitude) ----------------
 xgi  if_ip if_in gen_diff amp=0 f=100e6 phase=0
 xgq  if_qp if_qn gen_diff amp=0 f=100e6 phase=90
 xifi vcc 0 if_ip if_in gip gin aip ain if_net

@@ -14,7 +14,7 @@
 vcc vcc 0 {vcc}
 vdd vdd 0 {vdd}
 
-* ---- bias; unused outputs into kit resistors at their consumers' diode voltage -----------------
+* ---- bias; unused outputs into kit resistors at their consumers' diode voltage -------------------
 xbias vcc vdd 0 ib_loi ib_loq ib_repi ib_repq ib_det ib_daci ib_dacq ib_cmpi ib_cmpq bias_ok bias
 xtli ib_loi  0 0 rppd w=1u l=35u
 xtlq ib_loq  0 0 rppd w=1u l=35u
@@ -24,7 +24,7 @@ xtd  ib_det  0 0 rppd w=1u l=35u
 xtci ib_cmpi 0 0 rppd w=1u l=19u
 xtcq ib_cmpq 0 0 rppd w=1u l=19u
 
-* ---- IF: no sine (DC); the I channel's AC set in .control ---------------------------------------
+* ---- IF: no sine (DC); the I channel's AC set in .control ----------------------------------------
 xgi  if_ip if_in gen_diff amp=0 f=100e6 phase=0
 xgq  if_qp if_qn gen_diff amp=0 f=100e6 phase=0
 xifi vcc 0 if_ip if_in gip gin aip ain if_net
@@ -39,7 +39,7 @@ xw_bi_n bi_n 0 cparasitic c=10f
 xw_bq_p bq_p 0 cparasitic c=10f
 xw_bq_n bq_n 0 cparasitic c=10f
 
-* ---- DACs into the emitter nodes: I from bench bit sources, Q at code 0 -------------------------
+* ---- DACs into the emitter nodes: I from bench bit sources, Q at code 0 --------------------------
 vb0 b0 0 dc 0
 vb1 b1 0 dc 0
 vb2 b2 0 dc 0
@@ -54,7 +54,7 @@ xw_ein ein 0 cparasitic c=5f
 xw_eqp eqp 0 cparasitic c=5f
 xw_eqn eqn 0 cparasitic c=5f
 
-* ---- load: ammeters in the collector lines, L-match per side ------------------------------------
+* ---- load: ammeters in the collector lines, L-match per side -------------------------------------
 vmp    rfp rfpl 0
 vmn    rfn rfnl 0
 xw_rfp rfp 0 cparasitic c=10f
@@ -86,13 +86,13 @@ vsw  vo  0  dc 0.5
 
 .control
 set num_threads=1
-* ---- code 0 ---------------------------------------------------------------------------------
+* ---- code 0 --------------------------------------------------------------------------------------
 op
 let vh = v(vdd)
 let d = i(vmp) - i(vmn)
 let em = (v(eip) + v(ein))/2
 set p0 = $curplot
-* ---- code +63 (b5..b0 high) ------------------------------------------------------------------
+* ---- code +63 (b5..b0 high) ----------------------------------------------------------------------
 alter vb0 dc = {$p0}.vh
 alter vb1 dc = {$p0}.vh
 alter vb2 dc = {$p0}.vh
@@ -113,7 +113,7 @@ alter vb6 dc = {$p0}.vh
 op
 let d = i(vmp) - i(vmn)
 set pn = $curplot
-* ---- code 0, AC at 100 MHz: the core's transconductance from the IF pads ------------------------
+* ---- code 0, AC at 100 MHz: the core's transconductance from the IF pads -------------------------
 alter vb6 dc = 0
 alter @v.xgi.vp[acmag] = 0.5
 alter @v.xgi.vn[acmag] = 0.5
@@ -122,7 +122,7 @@ ac lin 1 100e6 100e6
 let gd = (i(vmp) - i(vmn))/(v(if_ip) - v(if_in))
 let gd_ms = real(gd)*1e3
 let gd_phase_deg = 180/pi*cph(gd)
-* ---- figures ----------------------------------------------------------------------------------
+* ---- figures -------------------------------------------------------------------------------------
 let slope = ({$pp}.d - {$pn}.d)/127
 let lsb_mv = 1e3*slope/real(gd)
 let up_mv = 1e3*({$pp}.d - {$p0}.d)/real(gd)
@@ -134,7 +134,7 @@ end
 let i_lsb_ua = slope*1e6
 let e_static_v = {$p0}.em
 set pac = $curplot
-* ---- R3: DAC 3's current against output voltage at 0, +63, -64 -------------------------------------
+* ---- R3: DAC 3's current against output voltage at 0, +63, -64 -----------------------------------
 dc vsw 0.35 0.70 0.005
 let id0 = i(vm3n) - i(vm3p)
 let ip0 = i(vm3p)

@@ -13,7 +13,7 @@
 vcc vcc 0 {vcc}
 vdd vdd 0 {vdd}
 
-* ---- quad-base load of one Gilbert cell (the lo_buf bench's estimate) --------------------------
+* ---- quad-base load of one Gilbert cell (the lo_buf bench's estimate) ----------------------------
 .subckt quadload qp qn vcc vss
 xqrep qb qb erep vss npn13G2 Nx=2  ; Vbe replica for the quad bases
 rerep erep vss 333
@@ -31,7 +31,7 @@ xw1   qp vss cparasitic c=10f
 xw2   qn vss cparasitic c=10f
 .ends quadload
 
-* ---- one whole detector path; leakage from the I (gi) or Q (gq) quad bases, or none ------------
+* ---- one whole detector path; leakage from the I (gi) or Q (gq) quad bases, or none --------------
 .subckt path vcc vdd gi=0 gq=0
 xgi  lip lin gen_diff amp=0.894 f={flo} phase=0
 xgq  lqp lqn gen_diff amp=0.894 f={flo} phase=-90

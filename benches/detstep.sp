@@ -10,23 +10,23 @@
 .param lsb=0.31m nstep=28 t0=5n flo=24.125e9
 vcc vcc 0 {vcc}
 vdd vdd 0 {vdd}
-* ---- bias currents of the detector and the I comparator (the bias block sources them) -----------
+* ---- bias currents of the detector and the I comparator (the bias block sources them) ------------
 ibd vcc ibd 100u
 ibc vdd ibc 100u
-* ---- rf: amplitude step at t0, in phase with the I LO; DC at vcc through 25 ohm per leg ---------
+* ---- rf: amplitude step at t0, in phase with the I LO; DC at vcc through 25 ohm per leg ----------
 brf rfe 0 v = (time > t0 ? nstep*lsb : 0) * cos(2*pi*flo*time)
 erp rfpe vcc rfe 0 0.5
 ern rfne vcc rfe 0 -0.5
 rrp rfpe rfp 25
 rrn rfne rfn 25
-* ---- LO: lo_rep's outputs as generators with a DC return (about 0.35 Vpp at the gates) ----------
+* ---- LO: lo_rep's outputs as generators with a DC return (about 0.35 Vpp at the gates) -----------
 xloi loip loin gen_diff amp=0.22 f={flo} phase=0 rs=75
 xloq loqp loqn gen_diff amp=0.22 f={flo} phase=-90 rs=75
 rl1  loip 0 10k
 rl2  loin 0 10k
 rl3  loqp 0 10k
 rl4  loqn 0 10k
-* ---- detector, comparators idle (clk and az low) ------------------------------------------------
+* ---- detector, comparators idle (clk and az low) -------------------------------------------------
 xd   vcc vdd 0 rfp rfn loip loin loqp loqn oip oin oqp oqn ibd detector
 xci  vdd 0 oip oin 0 0 cpi cni ibc comparator
 ibc2 vdd ibc2 100u

@@ -16,7 +16,7 @@ vdd     vdd    0 {vdd}
 ven_on  en_on  0 {vdd}
 ven_off en_off 0 0
 
-* ---- bias: ib_loi into the on copy (through an ammeter), ib_loq into the muted copy -------------
+* ---- bias: ib_loi into the on copy (through an ammeter), ib_loq into the muted copy --------------
 xbias vcc vdd 0 ib1m ib2 ib_repi ib_repq ib_det ib_daci ib_dacq ib_cmpi ib_cmpq bias_ok bias
 vmib  ib1m ib1 0
 xtri  ib_repi 0 0 rppd w=1u l=35u
@@ -27,14 +27,14 @@ xtcq  ib_cmpq 0 0 rppd w=1u l=19u
 xpdi  ib_daci ib_daci vdd vdd sg13_lv_pmos w=70u l=1u ng=35 as=23.8p ad=23.8p ps=163.8u pd=163.8u
 xpdq  ib_dacq ib_dacq vdd vdd sg13_lv_pmos w=70u l=1u ng=35 as=23.8p ad=23.8p ps=163.8u pd=163.8u
 
-* ---- lo_buf on ---------------------------------------------------------------------------------
+* ---- lo_buf on -----------------------------------------------------------------------------------
 xg1 lp1 ln1 gen_diff amp=0.894 f={flo}
 xb1 vccb 0 lp1 ln1 qp1 qn1 en_on ib1 lo_buf
-* ---- lo_buf muted ------------------------------------------------------------------------------
+* ---- lo_buf muted --------------------------------------------------------------------------------
 xg2 lp2 ln2 gen_diff amp=0.894 f={flo}
 xb2 vccm 0 lp2 ln2 qp2 qn2 en_off ib2 lo_buf
 
-* ---- quad-base load: the bench's stand-in for one Gilbert cell's quad bases ---------------------
+* ---- quad-base load: the bench's stand-in for one Gilbert cell's quad bases ----------------------
 .subckt quadload qp qn vcc vss
 * Vbe replica for the quad bases: 1.5 mA per Nx=2 device
 xqrep  qb qb erep vss npn13G2 Nx=2

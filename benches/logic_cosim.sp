@@ -12,7 +12,7 @@ vci  cmp_i   0 {vdd}                                ; residual positive: I code 
 vcq  cmp_q   0 0                                    ; Q code up to +63
 vlo  lo      0 0
 
-* ---- in: clk rst_n bias_ok cmp_i cmp_q load_en load_i[6:0] load_q[6:0] --------------------------
+* ---- in: clk rst_n bias_ok cmp_i cmp_q load_en load_i[6:0] load_q[6:0] ---------------------------
 aadc [clk rst_n bias_ok cmp_i cmp_q lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo]
 + [dclk drst dbok dci dcq dle dli6 dli5 dli4 dli3 dli2 dli1 dli0 dlq6 dlq5 dlq4 dlq3 dlq2 dlq1 dlq0] adc_vdd
 .model adc_vdd adc_bridge in_low=0.6 in_high=0.6 rise_delay=30p fall_delay=30p

@@ -19,12 +19,12 @@
 vcc vcc 0 {vcc}
 vdd vdd 0 {vdd}
 
-* ---- bias; the comparators' outputs into kit resistors at their diode voltage -------------------
+* ---- bias; the comparators' outputs into kit resistors at their diode voltage --------------------
 xbias vcc vdd 0 ib_loi ib_loq ib_repi ib_repq ib_det ib_daci ib_dacq ib_cmpi ib_cmpq bias_ok bias
 xtci  ib_cmpi 0 0 rppd w=1u l=19u
 xtcq  ib_cmpq 0 0 rppd w=1u l=19u
 
-* ---- LO: 0 dBm per phase into lo_buf and lo_rep in parallel -----------------------------------
+* ---- LO: 0 dBm per phase into lo_buf and lo_rep in parallel --------------------------------------
 xglo_i  lo_ip lo_in gen_diff amp=0.894 f=24.125e9 phase=0
 xglo_q  lo_qp lo_qn gen_diff amp=0.894 f=24.125e9 phase=-90
 xlobi   vcc 0 lo_ip lo_in bi_p bi_n lo_en ib_loi lo_buf
@@ -47,13 +47,13 @@ xw_rq_n rq_n 0 cparasitic c=8f
 vmute mute_src 0 pulse(0 {vdd} 2.2n 40p 40p {mute_ns*1n} 10u)
 xinvm lo_en mute_src vdd 0 sg13g2_inv_1
 
-* ---- IF off: pads terminated in 50 ohm per leg (the generators at zero amplitude) ---------------
+* ---- IF off: pads terminated in 50 ohm per leg (the generators at zero amplitude) ----------------
 xgi  if_ip if_in gen_diff amp=0 f=100e6 phase=0
 xgq  if_qp if_qn gen_diff amp=0 f=100e6 phase=90
 xifi vcc 0 if_ip if_in gip gin aip ain if_net
 xifq vcc 0 if_qp if_qn gqp gqn aqp aqn if_net
 
-* ---- core, DACs at +60 (I) and -60 (Q) through kit tie buffers, detector, load -----------------
+* ---- core, DACs at +60 (I) and -60 (Q) through kit tie buffers, detector, load -------------------
 xcore  vcc 0 gip gin aip ain gqp gqn aqp aqn bi_p bi_n bq_p bq_n eip ein eqp eqn rfp rfn core
 vhi    hi 0 {vdd}
 xthi   bhi hi vdd 0 sg13g2_buf_1

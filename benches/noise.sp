@@ -27,7 +27,7 @@ ibdn vcc nibd 100u
 ibcn vdd nibc 100u
 xcn  vdd 0 noip noin 0 0 ncpi ncni nibc comparator
 
-* ---- circuits a and b: conversion gain with the LO running -------------------------------------
+* ---- circuits a and b: conversion gain with the LO running ---------------------------------------
 .subckt detpre vcc vdd rfph=0
 brf  rfe 0 v = {arf}*cos(2*pi*{flo}*time + {rfph}*pi/180)
 erp  rfpe vcc rfe 0 0.5

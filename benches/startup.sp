@@ -1,62 +1,55 @@
-startup bench -- bias start-up in every rail order, bias_ok, cross-rail current
-* Five copies of bias, each with the consumers' diode loads:
-*   sourced ib_lo*, ib_rep*, ib_det: npn13G2 diode with the lo_buf reference degeneration (~1 V);
-*   sourced ib_cmp*: NMOS diode (~0.5 V); sunk ib_dac*: PMOS diode to vdd.
-* Rails ramp from 0 V in 1 us:
-*   A (main, node bias_ok): vdd 0-1 us, vcc 0.5 us late (0.5-1.5 us)
-*   B (bias_ok_vddfirst):   vdd 0-1 us, then vcc 1-2 us
-*   C (bias_ok_vccfirst):   vcc 0-1 us, then vdd 1-2 us
-*   D: vdd up, vcc held at 0 V;  E: vcc up, vdd held at 0 V (cross-rail currents)
-* The logic in d_cosim with these rails runs in benches/startup_logic.sp and startup_slow.sp.
-* i_cross_*_ua: magnitude of the current in the rail held at 0 V (D: vcc, E: vdd).
-* iref_ratio: ib_det current at 4 us over its operating-point value (rails at dc), worst of A-C.
-* t_bias_ok_ns: bias_ok rising, from the moment the last rail is up (1.5 us for A, 2 us for B, C).
+* ==================================================================================================
+* benches/startup.sp -- Bias start-up in every rail order
+* ==================================================================================================
+* Circuit, rail orders and figures: the description of the benches, section 2.
+
 .include lib/sources.sp
 
+* ---- the consumers' diode loads of one bias block ------------------------------------------------
 .subckt loads vcc vdd vss lo1 lo2 rp1 rp2 dt da1 da2 cm1 cm2
 .subckt npnd a vss
 xq a a e vss npn13G2 Nx=1
-xr e vss vss rppd w=0.5u l=3.75u
+xr e vss vss rppd w=0.5u l=3.75u  ; lo_buf's reference degeneration
 .ends npnd
-x1 lo1 vss npnd
-x2 lo2 vss npnd
-x3 rp1 vss npnd
-x4 rp2 vss npnd
-x5 dt vss npnd
-xn1 cm1 cm1 vss vss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+x1  lo1 vss npnd                  ; ib_loi, ib_loq, ib_repi, ib_repq, ib_det: npn diodes (~1 V)
+x2  lo2 vss npnd
+x3  rp1 vss npnd
+x4  rp2 vss npnd
+x5  dt  vss npnd
+xn1 cm1 cm1 vss vss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; ib_cmp*: NMOS diode (~0.5 V)
 xn2 cm2 cm2 vss vss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xp1 da1 da1 vdd vdd sg13_lv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.7u pd=16.7u
+xp1 da1 da1 vdd vdd sg13_lv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.7u pd=16.7u   ; ib_dac*: PMOS diode to vdd
 xp2 da2 da2 vdd vdd sg13_lv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.7u pd=16.7u
 .ends loads
 
-* A: vcc 0.5 us late
+* ---- A: vcc 0.5 us late --------------------------------------------------------------------------
 vcca vcca 0 dc {vcc} pwl(0 0 0.5u 0 1.5u {vcc})
 vdda vdda 0 dc {vdd} pwl(0 0 1u {vdd})
-xba vcca vdda 0 la1 la2 ra1 ra2 dta daa1 daa2 ca1 ca2 bias_ok bias
-vmda dta dtam 0
-xla vcca vdda 0 la1 la2 ra1 ra2 dtam daa1 daa2 ca1 ca2 loads
-* B: vdd first
+xba  vcca vdda 0 la1 la2 ra1 ra2 dta daa1 daa2 ca1 ca2 bias_ok bias
+vmda dta dtam 0                                     ; ib_det ammeter
+xla  vcca vdda 0 la1 la2 ra1 ra2 dtam daa1 daa2 ca1 ca2 loads
+* ---- B: vdd first --------------------------------------------------------------------------------
 vccb vccb 0 dc {vcc} pwl(0 0 1u 0 2u {vcc})
 vddb vddb 0 dc {vdd} pwl(0 0 1u {vdd})
-xbb vccb vddb 0 lb1 lb2 rb1 rb2 dtb dab1 dab2 cb1 cb2 bias_ok_vddfirst bias
-vmdb dtb dtbm 0
-xlb vccb vddb 0 lb1 lb2 rb1 rb2 dtbm dab1 dab2 cb1 cb2 loads
-* C: vcc first
+xbb  vccb vddb 0 lb1 lb2 rb1 rb2 dtb dab1 dab2 cb1 cb2 bias_ok_vddfirst bias
+vmdb dtb dtbm 0                                     ; ib_det ammeter
+xlb  vccb vddb 0 lb1 lb2 rb1 rb2 dtbm dab1 dab2 cb1 cb2 loads
+* ---- C: vcc first --------------------------------------------------------------------------------
 vccc vccc 0 dc {vcc} pwl(0 0 1u {vcc})
 vddc vddc 0 dc {vdd} pwl(0 0 1u 0 2u {vdd})
-xbc vccc vddc 0 lc1 lc2 rc1 rc2 dtc dac1 dac2 cc1 cc2 bias_ok_vccfirst bias
-vmdc dtc dtcm 0
-xlc vccc vddc 0 lc1 lc2 rc1 rc2 dtcm dac1 dac2 cc1 cc2 loads
-* D: vcc at 0 V, vdd up
+xbc  vccc vddc 0 lc1 lc2 rc1 rc2 dtc dac1 dac2 cc1 cc2 bias_ok_vccfirst bias
+vmdc dtc dtcm 0                                     ; ib_det ammeter
+xlc  vccc vddc 0 lc1 lc2 rc1 rc2 dtcm dac1 dac2 cc1 cc2 loads
+* ---- D: vcc at 0 V, vdd up -----------------------------------------------------------------------
 vccd vccd 0 0
 vddd vddd 0 dc {vdd} pwl(0 0 1u {vdd})
-xbd vccd vddd 0 ld1 ld2 rd1 rd2 dtd dad1 dad2 cd1 cd2 okd bias
-xld vccd vddd 0 ld1 ld2 rd1 rd2 dtd dad1 dad2 cd1 cd2 loads
-* E: vdd at 0 V, vcc up
+xbd  vccd vddd 0 ld1 ld2 rd1 rd2 dtd dad1 dad2 cd1 cd2 okd bias
+xld  vccd vddd 0 ld1 ld2 rd1 rd2 dtd dad1 dad2 cd1 cd2 loads
+* ---- E: vdd at 0 V, vcc up -----------------------------------------------------------------------
 vcce vcce 0 dc {vcc} pwl(0 0 1u {vcc})
 vdde vdde 0 0
-xbe vcce vdde 0 le1 le2 re1 re2 dte dae1 dae2 ce1 ce2 oke bias
-xle vcce vdde 0 le1 le2 re1 re2 dte dae1 dae2 ce1 ce2 loads
+xbe  vcce vdde 0 le1 le2 re1 re2 dte dae1 dae2 ce1 ce2 oke bias
+xle  vcce vdde 0 le1 le2 re1 re2 dte dae1 dae2 ce1 ce2 loads
 
 .option method=gear reltol=1e-4
 .csparam vhalf={vdd/2}

@@ -1,39 +1,36 @@
-startup_logic -- calibration waits for bias_ok with vcc late (design review R4)
-* bias with the consumers' diode loads (as in the startup bench) and the calibration logic
-* (rtl/iris_cal.sv) in d_cosim on the same rails. vdd ramps 0-1 us and reset follows it (released as
-* vdd comes up, the plan's worst case); vcc ramps 0.5 us late (0.5-1.5 us). The clock runs from
-* the start through a kit buffer on vdd; the comparators read low; load_en is low.
-* The search must start (az rises) only after bias_ok, so only once vcc is up:
-*   cal_start_after_ok_ns   az rising minus bias_ok rising (the logic waits 16 cycles: ~60 ns)
-*   vcc_at_cal_start_v      vcc when az rises (its full value at this corner)
-*   cal_done_after_ok_ns    cal_done rising minus bias_ok rising
+* ==================================================================================================
+* benches/startup_logic.sp -- Calibration waits for bias_ok, vcc late
+* ==================================================================================================
+* Circuit, ramps and figures: the description of the benches, section 4. Needs make rtl.
 * One analysis only: a d_cosim (Icarus) instance runs once per ngspice process.
+
 .include lib/sources.sp
 
-
+* ---- the consumers' diode loads of one bias block ------------------------------------------------
 .subckt loads vcc vdd vss lo1 lo2 rp1 rp2 dt da1 da2 cm1 cm2
 .subckt npnd a vss
 xq a a e vss npn13G2 Nx=1
-xr e vss vss rppd w=0.5u l=3.75u
+xr e vss vss rppd w=0.5u l=3.75u  ; lo_buf's reference degeneration
 .ends npnd
-x1 lo1 vss npnd
-x2 lo2 vss npnd
-x3 rp1 vss npnd
-x4 rp2 vss npnd
-x5 dt vss npnd
-xn1 cm1 cm1 vss vss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+x1  lo1 vss npnd                  ; ib_loi, ib_loq, ib_repi, ib_repq, ib_det: npn diodes (~1 V)
+x2  lo2 vss npnd
+x3  rp1 vss npnd
+x4  rp2 vss npnd
+x5  dt  vss npnd
+xn1 cm1 cm1 vss vss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; ib_cmp*: NMOS diode (~0.5 V)
 xn2 cm2 cm2 vss vss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xp1 da1 da1 vdd vdd sg13_lv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.7u pd=16.7u
+xp1 da1 da1 vdd vdd sg13_lv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.7u pd=16.7u   ; ib_dac*: PMOS diode to vdd
 xp2 da2 da2 vdd vdd sg13_lv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.7u pd=16.7u
 .ends loads
 
-
+* ---- rails: vdd 0-1 us, vcc 0.5 us late (0.5-1.5 us) ---------------------------------------------
 vcca vcca 0 dc 0 pwl(0 0 0.5u 0 1.5u {vcc})
 vdda vdda 0 dc 0 pwl(0 0 1u {vdd})
-xba vcca vdda 0 la1 la2 ra1 ra2 dta daa1 daa2 ca1 ca2 bias_ok bias
-xla vcca vdda 0 la1 la2 ra1 ra2 dta daa1 daa2 ca1 ca2 loads
+xba  vcca vdda 0 la1 la2 ra1 ra2 dta daa1 daa2 ca1 ca2 bias_ok bias
+xla  vcca vdda 0 la1 la2 ra1 ra2 dta daa1 daa2 ca1 ca2 loads
 
-vclk clk_src 0 pulse(0 {vdd} 2n 50p 50p 1.95n 4n)
+* ---- logic: clock from the start, reset following vdd, comparators low, load_en low --------------
+vclk  clk_src 0 pulse(0 {vdd} 2n 50p 50p 1.95n 4n)
 xbclk clka clk_src vdda 0 sg13g2_buf_2
 xbrst rsta vdda vdda 0 sg13g2_buf_1
 aadc [clka rsta bias_ok 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0]

@@ -1,43 +1,37 @@
-startup_slow -- calibration waits for bias_ok on a slow vcc ramp (second review of the plan)
-* bias with the consumers' diode loads (as in the startup bench) and the calibration logic
-* (rtl/iris_cal.sv) in d_cosim on the same rails. vdd ramps 0-1 us and reset follows it; vcc ramps
-* slowly, 0.5-6.5 us, so the reference is up long before vcc is in range and only bias's vcc sense
-* (1.58-1.60 V) holds bias_ok low. The clock, through a kit buffer on vdd, runs for 300 cycles from
-* the start (through reset, which the logic takes on its clock edges) and again from 5 us (vcc
-* 1.44 V): in between, the logic only waits for bias_ok, and a bias_ok that rose there would start
-* the search at 5.07 us with vcc near 1.45 V, below the row's 1.55 V, so the row still sees it.
-* A clock running throughout cost 11-21 CPU-minutes a corner under load; this one 4.7 (tt, the same
-* 1.703 V at the search's start). The comparators read low;
-* load_en is low.
-*   vcc_at_cal_start_slow_v   vcc when az rises (the search starts)
+* ==================================================================================================
+* benches/startup_slow.sp -- Calibration waits for bias_ok, slow vcc ramp
+* ==================================================================================================
+* Circuit, ramps, clock and figures: the description of the benches, section 5. Needs make rtl.
 * One analysis only: a d_cosim (Icarus) instance runs once per ngspice process.
+
 .include lib/sources.sp
 
-
-
+* ---- the consumers' diode loads of one bias block ------------------------------------------------
 .subckt loads vcc vdd vss lo1 lo2 rp1 rp2 dt da1 da2 cm1 cm2
 .subckt npnd a vss
 xq a a e vss npn13G2 Nx=1
-xr e vss vss rppd w=0.5u l=3.75u
+xr e vss vss rppd w=0.5u l=3.75u  ; lo_buf's reference degeneration
 .ends npnd
-x1 lo1 vss npnd
-x2 lo2 vss npnd
-x3 rp1 vss npnd
-x4 rp2 vss npnd
-x5 dt vss npnd
-xn1 cm1 cm1 vss vss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+x1  lo1 vss npnd                  ; ib_loi, ib_loq, ib_repi, ib_repq, ib_det: npn diodes (~1 V)
+x2  lo2 vss npnd
+x3  rp1 vss npnd
+x4  rp2 vss npnd
+x5  dt  vss npnd
+xn1 cm1 cm1 vss vss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; ib_cmp*: NMOS diode (~0.5 V)
 xn2 cm2 cm2 vss vss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xp1 da1 da1 vdd vdd sg13_lv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.7u pd=16.7u
+xp1 da1 da1 vdd vdd sg13_lv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.7u pd=16.7u   ; ib_dac*: PMOS diode to vdd
 xp2 da2 da2 vdd vdd sg13_lv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.7u pd=16.7u
 .ends loads
 
-
-vclk1 clk_a 0 pulse(0 {vdd} 2n 50p 50p 1.95n 4n 300)
-vclk2 clk_src clk_a pulse(0 {vdd} 5u 50p 50p 1.95n 4n)
-vccs vccs 0 dc 0 pwl(0 0 0.5u 0 6.5u {vcc})
-vdds vdds 0 dc 0 pwl(0 0 1u {vdd})
-xbs vccs vdds 0 ls1 ls2 rs1 rs2 dts das1 das2 cs1 cs2 bias_ok_s bias
-xls vccs vdds 0 ls1 ls2 rs1 rs2 dts das1 das2 cs1 cs2 loads
+* ---- clock: 300 cycles from the start, again from 5 us (vcc 1.44 V); running throughout it cost
+* 11-21 CPU-minutes a corner under load, this 4.7 (tt, the same 1.703 V at the search's start)
+vclk1  clk_a 0 pulse(0 {vdd} 2n 50p 50p 1.95n 4n 300)
+vclk2  clk_src clk_a pulse(0 {vdd} 5u 50p 50p 1.95n 4n)
+* ---- rails: vdd 0-1 us, vcc slowly 0.5-6.5 us ----------------------------------------------------
+vccs   vccs 0 dc 0 pwl(0 0 0.5u 0 6.5u {vcc})
+vdds   vdds 0 dc 0 pwl(0 0 1u {vdd})
+xbs    vccs vdds 0 ls1 ls2 rs1 rs2 dts das1 das2 cs1 cs2 bias_ok_s bias
+xls    vccs vdds 0 ls1 ls2 rs1 rs2 dts das1 das2 cs1 cs2 loads
 xbclks clks clk_src vdds 0 sg13g2_buf_2
 xbrsts rsts vdds vdds 0 sg13g2_buf_1
 aadcs [clks rsts bias_ok_s 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0]
