@@ -1,17 +1,9 @@
-"""Figures of benches/aux.sp from the raw files it wrote in $SIGNOFF_DIR.
-
-Each chain's differential load voltage (outp_x - outn_x; x = a: the core with its aux devices,
-x = n: the same core with its aux gates at vcc) is demodulated by exactly f_LO over the last 20 ns
-of each record (iris.spectrum.tones; the deck's lead-in lets the LO networks settle). Wanted
-sideband tones at f_LO + 200 and + 250 MHz, third-order products at f_LO + 150 and + 300 MHz.
-OIP3 = P_tone + (P_tone - P_IM3) / 2, dBm into the 100 ohm load, with P_tone and P_IM3 the power
-means of the two tones and of the two products, from run 1 (-30 dBm per tone per channel). The
-power mean weights the larger product: a null on one side (the two sides differ by up to 10 dB
-here) cannot lift the figure by more than 1.5 dB. Each side's own intercept is printed beside it.
-cg_*_db: the mean tone power over one channel's available power per tone (run 1).
-im3_slope(_noaux): the rise of P_IM3 over the rise of P_tone from run 1 to run 2 (-25 dBm): 3 in
-the small-signal region. Any missing file or vector, or an empty tone, raises, so the run fails.
-"""
+# ==================================================================================================
+# benches/post_aux.py -- Aux bench figures: OIP3 with and without aux
+# ==================================================================================================
+"""Figures of benches/aux.sp from aux_m30.raw and aux_m25.raw in $SIGNOFF_DIR: each chain's tones
+and third-order products, demodulated by exactly f_LO over the last 20 ns (definitions: the
+description of the benches, section 8). A missing file or vector, or an empty tone, raises."""
 import math
 import os
 import sys
@@ -20,14 +12,15 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from iris import measure, spectrum  # noqa: E402
 
-F_LO = 24.125e9
-SPAN = 20e-9
-LOAD = 100.0
+F_LO = 24.125e9   # Hz
+SPAN = 20e-9      # window: the last 20 ns of each record
+LOAD = 100.0      # differential load, ohm
 # (raw file, peak differential EMF of each tone): -30 and -25 dBm per tone per channel
 RUNS = (("aux_m30.raw", 0.028275), ("aux_m25.raw", 0.050281))
 
 
 def power_mean(*dbm):
+    """The mean of dBm values taken in power, dBm."""
     return 10 * math.log10(sum(10 ** (x / 10) for x in dbm) / len(dbm))
 
 

@@ -1,16 +1,9 @@
-"""Figures of benches/core_cg.sp from the raw files it wrote in $SIGNOFF_DIR.
-
-Run 1 (IF -30 dBm, window 1..11 ns): cg_db and lo_dbc from a least-squares fit of the known
-tones (the window is one IF period; 2 f_LO x 10 ns is not whole, so the demodulated FFT of
-iris.measure.upconversion does not apply); e_star_v, the mean emitter-node voltage farthest from
-0.5 V; dac_headroom_v, vdd less the highest mean emitter-node voltage.
-Run 2 (IF -10 dBm, window 1..3.5 ns): vcb_max_v, the peak of max(rfp, rfn) - min(quad bases)
-(every quad device has its collector on rfp or rfn and its base on one of the four LO nodes, and
-each collector node meets every base node in some device); the largest |Vds|, |Vgs| and |Vgd| of
-every sg13_lv device of the core and of both DACs (iris.devices), and mos_v_max_v, the largest
-of the three.
-Any missing file or vector raises, so the run fails.
-"""
+# ==================================================================================================
+# benches/post_core_cg.py -- core_cg bench figures: CG, e*, Vcb, MOS voltages
+# ==================================================================================================
+"""Figures of benches/core_cg.sp from core_cg_m30.raw (run 1: cg_db, lo_dbc, image_dbc, e_star_v,
+dac_headroom_v) and core_cg_m10.raw (run 2: vcb_max_v, mos_*_max_v) in $SIGNOFF_DIR (definitions:
+the description of the benches, section 7). A missing file or vector raises."""
 import os
 import sys
 from pathlib import Path
@@ -19,9 +12,9 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from iris import devices, measure, raw, spectrum  # noqa: E402
 
-T0, T1 = 1e-9, 11e-9
-V0, V1 = 1e-9, 3.5e-9
-IF_AMP = 0.0283
+T0, T1 = 1e-9, 11e-9    # run 1's window: one IF period
+V0, V1 = 1e-9, 3.5e-9   # run 2's window, around the Q channel's peak at 2.5 ns
+IF_AMP = 0.0283         # run 1's peak differential EMF (-30 dBm)
 F_IF = 100e6
 DECK = ROOT / "benches" / "core_cg.sp"
 BLOCKS = (("xcore", "core", ROOT / "cells" / "core.spice"),
@@ -30,6 +23,7 @@ BLOCKS = (("xcore", "core", ROOT / "cells" / "core.spice"),
 
 
 def vec(data, name, path):
+    """Node `name`'s vector, as v(name) or name; raises if neither is there."""
     for key in (f"v({name})", name):
         if key in data:
             return data[key]

@@ -1,8 +1,9 @@
-"""Figures of benches/core_offset.sp from core_offset.raw in $SIGNOFF_DIR.
-
-LO bins over 24 whole LO periods in each code segment (iris.spectrum.fourier at f_LO), the DAC
-vectors per LSB from the two steps of 32, and the code-zero leakage resolved on them
-(iris.leakage.resolve)."""
+# ==================================================================================================
+# benches/post_core_offset.py -- core_offset bench figures: offset in LSB
+# ==================================================================================================
+"""Figures of benches/core_offset.sp from core_offset.raw in $SIGNOFF_DIR: the LO bin over 12
+whole LO periods in each code segment, the DAC vectors per LSB from the two steps of 32, and the
+code-zero leakage resolved on them (definitions: the description of the benches, section 10)."""
 import os
 import sys
 from pathlib import Path
@@ -10,12 +11,13 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from iris import leakage, measure, spectrum  # noqa: E402
 
-PERIODS = 12
-STEP = 32
-T_ZERO, T_I, T_Q = 0.8e-9, 1.8e-9, 2.8e-9
+PERIODS = 12                                # LO periods a window
+STEP = 32                                   # code step of each axis, LSB
+T_ZERO, T_I, T_Q = 0.8e-9, 1.8e-9, 2.8e-9   # window starts: 0.4 ns after each code change
 
 
 def lo_bin(t, v, t0):
+    """The LO bin of PERIODS whole LO periods from t0."""
     return spectrum.fourier(t, v, measure.F_LO, t0, t0 + PERIODS / measure.F_LO)
 
 

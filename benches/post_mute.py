@@ -1,10 +1,9 @@
-"""Figures of benches/mute.sp from mute.raw in $SIGNOFF_DIR.
-
-The LO bin of the differential load voltage over 24 whole LO periods (every LO harmonic is
-coherent there, and the IF is off): unmuted from 1.0 ns, muted from 4.0 ns (en falls at 2.2 ns).
-Where en rises again (the run for design review R5), unmute_ns: the time from en rising after
-which every 12-period window's LO bin stays within 1% of the last window's.
-"""
+# ==================================================================================================
+# benches/post_mute.py -- Mute bench figures: LO left when muted
+# ==================================================================================================
+"""Figures of benches/mute.sp from mute.raw in $SIGNOFF_DIR: the LO bin over 24 whole LO periods
+unmuted and muted, and where en rises again unmute_ns (definitions: the description of the
+benches, section 15)."""
 import os
 import sys
 from pathlib import Path
@@ -12,11 +11,12 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from iris import measure, raw, spectrum  # noqa: E402
 
-PERIODS = 24
-ON_T0, OFF_T0 = 1.0e-9, 4.0e-9
+PERIODS = 24                     # LO periods a window: every LO harmonic coherent
+ON_T0, OFF_T0 = 1.0e-9, 4.0e-9   # unmuted and muted window starts (en falls at 2.2 ns)
 
 
 def lo_bin(t, v, t0):
+    """The LO bin of PERIODS whole LO periods from t0."""
     return spectrum.fourier(t, v, measure.F_LO, t0, t0 + PERIODS / measure.F_LO)
 
 

@@ -1,10 +1,9 @@
-"""MOS terminal voltages of a block over a transient window.
-
-The kit's sg13_lv devices are subcircuit instances `xNAME d g s b sg13_lv_nmos|pmos ...`. The
-devices are read from the block's schematic (after LVS the extracted view has the same devices
-on the same nets), their nets mapped through the bench's instance line of the block, and the
-largest |Vds|, |Vgs| and |Vgd| over the window found in the raw file's node voltages.
-"""
+# ==================================================================================================
+# iris/devices.py -- MOS terminal voltages of a block over a window
+# ==================================================================================================
+"""The kit's sg13_lv devices (`xNAME d g s b sg13_lv_nmos|pmos ...`) read from a block's
+schematic (the extracted view has the same devices on the same nets after LVS), their nets mapped
+through the bench's instance line, and their largest |Vds|, |Vgs|, |Vgd| found in a raw file."""
 import re
 from pathlib import Path
 
@@ -13,7 +12,7 @@ import numpy as np
 from .spectrum import SpectrumError
 
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
-GROUND = {"0", "gnd"}
+GROUND = {"0", "gnd"}   # nets at 0 V with no vector in the raw file
 
 
 def _logical_lines(text):
@@ -83,6 +82,7 @@ def mapped(ports, devices, nets, inst):
 
 
 def _node(data, net):
+    """A net's voltage vector, None for ground; raises if the raw file lacks it."""
     if net.lower() in GROUND:
         return None
     for key in (f"v({net})", net):

@@ -1,9 +1,8 @@
-"""LO leakage vectors resolved on the trim DACs' vectors.
-
-A leakage phasor L at f_LO and the two DAC vectors per LSB, D_I and D_Q (complex phasors at the same
-node), give the codes (a, b) with L = a D_I + b D_Q: two real equations in two unknowns. The code
-that nulls L is (-a, -b).
-"""
+# ==================================================================================================
+# iris/leakage.py -- LO leakage resolved on the trim DACs' vectors
+# ==================================================================================================
+"""A leakage phasor L at f_LO and the DAC vectors per LSB D_I, D_Q (phasors at the same node) give
+the codes (a, b) with L = a D_I + b D_Q; the code that nulls L is (-a, -b)."""
 import cmath
 import math
 

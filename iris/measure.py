@@ -1,24 +1,16 @@
-"""Figures of the up-conversion benches from their raw files.
-
-Every bench that drives the IF in quadrature writes the differential load voltage (the voltage
-across the 100 ohm differential load: v(outp) - v(outn) of the two 50 ohm halves) into a raw file.
-The figures, all from tones demodulated by exactly f_LO on the window's grid (design review R8):
-  sideband_dbm  wanted sideband (f_LO + f_IF) into the 100 ohm load
-  cg_db         sideband power over one IF channel's available power
-  image_dbc     f_LO - f_IF, relative to the wanted sideband
-  lo_dbc        the LO bin, relative to the wanted sideband
-  spur_dbc      the larger of f_LO +- f_spur, relative to the wanted sideband
-  lo_bin_a_dbc, lo_bin_b_dbc   the LO bin in each half of the window (least-squares fit of the
-                known tones; the halves are not coherent), which must agree within 0.5 dB (R7)
-"""
+# ==================================================================================================
+# iris/measure.py -- Figures of the up-conversion benches
+# ==================================================================================================
+"""Figures from the differential load voltage v(outp) - v(outn) of the benches that drive the IF
+in quadrature, from tones demodulated by exactly f_LO on the window's grid (design review R8)."""
 import math
 
 import numpy as np
 
 from . import raw, spectrum
 
-F_LO = 24.125e9
-LOAD_OHMS = 100.0
+F_LO = 24.125e9     # Hz
+LOAD_OHMS = 100.0   # differential load
 
 
 def available_dbm(amp_emf_peak, source_ohms=100.0):
@@ -40,6 +32,11 @@ def record(path, plus="v(outp)", minus="v(outn)"):
 
 
 def upconversion(t, v, f_if, if_dbm, t0, t1, f_spur=250e6, f_lo=F_LO):
+    """Figures over [t0, t1], each tone relative to the wanted sideband f_LO + f_IF:
+      sideband_dbm  the wanted sideband into the 100 ohm load; cg_db: over one IF channel's if_dbm
+      image_dbc     f_LO - f_IF;  lo_dbc: the LO bin;  spur_dbc: the larger of f_LO +- f_spur
+      lo_bin_a_dbc, lo_bin_b_dbc   the LO bin in each half of the window (least-squares fit of the
+                    known tones; the halves are not coherent), which must agree within 0.5 dB (R7)"""
     span = t1 - t0
     offsets = sorted({0.0, f_if, -f_if, f_spur, -f_spur, 2 * f_if, -2 * f_if, 3 * f_if, -3 * f_if} - {math.nan})
     offsets = [o for o in offsets if abs(o * span - round(o * span)) < 1e-6]

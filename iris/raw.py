@@ -1,8 +1,9 @@
-"""Read ngspice raw files (binary or ASCII, real or complex, one or more plots).
-
-A file that is cut short, names a flag or format it does not know, or whose header is garbled
-raises RawError: a missing value is never read as zero.
-"""
+# ==================================================================================================
+# iris/raw.py -- ngspice raw file reader
+# ==================================================================================================
+"""Read ngspice raw files (binary or ASCII, real or complex, one or more plots). A file that is cut
+short, names a flag or format it does not know, or whose header is garbled raises RawError: a
+missing value is never read as zero."""
 import re
 from pathlib import Path
 

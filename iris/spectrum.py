@@ -1,13 +1,12 @@
-"""Tones of a transient record, demodulated by exactly f_LO (design review R8).
-
-A 20 ns window holds 482.5 cycles of 24.125 GHz, so a plain FFT of the RF record smears every
-tone near the LO over its neighbours. Here the record is multiplied by exp(-j 2 pi f_LO t) and
-integrated over the window: a tone at f_LO + f sits on the window's grid (multiples of 1/T, 50 MHz
-for 20 ns), and the image terms near 2 f_LO fall on it too, because 2 f_LO T = 965 is whole.
-
-The integral is exact for the record read as a piecewise-linear signal between its time points,
-so ngspice's uneven time steps need no resampling.
-"""
+# ==================================================================================================
+# iris/spectrum.py -- Tones of a record, demodulated by exactly f_LO
+# ==================================================================================================
+"""Tones of a transient record, demodulated by exactly f_LO (design review R8). A 20 ns window holds
+482.5 cycles of 24.125 GHz, so a plain FFT smears every tone near the LO over its neighbours; the
+record times exp(-j 2 pi f_LO t), integrated over the window, puts a tone at f_LO + f on the
+window's grid (50 MHz for 20 ns), and the image terms near 2 f_LO too (2 f_LO T = 965 is whole).
+The integral is exact for the record read as piecewise linear, so uneven time steps need no
+resampling."""
 import math
 
 import numpy as np
@@ -89,6 +88,7 @@ def dbm(amplitude, ohms):
 
 
 def db(ratio):
+    """20 log10 |ratio|, -inf for zero."""
     return 20 * math.log10(abs(ratio)) if ratio else -math.inf
 
 
