@@ -372,3 +372,21 @@ from `cmp_offset` (fixed-seed mismatch samples, schematic).
 - **The trim DAC's notes gave an LSB of 0.269 mV at tt; the dac bench gives 0.281 mV.** Cause: the
   figures were written before the aux devices' final bias (the bias block's notes had the newer
   one). Fix: the datasheet of the blocks gives both, each with its run.
+
+## The benches' descriptions
+
+- **The dac bench could not run in a fresh checkout: no extracted core.** Cause: the configuration
+  replaces the core's schematic by build/extracted/core_merged.spice, which a checkout does not
+  hold, so `signoff sim ... dac` reported every row as not measured. Fix: build it first (the
+  steps of `make extracted`: layout/core.py, `signoff extract`, layout/merge_fingers.py); the
+  netlist built matched an earlier build byte for byte.
+- **post_core_offset.py's summary gave 24 LO periods a window; the deck and the code use 12.**
+  Cause: the text kept the earlier window (24 periods 0.5 ns after each change, at reltol 1e-4),
+  which the deck's comparison run replaced. Fix: the description of the benches, section 10, and
+  the script's summary say 12.
+- **det_axis's label named a parameter the path subcircuit does not have (leak = 0, 1, 2).**
+  Cause: the path takes the leakage gains gi and gq. Fix: the label names them.
+- **The decks' figure lists left out figures that they print** (core_cg's image_dbc, det_axis's
+  lo_base_vpp, detstep's pre_gain, lo_buf's e_quad_v and pair voltages, logic_cosim's az_cycle and
+  unmute_cycle, startup's per-case figures, the aux script's side intercepts). Fix: the description
+  of the benches lists every printed figure with its definition.
