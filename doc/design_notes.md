@@ -284,7 +284,10 @@ from `cmp_offset` (fixed-seed mismatch samples, schematic).
   logic's outputs tied to sources. Cause: ngspice lowers the truncation-error tolerance from
   trtol = 7 to xtrtol = 1 whenever an XSPICE code model is in the circuit, so every 24 GHz node is
   held to a seven times tighter local error. Fix: `xtrtol=7` in the configuration's options, the
-  tolerance of every bench without the logic: 3,044 points (104 against 194 CPU-seconds).
+  tolerance of every bench without the logic: 3,044 points (104 against 194 CPU-seconds). The whole
+  top run at tt (23 ns, signoff sim) against the one at xtrtol 1: cg 9.545 against 9.55 dB, spur
+  -88.7 against -86.3 dBc, code-zero LO -58.1 against -57.9 dBc, power 49.25 against 49.3 mW, LO
+  halves 4.82 against 4.81 dB; about 15 CPU-minutes against 29. startup_slow at tt: 1.703 V, as before.
 - **The detector axis moves with reltol (det_axis).** At tt, reltol 1e-3 with a 1 ps step gave
   1.67 degrees of rotation against 0.29 at 1e-4 with 0.5 ps (0.16 ps of the LO period): the axis
   bench keeps 1e-4 and 0.5 ps, 10 CPU-minutes a run, and its mismatch run stays outside CI.
