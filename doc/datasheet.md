@@ -56,7 +56,22 @@ The block diagram below shows the signal, LO, trim and calibration paths.
 
 ### Blocks
 
-<!-- BLOCK DESCRIPTIONS: merged here, one subsection a block (bias, lo_buf, lo_rep, if_net, core, trim_dac, detector, comparator, iris_cal) -->
+Each block's ports, topology, sizes and measured figures are in the companion document, the datasheet
+of the blocks (doc/datasheet_blocks.md); the table below lists where.
+
+| block | file | what it does | datasheet of the blocks |
+|---|---|---|---|
+| bias | cells/bias.spice | reference currents, the DAC's reference, bias_ok | section 1 |
+| lo_buf | cells/lo_buf.spice | LO buffer into the quad bases; its tail is the mute switch | section 2 |
+| lo_rep | cells/lo_rep.spice | the detector's LO through a replica of the leakage's path | section 3 |
+| if_net | cells/if_net.spice | IF coupling and gate bias of the transconductors and aux devices | section 4 |
+| core | cells/core.spice, layout/core.py | I and Q Gilbert cells with complementary derivative superposition (drawn) | sections 5, 12 |
+| trim_dac | cells/trim_dac.spice | 7-bit current-steering trim DAC on the emitter nodes | section 6 |
+| detector | cells/detector.spice | tap amplifier and passive I/Q mixers at rf+- | section 7 |
+| comparator | cells/comparator.spice | auto-zeroed preamplifier and StrongARM latch | section 8 |
+| iris_upmix | cells/iris_upmix.spice | the top level, the logic in d_cosim | section 9 |
+| iris_cal | rtl/iris_cal.sv | the calibration's search (SystemVerilog) | sections 10, 11 |
+
 
 ## 2 Ports
 
