@@ -11,6 +11,15 @@ from . import raw, spectrum
 
 F_LO = 24.125e9     # Hz
 LOAD_OHMS = 100.0   # differential load
+# LO harmonics whose tones (h f_LO + k f_IF, |k| <= 3) the window halves fit besides the LO's own. A
+# 10 ns half holds 241.25 LO cycles, so a tone near 3 f_LO or 5 f_LO is not orthogonal to the LO
+# bin's basis there, and the collectors carry the sideband's odd harmonics: top at tt (signoff sim,
+# drawn core, code 0) has 3 f_LO - f_IF at -19 dBc and 5 f_LO + f_IF at -33 dBc of the sideband.
+# Its halves, fitted with the LO's tones only / up to 3 f_LO / up to 5 f_LO / up to 7 f_LO:
+# 4.82 / 0.29 / 0.11 / 0.05 dB apart (-56.21 and -61.03 dBc with the LO's tones only, -58.34 and
+# -58.45 up to 5 f_LO; the 20 ns coherent LO bin -58.13). 7 f_LO (169 GHz) is 6 ps a cycle, near
+# the benches' 1 ps largest step.
+HALF_HARMONICS = 5
 
 
 def available_dbm(amp_emf_peak, source_ohms=100.0):
@@ -36,7 +45,8 @@ def upconversion(t, v, f_if, if_dbm, t0, t1, f_spur=250e6, f_lo=F_LO):
       sideband_dbm  the wanted sideband into the 100 ohm load; cg_db: over one IF channel's if_dbm
       image_dbc     f_LO - f_IF;  lo_dbc: the LO bin;  spur_dbc: the larger of f_LO +- f_spur
       lo_bin_a_dbc, lo_bin_b_dbc   the LO bin in each half of the window (least-squares fit of the
-                    known tones; the halves are not coherent), which must agree within 0.5 dB (R7)"""
+                    known tones, around f_LO and its harmonics up to HALF_HARMONICS; the halves are
+                    not coherent), which must agree within 0.5 dB (R7)"""
     span = t1 - t0
     offsets = sorted({0.0, f_if, -f_if, f_spur, -f_spur, 2 * f_if, -2 * f_if, 3 * f_if, -3 * f_if} - {math.nan})
     offsets = [o for o in offsets if abs(o * span - round(o * span)) < 1e-6]
@@ -48,7 +58,8 @@ def upconversion(t, v, f_if, if_dbm, t0, t1, f_spur=250e6, f_lo=F_LO):
     rel = lambda offset: spectrum.db(found[offset] / wanted)
     spur_name, spur = spectrum.worst({"usb": rel(f_spur), "lsb": rel(-f_spur)})
     half = 0.5 * (t0 + t1)
-    known = sorted({f_lo + o for o in (0.0, f_if, -f_if, f_spur, -f_spur, 2 * f_if, -2 * f_if, 3 * f_if, -3 * f_if)})
+    known = sorted({h * f_lo + k * f_if for h in range(1, HALF_HARMONICS + 1) for k in range(-3, 4)}
+                   | {f_lo + f_spur, f_lo - f_spur})
     halves = [spectrum.fit(t, v, known, a, b) for a, b in ((t0, half), (half, t1))]
     return {
         "sideband_dbm": sideband_dbm,

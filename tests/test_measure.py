@@ -49,6 +49,23 @@ def test_unsettled_lo_shows_in_the_halves():
     assert got["lo_bin_a_dbc"] - got["lo_bin_b_dbc"] > 0.5
 
 
+def test_halves_read_through_the_sidebands_harmonics():
+    # a steady LO bin at -58 dBc beside the sideband's odd harmonics (3 f_LO - f_IF at -19 dBc,
+    # 5 f_LO + f_IF at -33 dBc, as top's collectors carry them): each half reads -58 dBc, where a
+    # fit of the LO's tones alone reads the halves over 1 dB apart
+    t, v = load_voltage(-10.5, -58.0, -89.0, -89.0, image_dbc=-88.0)
+    a = math.sqrt(2 * measure.LOAD_OHMS * 1e-3 * 10 ** (-10.5 / 10))
+    v = v + a * 10 ** (-19 / 20) * np.cos(2 * math.pi * (3 * F_LO - 100e6) * t + 0.7)
+    v = v + a * 10 ** (-33 / 20) * np.cos(2 * math.pi * (5 * F_LO + 100e6) * t + 2.3)
+    got = measure.upconversion(t, v, 100e6, -20.0, 3e-9, 23e-9)
+    assert got["lo_bin_a_dbc"] == pytest.approx(-58.0, abs=0.1)
+    assert got["lo_bin_b_dbc"] == pytest.approx(-58.0, abs=0.1)
+    lo_only = [F_LO + k * 100e6 for k in range(-3, 4)] + [F_LO + 250e6, F_LO - 250e6]
+    halves = [spectrum.fit(t, v, lo_only, a0, a0 + 10e-9) for a0 in (3e-9, 13e-9)]
+    apart = abs(spectrum.db(halves[0][F_LO] / halves[1][F_LO]))
+    assert apart > 1.0
+
+
 def test_power_from_supplies():
     t = np.linspace(0, 10e-9, 1001)
     i = 0.030 + 0.002 * np.sin(2 * math.pi * 250e6 * t)   # 30 mA with ripple
