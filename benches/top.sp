@@ -9,7 +9,8 @@ top -- the whole iris_upmix on transistors: up-conversion, ripple spur, power, L
 *   (code 0 on both axes until the model's calibration gives the codes at this corner).
 * The IF coupling networks start at their steady state (design review R7): each channel's IF
 * switches on at its first peak (gen_if in lib/sources.sp), which leaves both branches of if_net
-* (92 and 360 ns at tt) settled. One analysis only: a d_cosim (Icarus) instance runs once per ngspice process.
+* (92 and 360 ns at tt) settled; the gm gates' common mode and the HBTs' thermal nodes start at their
+* LO-on values (the lines beside them). One analysis only: a d_cosim (Icarus) instance runs once per ngspice process.
 * Window 3..23 ns (20 ns: coherent for LO +- k x 50 MHz, design review R8), after the Q channel's
 * switch-on at 2.5 ns. The LO networks settle within 0.5 ns (core_cg: the conversion gain of 10 ns
 * windows starting at 0.5 and 8 ns agreed within 0.003 dB); load_en applies the codes
@@ -32,8 +33,20 @@ vdd vdd 0 dc {vdd} pulse({vdd-0.01} {vdd+0.01} 0 100p 100p 1.9n 4n)
 
 xloi lo_ip lo_in gen_diff amp=0.894 f={flo} phase=0
 xloq lo_qp lo_qn gen_diff amp=0.894 f={flo} phase=-90
-xifi if_ip if_in gen_if amp={ifamp} f={fif} phase=0 tau=92n
-xifq if_qp if_qn gen_if amp={ifamp} f={fif} phase=90 tau=92n
+xifi if_ip0 if_in0 gen_if amp={ifamp} f={fif} phase=0 tau=92n
+xifq if_qp0 if_qn0 gen_if amp={ifamp} f={fif} phase=90 tau=92n
+* The gm gates' common mode at its LO-on value (design review R7): the LO's start lifts the four gm
+* gates by 0.52 mV over 0.2 ns (tt; through the gm devices' capacitances as e* starts to swing),
+* which if_net's gate network (92 ns) then bleeds off through the window: -61 uV on the 10 ns mean
+* of gip over 1..23 ns, about -300 ppm of the sideband over 10 ns (tt, vdd clean, thermal nodes
+* preset). A common-mode step of -0.55 mV on the IF pads at the LO's start (through the 2.5 pF
+* coupling, 0.96 of it reaches the gates) cancels the lift; the pads keep it as DC, which the
+* coupling blocks. The PMOS gates (no lift) take -0.53 mV, 1% of the aux devices' current.
+.param gstep=-0.55m
+vsip if_ip if_ip0 pwl(0 0 0.5p 0 1.5p {gstep})
+vsin if_in if_in0 pwl(0 0 0.5p 0 1.5p {gstep})
+vsqp if_qp if_qp0 pwl(0 0 0.5p 0 1.5p {gstep})
+vsqn if_qn if_qn0 pwl(0 0 0.5p 0 1.5p {gstep})
 
 * clock and control inputs through kit cells on vdd (real source impedance and edges)
 vclk clk_src 0 pulse(0 {vdd} 0.5n 50p 50p 1.95n 4n)
@@ -82,11 +95,30 @@ xdut vcc vdd 0 lo_ip lo_in lo_qp lo_qn if_ip if_in if_qp if_qn rf_p rf_n clk rst
 xlp rf_p vcc 0 outp rf_load_side lval={lval} cser={cser}
 xln rf_n vcc 0 outn rf_load_side lval={lval} cser={cser}
 
+* HBT thermal nodes at their LO-on steady state (design review R7). The operating point has the LO
+* off; with it on, lo_buf's pair runs 2.8 K cooler and its tail 1.2 K warmer (rth x cth = 5-6 ns
+* for Nx = 2), lo_rep's and the detector's devices 0.1-0.8 K off (7-16 ns). Left to settle from the
+* operating point, lo_buf's drift turned the sideband's phase by 25 mdeg between 10 ns fits at 3
+* and 13 ns, and the LO bin's halves read 0.61 dB apart (tt, vdd clean, this measure); preset,
+* 13 mdeg and 0.37 dB. .ic holds these nodes through the operating point and frees them at t = 0.
+* Values: tt, IF on, vdd clean, the final value of an exponential plus the IF's tone fitted to each
+* node over 1..23 ns; at the other corners they start the nodes nearer, not at, their steady state.
+.ic v(xdut.xlobi.xq1.t)=9.150 v(xdut.xlobi.xq2.t)=9.119 v(xdut.xlobi.xqt.t)=7.407
+.ic v(xdut.xlobq.xq1.t)=9.132 v(xdut.xlobq.xq2.t)=9.115 v(xdut.xlobq.xqt.t)=7.408
+.ic v(xdut.xrepi.xq1.t)=3.388 v(xdut.xrepi.xq2.t)=3.386 v(xdut.xrepi.xqt.t)=4.324
+.ic v(xdut.xrepi.xqa3.t)=4.803 v(xdut.xrepi.xqa4.t)=4.810
+.ic v(xdut.xrepq.xq1.t)=3.389 v(xdut.xrepq.xq2.t)=3.389 v(xdut.xrepq.xqt.t)=4.324
+.ic v(xdut.xrepq.xqa3.t)=4.807 v(xdut.xrepq.xqa4.t)=4.807
+.ic v(xdut.xdet.xq1.t)=6.110 v(xdut.xdet.xq2.t)=6.110 v(xdut.xdet.xq3.t)=6.531 v(xdut.xdet.xq4.t)=6.530
+.ic v(xdut.xcore.xqrep.t)=1.304
+
 .control
 save v(outp) v(outn) i(vcc) i(vdd) v(vdd) v(vcc) v(xdut.eip) v(xdut.ein) v(xdut.eqp) v(xdut.eqn)
++ v(xdut.gip) v(xdut.gin) v(xdut.gqp) v(xdut.gqn) v(xdut.xlobi.xq1.t) v(xdut.xlobi.xqt.t)
 * reltol 1e-3 here (the configuration sets 1e-4 for the blocks): half the time points of the
 * 1e-4 run on this 24 GHz circuit (4756 against 10625 points in 3 ns, 100 s against 194 s at tt)
 option reltol=1e-3
 tran 0.5p 23n 0 1p
 write top.raw v(outp) v(outn) i(vcc) i(vdd) v(vdd) v(vcc) v(xdut.eip) v(xdut.ein) v(xdut.eqp) v(xdut.eqn)
++ v(xdut.gip) v(xdut.gin) v(xdut.gqp) v(xdut.gqn) v(xdut.xlobi.xq1.t) v(xdut.xlobi.xqt.t)
 .endc
