@@ -41,7 +41,9 @@ xifq if_qp0 if_qn0 gen_if amp={ifamp} f={fif} phase=90 tau=92n
 * of gip over 1..23 ns, about -300 ppm of the sideband over 10 ns (tt, vdd clean, thermal nodes
 * preset). A common-mode step of -0.55 mV on the IF pads at the LO's start (through the 2.5 pF
 * coupling, 0.96 of it reaches the gates) cancels the lift; the pads keep it as DC, which the
-* coupling blocks. The PMOS gates (no lift) take -0.53 mV, 1% of the aux devices' current.
+* coupling blocks. The PMOS gates (no lift) take -0.53 mV, 1% of the aux devices' current. With the
+* step, the gm gates' 10 ns means over 3..23 ns hold within 10 uV, 18 uV over the operating point at
+* tt and 7 uV at fast_hot (signoff sim, drawn core).
 .param gstep=-0.55m
 vsip if_ip if_ip0 pwl(0 0 0.5p 0 1.5p {gstep})
 vsin if_in if_in0 pwl(0 0 0.5p 0 1.5p {gstep})
@@ -100,7 +102,7 @@ xln rf_n vcc 0 outn rf_load_side lval={lval} cser={cser}
 * for Nx = 2), lo_rep's and the detector's devices 0.1-0.8 K off (7-16 ns). Left to settle from the
 * operating point, lo_buf's drift turned the sideband's phase by 25 mdeg between 10 ns fits at 3
 * and 13 ns, and the LO bin's halves read 0.61 dB apart (tt, vdd clean, this measure); preset,
-* 13 mdeg and 0.37 dB. .ic holds these nodes through the operating point and frees them at t = 0.
+* 13 mdeg and 0.37 dB (scratch runs of this deck, drawn core). .ic holds these nodes through the operating point and frees them at t = 0.
 * Values: tt, IF on, vdd clean, the final value of an exponential plus the IF's tone fitted to each
 * node over 1..23 ns; at the other corners they start the nodes nearer, not at, their steady state.
 .ic v(xdut.xlobi.xq1.t)=9.150 v(xdut.xlobi.xq2.t)=9.119 v(xdut.xlobi.xqt.t)=7.407

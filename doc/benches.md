@@ -56,10 +56,13 @@ schematic), LO bin of 10 ns least-squares fits sliding by 2 ns over 4..28 ns, ga
 | tt, the first cut's start (zero crossing) | fell from 775 to 622 uV | Q gates off by 386 -> 327 uV (gm) and 1.85 mV (aux) |
 | fast_hot, this if_net and preset | 206-266 uV | gm gates 42 -> 34 uV off (V / (w tau)^2 at tau 53 ns) |
 
-What still moves in the window: the gm gates' common mode, kicked through Cgd when the LO starts
-and e* rises, decays with the gate network's tau (-130 uV over 12 ns at tt, -243 uV at fast_hot,
-the same with the IF at zero); it moves the gain by 0.03-0.08% over the window, and that drift of
-the sideband leaks into 10 ns fits of the LO bin 60 dB below it.
+What the IF generators leave to the LO's start: the gm gates' common mode is lifted 0.52 mV (tt)
+as the LO starts and decays with the gate network's tau, and the HBTs' thermal nodes start from the
+LO-off operating point (lo_buf's pair 2.8 K off, 5-6 ns). top presets both (a common-mode step on
+the IF pads and .ic on the thermal nodes, beside their lines in the deck). The halves of top's
+window are 10 ns least-squares fits of the tones around f_LO and its harmonics up to 5 f_LO
+(iris.measure): the collectors carry 3 f_LO - f_IF at -19 dBc of the sideband, which leaked into a
+fit of the LO's tones alone (4.8 dB between halves at tt, with the LO bin steady).
 
 ## 2. Bias start-up in every rail order (startup)
 

@@ -295,6 +295,23 @@ from `cmp_offset` (fixed-seed mismatch samples, schematic).
   seeds gave -33.5..+18.4 LSB on I and -18.1..+24.5 LSB on Q (worst 33.5 LSB, 8.4 mV), the leakage
   before trim up to 16.5 mV at the load (-18.6 dBc at -20 dBm IF). The trim range (-64..+63 LSB)
   holds the worst sample with 47% to spare; the row holds it to 50 LSB (25% to spare).
+- **top's LO-bin halves read 4.8 dB apart with the LO bin steady (R7, attempt 3).** Cause: the
+  halves' 10 ns least-squares fits (241.25 LO cycles) held only the tones near f_LO, while the
+  collectors carry the sideband's odd harmonics (3 f_LO - f_IF at -19 dBc, 5 f_LO + f_IF at -33 dBc),
+  which then leak into a bin 58 dB under the sideband; with the IF off the LO bin of 2 ns fits held
+  181-183 uV from 3 to 12 ns (tt). Fix: the halves fit h f_LO + k f_IF up to h = 5 (iris.measure):
+  -56.21 / -61.03 became -58.34 / -58.45 dBc on the same record (signoff sim, tt, drawn core).
+- **Two nodes of top started from the LO-off operating point (R7).** lo_buf's HBT thermal nodes
+  sit 2.8 K (pair) and 1.2 K (tail) off their LO-on values and settle in 5-6 ns (rth x cth at
+  Nx = 2), turning the sideband's phase 25 mdeg across the window; the gm gates' common mode is lifted
+  0.52 mV as the LO starts and bleeds off through if_net's 92 ns. Fix: .ic on the thermal nodes (tt
+  values) and a -0.55 mV common-mode step on the IF pads at t = 0: the gates' 10 ns means hold within
+  10 uV (tt, fast_hot). Halves, with vdd clean: 0.61 dB before, 0.37 dB with the thermal preset.
+- **Open: the vdd ripple's products of the sideband move 10 ns fits of the LO bin (top).** f_LO +
+  f_IF + n 250 MHz (n odd) at about -72 dBc each sit 1.5-3.5 cycles off the LO in a half and 50 MHz
+  from fitted tones, too close to fit in 10 ns: 10 ns fits sliding by 1 ns wander 2.2 dB (tt and
+  fast_hot, presets in), 1.1 dB with vdd clean; the halves read 0.47 dB at tt and 0.65 dB at
+  fast_hot (signoff sim, drawn core). slow_cold not run.
 
 ## Drawn core
 
