@@ -1,0 +1,283 @@
+"""model -- the complex-envelope model's bench: block runs -> parameters -> the model's figures.
+
+A command bench (signoff/iris_upmix.toml, bench "model"): run once for each corner and mismatch
+sample. Into $SIGNOFF_DIR it writes the block decks of benches/model/, each including
+$SIGNOFF_HEADER (the kit's models at this corner, its mismatch models and seed in a sample) and
+$SIGNOFF_NETLIST (the cells, the core extracted once drawn), runs them with ngspice (batch, one
+thread each, at most two at a time), turns their numbers into a ModelParams (iris/params.py),
+runs the model (iris.model.run) and prints `name = value`:
+
+  leak_dbc, cal_cycles, oip3_dbm, op1db_dbm, irr_db   the model's figures
+  rot_deg        the larger angle between a DAC's leakage vector and its detector axis (block runs)
+  cg_err_db      |model's cg_db - the transistors' cg_db| (the row's magnitude), at the corners only,
+                 the transistors' from a short signal-path run in this command (cg.sp); cg_diff_db
+                 is the same difference with its sign, cg_tr_db and cg_model_db the two gains
+  every parameter under a stable name (iris.params.flat), and the CPU seconds of each run.
+
+Block runs (CPU at tt on the developers' machine, shared with other runs, in the comments of each
+deck; the totals are printed as cpu_*_s):
+  leak.sp   24 GHz: DAC currents at code 0 and each bit (one DC sweep), then 4.3 ns of transient:
+            l0, d_i, d_q, w_i, w_q, mute, and the detector's axes, offsets and tau_det fitted to
+            its outputs over the same segments (the detector's own LO from lo_rep, its outputs
+            loaded by the idle comparators, on the real core and load, in one mismatch draw)
+  gain.sp   DC and AC, no LO: the IF path's transconductance and k3, k5 (quads steered)
+  cmp.sp    both comparators' trip points after auto-zero (cmp_offset's search, shortened)
+  noise.sp  .noise of the detector and I preamp (the noise bench's circuit n)
+  cg.sp     corners only: the transistors' conversion gain, IF -30 dBm, 6 ns
+Any ngspice error, missing number or unreadable raw file ends the command with a non-zero status.
+"""
+import cmath
+import math
+import os
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from iris import measure, params, raw  # noqa: E402
+from iris.model_params import F_LO  # noqa: E402
+
+DECKS = ROOT / "benches" / "model"
+PARALLEL = 2
+
+# leak.sp: segments (code changes at 1.4, 2.4 and 3.4 ns, en falling at 3.4 ns) and LO-bin windows
+# of 12 periods. The detector fit starts at LEAK_FIT_T0 (the LO and the detector start at 0).
+LEAK_RELTOL, LEAK_STEP_PS = "1e-3", "1"
+LEAK_WINDOWS = {"l0": 0.8e-9, "l_i": 1.8e-9, "l_q": 2.8e-9, "l_m": 3.8e-9}
+LEAK_CHANGES = (1.4e-9, 2.4e-9, 3.4e-9)      # the bench sources' edges; the envelope steps later
+LEAK_STEP_SEARCH = 0.5e-9                     # (the kit buffers, the DAC's switches, the mute)
+LEAK_FIT_T0 = 0.0
+LEAK_END = 4.32e-9
+
+# cg.sp: least-squares window of half an IF period (2 x 100 MHz x 5 ns = 1: the sideband and the
+# image are orthogonal over it).
+CG_T0, CG_T1 = 1.0e-9, 6.0e-9
+CG_IF_AMP = 0.0283
+F_IF = 100e6
+
+ERRORS = re.compile(r"^\s*(error\b|.*simulation interrupted|.*no simulations run|.*timestep too small"
+                    r"|.*singular matrix|.*doAnalyses: )", re.IGNORECASE | re.MULTILINE)
+NUMBER = re.compile(r"^\s*([a-z_][a-z0-9_.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$",
+                    re.IGNORECASE | re.MULTILINE)
+
+
+class BenchError(Exception):
+    """A block run failed or gave no number."""
+
+
+def env(name, required=True):
+    value = os.environ.get(name, "")
+    if required and not value:
+        raise BenchError(f"${name} is not set: run this through signoff")
+    return value
+
+
+def write_deck(name, run_dir, subst):
+    text = (DECKS / f"{name}.sp").read_text()
+    for key, value in subst.items():
+        text = text.replace(f"@{key}@", str(value))
+    left = re.findall(r"@[A-Z0-9_]+@", text)
+    if left:
+        raise BenchError(f"{name}.sp: placeholders left: {sorted(set(left))}")
+    path = run_dir / f"{name}.sp"
+    path.write_text(text)
+    return path
+
+
+def start(deck):
+    log = deck.with_suffix(".log")
+    handle = log.open("w")
+    proc = subprocess.Popen(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=handle,
+                            stderr=subprocess.STDOUT, env=dict(os.environ, OMP_NUM_THREADS="1"))
+    return proc, handle, log
+
+
+def run_all(decks):
+    """Run the decks, at most PARALLEL at once; {name: (log text, cpu seconds)}. Raises on any
+    failure."""
+    pending = list(decks)
+    running = {}
+    done = {}
+    while pending or running:
+        while pending and len(running) < PARALLEL:
+            deck = pending.pop(0)
+            proc, handle, log = start(deck)
+            running[proc.pid] = (deck, proc, handle, log)
+        pid, status, usage = os.wait4(-1, 0)
+        if pid not in running:
+            continue
+        deck, proc, handle, log = running.pop(pid)
+        handle.close()
+        proc.returncode = os.waitstatus_to_exitcode(status)
+        text = log.read_text(errors="replace")
+        cpu = usage.ru_utime + usage.ru_stime
+        bad = ERRORS.search(text)
+        if proc.returncode != 0 or bad:
+            for other in running.values():
+                other[1].kill()
+            why = bad.group(0).strip() if bad else f"exit status {proc.returncode}"
+            raise BenchError(f"{deck.name}: ngspice failed ({why}); see {log}")
+        done[deck.stem] = (text, cpu)
+    return done
+
+
+def numbers(text, names, deck):
+    """{name: float} of `name = value` lines; every name must be there, and the last one counts."""
+    found = {m.group(1).lower(): float(m.group(2)) for m in NUMBER.finditer(text)}
+    missing = [n for n in names if n not in found]
+    if missing:
+        raise BenchError(f"{deck}: no value printed for {', '.join(missing)}")
+    return {n: found[n] for n in names}
+
+
+def vector(data, name, path):
+    for key in (f"v({name})", name):
+        if key in data:
+            return data[key]
+    raise BenchError(f"{path}: no vector {name}")
+
+
+def leak_figures(run_dir, text):
+    names = [f"dac_{x}_{k}" for k in range(8) for x in "iq"]
+    cur = numbers(text, names, "leak.sp")
+    i_lsb_i, w_i = params.bit_weights([cur[f"dac_i_{k}"] for k in range(8)])
+    i_lsb_q, w_q = params.bit_weights([cur[f"dac_q_{k}"] for k in range(8)])
+    path = run_dir / "leak.raw"
+    data = raw.last(path)["data"]
+    t = data["time"]
+    if t[-1] < LEAK_END - 1e-12:
+        raise BenchError(f"{path}: the record ends at {t[-1]:g} s")
+    v = vector(data, "outp", path) - vector(data, "outn", path)
+    bins = {k: params.lo_bin(t, v, t0) for k, t0 in LEAK_WINDOWS.items()}
+    step_i = cur["dac_i_6"] - cur["dac_i_0"]
+    step_q = cur["dac_q_6"] - cur["dac_q_0"]
+    leak = params.leakage(bins["l0"], bins["l_i"], bins["l_q"], bins["l_m"], step_i, step_q,
+                          i_lsb_i, i_lsb_q)
+    levels = [bins["l0"], bins["l_i"], bins["l_q"], bins["l_m"]]
+    times = [0.0] + [params.envelope_step(t, v, t0, t0 + LEAK_STEP_SEARCH, a, b)
+                     for t0, a, b in zip(LEAK_CHANGES, levels[:-1], levels[1:])]
+    segments = list(zip(times, levels))
+    det = {}
+    for axis, (p, n) in {"i": ("di_p", "di_n"), "q": ("dq_p", "dq_n")}.items():
+        out = vector(data, p, path) - vector(data, n, path)
+        det[axis] = params.detector_axis(t, out, segments, LEAK_FIT_T0)
+    det["steps"] = times[1:]
+    return leak, w_i, w_q, i_lsb_i, i_lsb_q, det
+
+
+def gain_figures(run_dir, text):
+    out = {}
+    for x in "iq":
+        names = [f"{x}_c0", f"{x}_c32", f"{x}_d0", f"{x}_d32", f"{x}_gd_re", f"{x}_gd_im",
+                 f"{x}_eta_g", f"{x}_eta_a"]
+        n = numbers(text, names, "gain.sp")
+        g, k = params.transconductance(n[f"{x}_c0"], n[f"{x}_c32"], n[f"{x}_d0"], n[f"{x}_d32"],
+                                       complex(n[f"{x}_gd_re"], n[f"{x}_gd_im"]))
+        path = run_dir / f"gain_dc_{x}.raw"
+        plot = raw.last(path)
+        data = plot["data"]
+        sweep = data[plot["names"][0]]
+        k3, k5 = params.odd_fit(sweep, vector(data, "i(vmp)", path) - vector(data, "i(vmn)", path))
+        out[x] = {"g": g, "k": k, "k3": k3, "k5": k5, "eta_g": n[f"{x}_eta_g"], "eta_a": n[f"{x}_eta_a"]}
+    return out
+
+
+def cg_transistors(run_dir):
+    path = run_dir / "cg.raw"
+    t, v = measure.record(path)
+    return measure.conversion(t, v, F_IF, measure.available_dbm(CG_IF_AMP), CG_T0, CG_T1)["cg_db"]
+
+
+def main():
+    run_dir = Path(env("SIGNOFF_DIR"))
+    header, netlist = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST")
+    vdd = float(env("SIGNOFF_VDD"))
+    seed_text = env("SIGNOFF_SEED", required=False)
+    sample = bool(seed_text)
+    seed = int(seed_text) if sample else 1
+    for f in (header, netlist):
+        if not Path(f).is_file():
+            raise BenchError(f"no file {f}")
+    subst = {"HEADER": header, "NETLIST": netlist, "ROOT": ROOT, "VDD": vdd,
+             "RELTOL": LEAK_RELTOL, "STEP": LEAK_STEP_PS, "T0": CG_T0 * 1e9, "T1": CG_T1 * 1e9}
+    order = ["leak", "gain", "cmp", "noise"] + ([] if sample else ["cg"])
+    decks = [write_deck(name, run_dir, subst) for name in order]
+    wall = time.time()
+    runs = run_all(decks)
+
+    leak, w_i, w_q, i_lsb_i, i_lsb_q, det = leak_figures(run_dir, runs["leak"][0])
+    gain = gain_figures(run_dir, runs["gain"][0])
+    trips = numbers(runs["cmp"][0], ["trip_i_mv", "trip_q_mv"], "cmp.sp")
+    noise = numbers(runs["noise"][0], ["out_noise_uv", "pre_gain"], "noise.sp")
+    out_noise = noise["out_noise_uv"] * 1e-6
+    vn_env = params.noise_at_envelope(out_noise, noise["pre_gain"], det["i"]["h"])
+
+    p = params.model_params(
+        leak=leak, g_i=leak["c_i"] * gain["i"]["g"], g_q=leak["c_q"] * gain["q"]["g"],
+        k3=0.5 * (gain["i"]["k3"] + gain["q"]["k3"]), k5=0.5 * (gain["i"]["k5"] + gain["q"]["k5"]),
+        w_i=w_i, w_q=w_q, det_i=det["i"], det_q=det["q"], trip_i=trips["trip_i_mv"] * 1e-3,
+        trip_q=trips["trip_q_mv"] * 1e-3, vn_env=vn_env, seed=seed)
+    rot_i, rot_q, rot = params.worst_rotation(p.d_i, p.h_i, p.d_q, p.h_q)
+
+    from iris import model  # the model's runner (models/iris_upmix.va and its decks)
+    figs = model.run(p, run_dir / "model")
+    for name in ("leak_dbc", "cal_cycles", "oip3_dbm", "op1db_dbm", "irr_db", "cg_db"):
+        if name not in figs or figs[name] is None or not math.isfinite(float(figs[name])):
+            raise BenchError(f"the model gave no {name}")
+
+    print(f"leak_dbc = {figs['leak_dbc']:.2f}")
+    print(f"cal_cycles = {int(figs['cal_cycles'])}")
+    print(f"rot_deg = {rot:.2f}")
+    print(f"oip3_dbm = {figs['oip3_dbm']:.2f}")
+    print(f"op1db_dbm = {figs['op1db_dbm']:.2f}")
+    print(f"irr_db = {figs['irr_db']:.2f}")
+    print(f"cg_model_db = {figs['cg_db']:.3f}")
+    if not sample:
+        cg_tr = cg_transistors(run_dir)
+        print(f"cg_tr_db = {cg_tr:.3f}")
+        print(f"cg_diff_db = {figs['cg_db'] - cg_tr:.3f}")
+        print(f"cg_err_db = {abs(figs['cg_db'] - cg_tr):.3f}")
+    for key in ("code_i", "code_q", "im3_slope"):
+        if key in figs:
+            print(f"{key} = {figs[key]}")
+    print(f"rot_i_deg = {rot_i:.2f}")
+    print(f"rot_q_deg = {rot_q:.2f}")
+    for name, value in params.flat(p).items():
+        print(f"{name} = {value:.6g}")
+    print(f"lsb_i_mv = {1e3 * i_lsb_i / gain['i']['g'].real:.4f}")
+    print(f"lsb_q_mv = {1e3 * i_lsb_q / gain['q']['g'].real:.4f}")
+    for x in "iq":
+        print(f"k_{x} = {gain[x]['k']:.4f}")
+        print(f"k3_{x}_per_v2 = {gain[x]['k3']:.4f}")
+        print(f"k5_{x}_per_v4 = {gain[x]['k5']:.4f}")
+    for axis in ("i", "q"):
+        print(f"det_{axis}_fit_rms_uv = {det[axis]['rms'] * 1e6:.2f}")
+        print(f"det_{axis}_span_mv = {det[axis]['span'] * 1e3:.3f}")
+        print(f"det_{axis}_tau_ns = {det[axis]['tau'] * 1e9:.3f}")
+        print(f"det_{axis}_delay_ns = {det[axis]['delay'] * 1e9:.3f}")
+        print(f"h_{axis}_deg = {math.degrees(cmath.phase(det[axis]['h'])):.2f}")
+    for k, t_k in enumerate(det["steps"]):
+        print(f"leak_step{k + 1}_ns = {t_k * 1e9:.3f}")
+    print(f"noise_pre_uv = {out_noise * 1e6:.2f}")
+    print(f"pre_gain = {noise['pre_gain']:.3f}")
+    print(f"noise_cmp_in_uv = {out_noise / noise['pre_gain'] * 1e6:.2f}")
+    total = 0.0
+    for name, (_, cpu) in runs.items():
+        print(f"cpu_{name}_s = {cpu:.1f}")
+        total += cpu
+    for key in ("cpu_cal_s", "cpu_lin_s"):
+        if key in figs:
+            total += float(figs[key])
+    print(f"cpu_total_s = {total:.1f}")
+    print(f"wall_s = {time.time() - wall:.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, params.ParamsError, raw.RawError, measure.spectrum.SpectrumError) as err:
+        print(f"model: {err}", file=sys.stderr)
+        sys.exit(1)

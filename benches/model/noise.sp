@@ -1,0 +1,42 @@
+model_noise -- the detector's and I preamp's output noise: the noise bench's .noise part
+*
+* Written by benches/model.py into the run folder with the configuration's header and cells.
+* The noise bench's circuit n, as it is there: detector + comparator preamp with the passive mixers
+* held in one LO phase (the I switches at their LO peak, gates at bias +- 0.09 V from noiseless
+* currents through the detector's gate resistors; the Q switches at their bias), rf+- at vcc
+* through 25 ohm, ib 100 uA each from the bench. Output: the I preamp's differential output,
+* integrated from 1 MHz to 20 GHz, and the preamp's own gain at 1 MHz (an AC run of the same
+* circuit). ngspice has no periodic noise analysis: an estimate, as the noise bench's. The output
+* noise over the preamp's gain is the noise at the comparator's input (the detector's output), which
+* iris/params.py refers to the envelope at the load through the detector's gain |h_i|.
+.include "@HEADER@"
+.include "@NETLIST@"
+vcc vcc 0 {vcc}
+vdd vdd 0 {vdd}
+vrfn rfcm vcc dc 0 ac 1
+rnp rfcm nrfp 25
+rnn vcc nrfn 25
+inp1 nlip 0 0
+xdn vcc vdd 0 nrfp nrfn nlip nlin nlqp nlqn noip noin noqp noqn nibd detector
+rn1 nlip 0 10k
+rn2 nlin 0 10k
+rn3 nlqp 0 10k
+rn4 nlqn 0 10k
+ign1 0 xdn.gip 4.6u
+ign2 xdn.gin 0 4.6u
+ibdn vcc nibd 100u
+ibcn vdd nibc 100u
+xcn vdd 0 noip noin 0 0 ncpi ncni nibc comparator
+
+.option method=gear reltol=1e-4
+.control
+noise v(xcn.pop,xcn.pon) vrfn dec 20 1e6 2e10
+setplot noise2
+let out_noise_uv = 1e6*onoise_total
+print out_noise_uv
+* the preamp's gain at 1 MHz, its output over its input (the detector's output)
+ac lin 1 1e6 1e6
+let pre_gain = mag((v(xcn.pop) - v(xcn.pon))/(v(noip) - v(noin)))
+print pre_gain
+.endc
+.end

@@ -338,3 +338,44 @@ from `cmp_offset` (fixed-seed mismatch samples, schematic).
   falls at 2.2 ns, the LO at the load drops from 34.1 mV to 38 uV within 0.3 ns and then decays
   slowly (20.1 uV at 3.5 ns, 18.1 uV at 4.5 ns, 12-period windows), so mute_conv_db (window from
   4.0 ns) reads about 0.5 dB on the high side of its settled value.
+
+## Model's block runs
+
+Figures from `signoff sim signoff/iris_upmix.toml model` (benches/model.py and the decks of
+benches/model/), schematic blocks with the drawn core extracted, unless a note says otherwise.
+
+- **The detector's outputs never settle in the leakage run's 1-ns segments (leak.sp, tt).** Cause:
+  the detector's main pole is about 2.3 ns, with a slower tail (a 30 ns run of det_axis's circuit at
+  reltol 1e-4: 63% of a step in 3.2 ns, 10% more between 6 and 12 ns after it); a plain first-order
+  fit from the bench's code edges ran its time constant to 8-30 ns, with |h| from 4.8 to 17 V/V.
+  Fix: each step timed where the load's LO envelope crosses halfway (0.15-0.2 ns after the bench's
+  edge: the kit buffers, the DAC's own buffers and switches, the mute's inverter), and a lag after a
+  dead time: fit residual 80-100 uV on a 15 mV span, axes within 0.4 degrees of the same fit at
+  reltol 1e-4 and 2.4-4.3 degrees of the 30 ns run's settled axes. |h| reads 17-24% low and tau_det
+  2.2-2.5 ns (the main pole only); neither moves the search (the noise is injected as the .noise
+  estimate at the comparator's input whatever |h| is, and the strobe comes 28 ns after a step).
+- **A 24 GHz run with a separate detector run would not fit the budget.** The 30 ns run of
+  det_axis's circuit took 17 CPU-minutes; the axes now come from the leakage run's own detector
+  outputs, on the real core, load and LO loading, in the same mismatch draw as the leakage vectors.
+  The idle comparators as the detector's load cost 55% more CPU in that run (177 against about 115
+  CPU-seconds at tt); they stay, as the detector's next stage.
+- **The quads see 92% of a DAC's current, not alpha (gain.sp, tt).** Cause: the emitter node shares
+  the DAC's current with the transconductor's output conductance and the aux device. The model's gain
+  therefore takes the IF path's transconductance in units of the DAC's current, both through the same
+  steered quads (K = -0.923 at tt, -0.879 and -0.887 in two mismatch samples), never an assumed alpha.
+- **The comparators' trip search cost 49 CPU-seconds (cmp.sp, tt).** Cause: cmp_offset's 20 ps
+  largest step over 370 ns. Fix: 100 ps: 0.01400 against 0.01367 mV, within the search's 1 uV
+  resolution, in 13 CPU-seconds.
+- **The IF path compresses hard past 0.3 V at the pads (gain.sp, tt).** The steered cell's collector
+  difference per pad volt falls from 18.1 mS near zero to 8.5 mS at 0.6 V, so no fifth-order odd
+  polynomial fits a +-0.6 V sweep (k3 -0.84 to -2.5 /V^2 as the fitted range goes from 0.2 to
+  0.6 V). Fix: the sweep spans +-0.45 V, just past the 1 dB compression of the IF path (about 0.4 V),
+  where the model's OP1dB is taken.
+- **Open: the detector's output is inverted against the DACs on transistors (leak.sp, tt).** A
+  positive code moves its own detector output negative: Re{conj(h_i) d_i} = -1.32 mV per LSB, the
+  axes 181.9 and 178.9 degrees from the DAC vectors (folded: rot_i -1.9, rot_q -1.1 degrees). The
+  logic steps a code down when its comparator is high (rtl/iris_cal.sv: a positive code must add
+  positive leakage on its axis), and the top netlist wires di_p and dq_p to the comparators'
+  positive inputs, so the search runs away: the model with these parameters ends at codes (63, 63),
+  -11.2 dBc. Fix (not in the model bench's files): swap the comparators' inputs (or the detector's
+  output labels) in the top netlist and the benches that copy it, then run the model again.
