@@ -23,7 +23,7 @@ deck; the totals are printed as cpu_*_s):
   gain.sp   DC and AC, no LO: the IF path's transconductance and k3, k5 (quads steered)
   cmp.sp    both comparators' trip points after auto-zero (cmp_offset's search, shortened)
   noise.sp  .noise of the detector and I preamp (the noise bench's circuit n)
-  cg.sp     corners only: the transistors' conversion gain, IF -30 dBm, 6 ns
+  cg.sp     corners only: the transistors' conversion gain, IF -30 dBm, 10.5 ns
 Any ngspice error, missing number or unreadable raw file ends the command with a non-zero status.
 """
 import cmath
@@ -52,9 +52,11 @@ LEAK_STEP_SEARCH = 0.5e-9                     # (the kit buffers, the DAC's swit
 LEAK_FIT_T0 = 0.0
 LEAK_END = 4.32e-9
 
-# cg.sp: least-squares window of half an IF period (2 x 100 MHz x 5 ns = 1: the sideband and the
-# image are orthogonal over it).
-CG_T0, CG_T1 = 1.0e-9, 6.0e-9
+# cg.sp: least-squares window of one IF period from 0.5 ns (core_cg's, whose windows from 0.5 and
+# 8 ns agreed within 0.003 dB). Half a period is too short: at tt, 1..6 ns read 9.205 dB with the LO
+# bin at -32.9 dBc (over half a period the LO and the sideband are not told apart) against 9.093 dB
+# and -43.0 dBc over 1..11 ns, in 132 against 214 CPU-seconds.
+CG_T0, CG_T1 = 0.5e-9, 10.5e-9
 CG_IF_AMP = 0.0283
 F_IF = 100e6
 

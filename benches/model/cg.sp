@@ -6,8 +6,8 @@ model_cg -- the transistors' conversion gain for the model's comparison (core_cg
 * (I = cos, Q = sin), IF 100 MHz at -30 dBm per channel in quadrature (I = cos, Q = -sin): the
 * wanted sideband is f_LO + f_IF. The IF networks start at their steady state (design review R7):
 * each network node's .ic is its operating point plus the real part of its AC phasor at f_IF.
-* Window: @T0@..@T1@ ns, a least-squares fit of the known tones (iris.measure.conversion): half an IF
-* period, over which the wanted sideband and the image are orthogonal (see benches/model.py, CG_*).
+* Window: @T0@..@T1@ ns, a least-squares fit of the known tones (iris.measure.conversion) over one IF
+* period (see benches/model.py, CG_*).
 .include "@HEADER@"
 .include "@NETLIST@"
 .include "@ROOT@/benches/lib/sources.sp"

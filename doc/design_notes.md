@@ -377,5 +377,9 @@ benches/model/), schematic blocks with the drawn core extracted, unless a note s
   logic steps a code down when its comparator is high (rtl/iris_cal.sv: a positive code must add
   positive leakage on its axis), and the top netlist wires di_p and dq_p to the comparators'
   positive inputs, so the search runs away: the model with these parameters ends at codes (63, 63),
-  -11.2 dBc. Fix (not in the model bench's files): swap the comparators' inputs (or the detector's
-  output labels) in the top netlist and the benches that copy it, then run the model again.
+  -11.2 dBc (-11.5 dBc at slow_cold, axes 183.5 and 185.5 degrees from the DAC vectors). The same
+  parameters with the detector's outputs swapped (h, o and the trip points negated: what swapped
+  comparator inputs give) calibrate to codes (-1, -1), -57.2 dBc at tt and -54.1 dBc at slow_cold
+  (the model alone, run outside the bench). Fix (not in the model bench's files): swap the
+  comparators' inputs (or the detector's output labels) in the top netlist and the benches that copy
+  it, then run the model again.
