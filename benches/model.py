@@ -14,8 +14,8 @@ runs the model (iris.model.run) and prints `name = value`:
                  is the same difference with its sign, cg_tr_db and cg_model_db the two gains
   every parameter under a stable name (iris.params.flat), and the CPU seconds of each run.
 
-Block runs (CPU at tt on the developers' machine, shared with other runs, in the comments of each
-deck; the totals are printed as cpu_*_s):
+Block runs (CPU seconds at tt on the developers' machine, shared with other runs: leak 178, gain
+23, cmp 16, noise 1, cg 214; each run's is printed as cpu_*_s):
   leak.sp   24 GHz: DAC currents at code 0 and each bit (one DC sweep), then 4.3 ns of transient:
             l0, d_i, d_q, w_i, w_q, mute, and the detector's axes, offsets and tau_det fitted to
             its outputs over the same segments (the detector's own LO from lo_rep, its outputs
@@ -24,6 +24,10 @@ deck; the totals are printed as cpu_*_s):
   cmp.sp    both comparators' trip points after auto-zero (cmp_offset's search, shortened)
   noise.sp  .noise of the detector and I preamp (the noise bench's circuit n)
   cg.sp     corners only: the transistors' conversion gain, IF -30 dBm, 10.5 ns
+Mismatch: each deck is one ngspice run with the sample's seed, so the blocks within a deck share one
+draw (the leakage vectors, the bit weights and the detector's axes all come from the leak run's);
+the gain, comparator and noise decks draw their own devices. The model's gain is the leak run's
+conversion per unit of DAC current times the gain run's transconductance in the same unit.
 Any ngspice error, missing number or unreadable raw file ends the command with a non-zero status.
 """
 import cmath
