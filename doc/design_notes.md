@@ -383,3 +383,11 @@ benches/model/), schematic blocks with the drawn core extracted, unless a note s
   (the model alone, run outside the bench). Fix (not in the model bench's files): swap the
   comparators' inputs (or the detector's output labels) in the top netlist and the benches that copy
   it, then run the model again.
+- **Open: the model's OIP3 is 12.5 dB under the transistors' (model bench against aux, tt).** The
+  model gives 9.07 dBm (IM3 slope 3.00) from k3 = -1.63 /V^2 and k5 = -1.65 /V^4; the aux bench
+  gives 21.6 dBm on the transistors (12.4 dBm without the aux devices). Cause: k3 and k5 come from a
+  DC sweep through statically steered quads, where the aux devices' pre-distortion has no switching
+  distortion of the quads at 24 GHz to cancel, so it shows as distortion (the small-signal fit over
+  +-0.2 V, k3 = -0.84 /V^2, would give about 12 dBm: the no-aux core's figure). The oip3 row
+  (>= 4 dBm) is met on this pessimistic figure (9.07 / 6.88 dBm at tt / slow_cold); a faithful k3
+  needs the quads switching, which a DC sweep cannot give.
