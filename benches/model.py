@@ -166,11 +166,10 @@ def leak_figures(run_dir, text):
     times = [0.0] + [params.envelope_step(t, v, t0, t0 + LEAK_STEP_SEARCH, a, b)
                      for t0, a, b in zip(LEAK_CHANGES, levels[:-1], levels[1:])]
     segments = list(zip(times, levels))
-    det = {}
-    for axis, (p, n) in {"i": ("di_p", "di_n"), "q": ("dq_p", "dq_n")}.items():
-        out = vector(data, p, path) - vector(data, n, path)
-        det[axis] = params.detector_axis(t, out, segments, LEAK_FIT_T0)
-    det["steps"] = times[1:]
+    outputs = {axis: vector(data, p, path) - vector(data, n, path)
+               for axis, (p, n) in {"i": ("di_p", "di_n"), "q": ("dq_p", "dq_n")}.items()}
+    det, tau, delay = params.detector_axes(t, outputs, segments, LEAK_FIT_T0)
+    det["tau"], det["delay"], det["steps"] = tau, delay, times[1:]
     return leak, w_i, w_q, i_lsb_i, i_lsb_q, det
 
 
@@ -224,7 +223,7 @@ def main():
     p = params.model_params(
         leak=leak, g_i=leak["c_i"] * gain["i"]["g"], g_q=leak["c_q"] * gain["q"]["g"],
         k3=0.5 * (gain["i"]["k3"] + gain["q"]["k3"]), k5=0.5 * (gain["i"]["k5"] + gain["q"]["k5"]),
-        w_i=w_i, w_q=w_q, det_i=det["i"], det_q=det["q"], trip_i=trips["trip_i_mv"] * 1e-3,
+        w_i=w_i, w_q=w_q, det_i=det["i"], det_q=det["q"], tau_det=det["tau"], trip_i=trips["trip_i_mv"] * 1e-3,
         trip_q=trips["trip_q_mv"] * 1e-3, vn_env=vn_env, seed=seed)
     rot_i, rot_q, rot = params.worst_rotation(p.d_i, p.h_i, p.d_q, p.h_q)
 
@@ -262,9 +261,8 @@ def main():
     for axis in ("i", "q"):
         print(f"det_{axis}_fit_rms_uv = {det[axis]['rms'] * 1e6:.2f}")
         print(f"det_{axis}_span_mv = {det[axis]['span'] * 1e3:.3f}")
-        print(f"det_{axis}_tau_ns = {det[axis]['tau'] * 1e9:.3f}")
-        print(f"det_{axis}_delay_ns = {det[axis]['delay'] * 1e9:.3f}")
         print(f"h_{axis}_deg = {math.degrees(cmath.phase(det[axis]['h'])):.2f}")
+    print(f"det_delay_ns = {det['delay'] * 1e9:.3f}")
     for k, t_k in enumerate(det["steps"]):
         print(f"leak_step{k + 1}_ns = {t_k * 1e9:.3f}")
     print(f"noise_pre_uv = {out_noise * 1e6:.2f}")

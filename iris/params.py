@@ -18,7 +18,7 @@ Per parameter, its block run (benches/model/*.sp) and its equation:
   d_i, d_q      leak: c_x i_lsb_x, per LSB
   mute          leak: LO bin muted (en low, codes (0, 0)) over l0: what auto-zero sees of l0
   h_i, h_q, o_i, o_q, tau_det
-                leak: each detector output fitted to o + Re{conj(h) A(t)} through a first-order
+                leak: both detector outputs fitted to o + Re{conj(h) A(t)} through one first-order
                 lag tau after a dead time, A(t) the segments' LO bins, stepping where the load's
                 envelope crosses halfway (the code changes and the mute)
   g_i, g_q      gain (quads steered statically, no LO): Gd from the pads over K, K the collector
@@ -209,24 +209,34 @@ def _basis(t, segments, shape):
     return np.column_stack([np.ones_like(t), shape(t), col_re, col_im])
 
 
-def detector_axis(t, v, segments, t_fit=0.0, t_end=None):
-    """Fit of one detector output to o + Re{conj(h) A(t)} through the detector's step response.
+def detector_axes(t, outputs, segments, t_fit=0.0, t_end=None):
+    """Fit of the detector's outputs to o + Re{conj(h) A(t)} through one step response.
 
+    outputs: {name: record} (the I and Q outputs, drawn alike, share the detector's dynamics).
     segments: [(t_k, A_k)]: the envelope A at the load is A_k from t_k on; t_0 = 0 is the LO's
-    start, before which the detector (no LO) sits at its operating point. The LO's start moves the
-    output by o_lo, and each leakage step dA_k by Re{conj(h) dA_k}, all through one step response g
-    (iris.params.step_shape: a lag tau after a dead time): the detector's own dynamics are baseband
-    (its switches' resistance into its output capacitance and the comparator's input), far slower
-    than the tap's tank, so one real g serves every phase of A.
-    Returns {h, o (the offset with the LO running), tau, delay, rms, span}: rms the fit's residual,
-    span the output's range over the fit, volts. tau from a log grid 0.3..30 ns and delay from
-    0..0.5 ns, refined together by a simplex."""
+    start, before which the detector (no LO) sits at its operating point. The LO's start moves each
+    output by its own o_lo, and each leakage step dA_k by Re{conj(h) dA_k}, all through one step
+    response g (iris.params.step_shape: a lag tau after a dead time): the detector's dynamics are
+    baseband (its switches' resistance into its output capacitance and the comparator's input), far
+    slower than the tap's tank, so one real g serves every phase of A and both outputs. One shared
+    tau keeps an output whose own steps cannot fix it (a large code-zero leakage that rises with
+    the LO's start, along with the offset) from trading tau, |h| and o against each other.
+    Returns ({name: {h, o, rms, span}}, tau, delay): rms the fit's residual and span the output's
+    range over the fit, volts. tau from a log grid 0.3..30 ns and delay from 0..0.5 ns, refined
+    together by a simplex."""
     t = np.asarray(t, dtype=float)
-    v = np.asarray(v, dtype=float)
-    if t.ndim != 1 or t.shape != v.shape or len(t) < 20:
-        raise ParamsError("the detector record needs time and value of equal length")
-    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
-        raise ParamsError("the detector record holds NaN or infinite values")
+    if t.ndim != 1 or len(t) < 20 or not np.all(np.isfinite(t)):
+        raise ParamsError("the detector record needs a time vector")
+    if not outputs:
+        raise ParamsError("no detector output to fit")
+    records = {}
+    for name, v in outputs.items():
+        v = np.asarray(v, dtype=float)
+        if v.shape != t.shape:
+            raise ParamsError(f"{name}: the record's time and value differ in length")
+        if not np.all(np.isfinite(v)):
+            raise ParamsError(f"{name}: the record holds NaN or infinite values")
+        records[name] = v
     segments = sorted(segments, key=lambda s: s[0])
     if len(segments) < 3:
         raise ParamsError("the axis needs at least three leakage levels")
@@ -241,12 +251,17 @@ def detector_axis(t, v, segments, t_fit=0.0, t_end=None):
         raise ParamsError(f"the record does not cover the fit {t_fit:g}..{t_end:g} s")
     # resample evenly (the solver's steps crowd at the 24 GHz swings)
     grid = np.linspace(t[keep][0], t[keep][-1], 1500)
-    vg = np.interp(grid, t, v)
+    vgs = {name: np.interp(grid, t, v) for name, v in records.items()}
 
     def solve(tau, delay):
         basis = _basis(grid, segments, lambda u: step_shape(u, tau, delay))
-        coef, *_ = np.linalg.lstsq(basis, vg, rcond=None)
-        return coef, float(np.sqrt(np.mean((vg - basis @ coef) ** 2)))
+        fits, total = {}, 0.0
+        for name, vg in vgs.items():
+            coef, *_ = np.linalg.lstsq(basis, vg, rcond=None)
+            mse = float(np.mean((vg - basis @ coef) ** 2))
+            fits[name] = (coef, math.sqrt(mse))
+            total += mse
+        return fits, math.sqrt(total / len(vgs))
 
     taus = np.geomspace(0.3e-9, 30e-9, 41)
     delays = np.linspace(0, 0.5e-9, 11)
@@ -256,11 +271,13 @@ def detector_axis(t, v, segments, t_fit=0.0, t_end=None):
         raise ParamsError(f"the detector's time constant is outside 0.3..30 ns (best at {taus[i]:g} s)")
     x, _ = _simplex(lambda x: solve(math.exp(x[0]), x[1])[1] if x[1] >= 0 else math.inf,
                     (math.log(taus[i]), delays[j]), (0.1, 0.02e-9))
-    log_tau, delay = float(x[0]), float(x[1])
-    tau = math.exp(log_tau)
-    coef, rms = solve(tau, delay)
-    return {"h": complex(coef[2], coef[3]), "o": float(coef[0] + coef[1]), "tau": tau, "delay": delay,
-            "rms": rms, "span": float(np.ptp(vg))}
+    tau, delay = math.exp(float(x[0])), float(x[1])
+    fits, _ = solve(tau, delay)
+    out = {}
+    for name, (coef, rms) in fits.items():
+        out[name] = {"h": complex(coef[2], coef[3]), "o": float(coef[0] + coef[1]), "rms": rms,
+                     "span": float(np.ptp(vgs[name]))}
+    return out, tau, delay
 
 
 def rotation_deg(d, h):
@@ -292,19 +309,21 @@ def noise_at_envelope(out_noise, pre_gain, h):
 
 # ---- assembly -------------------------------------------------------------------------------------
 
-def model_params(*, leak, g_i, g_q, k3, k5, w_i, w_q, det_i, det_q, trip_i, trip_q, vn_env, seed):
-    """ModelParams from the pieces above: leak from leakage(), det_x from detector_axis() (the
-    model's one tau_det is the slower of the two), trip_x in volts, vn_env in volts rms."""
+def model_params(*, leak, g_i, g_q, k3, k5, w_i, w_q, det_i, det_q, tau_det, trip_i, trip_q, vn_env, seed):
+    """ModelParams from the pieces above: leak from leakage(), det_x and tau_det from
+    detector_axes(), trip_x in volts, vn_env in volts rms."""
     _finite("gains", g_i, g_q)
     _finite("nonlinearity", k3, k5)
     _finite("trip points", trip_i, trip_q)
+    if not tau_det > 0:
+        raise ParamsError(f"tau_det {tau_det!r} s")
     if not vn_env > 0:
         raise ParamsError(f"noise {vn_env!r} V: a .noise estimate is never zero")
     return ModelParams(
         g_i=complex(g_i), g_q=complex(g_q), k3=float(k3), k5=float(k5),
         l0=leak["l0"], d_i=leak["d_i"], d_q=leak["d_q"], w_i=list(w_i), w_q=list(w_q),
         mute=leak["mute"], h_i=det_i["h"], h_q=det_q["h"], o_i=det_i["o"], o_q=det_q["o"],
-        tau_det=max(det_i["tau"], det_q["tau"]), c_i=-float(trip_i), c_q=-float(trip_q),
+        tau_det=float(tau_det), c_i=-float(trip_i), c_q=-float(trip_q),
         vn_rf=float(vn_env), seed=int(seed))
 
 

@@ -137,37 +137,58 @@ SEGMENTS = [(0.0, 0.6e-3 + 0.4e-3j), (1.6e-9, -12e-3 - 3e-3j), (2.6e-9, -3.5e-3 
 
 
 @pytest.mark.parametrize("h", [3.3 * cmath.exp(1j * math.radians(19)), -1.8 + 0.3j])
-def test_detector_axis_known_answer(h):
+def test_detector_axes_known_answer(h):
+    h_q = 3.1 * cmath.exp(1j * math.radians(-74))
     t, v = lag_record(h, o=2.1e-3, tau=2.4e-9, delay=0.03e-9, segments=SEGMENTS, v_start=-0.5e-3, ripple=1e-4)
-    fit = params.detector_axis(t, v, SEGMENTS, 0.0)
-    assert fit["h"] == pytest.approx(h, rel=2e-3)
-    assert fit["o"] == pytest.approx(2.1e-3, abs=2e-5)
-    assert fit["tau"] == pytest.approx(2.4e-9, rel=1e-2)
-    assert fit["delay"] == pytest.approx(0.03e-9, abs=5e-12)
+    _, w = lag_record(h_q, o=-0.7e-3, tau=2.4e-9, delay=0.03e-9, segments=SEGMENTS, v_start=0.2e-3)
+    fits, tau, delay = params.detector_axes(t, {"i": v, "q": w}, SEGMENTS, 0.0)
+    assert fits["i"]["h"] == pytest.approx(h, rel=2e-3)
+    assert fits["q"]["h"] == pytest.approx(h_q, rel=2e-3)
+    assert fits["i"]["o"] == pytest.approx(2.1e-3, abs=2e-5)
+    assert fits["q"]["o"] == pytest.approx(-0.7e-3, abs=2e-5)
+    assert tau == pytest.approx(2.4e-9, rel=1e-2)
+    assert delay == pytest.approx(0.03e-9, abs=5e-12)
 
 
-def test_detector_axis_tells_the_axes_apart():
+def test_detector_axes_tell_the_outputs_apart():
     """The I and Q axes, 90 degrees apart, each found on its own output (a swapped pair shows)."""
     h_i, h_q = 3.3 * cmath.exp(1j * math.radians(19)), 3.2 * cmath.exp(1j * math.radians(-74))
-    fits = [params.detector_axis(*lag_record(h, 0.0, 2.3e-9, 0.02e-9, SEGMENTS), SEGMENTS) for h in (h_i, h_q)]
-    assert math.degrees(cmath.phase(fits[0]["h"])) == pytest.approx(19.0, abs=0.1)
-    assert math.degrees(cmath.phase(fits[1]["h"])) == pytest.approx(-74.0, abs=0.1)
+    t, v = lag_record(h_i, 0.0, 2.3e-9, 0.02e-9, SEGMENTS)
+    _, w = lag_record(h_q, 0.0, 2.3e-9, 0.02e-9, SEGMENTS)
+    fits, _, _ = params.detector_axes(t, {"i": v, "q": w}, SEGMENTS)
+    assert math.degrees(cmath.phase(fits["i"]["h"])) == pytest.approx(19.0, abs=0.1)
+    assert math.degrees(cmath.phase(fits["q"]["h"])) == pytest.approx(-74.0, abs=0.1)
 
 
-def test_detector_axis_needs_a_plane_of_levels():
+def test_detector_axes_large_code_zero_leakage():
+    """A large leakage from the LO's start on (as in a mismatch sample) with a slow start of the
+    offset: the shared lag still gives both axes."""
+    segs = [(0.0, 6e-3 + 8e-3j), (1.6e-9, 3e-3 + 4e-3j), (2.6e-9, 4e-3 + 18e-3j), (3.55e-9, 1e-5j)]
+    h_i, h_q = 2.9 * cmath.exp(1j * math.radians(23)), 3.3 * cmath.exp(1j * math.radians(-72))
+    t, v = lag_record(h_i, 1.5e-3, 2.4e-9, 0.02e-9, segs, v_start=0.0)
+    _, w = lag_record(h_q, -0.3e-3, 2.4e-9, 0.02e-9, segs, v_start=0.0)
+    fits, tau, _ = params.detector_axes(t, {"i": v, "q": w}, segs)
+    assert fits["i"]["h"] == pytest.approx(h_i, rel=2e-3)
+    assert tau == pytest.approx(2.4e-9, rel=1e-2)
+
+
+def test_detector_axes_need_a_plane_of_levels():
     line = [(0.0, 1e-3), (1.4e-9, 2e-3), (2.4e-9, -1e-3), (3.4e-9, 0j)]
     t, v = lag_record(1.0 + 0j, 0.0, 3e-9, 0.0, line)
     with pytest.raises(ParamsError, match="line"):
-        params.detector_axis(t, v, line, 0.0)
+        params.detector_axes(t, {"i": v}, line, 0.0)
 
 
-def test_detector_axis_garbled_record_fails():
+def test_detector_axes_garbled_record_fails():
     t, v = lag_record(1.0 + 0j, 0.0, 3e-9, 0.0, SEGMENTS)
-    v[100] = float("nan")
+    bad = v.copy()
+    bad[100] = float("nan")
     with pytest.raises(ParamsError):
-        params.detector_axis(t, v, SEGMENTS, 0.0)
+        params.detector_axes(t, {"i": v, "q": bad}, SEGMENTS, 0.0)
     with pytest.raises(ParamsError):
-        params.detector_axis(t[:10], v[:10], SEGMENTS, 0.0)
+        params.detector_axes(t, {"i": v[:-1]}, SEGMENTS, 0.0)
+    with pytest.raises(ParamsError):
+        params.detector_axes(t, {}, SEGMENTS, 0.0)
 
 
 def test_envelope_step_finds_the_edge():
@@ -211,20 +232,17 @@ def test_worst_rotation_either_order():
 
 def pieces():
     leak = {"l0": 1e-4 + 2e-4j, "d_i": 3e-4 + 1e-4j, "d_q": -1e-4 + 3e-4j, "mute": 1e-3 + 0j}
-    det_i = {"h": 2.0 + 0.5j, "o": 1e-3, "tau": 3.3e-9}
-    det_q = {"h": -0.5 + 2.0j, "o": -2e-3, "tau": 3.6e-9}
+    det_i = {"h": 2.0 + 0.5j, "o": 1e-3}
+    det_q = {"h": -0.5 + 2.0j, "o": -2e-3}
     return dict(leak=leak, g_i=0.4 + 0.1j, g_q=0.1 - 0.4j, k3=-0.9, k5=-4.0, w_i=NOMINAL, w_q=NOMINAL,
-                det_i=det_i, det_q=det_q, trip_i=4e-5, trip_q=-2e-5, vn_env=8e-6, seed=3)
+                det_i=det_i, det_q=det_q, tau_det=3.6e-9, trip_i=4e-5, trip_q=-2e-5, vn_env=8e-6, seed=3)
 
 
-def test_model_params_signs_and_worst_tau():
+def test_model_params_signs():
     p = params.model_params(**pieces())
     assert (p.c_i, p.c_q) == pytest.approx((-4e-5, 2e-5))
     assert p.tau_det == pytest.approx(3.6e-9)
-    swapped = pieces()
-    swapped["det_i"], swapped["det_q"] = swapped["det_q"], swapped["det_i"]
-    assert params.model_params(**swapped).tau_det == pytest.approx(3.6e-9)
-    assert p.h_q == -0.5 + 2.0j and p.o_i == 1e-3 and p.seed == 3
+    assert p.h_q == -0.5 + 2.0j and p.o_i == 1e-3 and p.o_q == -2e-3 and p.seed == 3
 
 
 def test_model_params_missing_noise_or_gain_fails():
@@ -234,6 +252,10 @@ def test_model_params_missing_noise_or_gain_fails():
         params.model_params(**bad)
     bad = pieces()
     bad["g_q"] = float("nan")
+    with pytest.raises(ParamsError):
+        params.model_params(**bad)
+    bad = pieces()
+    bad["tau_det"] = 0.0
     with pytest.raises(ParamsError):
         params.model_params(**bad)
 

@@ -354,6 +354,14 @@ benches/model/), schematic blocks with the drawn core extracted, unless a note s
   reltol 1e-4 and 2.4-4.3 degrees of the 30 ns run's settled axes. |h| reads 17-24% low and tau_det
   2.2-2.5 ns (the main pole only); neither moves the search (the noise is injected as the .noise
   estimate at the comparator's input whatever |h| is, and the strobe comes 28 ns after a step).
+- **Mismatch sample 6 at tt failed: the I output's fit ran tau to 30 ns (model bench).** Cause: a
+  large code-zero leakage (26.8 LSB) rises with the LO's start together with the detector's offset,
+  so on the I output alone tau, |h| and o traded against each other (residual 204-210 uV for any
+  tau from 10 to 30 ns; the axis itself held within 2 degrees). Fix: both outputs fitted with one
+  shared lag (the I and Q detectors are drawn alike): tau 1.8-3.4 ns over the ten samples, every
+  sample fitted. The axes moved by up to 3 degrees against the separate fits in the samples with a
+  large code-zero leakage: rot_deg is good to about 3 degrees there (1.6-6.2 degrees at tt over the
+  nominal run and ten samples, against the row's 25).
 - **A 24 GHz run with a separate detector run would not fit the budget.** The 30 ns run of
   det_axis's circuit took 17 CPU-minutes; the axes now come from the leakage run's own detector
   outputs, on the real core, load and LO loading, in the same mismatch draw as the leakage vectors.
@@ -373,11 +381,11 @@ benches/model/), schematic blocks with the drawn core extracted, unless a note s
   where the model's OP1dB is taken.
 - **Open: the detector's output is inverted against the DACs on transistors (leak.sp, tt).** A
   positive code moves its own detector output negative: Re{conj(h_i) d_i} = -1.32 mV per LSB, the
-  axes 181.9 and 178.9 degrees from the DAC vectors (folded: rot_i -1.9, rot_q -1.1 degrees). The
+  axes about 180 degrees from the DAC vectors (folded: rot_i 0.8, rot_q -1.6 degrees). The
   logic steps a code down when its comparator is high (rtl/iris_cal.sv: a positive code must add
   positive leakage on its axis), and the top netlist wires di_p and dq_p to the comparators'
   positive inputs, so the search runs away: the model with these parameters ends at codes (63, 63),
-  -11.2 dBc (-11.5 dBc at slow_cold, axes 183.5 and 185.5 degrees from the DAC vectors). The same
+  -11.2 dBc (-11.5 dBc at slow_cold, where the axes are 2.5 and 6.0 degrees off the reversed DAC vectors). The same
   parameters with the detector's outputs swapped (h, o and the trip points negated: what swapped
   comparator inputs give) calibrate to codes (-1, -1), -57.2 dBc at tt and -54.1 dBc at slow_cold
   (the model alone, run outside the bench). Fix (not in the model bench's files): swap the
