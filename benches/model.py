@@ -166,8 +166,9 @@ def leak_figures(run_dir, text):
     times = [0.0] + [params.envelope_step(t, v, t0, t0 + LEAK_STEP_SEARCH, a, b)
                      for t0, a, b in zip(LEAK_CHANGES, levels[:-1], levels[1:])]
     segments = list(zip(times, levels))
+    # the detector's output as each comparator sees it: inp - inn, wired as in cells/iris_upmix.spice
     outputs = {axis: vector(data, p, path) - vector(data, n, path)
-               for axis, (p, n) in {"i": ("di_p", "di_n"), "q": ("dq_p", "dq_n")}.items()}
+               for axis, (p, n) in {"i": ("di_n", "di_p"), "q": ("dq_n", "dq_p")}.items()}
     det, tau, delay = params.detector_axes(t, outputs, segments, LEAK_FIT_T0)
     det["tau"], det["delay"], det["steps"] = tau, delay, times[1:]
     return leak, w_i, w_q, i_lsb_i, i_lsb_q, det
@@ -196,21 +197,19 @@ def cg_transistors(run_dir):
     return measure.conversion(t, v, F_IF, measure.available_dbm(CG_IF_AMP), CG_T0, CG_T1)["cg_db"]
 
 
-def main():
-    run_dir = Path(env("SIGNOFF_DIR"))
-    header, netlist = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST")
+def blocks(run_dir, header, netlist, with_cg):
+    """The block runs at this corner or sample, and the model's parameters from them:
+    (ModelParams, the block runs' figures for printing)."""
     vdd = float(env("SIGNOFF_VDD"))
     seed_text = env("SIGNOFF_SEED", required=False)
-    sample = bool(seed_text)
-    seed = int(seed_text) if sample else 1
+    seed = int(seed_text) if seed_text else 1
     for f in (header, netlist):
         if not Path(f).is_file():
             raise BenchError(f"no file {f}")
     subst = {"HEADER": header, "NETLIST": netlist, "ROOT": ROOT, "VDD": vdd,
              "RELTOL": LEAK_RELTOL, "STEP": LEAK_STEP_PS, "T0": CG_T0 * 1e9, "T1": CG_T1 * 1e9}
-    order = ["leak", "gain", "cmp", "noise"] + ([] if sample else ["cg"])
+    order = ["leak", "gain", "cmp", "noise"] + (["cg"] if with_cg else [])
     decks = [write_deck(name, run_dir, subst) for name in order]
-    wall = time.time()
     runs = run_all(decks)
 
     leak, w_i, w_q, i_lsb_i, i_lsb_q, det = leak_figures(run_dir, runs["leak"][0])
@@ -225,6 +224,20 @@ def main():
         k3=0.5 * (gain["i"]["k3"] + gain["q"]["k3"]), k5=0.5 * (gain["i"]["k5"] + gain["q"]["k5"]),
         w_i=w_i, w_q=w_q, det_i=det["i"], det_q=det["q"], tau_det=det["tau"], trip_i=trips["trip_i_mv"] * 1e-3,
         trip_q=trips["trip_q_mv"] * 1e-3, vn_env=vn_env, seed=seed)
+    info = dict(runs=runs, gain=gain, det=det, noise=noise, out_noise=out_noise,
+                i_lsb_i=i_lsb_i, i_lsb_q=i_lsb_q)
+    info["cpu_s"] = sum(cpu for _, cpu in runs.values())
+    return p, info
+
+
+def main():
+    run_dir = Path(env("SIGNOFF_DIR"))
+    header, netlist = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST")
+    sample = bool(env("SIGNOFF_SEED", required=False))
+    wall = time.time()
+    p, info = blocks(run_dir, header, netlist, with_cg=not sample)
+    runs, gain, det, noise, out_noise = (info[k] for k in ("runs", "gain", "det", "noise", "out_noise"))
+    i_lsb_i, i_lsb_q = info["i_lsb_i"], info["i_lsb_q"]
     rot_i, rot_q, rot = params.worst_rotation(p.d_i, p.h_i, p.d_q, p.h_q)
 
     from iris import model  # the model's runner (models/iris_upmix.va and its decks)

@@ -19,7 +19,7 @@ def main():
     print(f"cg_db = {figures['cg_db']:.3f}")
     print(f"spur_dbc = {figures['spur_dbc']:.2f}")
     print(f"power_mw = {power:.2f}")
-    print(f"leak0_dbc = {figures['lo_dbc']:.2f}")
+    print(f"leak_dbc = {figures['lo_dbc']:.2f}")
     print(f"lo_bin_a_dbc = {figures['lo_bin_a_dbc']:.2f}")
     print(f"lo_bin_b_dbc = {figures['lo_bin_b_dbc']:.2f}")
     print(f"lo_halves_db = {abs(figures['lo_bin_a_dbc'] - figures['lo_bin_b_dbc']):.2f}")

@@ -93,32 +93,36 @@ def main():
     run_dir = Path(model_bench.env("SIGNOFF_DIR"))
     header, netlist = model_bench.env("SIGNOFF_HEADER"), model_bench.env("SIGNOFF_NETLIST")
     wall = time.time()
-    p, info = model_bench.parameters(run_dir, header, netlist, with_cg=False)
-    figs = model.run(p, run_dir / "model")
-    code_i, code_q = int(figs["code_i"]), int(figs["code_q"])
+    given = [os.environ.get(f"SIGNOFF_CODE_{x}", "") for x in "IQ"]
+    if any(given):
+        # design review R3's record (make r3-codes): codes given with --at, no calibration
+        if not all(given):
+            raise TopError("give both code_i and code_q, or neither")
+        p, figs, info = None, None, {"cpu_s": 0.0}
+        code_i, code_q = (int(float(x)) for x in given)
+    else:
+        p, info = model_bench.blocks(run_dir, header, netlist, with_cg=False)
+        figs = model.run(p, run_dir / "model")
+        code_i, code_q = int(figs["code_i"]), int(figs["code_q"])
     cpu_top = run_top(top_deck(run_dir, header, netlist, code_i, code_q), run_dir)
 
-    t, v = measure.record(run_dir / "top.raw")
     post = subprocess.run([sys.executable, str(ROOT / "benches" / "post_top.py")], cwd=ROOT,
                           env=dict(os.environ, SIGNOFF_DIR=str(run_dir)), capture_output=True, text=True)
     if post.returncode != 0:
         raise TopError(f"post_top.py failed: {post.stderr.strip()}")
     printed = dict(re.findall(r"^(\w+) = (\S+)$", post.stdout, flags=re.MULTILINE))
-    for name in ("cg_db", "spur_dbc", "power_mw", "leak0_dbc", "lo_halves_db", "sideband_dbm"):
+    for name in ("cg_db", "spur_dbc", "power_mw", "leak_dbc", "lo_halves_db", "sideband_dbm"):
         if name not in printed:
             raise TopError(f"post_top.py printed no {name}")
     # post_top's LO bin is the leakage with the codes loaded here; its code-zero leakage comes
     # from the block run's l0 over the same sideband (peak volts into 100 ohm from sideband_dbm)
-    sideband_v = math.sqrt(2 * measure.LOAD_OHMS * 1e-3 * 10 ** (float(printed["sideband_dbm"]) / 10))
-    leak0 = 20 * math.log10(abs(p.l0) / sideband_v)
-    for line in post.stdout.splitlines():
-        if line.startswith("leak0_dbc"):
-            line = line.replace("leak0_dbc", "leak_dbc", 1)
-        print(line)
-    print(f"leak0_dbc = {leak0:.2f}")
+    print(post.stdout.rstrip())
+    if p is not None:
+        sideband_v = math.sqrt(2 * measure.LOAD_OHMS * 1e-3 * 10 ** (float(printed["sideband_dbm"]) / 10))
+        print(f"leak0_dbc = {20 * math.log10(abs(p.l0) / sideband_v):.2f}")
+        print(f"model_leak_dbc = {float(figs['leak_dbc']):.2f}")
     print(f"code_i = {code_i}")
     print(f"code_q = {code_q}")
-    print(f"model_leak_dbc = {float(figs['leak_dbc']):.2f}")
     print(f"cpu_blocks_s = {info['cpu_s']:.1f}")
     print(f"cpu_top_s = {cpu_top:.1f}")
     print(f"wall_s = {time.time() - wall:.1f}")

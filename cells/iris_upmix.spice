@@ -51,8 +51,11 @@ xw_eqn eqn vss cparasitic c=5f
 
 * ---- leakage detector and comparators --------------------------------------------------------
 xdet  vcc vdd vss rf_p rf_n ri_p ri_n rq_p rq_n di_p di_n dq_p dq_n ib_det detector
-xcmpi vdd vss di_p di_n strobe az ci_p ci_n ib_cmpi comparator
-xcmpq vdd vss dq_p dq_n strobe az cq_p cq_n ib_cmpq comparator
+* comparator inputs crossed: a positive code drives its own detector output negative
+* (Re{conj(h) d} = -1.32 mV per LSB at tt, the model bench's block run), and iris_cal steps a
+* code down when its comparator is high
+xcmpi vdd vss di_n di_p strobe az ci_p ci_n ib_cmpi comparator
+xcmpq vdd vss dq_n dq_p strobe az cq_p cq_n ib_cmpq comparator
 * detector outputs -> comparators, about 50 um: 5 fF; az and strobe fan out to both
 * comparators, about 100 um: 10 fF
 xw_di_p   di_p   vss cparasitic c=5f

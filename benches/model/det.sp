@@ -77,8 +77,8 @@ xw_di_p di_p 0 cparasitic c=5f
 xw_di_n di_n 0 cparasitic c=5f
 xw_dq_p dq_p 0 cparasitic c=5f
 xw_dq_n dq_n 0 cparasitic c=5f
-xcmpi vdd 0 di_p di_n 0 0 ci_p ci_n ib_cmpi comparator
-xcmpq vdd 0 dq_p dq_n 0 0 cq_p cq_n ib_cmpq comparator
+xcmpi vdd 0 di_n di_p 0 0 ci_p ci_n ib_cmpi comparator
+xcmpq vdd 0 dq_n dq_p 0 0 cq_p cq_n ib_cmpq comparator
 
 .control
 option reltol=@RELTOL@
