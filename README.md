@@ -142,10 +142,10 @@ notes). The aim (30 minutes, 120 CPU-minutes, every run within half its allowanc
 
 ## Using it
 
-- Start-up: release `rst_n` with the LO on and the IF **off** (or at zero): the calibration starts 16
-  cycles of the 250 MHz clock after `bias_ok` (vcc in range, reference up, settled), mutes the core
-  for auto-zero, and gives final codes and `cal_done` 96 cycles after that. A live IF during the
-  search would steer it.
+- Start-up: release `rst_n` with the LO on and the IF **off** (or at zero): counted from the later
+  of reset release and `bias_ok` (vcc in range, reference up, settled), the logic waits 16 cycles of
+  the 250 MHz clock, mutes the core for auto-zero, searches both codes, and raises `cal_done` with
+  the final codes at cycle 96 (the datasheet, section 4). A live IF during the search would steer it.
 - After `cal_done` the codes are kept through a loss of `bias_ok`; only a reset recalibrates.
 - Test mode: `load_en` high applies `load_i`/`load_q` as the trim codes and unmutes the core.
 - Codes are two's complement, -64..+63; one step is 0.27-0.28 mV IF-referred (row `lsb_mv`), so the
@@ -158,10 +158,10 @@ notes). The aim (30 minutes, 120 CPU-minutes, every run within half its allowanc
   the verdict, and **only `SIGNOFF PASS` is signed off**. `SIGNOFF OPEN` means that everything that
   failed stands on the pending list (`signoff/pending`); `SIGNOFF FAIL` or `SIGNOFF ERROR` means
   something failed that is not listed, or the configuration cannot be read.
-- ngspice 45 (with XSPICE d_cosim and its Icarus bridge), Icarus Verilog 13, OpenROAD-flow-scripts
+- ngspice 45 (with XSPICE d_cosim and its Icarus bridge), OpenVAF (the model), Icarus Verilog 13, OpenROAD-flow-scripts
   in `$FLOW_HOME`, the IHP SG13G2 kit in `$PDK_ROOT`, KLayout's Python module in `$PYTHON_EXE` (the
   kit's PCells for the layout), Magic and netgen (signoff's extraction and LVS), Python 3 with numpy,
-  pytest and gdstk (installed by `.ci/run` and by `make` from `requirements.txt`).
+  pytest, gdstk and matplotlib (installed by `.ci/run` and by `make` from `requirements.txt`).
 
 ## Two commands
 
@@ -179,12 +179,13 @@ Longer runs are make targets whose results are committed under `runs/`, failures
 | `cells/` | one leaf block a file (hand-written SPICE): `bias`, `lo_buf`, `lo_rep`, `if_net`, `core`, `trim_dac`, `detector`, `comparator`; the top level `iris_upmix.spice` |
 | `layout/` | the core's layout script (gdstk with the kit's npn13G2 cell and PCells), its picture, and the finger merge of the extracted netlist |
 | `rtl/iris_cal.sv` | the calibration logic; `rtl/tb_iris_cal.sv` its self-checking Icarus bench and reset test |
-| `benches/` | plain ngspice decks, one a bench, and their post scripts; `benches/lib/sources.sp` the bench sources and the RF load |
+| `benches/` | plain ngspice decks, one a bench, and their post scripts; `benches/lib/sources.sp` the bench sources and the RF load; the command benches `model.py` (block runs in `benches/model/` into the model's parameters) and `top_cal.py` (the whole circuit with the model's codes) |
+| `models/iris_upmix.va` | the complex-envelope Verilog-A model (OpenVAF), run with the logic in d_cosim by `benches/model_cal.sp` and `model_lin.sp` |
 | `models/ind.lib` | the inductor model (an estimate: the kit has none) |
 | `flow/` | the logic through the kit's stock OpenROAD flow (`make flow`) |
-| `iris/` | measurement code: ngspice raw files, tones demodulated by exactly f_LO, least-squares fits, leakage vectors, MOS terminal voltages |
-| `tools/` | gm/ID tables (`gmid.py`), the crossings runner (`crossings.py`), the results table (`results_table.py`) |
+| `iris/` | measurement code: ngspice raw files, tones demodulated by exactly f_LO, least-squares fits, leakage vectors, MOS terminal voltages; the model's parameters (`model_params.py`, `params.py`) and runner (`model.py`) |
+| `tools/` | gm/ID tables (`gmid.py`), the crossings runner (`crossings.py`), the results table (`results_table.py`), the datasheet's generated sections and plots (`datasheet.py`) |
 | `signoff/` | the two configurations, the project's copies of the locked limits, and the pending list |
 | `runs/` | results of the runs outside CI, with the commands that made them |
 | `tests/` | unit tests (`tests/cases/`: inputs the project writes; `tests/faults/`: planted faults) |
-| `doc/` | design review table (`design_review.rst`), design notes (`design_notes.md`), the core's layout picture |
+| `doc/` | the datasheet (`datasheet.md`, with `datasheet_blocks.md` for the blocks and `plots/`), the description of the benches (`benches.md`), design review table (`design_review.rst`), design notes (`design_notes.md`), the core's layout picture |
