@@ -94,10 +94,12 @@ def write_deck(name, run_dir, subst):
 
 
 def start(deck):
+    # stdout and stderr apart: ngspice's notes on stderr (gmin stepping) landed inside printed
+    # lines when both shared one file ("q_gd_reNote: Starting dynamic gmin stepping")
     log = deck.with_suffix(".log")
-    handle = log.open("w")
-    proc = subprocess.Popen(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=handle,
-                            stderr=subprocess.STDOUT, env=dict(os.environ, OMP_NUM_THREADS="1"))
+    handle = (log.open("w"), deck.with_suffix(".err").open("w"))
+    proc = subprocess.Popen(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=handle[0],
+                            stderr=handle[1], env=dict(os.environ, OMP_NUM_THREADS="1"))
     return proc, handle, log
 
 
@@ -116,14 +118,16 @@ def run_all(decks):
         if pid not in running:
             continue
         deck, proc, handle, log = running.pop(pid)
-        handle.close()
+        for h in handle:
+            h.close()
         proc.returncode = os.waitstatus_to_exitcode(status)
         text = log.read_text(errors="replace")
         cpu = usage.ru_utime + usage.ru_stime
-        bad = ERRORS.search(text)
+        bad = ERRORS.search(text) or ERRORS.search(log.with_suffix(".err").read_text(errors="replace"))
         if proc.returncode != 0 or bad:
             for other in running.values():
                 other[1].kill()
+                other[1].wait()
             why = bad.group(0).strip() if bad else f"exit status {proc.returncode}"
             raise BenchError(f"{deck.name}: ngspice failed ({why}); see {log}")
         done[deck.stem] = (text, cpu)

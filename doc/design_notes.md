@@ -498,3 +498,22 @@ benches/model/), schematic blocks with the drawn core extracted, unless a note s
   +-0.2 V, k3 = -0.84 /V^2, would give about 12 dBm: the no-aux core's figure). The oip3 row
   (>= 4 dBm) is met on this pessimistic figure (9.07 / 6.88 dBm at tt / slow_cold); a faithful k3
   needs the quads switching, which a DC sweep cannot give.
+
+## Calibration loop sign
+
+- **The search ran every code to +63 (model bench, every corner and sample: -11 dBc after
+  calibration).** Cause: on transistors a positive code drives its own detector output negative
+  (Re{conj(h_i) d_i} = -1.32 mV per LSB at tt, from the leak block run), while iris_cal steps a code
+  down when its comparator is high, which assumes the opposite sign; the top netlist fed di_p and
+  dq_p to the comparators' positive inputs. Nothing had caught it: det_axis checks the detector's
+  sign against the LO at the quad bases, not against the DAC codes, and the calibration had never
+  run with parameters taken from the transistors. Fix: the comparators' inputs crossed in
+  cells/iris_upmix.spice (and in the block runs that copy its wiring, benches/model/leak.sp and
+  det.sp; the model bench reads the detector as each comparator sees it). The model bench then
+  calibrates to -57.2 dBc at tt and -60.7 at fast_hot, and -58.3..-44.2 dBc over the ten tt samples
+  (signoff sim, tree of that commit).
+- **A printed figure was cut by an ngspice note (model bench, fast_hot sample 6).** Cause: the
+  block runs wrote ngspice's stdout and stderr into one file, and "Note: Starting dynamic gmin
+  stepping" landed inside the line "q_gd_re = ...". Fix: stdout and stderr to separate files; the
+  figures are read from stdout, the failure patterns from both.
+
