@@ -171,5 +171,19 @@ alter @v.xgq.vp[acmag] = 0
 alter @v.xgq.vn[acmag] = 0
 dc vxq -0.45 0.45 0.01
 write gain_dc_q.raw i(vmp) i(vmn)
+* the I path's response over IF frequency, for the datasheet's plot (no figure of the bench)
+alter egqp gain = 0
+alter egqn gain = 0
+alter eaqp gain = 0
+alter eaqn gain = 0
+alter isqp dc = 0
+alter isqn dc = 0
+alter isip dc = 60u
+alter isin dc = 60u
+alter @v.xgi.vp[acmag] = 0.5
+alter @v.xgi.vn[acmag] = 0.5
+alter @v.xgi.vn[acphase] = 180
+ac dec 10 1e6 3e9
+write gain_ac_i.raw i(vmp) i(vmn) v(if_ip) v(if_in)
 .endc
 .end
