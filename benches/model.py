@@ -4,7 +4,7 @@ A command bench (signoff/iris_upmix.toml, bench "model"): run once for each corn
 sample. Into $SIGNOFF_DIR it writes the block decks of benches/model/, each including
 $SIGNOFF_HEADER (the kit's models at this corner, its mismatch models and seed in a sample) and
 $SIGNOFF_NETLIST (the cells, the core extracted once drawn), runs them with ngspice (batch, one
-thread each, at most two at a time), turns their numbers into a ModelParams (iris/params.py),
+thread each, one at a time), turns their numbers into a ModelParams (iris/params.py),
 runs the model (iris.model.run) and prints `name = value`:
 
   leak_dbc, cal_cycles, oip3_dbm, op1db_dbm, irr_db   the model's figures
@@ -45,7 +45,7 @@ from iris import measure, params, raw  # noqa: E402
 from iris.model_params import F_LO  # noqa: E402
 
 DECKS = ROOT / "benches" / "model"
-PARALLEL = 2
+PARALLEL = 1   # one ngspice at a time: signoff already runs a process per core
 
 # leak.sp: segments (code changes at 1.4, 2.4 and 3.4 ns, en falling at 3.4 ns) and LO-bin windows
 # of 12 periods. The detector fit starts at LEAK_FIT_T0 (the LO and the detector start at 0).

@@ -30,7 +30,7 @@ First reading (R1-R9)
        sub-binary weights 28 16 12 8 5 3 2 1 with one redundant decision.
      - ``rtl/tb_iris_cal.sv`` grid over +-64 LSB and +-15 degrees with noise (worst residue
        printed); the two 25-degree cases in ``tests/cases`` as listed misses; ``model.rot_deg``.
-     - Logic bench met: worst residue 2.36 LSB over +-15 degrees with noise (``logic_bench``). Rotation 0.3 / 5.3 / 6.0 degrees (tt / slow_cold / fast_hot) in ``det_axis``, run outside CI. The two 25-degree cases run in the logic bench as single passes with no noise (both axes read e_own cos 25 + e_other sin 25): (+6, -16) ends at codes (-3, 13), residue (3, -3) LSB, 4.24 LSB combined, -38.5 dBc, a listed miss; (-14.5, -6.5) ends at codes (13, 7), residue 1.58 LSB, -47.1 dBc, and passes with the sub-binary weights (the review worked its 13.7 LSB before they were chosen). Not built yet: ``model.rot_deg``.
+     - Logic bench met: worst residue 2.36 LSB over +-15 degrees with noise (``logic_bench``). Rotation 0.3 / 5.3 / 6.0 degrees (tt / slow_cold / fast_hot) in ``det_axis``, run outside CI. The two 25-degree cases run in the logic bench as single passes with no noise (both axes read e_own cos 25 + e_other sin 25): (+6, -16) ends at codes (-3, 13), residue (3, -3) LSB, 4.24 LSB combined, -38.5 dBc, a listed miss; (-14.5, -6.5) ends at codes (13, 7), residue 1.58 LSB, -47.1 dBc, and passes with the sub-binary weights (the review worked its 13.7 LSB before they were chosen). ``model.rot_deg`` (the model bench: each DAC's leakage vector against its detector axis, fitted on one 24 GHz block run) at the three corners and over 10 fixed-seed samples at each corner in CI: 1.61 / 4.03 degrees at tt / fast_hot and 2.53-6.03 over the tt samples (signoff sim, see the README's run for the final figures). The model bench also found the loop's sign inverted on transistors (a positive code drove its own detector output negative); the comparators' inputs are crossed in the top netlist since (design notes, "Calibration loop sign").
    * - R2
      - A detector coupled through 15 fF is noisy (53-77 uV at tau 2 ns) or slow (14-24 ns).
      - serious
@@ -113,18 +113,18 @@ shortest bench that shows it.
      - lo_buf neutralised by cross-coupled dummy npn13G2 (emitter on base), whose Cbc cancels
        the pair's in mute.
      - ``lo_buf`` bench, row ``lo_mute`` (muted swing at the bases relative to on, every corner).
-       Not run yet: the muted leakage of the whole circuit with a near-full-range core offset, and
-       that vector in the model's auto-zero (the model is not built).
-     - Met: muted LO at the bases -54.5 to -65.9 dB relative to on (row ``lo_mute``, now at -42 dB from T4); the whole LO path muted with codes +60 / -60 converts at most -42 dB of the unmuted (row ``s1_muted_leakage``, every corner). Not built yet: that vector in the model's auto-zero (pending ``s2_offset_in_model``).
+       The muted leakage of the whole circuit with a near-full-range core offset (``mute``), and that
+       vector in the model's auto-zero (the model bench's ``mute`` parameter, from its leak run).
+     - Met: muted LO at the bases -54.5 to -65.9 dB relative to on (row ``lo_mute``, now at -42 dB from T4); the whole LO path muted with codes +60 / -60 converts at most -42 dB of the unmuted (row ``s1_muted_leakage``, every corner). The model's auto-zero takes the muted vector of the same block run at each corner and sample (``mute_re_ratio``, ``mute_im_ratio``; -65.5 dB at tt).
    * - S2
      - Output offset storage leaves the latch offset; 20 mV of latch offset over a gain of 10 is
        3.3 LSB on one axis, about -38 dBc, and no bench measured it.
      - serious
      - Two more gain stages, each storing its own offset, between the preamp and a latch that
        sits on driven nodes; latch devices sized for their own offset.
-     - ``cmp_offset`` bench over 10 fixed-seed mismatch samples, row ``cmp_trip_mc``. Not yet in
-       the model (not built).
-     - Fixed in the comparator: trip point after auto-zero -0.022..+0.063 mV over 10 samples at tt (row ``cmp_trip_mc``; budget 0.33 mV); 5 and 10 samples at slow_cold and fast_hot within 0.13 mV outside CI. Not built yet: the per-axis offset in the model (pending ``s2_offset_in_model``).
+     - ``cmp_offset`` bench over 10 fixed-seed mismatch samples, row ``cmp_trip_mc``; the model's
+       trip point per axis (``c_i``, ``c_q``) from the model bench's comparator run in the same sample.
+     - Fixed in the comparator: trip point after auto-zero -0.022..+0.063 mV over 10 samples at tt (row ``cmp_trip_mc``; budget 0.33 mV); 5 and 10 samples at slow_cold and fast_hot within 0.13 mV outside CI. The per-axis trip point is a parameter of the model, from a comparator run in each corner and sample (the model bench's cmp block run).
    * - S3
      - Calibration runs while vcc is still ramping (reference at 70% near vcc = 1.2 V), and its
        codes are kept; with a 10 us ramp the whole search ends below 1.3 V.
