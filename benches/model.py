@@ -47,14 +47,14 @@ from iris.model_params import F_LO  # noqa: E402
 DECKS = ROOT / "benches" / "model"
 PARALLEL = 1   # one ngspice at a time: signoff already runs a process per core
 
-# leak.sp: segments (code changes at 1.4, 2.4 and 3.4 ns, en falling at 3.4 ns) and LO-bin windows
-# of 12 periods. The detector fit starts at LEAK_FIT_T0 (the LO and the detector start at 0).
+# leak.sp: segments (code changes at 3.2, 4.2 and 5.2 ns, en falling at 5.2 ns) and LO-bin windows
+# of 12 periods, the first 2.6 ns after the LO's start (benches/model/leak.sp). The detector fit starts at LEAK_FIT_T0 (the LO and the detector start at 0).
 LEAK_RELTOL, LEAK_STEP_PS = "1e-3", "1"
-LEAK_WINDOWS = {"l0": 0.8e-9, "l_i": 1.8e-9, "l_q": 2.8e-9, "l_m": 3.8e-9}
-LEAK_CHANGES = (1.4e-9, 2.4e-9, 3.4e-9)      # the bench sources' edges; the envelope steps later
+LEAK_WINDOWS = {"l0": 2.6e-9, "l_i": 3.6e-9, "l_q": 4.6e-9, "l_m": 5.6e-9}
+LEAK_CHANGES = (3.2e-9, 4.2e-9, 5.2e-9)      # the bench sources' edges; the envelope steps later
 LEAK_STEP_SEARCH = 0.5e-9                     # (the kit buffers, the DAC's switches, the mute)
 LEAK_FIT_T0 = 0.0
-LEAK_END = 4.32e-9
+LEAK_END = 6.12e-9
 
 # cg.sp: least-squares window of one IF period from 0.5 ns (core_cg's, whose windows from 0.5 and
 # 8 ns agreed within 0.003 dB). Half a period is too short: at tt, 1..6 ns read 9.205 dB with the LO

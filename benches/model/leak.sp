@@ -10,10 +10,14 @@ model_leak -- the model's leakage vectors, DAC bit weights and mute ratio, one 2
 *    current I(outn) - I(outp) at each, from which the bit weights come (iris/params.py).
 * 2. Transient, LO bin of the differential load voltage over 12 LO periods in each segment (the
 *    core_offset bench's segments, and a fourth, muted):
-*      L0     codes (0, 0)                       window 0.8 ns
-*      L_I    I at +32 (b5) from 1.4 ns          window 1.8 ns
-*      L_Q    I back to 0, Q at +32 from 2.4 ns  window 2.8 ns
-*      L_M    Q back to 0 and en low (mute) from 3.4 ns: codes (0, 0) muted, window 3.8 ns
+*      L0     codes (0, 0)                       window 2.6 ns
+*      L_I    I at +32 (b5) from 3.2 ns          window 3.6 ns
+*      L_Q    I back to 0, Q at +32 from 4.2 ns  window 4.6 ns
+*      L_M    Q back to 0 and en low (mute) from 5.2 ns: codes (0, 0) muted, window 5.6 ns
+*    L0 waits 2.6 ns for the LO's start: at tt the code-zero LO bin falls from 1007 uV (0.4 ns)
+*    with a 0.63 ns time constant to 193 uV (settled from 4.3 ns; the whole circuit reads 181-183
+*    uV); read at 0.8 ns, as first built, it was 643 uV, and the model's codes (-1, -1) left the
+*    whole circuit at -47.4 dBc where it predicted -57.2.
 *             (the muted LO drops within 0.3 ns and then has a slow tail: the mute bench reads it
 *             settled to 10% only 2 ns after en falls; mute x l0 stays below 1e-3 LSB here).
 *    The load's envelope steps 0.15-0.2 ns after each bench edge (kit buffers, the DACs' own
@@ -57,7 +61,7 @@ xw_rq_p rq_p 0 cparasitic c=8f
 xw_rq_n rq_n 0 cparasitic c=8f
 
 * ---- mute through the top netlist's kit inverter (en high = on): muted from 3.4 ns --------------
-vmute mute_src 0 pwl(0 0 3.4n 0 3.44n {vdd})
+vmute mute_src 0 pwl(0 0 5.2n 0 5.24n {vdd})
 xinvm lo_en mute_src vdd 0 sg13g2_inv_1
 xw_lo_en lo_en 0 cparasitic c=10f
 
@@ -88,8 +92,8 @@ bqs3 sq3 0 v = {vdd}*(abs(v(code) - 4) < 0.5 ? 1 : 0)
 bqs4 sq4 0 v = {vdd}*(abs(v(code) - 5) < 0.5 ? 1 : 0)
 bqs5 sq5 tq5 v = {vdd}*(abs(v(code) - 6) < 0.5 ? 1 : 0)
 bqs6 sq6 0 v = {vdd}*(abs(v(code) - 7) < 0.5 ? 1 : 0)
-vti5 ti5 0 pwl(0 0 1.4n 0 1.44n {vdd} 2.4n {vdd} 2.44n 0)
-vtq5 tq5 0 pwl(0 0 2.4n 0 2.44n {vdd} 3.4n {vdd} 3.44n 0)
+vti5 ti5 0 pwl(0 0 3.2n 0 3.24n {vdd} 4.2n {vdd} 4.24n 0)
+vtq5 tq5 0 pwl(0 0 4.2n 0 4.24n {vdd} 5.2n {vdd} 5.24n 0)
 xbi0 bi0 si0 vdd 0 sg13g2_buf_1
 xbi1 bi1 si1 vdd 0 sg13g2_buf_1
 xbi2 bi2 si2 vdd 0 sg13g2_buf_1
@@ -155,7 +159,7 @@ print dac_i_0 dac_q_0 dac_i_1 dac_q_1 dac_i_2 dac_q_2 dac_i_3 dac_q_3 dac_i_4 da
 * 2. the leakage segments
 option reltol=@RELTOL@
 save outp outn di_p di_n dq_p dq_n
-tran 0.5p 4.32n 0 @STEP@p
+tran 0.5p 6.12n 0 @STEP@p
 write leak.raw outp outn di_p di_n dq_p dq_n
 .endc
 .end
