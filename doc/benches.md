@@ -451,3 +451,67 @@ The bench prints these figures:
 | code_i, code_q | the final codes, read from the buffers' outputs (two's complement) |
 | az_cycle | cycles from reset release to az rising |
 | unmute_cycle | cycles from reset release to mute falling |
+
+## 17. The whole circuit with the model's codes (top)
+
+The bench's parts are these:
+
+| item | what |
+|---|---|
+| command | `benches/top_cal.py`: the model bench's block runs at this corner (section 18, without its signal-path run), the model's calibration with the logic in d_cosim (section 19), then `benches/top.sp` with the codes it found (`.param code_i`, `code_q`), figures by `benches/post_top.py` |
+| circuit | the whole iris_upmix (cells/iris_upmix.spice: every analog block as transistors, the core extracted, the logic in d_cosim) with the L-match load per side |
+| stimulus | LO 24.125 GHz in quadrature, 0 dBm per phase from 50 ohm per leg (Q lags I by 90 degrees); IF 100 MHz at -20 dBm per channel in quadrature from 50 ohm per leg (wanted sideband f_LO + f_IF); vdd with a 20 mVpp, 250 MHz square ripple of 100 ps edges; clock 250 MHz through a kit buffer; reset released; codes through load_en |
+| start | each IF tone switches on at its first peak (gen_if); the gm gates' common mode and the HBTs' thermal nodes start at their LO-on values (the lines beside them in the deck, design review R7); the Q channel switches on at 2.5 ns |
+| window | 3..23 ns (20 ns: coherent for f_LO +- k x 50 MHz, design review R8) |
+| step, tolerance | largest step 1 ps, reltol 1e-3, xtrtol 7 (the configuration's options; the comparisons beside them) |
+| CPU | 3.4 CPU-minutes of block runs and about 15 of the whole circuit at tt (signoff sim) |
+
+With `--at code_i=N --at code_q=M` (design review R3's record, `make r3-codes`) the codes are given and no calibration runs.
+
+The figures are these:
+
+| figure | definition |
+|---|---|
+| cg_db | wanted sideband into 100 ohm over one IF channel's available power (-20 dBm) |
+| spur_dbc | the larger of f_LO +- 250 MHz, relative to the wanted sideband |
+| power_mw | mean power drawn from vcc and vdd over the window |
+| leak_dbc | the LO bin with the model's codes loaded, relative to the wanted sideband (row leak_transistors) |
+| lo_bin_a_dbc, lo_bin_b_dbc, lo_halves_db | the LO bin of each half of the window, least-squares fits of the known tones up to 5 f_LO, and their difference (design review R7) |
+| leak0_dbc | the code-zero leakage of the block run (its l0) over the same sideband |
+| model_leak_dbc, code_i, code_q | the model's own leakage after its calibration, and the codes it found |
+| e_star_v, dac_headroom_v | the mean emitter node farthest from 0.5 V; vdd less the highest |
+
+## 18. The complex-envelope model's parameters and figures (model)
+
+The bench's parts are these:
+
+| item | what |
+|---|---|
+| command | `benches/model.py`, at each corner and mismatch sample: the block decks of `benches/model/` written into the run folder on `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, run one at a time; `iris/params.py` turns their records into the model's parameters (`iris/model_params.py`); `iris.model.run` runs the model |
+| leak.sp | a DC sweep of the DAC bit weights, then 6.1 ns of the whole LO and rf+- chain (bias, lo_buf x2, lo_rep x2, if_net x2 with the IF off, core, trim_dac x2, detector, the idle comparators, the L-match load): the LO bin over 12 periods at codes (0, 0) from 2.6 ns, I at +32, Q at +32, and muted, and the detector's outputs over the whole record (its axes, offsets and time constant) |
+| gain.sp | no LO, the quads steered by bench currents: the IF path's transconductance at 100 MHz, k3 and k5 from a +-0.45 V DC sweep, and the I path's response over IF frequency (for the datasheet's plot) |
+| cmp.sp | both comparators' trip points after auto-zero (a shortened cmp_offset search) |
+| noise.sp | .noise of the detector and the I preamp (the noise bench's circuit) |
+| cg.sp | at the corners only: the transistors' conversion gain over one IF period, IF -30 dBm |
+| CPU | about 3.4 CPU-minutes a mismatch sample and 7.5 a corner at tt (the printed cpu_total_s) |
+
+The figures are these:
+
+| figure | definition |
+|---|---|
+| leak_dbc, cal_cycles, code_i, code_q | the model's leakage after its calibration (relative to the sideband at -20 dBm IF), the clock cycles from reset release to cal_done, and the final codes |
+| rot_deg | the larger angle between a DAC's leakage vector and its detector axis (rot_i_deg, rot_q_deg each) |
+| oip3_dbm, im3_slope, op1db_dbm, irr_db | the model's two-tone OIP3 (tones at 200 and 250 MHz), the IM3 slope where it is read, OP1dB and the image rejection |
+| cg_model_db, cg_tr_db, cg_err_db, cg_diff_db | at the corners: the model's conversion gain, the transistors', the magnitude of their difference (row model_cg) and the difference with its sign |
+| every parameter | under a stable name with its unit (g_i_re_vv, l0_re_uv, w_i0_lsb, h_i_re_vv, c_i_mv, vn_rf_uv, ...) and the CPU seconds of each block run |
+
+## 19. The model's calibration and linearity decks (model_cal, model_lin)
+
+The decks' parts are these:
+
+| item | what |
+|---|---|
+| model_cal.sp | models/iris_upmix.va with the logic (rtl/iris_cal.sv) in d_cosim, 250 MHz clock, bias_ok high, reset released at 12 ns, IF at zero, 450 ns; comparator noise from a seeded trrandom source in series with each comparator input (vn_rf times the detector's gain, a new value each clock period) |
+| model_lin.sp | the model alone over 20 ns at 5 ps steps: two tones at 200 and 250 MHz per channel from -40 to -5 dBm, and one tone at 100 MHz from -40 to +15 dBm, the IF driven in quadrature as top drives it |
+| runner | `iris/model.py`: writes both decks with the parameters, runs them, and reads the figures of section 18 from their logs and the envelope record |
+| CPU | 2-3 CPU-seconds each |
