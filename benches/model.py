@@ -1,34 +1,8 @@
-"""model -- the complex-envelope model's bench: block runs -> parameters -> the model's figures.
-
-A command bench (signoff/iris_upmix.toml, bench "model"): run once for each corner and mismatch
-sample. Into $SIGNOFF_DIR it writes the block decks of benches/model/, each including
-$SIGNOFF_HEADER (the kit's models at this corner, its mismatch models and seed in a sample) and
-$SIGNOFF_NETLIST (the cells, the core extracted once drawn), runs them with ngspice (batch, one
-thread each, one at a time), turns their numbers into a ModelParams (iris/params.py),
-runs the model (iris.model.run) and prints `name = value`:
-
-  leak_dbc, cal_cycles, oip3_dbm, op1db_dbm, irr_db   the model's figures
-  rot_deg        the larger angle between a DAC's leakage vector and its detector axis (block runs)
-  cg_err_db      |model's cg_db - the transistors' cg_db| (the row's magnitude), at the corners only,
-                 the transistors' from a short signal-path run in this command (cg.sp); cg_diff_db
-                 is the same difference with its sign, cg_tr_db and cg_model_db the two gains
-  every parameter under a stable name (iris.params.flat), and the CPU seconds of each run.
-
-Block runs (CPU seconds at tt on the developers' machine, shared with other runs: leak 178, gain
-23, cmp 16, noise 1, cg 214; each run's is printed as cpu_*_s):
-  leak.sp   24 GHz: DAC currents at code 0 and each bit (one DC sweep), then 4.3 ns of transient:
-            l0, d_i, d_q, w_i, w_q, mute, and the detector's axes, offsets and tau_det fitted to
-            its outputs over the same segments (the detector's own LO from lo_rep, its outputs
-            loaded by the idle comparators, on the real core and load, in one mismatch draw)
-  gain.sp   DC and AC, no LO: the IF path's transconductance and k3, k5 (quads steered)
-  cmp.sp    both comparators' trip points after auto-zero (cmp_offset's search, shortened)
-  noise.sp  .noise of the detector and I preamp (the noise bench's circuit n)
-  cg.sp     corners only: the transistors' conversion gain, IF -30 dBm, 10.5 ns
-Mismatch: each deck is one ngspice run with the sample's seed, so the blocks within a deck share one
-draw (the leakage vectors, the bit weights and the detector's axes all come from the leak run's);
-the gain, comparator and noise decks draw their own devices. The model's gain is the leak run's
-conversion per unit of DAC current times the gain run's transconductance in the same unit.
-Any ngspice error, missing number or unreadable raw file ends the command with a non-zero status.
+# ==================================================================================================
+# benches/model.py -- the model bench: block runs, parameters, the model's figures
+# ==================================================================================================
+"""The model bench (the description of the benches, section 18): a command run at each corner and
+mismatch sample; any failed simulation or missing number exits non-zero.
 """
 import cmath
 import math

@@ -1,4 +1,8 @@
-"""Figures of the top bench from top.raw in the run folder ($SIGNOFF_DIR)."""
+# ==================================================================================================
+# benches/post_top.py -- figures of the whole-circuit run
+# ==================================================================================================
+"""Figures of benches/top.sp from top.raw in $SIGNOFF_DIR (the description of the benches, section 17).
+"""
 import os
 import sys
 from pathlib import Path

@@ -1,17 +1,8 @@
 # ==================================================================================================
 # benches/top_cal.py -- the whole circuit with the model's calibrated codes
 # ==================================================================================================
-"""top: the model's calibration at this corner, then the whole circuit on transistors with its codes.
-
-A command bench (doc/benches.md). In $SIGNOFF_DIR:
-  1. the model bench's block runs (benches/model.py, without its signal-path run) give the model's
-     parameters at this corner, and the model's calibration with the logic in d_cosim gives the
-     codes (iris.model.run);
-  2. benches/top.sp runs with those codes loaded through load_en (its .param code_i, code_q), on
-     the same $SIGNOFF_HEADER and $SIGNOFF_NETLIST;
-  3. it prints benches/post_top.py's figures, with leak_dbc (the LO bin with the model's codes),
-     leak0_dbc (the code-zero leakage of the block run, over the same sideband) and the codes.
-Any failed simulation or missing figure ends the command with a non-zero status.
+"""The whole circuit with the model's codes (the description of the benches, section 17): a command
+run at each corner; any failed simulation or missing figure exits non-zero.
 """
 import math
 import os

@@ -1,25 +1,10 @@
-"""Runs of the complex-envelope model (models/iris_upmix.va) and the figures they give.
-
-Two decks, both templates whose parameter block this module writes from a ModelParams:
-  benches/model_cal.sp  the model with the calibration logic (rtl/iris_cal.sv in d_cosim): the final
-                        codes, cal_cycles and leak_dbc after the start-up search
-  benches/model_lin.sp  the model alone, one instance a case: two-tone IM3 (200 and 250 MHz),
-                        a one-tone level sweep at 100 MHz (compression, gain, image)
-
-run(params, workdir) runs both (ngspice in batch, one thread each) and returns
-  leak_dbc    final leakage over the wanted sideband at IF_REF_V per channel, dBc (the deck's figure)
-  cal_cycles  clock edges from rst_n's rise to cal_done's rise
-  code_i, code_q  final codes
-  oip3_dbm    output IP3 into the 100 ohm load, from the IM3 products at 150 and 300 MHz
-  im3_slope   the IM3 slope (dB/dB) of the level pair oip3_dbm was taken from
-  op1db_dbm   output power at 1 dB compression (100 MHz, one tone per channel in quadrature)
-  irr_db      wanted sideband over the image at -30 dBm per channel
-  cg_db       wanted sideband power into 100 ohm over one IF channel's available power, -30 dBm
-and the CPU seconds of each ngspice run (cpu_cal_s, cpu_lin_s). Anything that cannot be read raises
-ModelError: a figure is never returned as zero or guessed.
-
-The analytic helpers below give the numbers the model must reproduce where a closed form exists
-(tests/test_model.py).
+# ==================================================================================================
+# iris/model.py -- runs of the complex-envelope model and their figures
+# ==================================================================================================
+"""Runs of models/iris_upmix.va: run(params, workdir) writes benches/model_cal.sp and model_lin.sp
+with the parameters, runs them, and returns the figures (the description of the benches, section
+19); anything that cannot be read raises ModelError. The analytic helpers give the closed forms
+that tests/test_model.py holds the model to.
 """
 import math
 import os

@@ -1,10 +1,10 @@
 # ==================================================================================================
-# iris/model_params.py -- the complex-envelope model's parameters, one set a corner or sample
+# iris/model_params.py -- the complex-envelope model's parameters, one set each run
 # ==================================================================================================
 """The parameters of models/iris_upmix.va, as the block runs give them.
 
-Envelope convention: the differential load voltage v(rf_p) - v(rf_n) = Re{A(t) exp(j w_LO t)}, A in
-volts (peak). IF inputs x_i, x_q are differential volts (peak) at the IF pads. Complex numbers are
+Envelope convention: the voltage across the 100 ohm load, v(outp) - v(outn) = Re{A(t) exp(j w_LO t)},
+A in volts (peak). IF inputs x_i, x_q are differential volts (peak) at the IF pads. Complex numbers are
 Python complex; the deck receives their real and imaginary parts as separate parameters.
 """
 from dataclasses import dataclass, field, fields

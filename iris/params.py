@@ -1,38 +1,10 @@
-"""The complex-envelope model's parameters (iris.model_params.ModelParams) from the block runs'
-raw data: benches/model.py runs the decks of benches/model/ and hands their numbers here.
-
-Envelope: the differential voltage across the 100 ohm load, v(outp) - v(outn) = Re{A exp(j w_LO t)},
-A in volts (peak), phase against the bench's LO source (I = cos w_LO t at t = 0). Every phasor below
-is that envelope, so the model's gain, leakage, detector axes and noise all refer to one node; the
-model's powers (A into 100 ohm) are then the load's.
-
-DAC current: the differential current I(outn) - I(outp) of a trim DAC (trim_dac's convention: a
-positive code adds current to e-, which acts as a positive IF offset on gp - gn).
-
-Per parameter, its block run (benches/model/*.sp) and its equation:
-  w_i, w_q      leak: DAC currents at code 0 and each bit alone; i_lsb = (I(+63) - I(-64)) / 127 by
-                superposition, w_k = (I(b_k) - I(0)) / i_lsb
-  c (internal)  leak: envelope volts per ampere of DAC current, (L_x - L0) / (I(b5) - I(0)), the
-                quads' conversion of emitter current to envelope volts at the load
-  l0            leak: LO bin at codes (0, 0)
-  d_i, d_q      leak: c_x i_lsb_x, per LSB
-  mute          leak: LO bin muted (en low, codes (0, 0)) over l0: what auto-zero sees of l0
-  h_i, h_q, o_i, o_q, tau_det
-                leak: both detector outputs fitted to o + Re{conj(h) A(t)} through one first-order
-                lag tau after a dead time, A(t) the segments' LO bins, stepping where the load's
-                envelope crosses halfway (the code changes and the mute)
-  g_i, g_q      gain (quads steered statically, no LO): Gd from the pads over K, K the collector
-                difference per unit of DAC current, so Gd / K is the IF path's transconductance in
-                DAC-current units; g_x = c_x Gd_x / K_x
-  k3, k5        gain: the odd part of the steered cell's collector difference over a DC sweep of its
-                gates (NMOS and PMOS aux together, pad-equivalent volts), fitted to
-                x + k3 x^3 + k5 x^5; the I and Q cells' mean
-  c_i, c_q      cmp: minus the trip point after auto-zero, so that the model's compare of
-                v_det - stored + c against zero trips where the comparator does
-  vn_rf         noise (.noise, the noise bench's circuit n) at the I preamp output over the preamp's
-                gain (an AC run of the same circuit) is the noise at the comparator's input; over
-                |h_i| it is referred to the envelope at the load (the model injects vn_rf |h|, so
-                the noise at the comparator's input is the .noise estimate whatever |h| is)
+# ==================================================================================================
+# iris/params.py -- block-run records into the model's parameters
+# ==================================================================================================
+"""The complex-envelope model's parameters (iris.model_params.ModelParams) from the model bench's
+block runs (benches/model.py; the description of the benches, section 18). Envelope: v(outp) -
+v(outn) across the 100 ohm load = Re{A exp(j w_LO t)}, A in volts peak, phase against the bench's
+LO source. Anything that cannot be read raises ParamsError.
 """
 import cmath
 import math

@@ -1,8 +1,8 @@
-// iris_upmix.va -- complex-envelope model of the iris_upmix I/Q up-conversion mixer, its leakage
-// detector and the comparators' analog front (auto-zero and trip offset).
-//
-// Envelope convention (iris/model_params.py): the differential load voltage
-//     v(rf_p) - v(rf_n) = Re{ A(t) exp(j w_LO t) },   A = a_re + j a_im, volts peak.
+// ================================================================================================
+// models/iris_upmix.va -- complex-envelope model of the mixer, detector and comparators
+// ================================================================================================
+// Envelope convention (iris/model_params.py): the voltage across the 100 ohm load
+//     v(outp) - v(outn) = Re{ A(t) exp(j w_LO t) },   A = a_re + j a_im, volts peak.
 //
 //     A     = M(mute) [ g_i f(x_i) + g_q f(x_q) + L ]
 //     f(x)  = x + k3 x^3 + k5 x^5                               (the IF -> current nonlinearity)
