@@ -26,7 +26,8 @@ CORE_DECKS = ("cells/core.spice", "cells/iris_upmix.spice")
 def holds_core(config_dir, bench):
     deck = bench.get("deck")
     if not deck:
-        return False
+        # a command bench names the blocks it simulates in `cell`
+        return "core" in bench.get("cell", [])
     text = (config_dir / deck).read_text()
     return any(name in text for name in CORE_DECKS)
 
@@ -120,9 +121,12 @@ def read_values(values):
 def source(root, spec, nets, benches, drawn):
     """The netlist a row's figures came from, in words: signoff's netlist names, except that a bench
     whose deck holds the core, with the core drawn, reads 'core extracted, other blocks schematic'."""
-    bench = benches.get(spec["figure"].split(".")[0], {})
+    name = spec["figure"].split(".")[0]
+    bench = benches.get(name, {})
     if "core" in drawn and nets == {"schematic"} and holds_core(root, bench):
         nets = {"core extracted, other blocks schematic"}
+        if name == "model":
+            nets = {"model (parameters from block runs: core extracted, other blocks schematic)"}
     return ", ".join(sorted(nets))
 
 
