@@ -516,4 +516,10 @@ benches/model/), schematic blocks with the drawn core extracted, unless a note s
   block runs wrote ngspice's stdout and stderr into one file, and "Note: Starting dynamic gmin
   stepping" landed inside the line "q_gd_re = ...". Fix: stdout and stderr to separate files; the
   figures are read from stdout, the failure patterns from both.
-
+- **The model's codes left the whole circuit 10 dB above the model's own figure (top, tt: -47.4
+  against -57.2 dBc).** Cause: the leak block run read the code-zero leakage 0.8 ns after the LO's
+  start, while it was still falling from 1007 uV (0.4 ns) with a 0.63 ns time constant to its
+  settled 193 uV (the whole circuit reads 181-183 uV): l0 read 643 uV, the model trimmed that
+  phantom and its codes (-1, -1) added 530 uV on transistors. Fix: the segments start 1.8 ns later,
+  L0 read from 2.6 ns (26 uV of the transient left, 0.07 LSB): l0 190 uV at tt, and the model
+  reads -49.5 dBc after its calibration (signoff sim, tt).
