@@ -75,7 +75,7 @@ First reading (R1-R9)
      - Benches preset the coupling networks at their steady state and print the LO bin of each
        window half.
      - ``top`` and ``core_cg`` print ``lo_bin_a_dbc`` and ``lo_bin_b_dbc``.
-     - Open, attempt 2: each IF tone now switches on at its first peak, which settles every coupling branch whatever its time constant (LO bin flat on core_cg's circuit at tt, 0.11 dB between halves); the gm gates' common mode still drifts after the LO starts, and ``top`` reads more than 0.5 dB at some corners (row ``r7_lo_halves`` pending with its numbers).
+     - Open after three attempts (row ``r7_lo_halves`` pending, printed unmet): each IF tone switches on at its first peak; the halves are fitted with the LO's harmonics (their absence read 4.8 dB at tt); lo_buf's thermal nodes and the gm gates' common mode start at their LO-on values. With the model's codes: 0.04 / 0.61 / 0.10 dB (tt / slow_cold / fast_hot, signoff sim). The LO bin of 2 ns windows is flat (181-183 uV over 3-12 ns at tt, code zero); what spreads the halves is the ripple's products 50 MHz from fitted tones.
    * - R8
      - A 20 ns window holds 482.5 LO cycles: a plain FFT buries a -45 dBc spur and a -40 dBc LO.
      - moderate
@@ -168,13 +168,17 @@ below were shown with numbers, and each has its test or run.
        (core_cg 11 + 3.5 ns, top 23 ns, mute 5 ns, core_offset 3.4 ns); aux on its own blocks; the
        bias_ok fault aimed at a 20-second bench; reltol changes shown by comparison runs.
      - ``.ci/run`` prints its wall and CPU time; bench times in the README.
-     - Open (pending ``r9_ci_time``): the times of the clean-clone run stand in the README.
+     - Open (pending ``r9_ci_time``): the clean-clone run of cc48d84 took 37.8 minutes wall and 245
+       CPU-minutes (the README). ngspice's
+       tighter truncation tolerance under XSPICE code models (xtrtol = 1) cost the whole circuit
+       half its time: set to 7, top runs 15 CPU-minutes a corner against 29. The model's rows
+       (3 corners and 10 samples at each) and top's own model calibration added since.
    * - T2
      - A bench that forks processes defeats "half its allowance".
      - serious
      - Each bench's ``minutes`` from its CPU time; aux as one ngspice process.
      - ``aux`` as a plain deck, ``minutes = 24`` against 9.8 CPU-minutes at tt on a loaded machine.
-     - Met for aux; top's allowance is 40 minutes against about 20 CPU-minutes a corner (see T1).
+     - Met for aux (minutes 30) and top (minutes 60 against 19-23 CPU-minutes a corner with the model's block runs in it); the model bench runs its block runs one at a time.
    * - T3
      - An LSB from the transconductor's bias current moves with I_D/gm, 0.18-0.33 mV.
      - serious

@@ -33,28 +33,21 @@ core is drawn (layout/core.py) and signed off extracted.
 
 ## Results
 
-Verdicts: **iris_core SIGNOFF PASS** (the drawn core: DRC clean, LVS matched, `cg_extracted` met at
-the three corners, the planted layout fault caught) and **iris_upmix not signed off**. Nothing in
-iris_upmix is signed off: the model rows have no bench yet, and the rows and parts below stand in
-`signoff/pending`.
+Verdicts of the last clean-clone run (`bash .ci/run` with an empty HOME, commit cc48d84, 2026-12-21
+07:29-08:12 UTC, the machine otherwise idle): **iris_core SIGNOFF PASS** (the drawn core: DRC clean,
+LVS matched, `cg_extracted` met at the three corners, the planted layout fault caught) and
+**iris_upmix SIGNOFF OPEN**, not signed off: 38 of its 39 rows met; `r7_lo_halves` misses at
+slow_cold (0.61 dB, limit 0.5) and stands in `signoff/pending` after three recorded attempts; the
+three planted faults of iris_upmix caught. The later commits change documents only (this README, the
+datasheet, the design notes and review table, the pending list's wording, the datasheet's generator).
 
-Where each figure comes from:
-- the clean-clone run `bash .ci/run` of commit a5ef9a4 on 2026-12-21 (02:08-03:05 UTC), for every
-  row except those of `top` and `aux`; the circuits have not changed since (comments only). That run ended **SIGNOFF FAIL** for iris_upmix: `top` (three
-  corners) and `aux` ran past their allowances (40 and 24 minutes) on a machine that carried other
-  runs besides CI (about 11 processes on 8 cores), so they gave no figures;
-- `signoff sim signoff/iris_upmix.toml top --corner tt,slow_cold,fast_hot` and
-  `signoff sim signoff/iris_upmix.toml aux --corner tt` on that commit afterwards (29 and 14
-  CPU-minutes a run, about 8 processes on 8 cores), for the rows of `top` and `aux`;
-- `noise` in the CI run had its transient at reltol 1e-4; the tree now runs it at 1e-3 (fast_hot
-  44.20 against 43.57 uV, `signoff sim`), and `startup_slow`'s clock pauses between reset and 5 us
-  (1.703 V at tt against 1.704, `signoff sim`). Both changes came after the CI run.
-
-"core extracted" means the drawn core's extracted netlist with the other blocks as schematics; the
-model rows have no bench yet. The table was written by `tools/results_table.py` from those runs'
-values; margins are to the limit at the worst corner (or sample). Rows with fewer corners in the
-configuration (power, function_tt, oip3_aux) are judged there alone; the other corners' figures of
-`top` are printed for reference.
+Every figure below comes from that run, written by `tools/results_table.py` from its values. "core
+extracted" means the drawn core's extracted netlist with the other blocks as schematics; "model"
+means the complex-envelope model (models/iris_upmix.va) with its parameters from block runs at the
+same corner or sample in the same command. Margins are to the limit at the worst corner (or
+sample). Rows with fewer corners in the configuration (power, function_tt, oip3_aux, the mismatch
+rows) are judged there alone. The stretch row irr misses in 4 of 10 samples (gates nothing); the
+datasheet (doc/datasheet.md) holds these tables with the leakage of every sample and the plots.
 
 Configuration iris_upmix (kind models: the locked rows, then the project's own rows):
 
@@ -62,33 +55,33 @@ Configuration iris_upmix (kind models: the locked rows, then the project's own r
 |---|---|---|---|---|---|---|---|
 | cg | `core_cg.cg_db` | >= 3 dB | 9.093 | 8.321 | 9.501 | 5.321 | core extracted, other blocks schematic |
 | quad_vcb | `core_cg.vcb_max_v` | <= 1.6 V | 1.07 | 0.9227 | 1.21 | 0.3899 | core extracted, other blocks schematic |
-| oip3 | `model.oip3_dbm` | >= 4 dBm | no value |  |  |  |  |
+| oip3 | `model.oip3_dbm` | >= 4 dBm | 9.29 | 7.09 | 13.04 | 3.09 | model (parameters from block runs: core extracted, other blocks schematic) |
 | oip3_aux | `aux.oip3_gain_db` | >= 4 dB | 9.26 |  |  | 5.26 | core extracted, other blocks schematic |
-| cal_leakage | `model.leak_dbc` | <= -40 dBc | no value |  |  |  |  |
-| cal_leakage_mc | `model.leak_dbc` | <= -40 dBc | no value |  |  |  |  |
-| cal_cycles | `model.cal_cycles` | <= 128 cycles | no value |  |  |  |  |
-| cal_cycles_mc | `model.cal_cycles` | <= 128 cycles | no value |  |  |  |  |
-| detector_rotation | `model.rot_deg` | <= 25 deg | no value |  |  |  |  |
-| leak_transistors | `top.leak_dbc` | <= -40 dBc | no value |  |  |  |  |
-| noise | `noise.vin_uv` | <= 50 uV | 29.42 | 28.48 | 43.57 | 6.433 | schematic |
-| ripple_spur | `top.spur_dbc` | <= -45 dBc | -86.31 | -86.85 | -85.4 | 40.4 | core extracted, other blocks schematic |
-| power | `top.power_mw` | <= 70 mW | 49.28 | 40.75 | 59.97 | 10.03 | core extracted, other blocks schematic |
-| model_cg | `model.cg_err_db` | <= 1 dB | no value |  |  |  |  |
-| irr (stretch) | `model.irr_db` | >= 30 dB | no value |  |  |  |  |
-| op1db (stretch) | `model.op1db_dbm` | >= -4 dBm | no value |  |  |  |  |
-| function_tt | `top.cg_db` | >= 3 dB | 9.549 | 8.801 | 9.952 | 5.801 | core extracted, other blocks schematic |
-| function | `top.cg_db` | >= 3 dB | 9.549 | 8.801 | 9.952 | 5.801 | core extracted, other blocks schematic |
+| cal_leakage | `model.leak_dbc` | <= -40 dBc | -49.53 | -49.47 | -50.44 | 9.47 | model (parameters from block runs: core extracted, other blocks schematic) |
+| cal_leakage_mc | `model.leak_dbc` | <= -40 dBc | -59.54..-44.4 (10 samples) |  |  | 4.4 | model (parameters from block runs: core extracted, other blocks schematic) |
+| cal_cycles | `model.cal_cycles` | <= 128 cycles | 96 | 96 | 96 | 32 | model (parameters from block runs: core extracted, other blocks schematic) |
+| cal_cycles_mc | `model.cal_cycles` | <= 128 cycles | 96..96 (10 samples) |  |  | 32 | model (parameters from block runs: core extracted, other blocks schematic) |
+| detector_rotation | `model.rot_deg` | <= 25 deg | 1.15 | 3.06 | 4.25 | 20.75 | model (parameters from block runs: core extracted, other blocks schematic) |
+| leak_transistors | `top.leak_dbc` | <= -40 dBc | -47.43 | -48.64 | -48.03 | 7.43 | core extracted, other blocks schematic |
+| noise | `noise.vin_uv` | <= 50 uV | 30.09 | 29 | 44.2 | 5.795 | schematic |
+| ripple_spur | `top.spur_dbc` | <= -45 dBc | -86.81 | -84.48 | -86.56 | 39.48 | core extracted, other blocks schematic |
+| power | `top.power_mw` | <= 70 mW | 49.2 |  |  | 20.8 | core extracted, other blocks schematic |
+| model_cg | `model.cg_err_db` | <= 1 dB | 0.093 | 0.237 | 0.233 | 0.763 | model (parameters from block runs: core extracted, other blocks schematic) |
+| irr (stretch) | `model.irr_db` | >= 30 dB | 18.71..44.4 (10 samples) |  |  | -11.29 | model (parameters from block runs: core extracted, other blocks schematic) |
+| op1db (stretch) | `model.op1db_dbm` | >= -4 dBm | -1.65 | -3.48 | 0.62 | 0.52 | model (parameters from block runs: core extracted, other blocks schematic) |
+| function_tt | `top.cg_db` | >= 3 dB | 9.54 |  |  | 6.54 | core extracted, other blocks schematic |
+| function | `top.cg_db` | >= 3 dB | 9.54 | 8.803 | 9.935 | 5.803 | core extracted, other blocks schematic |
 | startup | `startup.iref_ratio` | >= 0.95 and <= 1.05 | 1 | 1 | 1 | 0.05 | schematic |
 | logic_bench | `logic.failures` | <= 0 | 0 |  |  | 0 | configured |
 | logic_reset | `logic.reset_unknowns` | <= 0 | 0 |  |  | 0 | configured |
 | flow_violations | `flow.violations` | <= 0 | 0 |  |  | 0 | configured |
 | slack_slow | `flow.slack_slow_ns` | >= 0 ns | 0.221 |  |  | 0.221 | configured |
 | slack_fast | `flow.slack_fast_ns` | >= 0 ns | 0.0757 |  |  | 0.0757 | configured |
-| r4_cal_after_bias_ok | `startup_logic.cal_start_after_ok_ns` | >= 50 ns | 61.29 | 62.14 | 62.61 | 11.29 | schematic |
+| r4_cal_after_bias_ok | `startup_logic.cal_start_after_ok_ns` | >= 50 ns | 61.38 | 62.33 | 62.7 | 11.38 | schematic |
 | r4_vcc_at_cal_start | `startup_logic.vcc_at_cal_start_v` | >= 1.7 V | 1.8 | 1.71 | 1.89 | 0.01 | schematic |
-| r4_vcc_slow_ramp | `startup_slow.vcc_at_cal_start_slow_v` | >= 1.55 V | 1.704 | 1.71 | 1.673 | 0.123 | schematic |
+| r4_vcc_slow_ramp | `startup_slow.vcc_at_cal_start_slow_v` | >= 1.55 V | 1.703 | 1.71 | 1.674 | 0.1236 | schematic |
 | r4_bias_ok_slow_ramp | `bias_ok_slow.vcc_at_bias_ok_slow_v` | >= 1.55 V | 1.684 | 1.71 | 1.653 | 0.1034 | schematic |
-| r7_lo_halves | `top.lo_halves_db` | <= 0.5 dB | 4.81 | 5.25 | 1.76 | -4.75 | core extracted, other blocks schematic |
+| r7_lo_halves | `top.lo_halves_db` | <= 0.5 dB | 0.04 | 0.61 | 0.1 | -0.11 | core extracted, other blocks schematic |
 | cmp_trip_mc | `cmp_offset.trip_mv` | >= -0.33 and <= 0.33 mV | -0.02246..0.06348 (10 samples) |  |  | 0.2665 | schematic |
 | lo_swing | `lo_buf.lo_vpp_diff` | >= 0.5 V | 0.8458 | 0.8505 | 0.8225 | 0.3225 | schematic |
 | lo_mute | `lo_buf.lo_mute_db` | <= -42 dB | -65.92 | -64.7 | -54.5 | 12.5 | schematic |
@@ -110,17 +103,14 @@ Configuration iris_core (kind analog: the core drawn and extracted):
 
 ### CPU time (design review R9 and T1, not met)
 
-The clean-clone run above took 57 minutes wall and 253 CPU-minutes (`.ci/run`'s own line), with
-about three more processes of other work on the machine and with `top` and `aux` stopped at their
-time-outs. Wall time of each bench's runs in it (one thread each, about 11 processes on 8 cores):
-`startup_slow` 3 x 20 min (its clock now pauses: 4.7 CPU-min at tt), `noise` 3 x 13 min (its
-transient now at reltol 1e-3: 3.8 CPU-min at fast_hot), `core_cg` 3 x 9 min (iris_upmix) and
-3 x 6 min (iris_core), `startup_logic` 3 x 7 min, `mute` 3 x 6 min, `detstep` 3 x 5 min,
-`core_offset` 10 x 1.6 min, `cmp_offset` 10 x 1 min, `startup` 3 x 2 min, `lo_buf` 3 x 1.7 min,
-`dac` 3 x 1 min, `bias_ok_slow` 3 x 0.7 min. Apart: `top` 29 CPU-minutes a corner and `aux` 14
-(signoff sim, about 8 processes on 8 cores). `top` sets the time: under the logic in d_cosim ngspice
-steps it at 0.57 ps where the same circuit with the logic's outputs tied steps at 1 ps (design
-notes). The aim (30 minutes, 120 CPU-minutes, every run within half its allowance) is not met.
+The clean-clone run took 2268 s (37.8 minutes) wall and 14,695 CPU-seconds (245 CPU-minutes),
+`.ci/run`'s own line, against an aim of 30 minutes and 120 CPU-minutes. The largest shares, from the
+commands' own CPU lines in that run: the model bench, 7.0-8.5 CPU-minutes at each corner and
+4.1-4.8 at each of the 10 samples (about 67 in all), and `top`, 16.9-21.0 CPU-minutes a corner (3.9-5.0
+of block runs for the model's calibration, 13.0-16.1 of the whole circuit; about 56 in all). The whole circuit's own cost was halved before this run: ngspice held every node to a seven times
+tighter truncation error whenever the logic's XSPICE models were in the circuit (xtrtol 1); at 7,
+the tolerance of every bench without the logic, top's 23 ns took 15 instead of 29 CPU-minutes at tt with
+the same figures (signoff sim, design notes).
 
 ### Runs outside CI (runs/, each with its command)
 
@@ -131,14 +121,16 @@ notes). The aim (30 minutes, 120 CPU-minutes, every run within half its allowanc
   V), the LSB at ff MOS with wcs passives (0.307 mV), and noise there (57.3 uV).
 - Mismatch at slow_cold and fast_hot (`make mismatch-corners`, 10 fixed seeds each): the core's
   offset at most 40.5 LSB (row limit 50), the comparator's trip point -0.067..+0.130 mV.
-- The detector over mismatch (6 fixed seeds at tt, `runs/det_mismatch.txt`): axis rotation -1.1 to
-  +3.3 degrees, and 2 seeds at fast_hot -5.8 to +6.7 degrees; 10 seeds at tt and slow_cold are still to run (pending `det_mismatch`).
+- The detector over mismatch (6 fixed seeds at tt, `runs/det_mismatch.txt`, det_axis at reltol
+  1e-4): axis rotation -1.1 to +3.3 degrees, and 2 seeds at fast_hot -5.8 to +6.7 degrees. In CI
+  the model bench fits each sample's axes from its leak block run (rot_deg in the table).
 - Design review R3 (`make r3-codes`): the whole circuit at fast_hot with codes +60 / -60 loaded
   converts at 9.95 dB with e* 0.514 V, DAC headroom 0.746 V and the ripple spur at -57.7 dBc.
 - Design review R5 (`make r5-unmute`): at slow_cold the LO at rf+- is back within 1% of its settled
   value 0.54 ns after the unmute; the muted LO path converts -69.1 dB of the unmuted.
-- Code-zero LO leakage of the whole circuit (no mismatch, not a calibrated figure; `top`, signoff
-  sim): -57.9 dBc (tt), -57.1 (slow_cold), -58.7 (fast_hot).
+- Code-zero LO leakage of the whole circuit before the model's codes were loaded (no mismatch;
+  `top` at code zero, signoff sim of an earlier tree): -57.9 dBc (tt), -57.1 (slow_cold), -58.7
+  (fast_hot).
 
 ## Using it
 
