@@ -8,6 +8,7 @@
 #
 # Longer runs outside CI, their results committed under runs/ (failures too):
 #   make crossings          each block's shortest bench at the crossings of the ranges (runs/crossings.md)
+#   make crossings-model    the model bench at the crossings (runs/crossings_model.md)
 #   make mismatch-corners   the mismatch rows at slow_cold and fast_hot (runs/mismatch_corners.txt)
 #   make r3-codes           the whole circuit at fast_hot with codes +60 / -60 loaded (runs/r3_codes.txt)
 #   make r5-unmute          the LO's return after the mute, at slow_cold (runs/r5_unmute.txt)
@@ -19,7 +20,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all deps top test unit rtl model-va gmid signoff clean logic-bench flow layout extracted crossings mismatch-corners r3-codes r5-unmute
+.PHONY: all deps top test unit rtl model-va gmid signoff clean logic-bench flow layout extracted crossings crossings-model mismatch-corners r3-codes r5-unmute
 
 all: test
 
@@ -76,8 +77,12 @@ gmid: deps
 top: deps rtl model-va extracted
 	signoff sim signoff/iris_upmix.toml top --corner tt
 
-crossings: deps rtl extracted
+crossings: deps rtl model-va extracted
 	$(PYTHON) tools/crossings.py -j 2
+
+# Written by this target: the model bench (detector axes, calibration) at the crossings.
+crossings-model: deps rtl model-va extracted
+	$(PYTHON) tools/crossings.py --benches model --parallel 3 --out runs/crossings_model.md
 
 # Written by this target: signoff's own output of the mismatch rows' benches at the two other corners.
 mismatch-corners: deps rtl extracted

@@ -6,11 +6,12 @@ The first four are locked corners moved by `signoff sim --at`; the last two are 
 runs/crossings.toml. Every figure and verdict is signoff's own output, copied into
 runs/crossings.md (this script writes that file; it judges nothing itself).
 
-    python3 tools/crossings.py [--benches lo_buf,dac] [--crossings NAME,...] [-j CORES]
+    python3 tools/crossings.py [--benches lo_buf,dac] [--crossings NAME,...] [-j CORES] [--parallel N] [--out FILE]
 """
 import argparse
 import datetime
-import resource
+import os
+import tempfile
 import subprocess
 import sys
 import time
@@ -36,22 +37,31 @@ BENCHES = {
     "mute": "muted leakage with a full-range offset (every block on the LO path)",
     "noise": "detector and comparator (.noise)",
     "startup": "bias (start-up in every rail order)",
+    "model": "the model bench's block runs and model (detector axes against the DAC vectors: rot_deg; calibration)",
 }
+# signoff sim runs a row's fixed-seed samples too; the crossings take the nominal circuit only
+NO_SAMPLES = {"model"}
 
 
 def run(crossing, bench, cores):
     corner, at, _ = CROSSINGS[crossing]
     out = f"build/crossings/{crossing}.{bench}"
     cmd = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--out", out, "-j", str(cores)]
+    if bench in NO_SAMPLES:
+        cmd += ["--samples", "0"]
     for item in at:
         cmd += ["--at", item]
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     start = time.time()
-    proc = subprocess.run(cmd, cwd=ROOT, capture_output=True, text=True)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    lines = [l for l in proc.stdout.splitlines() if l.strip()]
-    return " ".join(cmd), proc.returncode, lines, cpu, time.time() - start, proc.stderr.strip().splitlines()[-5:]
+    # this run's own CPU (its process tree, from wait4), whatever else runs beside it
+    with tempfile.TemporaryFile("w+") as out_f, tempfile.TemporaryFile("w+") as err_f:
+        proc = subprocess.Popen(cmd, cwd=ROOT, stdout=out_f, stderr=err_f, text=True)
+        _, status, usage = os.wait4(proc.pid, 0)
+        proc.returncode = os.waitstatus_to_exitcode(status)
+        out_f.seek(0), err_f.seek(0)
+        stdout, stderr = out_f.read(), err_f.read()
+    cpu = usage.ru_utime + usage.ru_stime
+    lines = [l for l in stdout.splitlines() if l.strip()]
+    return " ".join(cmd), proc.returncode, lines, cpu, time.time() - start, stderr.strip().splitlines()[-5:]
 
 
 def main():
@@ -59,6 +69,7 @@ def main():
     ap.add_argument("--benches", default=",".join(BENCHES))
     ap.add_argument("--crossings", default=",".join(CROSSINGS))
     ap.add_argument("-j", type=int, default=1)
+    ap.add_argument("--parallel", type=int, default=1, help="runs at once (each one process)")
     ap.add_argument("--out", default="runs/crossings.md")
     args = ap.parse_args()
     benches = [b for b in args.benches.split(",") if b]
@@ -75,10 +86,13 @@ def main():
            "signoff/iris_upmix.toml); every other block is its schematic. Each block's shortest bench ran once at each",
            "crossing below; the figure lines and verdicts are signoff's own output. A failed run is kept as it ran.", ""]
     failures = 0
+    from concurrent.futures import ThreadPoolExecutor
+    with ThreadPoolExecutor(max_workers=max(1, args.parallel)) as pool:
+        results = {(c, b): pool.submit(run, c, b, args.j) for c in crossings for b in benches}
     for crossing in crossings:
         doc += [f"## {crossing}: {CROSSINGS[crossing][2]}", ""]
         for bench in benches:
-            cmd, rc, lines, cpu, wall, err = run(crossing, bench, args.j)
+            cmd, rc, lines, cpu, wall, err = results[(crossing, bench)].result()
             doc += [f"### {bench}: {BENCHES[bench]}", "", f"    {cmd}", "",
                     f"exit {rc}, {cpu:.0f} CPU-seconds, {wall:.0f} s wall", ""]
             doc += [f"    {l}" for l in lines if not l.startswith("Not a sign-off")]
