@@ -7,11 +7,12 @@ signoff's own output. "Generated" files are written by the command named; "by ha
 |---|---|---|---|
 | crossings.toml | the two passives-against-transistors corners (ss_mos_bcs, ff_mos_wcs) for `make crossings` | by hand | configuration |
 | crossings.md | each block's shortest bench at the six crossings; below the rule, the verdict per crossing | `python3 tools/crossings.py` (`make crossings`; run as two halves with `--crossings`, `-j 1`, joined), then the last section by hand | generated, last section by hand |
+| crossings_model.md | the model bench (detector axes against the DAC vectors, calibration, linearity) at the six crossings, nominal circuit (no samples) | `python3 tools/crossings.py --benches model --parallel 3 --out runs/crossings_model.md` (`make crossings-model`) | generated |
 | mismatch_corners.txt | core_offset and cmp_offset, 10 fixed-seed samples at slow_cold and fast_hot | `signoff sim signoff/iris_upmix.toml core_offset cmp_offset --corner slow_cold,fast_hot --samples 10 -j 1 --out build/mismatch_corners` (`make mismatch-corners`' command, one core) | generated |
 | det_mismatch.toml | the det_axis bench and its rows (rotation within 10 degrees per axis, the plan's budget), samples = 10, tt; includes signoff/iris_upmix.toml | by hand | configuration |
 | det_mismatch.txt | the detector's axes over fixed-seed mismatch samples at tt | `signoff sim runs/det_mismatch.toml det_axis --corner tt --samples 6 -j 2 --out build/det_mismatch` (the command is also its first line) | generated |
 | det_mismatch_fast_hot.txt | the detector's axes over 2 fixed-seed samples at fast_hot | `signoff sim runs/det_mismatch.toml det_axis --corner fast_hot --samples 2 -j 2 --out build/det_mismatch_fast_hot` (also its first line) | generated |
-| r3_codes.txt | design review R3: the whole circuit at fast_hot with codes +60 / -60 | `signoff sim signoff/iris_upmix.toml top --corner fast_hot --at code_i=60 --at code_q=-60 --out build/r3_codes` (`make r3-codes`' command) | generated |
+| r3_codes.txt | design review R3: the whole circuit at fast_hot with codes +60 / -60 (top was a plain deck then; it is now a command whose codes come from --at when given) | `signoff sim signoff/iris_upmix.toml top --corner fast_hot --at code_i=60 --at code_q=-60 --out build/r3_codes` (`make r3-codes`' command) | generated |
 | r5_unmute.txt | design review R5: the mute bench at slow_cold with en rising again at 5.24 ns | `signoff sim signoff/iris_upmix.toml mute --corner slow_cold --at mute_ns=3 --at t_end=8n --out build/r5_unmute` (`make r5-unmute`' command) | generated |
 | lo_buf_tail_switch.txt | the lo_buf bench with a tail switch tried in lo_buf (commit d9d14a4, since taken out), at ss_hot_low, ss_mos_bcs and the locked corners | the commands it lists, each above its output | generated, with a header by hand |
 | r5_unmute_tail_switch.txt | R5's run with that tail switch in place: the post failed (the LO did not settle within the record) | `make r5-unmute`'s command, as listed in its header | generated, with a header by hand |
