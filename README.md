@@ -119,6 +119,10 @@ the same figures (signoff sim, design notes).
   `signoff/pending` with its cause: the mute at ss hot and ss MOS with bcs passives (lo_mute -32.2
   and -40.2 dB), e* at three crossings (0.380-0.557 V), the aux PMOS's |Vds| at high vcc (1.506-1.516
   V), the LSB at ff MOS with wcs passives (0.307 mV), and noise there (57.3 uV).
+- The model bench at the same six crossings (`make crossings-model`, `runs/crossings_model.md`, no
+  mismatch): the calibrated leakage -47.7 to -51.4 dBc and the detector's rotation 0.7-16.4 degrees
+  hold everywhere; OIP3 (model) misses at ss hot with low supplies (3.7 dBm), listed in
+  `signoff/pending` (`crossing_oip3`).
 - Mismatch at slow_cold and fast_hot (`make mismatch-corners`, 10 fixed seeds each): the core's
   offset at most 40.5 LSB (row limit 50), the comparator's trip point -0.067..+0.130 mV.
 - The detector over mismatch (6 fixed seeds at tt, `runs/det_mismatch.txt`, det_axis at reltol
@@ -162,7 +166,8 @@ the same figures (signoff sim, design notes).
                     # core's layout and extraction, and `signoff run` on every configuration in signoff/
 
 Longer runs are make targets whose results are committed under `runs/`, failures too:
-`make crossings`, `make mismatch-corners`, `make r3-codes`, `make r5-unmute` (see `runs/README.md`).
+`make crossings`, `make crossings-model`, `make mismatch-corners`, `make r3-codes`, `make r5-unmute`
+(see `runs/README.md`).
 
 ## The tree
 

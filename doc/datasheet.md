@@ -367,7 +367,7 @@ Every row and part on the pending list of the tree, with its key as signoff read
 - `crossing_aux_vds`: crossings: mos_voltages 1.516 V at tt with vcc 1.89 / vdd 1.14 and 1.506 V at ff_mos_wcs (limit 1.5): the aux PMOS (source at vcc, drain on e*) sees vcc - e* plus the IF swing at -10 dBm; the aux's source rail or a cascode in the drawn core is the mend. Attempt 1.
 - `crossing_lsb`: crossings: lsb_mv 0.307 mV at ff_mos_wcs (0.20-0.30): the core's transconductance from the IF pads falls to 13.5 mS with wcs resistors while the replica's unit falls less; a 3% lower unit would break range_mv at ss_hot_low (16.2 mV). Attempt 1.
 - `crossing_noise`: crossings: noise 57.3 uV at ff_mos_wcs (limit 50): the comparator's first stage gives 1.74 against 7.2 at ss_mos_bcs with the bench's fixed 100 uA reference; not traced yet.
-- `crossing_rotation`: the detector axis at the crossings (design review R2): benches/det_axis.sp costs about 10 CPU-minutes a run at the reltol its angle needs, and was not run there
+- `crossing_oip3`: crossings (runs/crossings_model.md, the model bench at each crossing): oip3 3.7 dBm at ss_hot_low (ss, 105 C, low supplies; limit 4), where the transistors' CG is 4.3 dB (8.3 at slow_cold); the model's OIP3 comes from the transconductor's DC sweep through steered quads and reads 12.5 dB under the aux bench's two-tone figure at tt (design notes), so the transistors at this crossing were not run. Stretch op1db -7.0 dBm there and -5.3 at ff_mos_wcs. Detector rotation at the crossings 0.7-16.4 degrees (25) and the calibrated leakage -47.7 to -51.4 dBc (-40) hold. Not mended yet (measured once)
 - `r9_ci_time`: design review R9 and T1: not within 120 CPU-minutes and 30 minutes. The clean-clone run of cc48d84 took 37.8 minutes wall and 245 CPU-minutes (.ci/run's own line): the model bench about 67 CPU-minutes (3 corners at 7.0-8.5, 10 samples at 4.1-4.8, the 24 GHz leak block run most of each) and top about 56 (16.9-21.0 a corner, the model's block runs included). The logic's 0.57 ps steps are mended (xtrtol 7: top's whole circuit 15 CPU-minutes a corner against 29); a 2-core machine twice as slow would still need about 245 minutes
 
 Rows that failed in the run and are not on the pending list:
