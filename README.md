@@ -101,6 +101,13 @@ Configuration iris_core (kind analog: the core drawn and extracted):
 |---|---|---|---|---|---|---|---|
 | cg_extracted | `core_cg.cg_db` | >= 3 dB | 9.093 | 8.321 | 9.501 | 5.321 | extracted |
 
+### Release check
+
+`signoff run --release` on both configurations, in the same clean clone of cc48d84 right after its
+CI run (2026-12-21 08:13-09:02 UTC): **iris_core SIGNOFF PASS**; **iris_upmix SIGNOFF FAIL**, no
+release: 38 of 39 rows met as in CI, and `r7_lo_halves` (0.61 dB at slow_cold) may not stand open at
+a release. The crossings, CPU-time and other parts listed in `signoff/pending` stand open too.
+
 ### CPU time (design review R9 and T1, not met)
 
 The clean-clone run took 2268 s (37.8 minutes) wall and 14,695 CPU-seconds (245 CPU-minutes),
