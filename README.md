@@ -38,8 +38,9 @@ Verdicts of the last clean-clone run (`bash .ci/run` with an empty HOME, commit 
 LVS matched, `cg_extracted` met at the three corners, the planted layout fault caught) and
 **iris_upmix SIGNOFF OPEN**, not signed off: 38 of its 39 rows met; `r7_lo_halves` misses at
 slow_cold (0.61 dB, limit 0.5) and stands in `signoff/pending` after three recorded attempts; the
-three planted faults of iris_upmix caught. The later commits change documents only (this README, the
-datasheet, the design notes and review table, the pending list's wording, the datasheet's generator).
+three planted faults of iris_upmix caught. The later commits change no circuit, bench or
+configuration: this README, the datasheet and its generator, the design notes and review table, the
+pending list's project rows, `runs/`, and the crossings tool with its `make crossings-model` target.
 
 Every figure below comes from that run, written by `tools/results_table.py` from its values. "core
 extracted" means the drawn core's extracted netlist with the other blocks as schematics; "model"
