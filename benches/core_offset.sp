@@ -25,9 +25,9 @@ xtdt  ib_det  0 0 rppd w=1u l=35u
 xtci  ib_cmpi 0 0 rppd w=1u l=19u
 xtcq  ib_cmpq 0 0 rppd w=1u l=19u
 
-* ---- LO: 0 dBm per phase into lo_buf (en high) ---------------------------------------------------
-xglo_i  lo_ip lo_in gen_diff amp=0.894 f=24.125e9 phase=0
-xglo_q  lo_qp lo_qn gen_diff amp=0.894 f=24.125e9 phase=-90
+* ---- LO: 0 dBm per phase into lo_buf (en high), each from its zero crossing ----------------------
+xglo_i  lo_ip lo_in gen_diff amp=0.894 f=24.125e9 phase=0 zstart=1
+xglo_q  lo_qp lo_qn gen_diff amp=0.894 f=24.125e9 phase=-90 zstart=1
 xlobi   vcc 0 lo_ip lo_in bi_p bi_n hi ib_loi lo_buf
 xlobq   vcc 0 lo_qp lo_qn bq_p bq_n hi ib_loq lo_buf
 xw_bi_p bi_p 0 cparasitic c=10f
@@ -43,8 +43,8 @@ xifq vcc 0 if_qp if_qn gqp gqn aqp aqn if_net
 
 * ---- core, DACs through kit buffers, load --------------------------------------------------------
 vhi    hi 0 {vdd}
-vsi    si 0 pwl(0 0 1.4n 0 1.44n {vdd} 2.4n {vdd} 2.44n 0)  ; I at +32 from 1.4 ns to 2.4 ns
-vsq    sq 0 pwl(0 0 2.4n 0 2.44n {vdd})                     ; Q at +32 from 2.4 ns
+vsi    si 0 pwl(0 0 1.1n 0 1.14n {vdd} 2.0n {vdd} 2.04n 0)  ; I at +32 from 1.1 ns to 2.0 ns
+vsq    sq 0 pwl(0 0 2.0n 0 2.04n {vdd})                     ; Q at +32 from 2.0 ns
 xtlo   blo 0  vdd 0 sg13g2_buf_1
 xti    b5i si vdd 0 sg13g2_buf_1
 xtq    b5q sq vdd 0 sg13g2_buf_1
@@ -67,7 +67,7 @@ xln    rfn vcc 0 outn rf_load_side lval={lval} cser={cser}
 * against 120 CPU-seconds
 option reltol=1e-3
 save outp outn
-tran 0.5p 3.35n 0 1p
+tran 0.5p 2.92n 0 1p
 write core_offset.raw outp outn
 .endc
 .end

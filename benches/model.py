@@ -21,14 +21,37 @@ from iris.model_params import F_LO  # noqa: E402
 DECKS = ROOT / "benches" / "model"
 PARALLEL = 1   # one ngspice at a time: signoff already runs a process per core
 
-# leak.sp: segments (code changes at 3.2, 4.2 and 5.2 ns, en falling at 5.2 ns) and LO-bin windows
-# of 12 periods, the first 2.6 ns after the LO's start (benches/model/leak.sp). The detector fit starts at LEAK_FIT_T0 (the LO and the detector start at 0).
+# leak.sp: the LO switched on at its zero crossings (no coupling capacitor starts charged to one
+# side: the code-zero LO bin is within 1% of its settled value 0.6 ns after the start), then
+# segments: codes (0, 0), I at +32, Q at +32, muted; each LO-bin window LEAK_PERIODS long,
+# LEAK_SETTLE after its segment's edge. The detector fit starts at LEAK_FIT_T0 (the LO's start).
 LEAK_RELTOL, LEAK_STEP_PS = "1e-3", "1"
-LEAK_WINDOWS = {"l0": 2.6e-9, "l_i": 3.6e-9, "l_q": 4.6e-9, "l_m": 5.6e-9}
-LEAK_CHANGES = (3.2e-9, 4.2e-9, 5.2e-9)      # the bench sources' edges; the envelope steps later
-LEAK_STEP_SEARCH = 0.5e-9                     # (the kit buffers, the DAC's switches, the mute)
+LEAK_PERIODS = 12
+LEAK_L0 = 0.6e-9
+LEAK_CHANGES = (1.1e-9, 2.0e-9, 2.9e-9)      # the bench sources' edges; the envelope steps later
+LEAK_SETTLE = 0.4e-9
+LEAK_EDGE = 0.04e-9
+LEAK_WINDOWS = dict(zip(("l0", "l_i", "l_q", "l_m"),
+                        (LEAK_L0,) + tuple(c + LEAK_SETTLE for c in LEAK_CHANGES)))
+LEAK_STEP_SEARCH = LEAK_SETTLE               # (the DAC's switches, the mute's inverter)
 LEAK_FIT_T0 = 0.0
-LEAK_END = 6.12e-9
+LEAK_END = LEAK_WINDOWS["l_m"] + LEAK_PERIODS / F_LO + 0.02e-9
+
+
+def leak_times():
+    """The leak deck's edges and end, in ns, for its placeholders."""
+    names = ("TI", "TQ", "TM")
+    out = {n: f"{c * 1e9:.4f}" for n, c in zip(names, LEAK_CHANGES)}
+    out.update({n + "E": f"{(c + LEAK_EDGE) * 1e9:.4f}" for n, c in zip(names, LEAK_CHANGES)})
+    out["TEND"] = f"{LEAK_END * 1e9:.4f}"
+    return out
+
+# gain.sp's last run: the I cell's pad-equivalent IF voltage ramped from -GAIN_XMAX to +GAIN_XMAX over
+# GAIN_RAMP with the LO switching the quads; k3 and k5 come from it (the static sweep's k3 through
+# steered quads read 12 dB of OIP3 under the transistors' two-tone figure: design notes).
+GAIN_XMAX = 0.45
+GAIN_RAMP = (0.7e-9, 1.9e-9)
+GAIN_END = GAIN_RAMP[1] + 0.02e-9
 
 # cg.sp: least-squares window of one IF period from 0.5 ns (core_cg's, whose windows from 0.5 and
 # 8 ns agreed within 0.003 dB). Half a period is too short: at tt, 1..6 ns read 9.205 dB with the LO
@@ -135,7 +158,7 @@ def leak_figures(run_dir, text):
     if t[-1] < LEAK_END - 1e-12:
         raise BenchError(f"{path}: the record ends at {t[-1]:g} s")
     v = vector(data, "outp", path) - vector(data, "outn", path)
-    bins = {k: params.lo_bin(t, v, t0) for k, t0 in LEAK_WINDOWS.items()}
+    bins = {k: params.lo_bin(t, v, t0, LEAK_PERIODS) for k, t0 in LEAK_WINDOWS.items()}
     step_i = cur["dac_i_6"] - cur["dac_i_0"]
     step_q = cur["dac_q_6"] - cur["dac_q_0"]
     leak = params.leakage(bins["l0"], bins["l_i"], bins["l_q"], bins["l_m"], step_i, step_q,
@@ -164,8 +187,18 @@ def gain_figures(run_dir, text):
         plot = raw.last(path)
         data = plot["data"]
         sweep = data[plot["names"][0]]
-        k3, k5 = params.odd_fit(sweep, vector(data, "i(vmp)", path) - vector(data, "i(vmn)", path))
-        out[x] = {"g": g, "k": k, "k3": k3, "k5": k5, "eta_g": n[f"{x}_eta_g"], "eta_a": n[f"{x}_eta_a"]}
+        k3s, k5s = params.odd_fit(sweep, vector(data, "i(vmp)", path) - vector(data, "i(vmn)", path))
+        out[x] = {"g": g, "k": k, "k3_static": k3s, "k5_static": k5s,
+                  "eta_g": n[f"{x}_eta_g"], "eta_a": n[f"{x}_eta_a"]}
+    # the quads switching: the I cell's ramp (the Q cell is its copy)
+    path = run_dir / "gain_ramp_i.raw"
+    data = raw.last(path)["data"]
+    t = data["time"]
+    if t[-1] < GAIN_END - 1e-12:
+        raise BenchError(f"{path}: the record ends at {t[-1]:g} s")
+    k3, k5 = params.ramp_fit(t, vector(data, "i(vmp)", path) - vector(data, "i(vmn)", path),
+                             vector(data, "xs", path), *GAIN_RAMP)
+    out["k3"], out["k5"] = k3, k5
     return out
 
 
@@ -185,7 +218,9 @@ def blocks(run_dir, header, netlist, with_cg):
         if not Path(f).is_file():
             raise BenchError(f"no file {f}")
     subst = {"HEADER": header, "NETLIST": netlist, "ROOT": ROOT, "VDD": vdd,
-             "RELTOL": LEAK_RELTOL, "STEP": LEAK_STEP_PS, "T0": CG_T0 * 1e9, "T1": CG_T1 * 1e9}
+             "RELTOL": LEAK_RELTOL, "STEP": LEAK_STEP_PS, "T0": CG_T0 * 1e9, "T1": CG_T1 * 1e9,
+             "XMAX": GAIN_XMAX, "RAMP0": f"{GAIN_RAMP[0] * 1e9:.4f}", "RAMP1": f"{GAIN_RAMP[1] * 1e9:.4f}",
+             "RAMPEND": f"{GAIN_END * 1e9:.4f}", **leak_times()}
     order = ["leak", "gain", "cmp", "noise"] + (["cg"] if with_cg else [])
     decks = [write_deck(name, run_dir, subst) for name in order]
     runs = run_all(decks)
@@ -199,7 +234,7 @@ def blocks(run_dir, header, netlist, with_cg):
 
     p = params.model_params(
         leak=leak, g_i=leak["c_i"] * gain["i"]["g"], g_q=leak["c_q"] * gain["q"]["g"],
-        k3=0.5 * (gain["i"]["k3"] + gain["q"]["k3"]), k5=0.5 * (gain["i"]["k5"] + gain["q"]["k5"]),
+        k3=gain["k3"], k5=gain["k5"],
         w_i=w_i, w_q=w_q, det_i=det["i"], det_q=det["q"], tau_det=det["tau"], trip_i=trips["trip_i_mv"] * 1e-3,
         trip_q=trips["trip_q_mv"] * 1e-3, vn_env=vn_env, seed=seed)
     info = dict(runs=runs, gain=gain, det=det, noise=noise, out_noise=out_noise,
@@ -247,8 +282,8 @@ def main():
     print(f"lsb_q_mv = {1e3 * i_lsb_q / gain['q']['g'].real:.4f}")
     for x in "iq":
         print(f"k_{x} = {gain[x]['k']:.4f}")
-        print(f"k3_{x}_per_v2 = {gain[x]['k3']:.4f}")
-        print(f"k5_{x}_per_v4 = {gain[x]['k5']:.4f}")
+        print(f"k3_static_{x}_per_v2 = {gain[x]['k3_static']:.4f}")
+        print(f"k5_static_{x}_per_v4 = {gain[x]['k5_static']:.4f}")
     for axis in ("i", "q"):
         print(f"det_{axis}_fit_rms_uv = {det[axis]['rms'] * 1e6:.2f}")
         print(f"det_{axis}_span_mv = {det[axis]['span'] * 1e3:.3f}")

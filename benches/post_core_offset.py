@@ -13,7 +13,7 @@ from iris import leakage, measure, spectrum  # noqa: E402
 
 PERIODS = 12                                # LO periods a window
 STEP = 32                                   # code step of each axis, LSB
-T_ZERO, T_I, T_Q = 0.8e-9, 1.8e-9, 2.8e-9   # window starts: 0.4 ns after each code change
+T_ZERO, T_I, T_Q = 0.6e-9, 1.5e-9, 2.4e-9   # window starts: 0.6 ns after the LO's start, 0.4 ns after each code change
 
 
 def lo_bin(t, v, t0):

@@ -41,27 +41,25 @@ def top_netlist(run_dir):
 
 
 def top_deck(run_dir, header, netlist, code_i, code_q):
-    """benches/top.sp on this run's header and netlist, with the codes as its last .param."""
+    """benches/top.sp on this run's header and netlist, its `.param code_i=... code_q=...` line
+    replaced by the given codes (exactly one such line must be there)."""
     lines = TOP_DECK.read_text().splitlines()
-    body = []
+    body, replaced = [], 0
     for line in lines[1:]:
         if re.match(r"^\.include\s+\.\./cells/iris_upmix\.spice\s*$", line):
             line = f".include {top_netlist(run_dir)}"
         elif re.match(r"^\.include\s+lib/sources\.sp\s*$", line):
             line = f".include {SOURCES}"
+        elif re.match(r"^\.param\s+code_i\s*=\s*\S+\s+code_q\s*=\s*\S+\s*$", line, re.IGNORECASE):
+            line = f".param code_i={int(code_i)} code_q={int(code_q)}"
+            replaced += 1
         body.append(line)
+    if replaced != 1:
+        raise TopError(f"{TOP_DECK}: {replaced} lines `.param code_i=... code_q=...` (one expected)")
     text = "\n".join([lines[0] + " (codes from the model's calibration)",
                       f".include {header}", f".include {netlist}"] + body)
     if "$ROOT" in text:
         text = text.replace("$ROOT", str(ROOT))
-    end = [k for k, line in enumerate(text.splitlines()) if line.strip().lower() == ".end"]
-    params = f".param code_i={int(code_i)} code_q={int(code_q)}"
-    if end:
-        out = text.splitlines()
-        out.insert(end[-1], params)
-        text = "\n".join(out)
-    else:
-        text += "\n" + params + "\n.end"
     path = run_dir / "top_run.sp"
     path.write_text(text + "\n")
     return path

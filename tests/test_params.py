@@ -268,3 +268,48 @@ def test_flat_names_and_units():
     assert out["tau_det_ns"] == pytest.approx(3.6)
     assert out["w_i6_lsb"] == -64
     assert out["vn_rf_uv"] == pytest.approx(8.0)
+
+
+# ---- ramp_fit: c(x) with the LO switching ----------------------------------------------------------
+
+def _ramp_record(k3, k5, phase=0.7, even=2e-4, periods=29):
+    f = params.F_LO
+    t = np.linspace(0.0, (periods + 2) / f, (periods + 2) * 200 + 1)
+    t0, t1 = 1 / f, (periods + 1) / f
+    x = np.interp(t, [0, t0, t1, t[-1]], [-0.45, -0.45, 0.45, 0.45])
+    y = 0.02 * (x + k3 * x ** 3 + k5 * x ** 5) + even * x ** 2 + 1e-4
+    c = y * np.cos(2 * np.pi * f * t + phase) + 3e-3 * np.cos(6 * np.pi * f * t)
+    return t, c, x, t0, t1
+
+
+def test_ramp_fit_known_answer_and_sign():
+    t, c, x, t0, t1 = _ramp_record(1.05, -9.2)
+    k3, k5 = params.ramp_fit(t, c, x, t0, t1)
+    assert k3 == pytest.approx(1.05, abs=0.03)
+    assert k5 == pytest.approx(-9.2, abs=0.3)
+    t, c, x, t0, t1 = _ramp_record(-1.6, -1.7, phase=-2.0)
+    k3, k5 = params.ramp_fit(t, c, x, t0, t1)
+    assert k3 == pytest.approx(-1.6, abs=0.03)
+    assert k5 == pytest.approx(-1.7, abs=0.3)
+
+
+def test_ramp_fit_scale_of_x_counts():
+    t, c, x, t0, t1 = _ramp_record(1.05, 0.0)
+    # the same currents read against half the x: k3 four times larger
+    assert params.ramp_fit(t, c, 0.5 * x, t0, t1)[0] == pytest.approx(4 * 1.05, abs=0.15)
+
+
+@pytest.mark.parametrize("bad", ["nan", "short", "falling", "one_sided"])
+def test_ramp_fit_garbled_fails(bad):
+    t, c, x, t0, t1 = _ramp_record(1.0, -9.0)
+    if bad == "nan":
+        c = c.copy()
+        c[100] = np.nan
+    elif bad == "short":
+        t1 = t0 + 5 / params.F_LO
+    elif bad == "falling":
+        x = -x
+    elif bad == "one_sided":
+        x = x + 0.45
+    with pytest.raises(params.ParamsError):
+        params.ramp_fit(t, c, x, t0, t1)

@@ -5,9 +5,14 @@
 * section 1. Bench parts, not part of the IP.
 
 * ---- differential generator: v(p)-v(n) = amp*cos(2 pi f t + phase), EMF amp, rs per leg ----------
-.subckt gen_diff p n amp=0.894 f=24.125e9 phase=0 rs=50
-vp  ep 0 dc 0 sin(0 {amp/2} {f} 0 0 {phase+90})
-vn  en 0 dc 0 sin(0 {-amp/2} {f} 0 0 {phase+90})
+.subckt gen_diff p n amp=0.894 f=24.125e9 phase=0 rs=50 zstart=0
+* zstart=1: zero until the waveform's first zero crossing (ton < half a period), then the same
+* sinusoid: the operating point sees no LO, so no coupling capacitor starts charged to one side
+.param psi  = {(phase + 90) - 180*floor((phase + 90)/180)}
+.param ton  = {zstart*((180 - psi) - 180*floor((180 - psi)/180))/360/f}
+.param phon = {(phase + 90 + 360*f*ton) - 360*floor((phase + 90 + 360*f*ton)/360)}
+vp  ep 0 dc 0 sin(0 {amp/2} {f} {ton} 0 {phon})
+vn  en 0 dc 0 sin(0 {-amp/2} {f} {ton} 0 {phon})
 rp  ep cp {rs}
 rn  en cn {rs}
 cbp cp p 3p  ; DC block: 2.2 ohm at f_LO, tau = 0.3 ns with the 100 ohm loop

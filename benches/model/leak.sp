@@ -5,25 +5,36 @@ model_leak -- the model's leakage vectors, DAC bit weights and mute ratio, one 2
 * Circuit: every block of the top netlist that touches the LO or rf+-: bias, lo_buf x2 (en from the
 * logic's kit inverter), lo_rep x2 into the detector's gates, if_net x2 with the IF pads terminated
 * in 50 ohm per leg (IF off), core, trim_dac x2 (an ammeter in each output line), the detector as
-* the tap on rf+-, and the L-match load. Codes through kit buffers, one a bit, from bench sources.
+* the tap on rf+-, and the L-match load. Codes from bench sources through 1 kOhm into 20 fF per
+* bit (20 ps edges, a logic output's; the DACs' own kit cells follow): kit buffers there, as first
+* built, were 56 of the deck's 388 MOS devices and 15% of its CPU time for the same figures.
 * 1. A DC sweep of vcode: code 0, then each bit alone (both DACs at once): the differential DAC
 *    current I(outn) - I(outp) at each, from which the bit weights come (iris/params.py).
 * 2. Transient, LO bin of the differential load voltage over 12 LO periods in each segment (the
-*    core_offset bench's segments, and a fourth, muted):
-*      L0     codes (0, 0)                       window 2.6 ns
-*      L_I    I at +32 (b5) from 3.2 ns          window 3.6 ns
-*      L_Q    I back to 0, Q at +32 from 4.2 ns  window 4.6 ns
-*      L_M    Q back to 0 and en low (mute) from 5.2 ns: codes (0, 0) muted, window 5.6 ns
-*    L0 waits 2.6 ns for the LO's start: at tt the code-zero LO bin falls from 1007 uV (0.4 ns)
-*    with a 0.63 ns time constant to 193 uV (settled from 4.3 ns; the whole circuit reads 181-183
-*    uV); read at 0.8 ns, as first built, it was 643 uV, and the model's codes (-1, -1) left the
-*    whole circuit at -47.4 dBc where it predicted -57.2.
+*    core_offset bench's segments, and a fourth, muted); the edges (@TI@, @TQ@, @TM@ ns) and windows
+*    are benches/model.py's LEAK_* constants:
+*      L0     codes (0, 0)                       window 0.6 ns
+*      L_I    I at +32 (b5) from 1.1 ns          window 1.5 ns
+*      L_Q    I back to 0, Q at +32 from 2.0 ns  window 2.4 ns
+*      L_M    Q back to 0 and en low (mute) from 2.9 ns: codes (0, 0) muted, window 3.3 ns
+*    The LO generators start at their own zero crossings (gen_diff zstart=1). Started at its crest,
+*    as first built, the I LO was at full swing in the operating point: lo_buf I's pair steered to
+*    one side and its 200 fF couplings charged so, then bled through the core's 2 kOhm base bias
+*    (0.5 ns): the code-zero LO bin fell from 938 uV (0.4 ns) to 190 uV at 2.6 ns, where L0 then
+*    had to be read. From a zero crossing it is 187 / 181.5 / 179.6 uV at 0.4 / 0.6 / 1.0 ns (tt),
+*    flat to 2.6 ns.
 *             (the muted LO drops within 0.3 ns and then has a slow tail: the mute bench reads it
 *             settled to 10% only 2 ns after en falls; mute x l0 stays below 1e-3 LSB here).
-*    The load's envelope steps 0.15-0.2 ns after each bench edge (kit buffers, the DACs' own
-*    buffers and switches, the mute's inverter); iris/params.py times each step from the envelope.
+*    The load's envelope steps 0.1-0.2 ns after each bench edge (the DACs' own kit cells and
+*    switches, the mute's inverter); iris/params.py times each step from the envelope.
 *    The detector's outputs over the whole record give its axes (iris/params.py: detector_axis):
 *    the comparators load them, idle, as in operation.
+* This timeline against the first build's (kit buffers, crest start, segments at 3.2 / 4.2 / 5.2 ns,
+* 6.12 ns) and against 2 ns segments (edges at 3 / 5 / 7 ns, 8.1 ns), tt: |L0| 182.7 / 190.3 /
+* 180.8 uV; d_i 397.5 / 397.9 / 397.6 uV at -163.79 / -163.73 / -163.78 degrees; d_q 397.7 / 397.9 /
+* 398.0 uV at 105.96 / 105.91 / 106.30; h_i 3.08 / 2.89 / 3.30 at -162.8 / -164.0 / -165.4; h_q 3.15
+* / 2.98 / 3.40 at 106.1 / 104.8 / 106.4 degrees; tau_det 2.17 / 2.06 / 2.46 ns; in 111 / 207 / 211
+* CPU-seconds (scratch runs of this deck with the CI run's tt header and netlist).
 * reltol 1e-3, 1 ps largest step. Against 1e-4 and 0.5 ps at tt: |L0| 643.2 / 645.0 uV, d_i
 * 389.2 / 390.4 uV at -162.37 / -160.91 degrees (both DAC vectors turn 1.46 degrees together),
 * h_i 3.393 at 19.57 / 3.464 at 19.95 degrees, h_q at -74.47 / -74.21 degrees, tau_det 2.47 /
@@ -45,8 +56,8 @@ vdd vdd 0 {vdd}
 xbias vcc vdd 0 ib_loi ib_loq ib_repi ib_repq ib_det ib_daci ib_dacq ib_cmpi ib_cmpq bias_ok bias
 
 * ---- LO: 0 dBm per phase into lo_buf and lo_rep in parallel ----------------------------------
-xglo_i lo_ip lo_in gen_diff amp=0.894 f=24.125e9 phase=0
-xglo_q lo_qp lo_qn gen_diff amp=0.894 f=24.125e9 phase=-90
+xglo_i lo_ip lo_in gen_diff amp=0.894 f=24.125e9 phase=0 zstart=1
+xglo_q lo_qp lo_qn gen_diff amp=0.894 f=24.125e9 phase=-90 zstart=1
 xlobi vcc 0 lo_ip lo_in bi_p bi_n lo_en ib_loi lo_buf
 xlobq vcc 0 lo_qp lo_qn bq_p bq_n lo_en ib_loq lo_buf
 xrepi vcc 0 lo_ip lo_in ri_p ri_n ib_repi lo_rep
@@ -60,8 +71,8 @@ xw_ri_n ri_n 0 cparasitic c=8f
 xw_rq_p rq_p 0 cparasitic c=8f
 xw_rq_n rq_n 0 cparasitic c=8f
 
-* ---- mute through the top netlist's kit inverter (en high = on): muted from 3.4 ns --------------
-vmute mute_src 0 pwl(0 0 5.2n 0 5.24n {vdd})
+* ---- mute through the top netlist's kit inverter (en high = on): muted from @TM@ ns ---------------
+vmute mute_src 0 pwl(0 0 @TM@n 0 @TME@n {vdd})
 xinvm lo_en mute_src vdd 0 sg13g2_inv_1
 xw_lo_en lo_en 0 cparasitic c=10f
 
@@ -75,7 +86,7 @@ xw_gin gin 0 cparasitic c=5f
 xw_gqp gqp 0 cparasitic c=5f
 xw_gqn gqn 0 cparasitic c=5f
 
-* ---- code bits: kit buffers from bench sources. vcode (DC only) selects code 0 (0) or one bit alone
+* ---- code bits: bench sources through 1 kOhm into 20 fF. vcode (DC only) selects code 0 (0) or one bit alone
 * (k + 1) on both DACs for the operating-point sweep; b5 is also stepped in time for the segments.
 vcode code 0 dc 0
 bis0 si0 0 v = {vdd}*(abs(v(code) - 1) < 0.5 ? 1 : 0)
@@ -92,22 +103,36 @@ bqs3 sq3 0 v = {vdd}*(abs(v(code) - 4) < 0.5 ? 1 : 0)
 bqs4 sq4 0 v = {vdd}*(abs(v(code) - 5) < 0.5 ? 1 : 0)
 bqs5 sq5 tq5 v = {vdd}*(abs(v(code) - 6) < 0.5 ? 1 : 0)
 bqs6 sq6 0 v = {vdd}*(abs(v(code) - 7) < 0.5 ? 1 : 0)
-vti5 ti5 0 pwl(0 0 3.2n 0 3.24n {vdd} 4.2n {vdd} 4.24n 0)
-vtq5 tq5 0 pwl(0 0 4.2n 0 4.24n {vdd} 5.2n {vdd} 5.24n 0)
-xbi0 bi0 si0 vdd 0 sg13g2_buf_1
-xbi1 bi1 si1 vdd 0 sg13g2_buf_1
-xbi2 bi2 si2 vdd 0 sg13g2_buf_1
-xbi3 bi3 si3 vdd 0 sg13g2_buf_1
-xbi4 bi4 si4 vdd 0 sg13g2_buf_1
-xbi5 bi5 si5 vdd 0 sg13g2_buf_1
-xbi6 bi6 si6 vdd 0 sg13g2_buf_1
-xbq0 bq0 sq0 vdd 0 sg13g2_buf_1
-xbq1 bq1 sq1 vdd 0 sg13g2_buf_1
-xbq2 bq2 sq2 vdd 0 sg13g2_buf_1
-xbq3 bq3 sq3 vdd 0 sg13g2_buf_1
-xbq4 bq4 sq4 vdd 0 sg13g2_buf_1
-xbq5 bq5 sq5 vdd 0 sg13g2_buf_1
-xbq6 bq6 sq6 vdd 0 sg13g2_buf_1
+vti5 ti5 0 pwl(0 0 @TI@n 0 @TIE@n {vdd} @TQ@n {vdd} @TQE@n 0)
+vtq5 tq5 0 pwl(0 0 @TQ@n 0 @TQE@n {vdd} @TM@n {vdd} @TME@n 0)
+rbi0 si0 bi0 1k
+xwbi0 bi0 0 cparasitic c=20f
+rbi1 si1 bi1 1k
+xwbi1 bi1 0 cparasitic c=20f
+rbi2 si2 bi2 1k
+xwbi2 bi2 0 cparasitic c=20f
+rbi3 si3 bi3 1k
+xwbi3 bi3 0 cparasitic c=20f
+rbi4 si4 bi4 1k
+xwbi4 bi4 0 cparasitic c=20f
+rbi5 si5 bi5 1k
+xwbi5 bi5 0 cparasitic c=20f
+rbi6 si6 bi6 1k
+xwbi6 bi6 0 cparasitic c=20f
+rbq0 sq0 bq0 1k
+xwbq0 bq0 0 cparasitic c=20f
+rbq1 sq1 bq1 1k
+xwbq1 bq1 0 cparasitic c=20f
+rbq2 sq2 bq2 1k
+xwbq2 bq2 0 cparasitic c=20f
+rbq3 sq3 bq3 1k
+xwbq3 bq3 0 cparasitic c=20f
+rbq4 sq4 bq4 1k
+xwbq4 bq4 0 cparasitic c=20f
+rbq5 sq5 bq5 1k
+xwbq5 bq5 0 cparasitic c=20f
+rbq6 sq6 bq6 1k
+xwbq6 bq6 0 cparasitic c=20f
 
 * ---- core, DACs (ammeters in the output lines), detector tap, load ------------------------------
 xcore vcc 0 gip gin aip ain gqp gqn aqp aqn bi_p bi_n bq_p bq_n eip ein eqp eqn rfp rfn core
@@ -159,7 +184,7 @@ print dac_i_0 dac_q_0 dac_i_1 dac_q_1 dac_i_2 dac_q_2 dac_i_3 dac_q_3 dac_i_4 da
 * 2. the leakage segments
 option reltol=@RELTOL@
 save outp outn di_p di_n dq_p dq_n
-tran 0.5p 6.12n 0 @STEP@p
+tran 0.5p @TEND@n 0 @STEP@p
 write leak.raw outp outn di_p di_n dq_p dq_n
 .endc
 .end

@@ -285,8 +285,8 @@ The bench's parts are these:
 |---|---|
 | deck | `benches/core_offset.sp`, figures by `benches/post_core_offset.py` |
 | circuit | bias, lo_buf x2 (on), if_net x2 with the IF pads terminated in 50 ohm per leg (IF off), core, trim_dac x2, the L-match load. Run with mismatch (fixed seeds): every device draws its own |
-| stimulus | codes from kit buffers driven by bench pulses: (0, 0) from the operating point; I at +32 from 1.4 ns; I back to 0 and Q at +32 from 2.4 ns |
-| window | the LO bin of the differential load voltage over 12 whole LO periods in each segment, 0.4 ns after each code change: L0 (codes 0, 0) from 0.8 ns, L_I from 1.8 ns, L_Q from 2.8 ns; 3.35 ns transient |
+| stimulus | the LO from its zero crossings (gen_diff zstart=1: no LO in the operating point); codes from kit buffers driven by bench pulses: (0, 0) from the operating point; I at +32 from 1.1 ns; I back to 0 and Q at +32 from 2.0 ns |
+| window | the LO bin of the differential load voltage over 12 whole LO periods in each segment: L0 (codes 0, 0) from 0.6 ns (the LO's start settled within 1%), L_I from 1.5 ns and L_Q from 2.4 ns, 0.4 ns after each code change; 2.92 ns transient. Started at the I LO's crest, as first built, the operating point charged lo_buf I's couplings to one side and L0, read at 0.8 ns, held about 1.2 LSB of that start (design notes, "The LO's start in the benches") |
 | step, tolerance | largest step 1 ps, reltol 1e-3: against 24-period windows 0.5 ns after each change at reltol 1e-4, the worst of ten samples (tt, seed 5) moved from (-33.49, -14.78) to (-34.00, -14.75) LSB |
 | CPU | 40 CPU-seconds (120 with the 24-period windows at 1e-4) |
 
@@ -488,8 +488,8 @@ The bench's parts are these:
 | item | what |
 |---|---|
 | command | `benches/model.py`, at each corner and mismatch sample: the block decks of `benches/model/` written into the run folder on `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, run one at a time; `iris/params.py` turns their records into the model's parameters (`iris/model_params.py`); `iris.model.run` runs the model |
-| leak.sp | a DC sweep of the DAC bit weights, then 6.1 ns of the whole LO and rf+- chain (bias, lo_buf x2, lo_rep x2, if_net x2 with the IF off, core, trim_dac x2, detector, the idle comparators, the L-match load): the LO bin over 12 periods at codes (0, 0) from 2.6 ns, I at +32, Q at +32, and muted, and the detector's outputs over the whole record (its axes, offsets and time constant) |
-| gain.sp | no LO, the quads steered by bench currents: the IF path's transconductance at 100 MHz, k3 and k5 from a +-0.45 V DC sweep, and the I path's response over IF frequency (for the datasheet's plot) |
+| leak.sp | a DC sweep of the DAC bit weights, then 3.8 ns of the whole LO and rf+- chain (bias, lo_buf x2, lo_rep x2, if_net x2 with the IF off, core, trim_dac x2, detector, the idle comparators, the L-match load; the codes from bench sources with 20 ps edges): the LO, started at its zero crossings, settles in 0.6 ns; the LO bin over 12 periods at codes (0, 0) from 0.6 ns, I at +32 (edge 1.1 ns), Q at +32 (2.0 ns), and muted (2.9 ns), each window 0.4 ns after its edge, and the detector's outputs over the whole record (its axes, offsets and time constant) |
+| gain.sp | operating points and AC with the quads steered by bench currents (the LO generators at zero): the IF path's transconductance at 100 MHz and the I path's response over IF frequency (for the datasheet's plot); a static +-0.45 V DC sweep (printed as k3_static, k5_static); then the LO on (lo_buf x2, from its zero crossings) and the I cell's pad-equivalent IF voltage ramped from -0.45 to +0.45 V over 0.7..1.9 ns: the collector difference's LO bin in each LO period against the ramp gives k3 and k5 with the quads switching |
 | cmp.sp | both comparators' trip points after auto-zero (a shortened cmp_offset search) |
 | noise.sp | .noise of the detector and the I preamp (the noise bench's circuit) |
 | cg.sp | at the corners only: the transistors' conversion gain over one IF period, IF -30 dBm |

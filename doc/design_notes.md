@@ -523,3 +523,19 @@ benches/model/), schematic blocks with the drawn core extracted, unless a note s
   phantom and its codes (-1, -1) added 530 uV on transistors. Fix: the segments start 1.8 ns later,
   L0 read from 2.6 ns (26 uV of the transient left, 0.07 LSB): l0 190 uV at tt, and the model
   reads -49.5 dBc after its calibration (signoff sim, tt).
+
+## The LO's start in the benches
+
+- **The code-zero leakage's 0.63 ns "settling" was the bench's LO start, not the circuit (leak
+  block run, core_offset).** Cause: gen_diff's I generator started at its crest (cos at t = 0), so
+  the transient's operating point had lo_buf I's pair fully steered and its 200 fF couplings
+  charged to one side (quad bases 1.224 / 1.358 V at 0.1 ns against 1.287 / 1.288 V settled); they
+  bled through the core's 2 kOhm base bias. The Q generator (sine) started balanced. Fix: gen_diff
+  zstart=1 holds each generator at zero until its own first zero crossing (less than half a
+  period), so the operating point sees no LO. The code-zero LO bin is then 187 / 181.5 / 179.6 uV at
+  0.4 / 0.6 / 1.0 ns and flat to 2.6 ns (tt; the whole circuit reads 181-183 uV), against 938 uV
+  at 0.4 ns and 190 uV at 2.6 ns from the crest. The leak block run now reads L0 from 0.6 ns and
+  ends at 3.8 ns instead of 6.1; core_offset had read L0 at 0.8 ns, inside the artefact (about 460
+  uV, 1.2 LSB), and now reads it from 0.6 ns: over the ten tt samples the offsets moved by up to 2.4
+  LSB, the worst from 38.8 to 36.4 LSB (signoff sim, tt, samples 1-10). Benches whose windows start
+  3 ns or later (top, the aux bench's 3 ns lead-in) were not affected by more than the decay left.
