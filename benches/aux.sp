@@ -30,8 +30,8 @@ xtcq_a  icpq_a 0 0 rppd w=1u l=19u
 xtdi_a  vdd idci_a 0 rppd w=1u l=31u
 xtdq_a  vdd idcq_a 0 rppd w=1u l=31u
 * LO: 0 dBm per phase into lo_buf (on)
-xglo_ia lo_ip_a lo_in_a gen_diff amp=0.894 f=24.125e9 phase=0 zstart=1
-xglo_qa lo_qp_a lo_qn_a gen_diff amp=0.894 f=24.125e9 phase=-90 zstart=1
+xglo_ia lo_ip_a lo_in_a gen_diff amp=0.894 f=24.125e9 phase=0
+xglo_qa lo_qp_a lo_qn_a gen_diff amp=0.894 f=24.125e9 phase=-90
 xlobi_a vcc 0 lo_ip_a lo_in_a bi_p_a bi_n_a vdd iloi_a lo_buf
 xlobq_a vcc 0 lo_qp_a lo_qn_a bq_p_a bq_n_a vdd iloq_a lo_buf
 xwbip_a bi_p_a 0 cparasitic c=10f
@@ -64,8 +64,8 @@ xtci_n  icpi_n 0 0 rppd w=1u l=19u
 xtcq_n  icpq_n 0 0 rppd w=1u l=19u
 xtdi_n  vdd idci_n 0 rppd w=1u l=31u
 xtdq_n  vdd idcq_n 0 rppd w=1u l=31u
-xglo_in lo_ip_n lo_in_n gen_diff amp=0.894 f=24.125e9 phase=0 zstart=1
-xglo_qn lo_qp_n lo_qn_n gen_diff amp=0.894 f=24.125e9 phase=-90 zstart=1
+xglo_in lo_ip_n lo_in_n gen_diff amp=0.894 f=24.125e9 phase=0
+xglo_qn lo_qp_n lo_qn_n gen_diff amp=0.894 f=24.125e9 phase=-90
 xlobi_n vcc 0 lo_ip_n lo_in_n bi_p_n bi_n_n vdd iloi_n lo_buf
 xlobq_n vcc 0 lo_qp_n lo_qn_n bq_p_n bq_n_n vdd iloq_n lo_buf
 xwbip_n bi_p_n 0 cparasitic c=10f
@@ -97,7 +97,7 @@ option reltol=1e-3
 save outp_a outn_a outp_n outn_n
 * 1 ps largest step: 2 ps (36% fewer points) moved the OIP3s by 0.9-1.4 dB and lifted the LO and
 * image bins from -117..-133 to -85..-95 dBm
-tran 0.5p 23n 0 1p
+tran 0.5p 28n 0 1p
 write aux_m30.raw outp_a outn_a outp_n outn_n
 * run 2: -25 dBm per tone per channel
 alterparam ifamp = 0.050281
@@ -105,7 +105,7 @@ reset
 * reset reloads the configuration's options: set reltol again
 option reltol=1e-3
 save outp_a outn_a outp_n outn_n
-tran 0.5p 23n 0 1p
+tran 0.5p 28n 0 1p
 write aux_m25.raw outp_a outn_a outp_n outn_n
 .endc
 .end

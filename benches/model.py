@@ -46,13 +46,6 @@ def leak_times():
     out["TEND"] = f"{LEAK_END * 1e9:.4f}"
     return out
 
-# gain.sp's last run: the I cell's pad-equivalent IF voltage ramped from -GAIN_XMAX to +GAIN_XMAX over
-# GAIN_RAMP with the LO switching the quads; k3 and k5 come from it (the static sweep's k3 through
-# steered quads read 12 dB of OIP3 under the transistors' two-tone figure: design notes).
-GAIN_XMAX = 0.45
-GAIN_RAMP = (0.7e-9, 1.9e-9)
-GAIN_END = GAIN_RAMP[1] + 0.02e-9
-
 # cg.sp: least-squares window of one IF period from 0.5 ns (core_cg's, whose windows from 0.5 and
 # 8 ns agreed within 0.003 dB). Half a period is too short: at tt, 1..6 ns read 9.205 dB with the LO
 # bin at -32.9 dBc (over half a period the LO and the sideband are not told apart) against 9.093 dB
@@ -187,18 +180,8 @@ def gain_figures(run_dir, text):
         plot = raw.last(path)
         data = plot["data"]
         sweep = data[plot["names"][0]]
-        k3s, k5s = params.odd_fit(sweep, vector(data, "i(vmp)", path) - vector(data, "i(vmn)", path))
-        out[x] = {"g": g, "k": k, "k3_static": k3s, "k5_static": k5s,
-                  "eta_g": n[f"{x}_eta_g"], "eta_a": n[f"{x}_eta_a"]}
-    # the quads switching: the I cell's ramp (the Q cell is its copy)
-    path = run_dir / "gain_ramp_i.raw"
-    data = raw.last(path)["data"]
-    t = data["time"]
-    if t[-1] < GAIN_END - 1e-12:
-        raise BenchError(f"{path}: the record ends at {t[-1]:g} s")
-    k3, k5 = params.ramp_fit(t, vector(data, "i(vmp)", path) - vector(data, "i(vmn)", path),
-                             vector(data, "xs", path), *GAIN_RAMP)
-    out["k3"], out["k5"] = k3, k5
+        k3, k5 = params.odd_fit(sweep, vector(data, "i(vmp)", path) - vector(data, "i(vmn)", path))
+        out[x] = {"g": g, "k": k, "k3": k3, "k5": k5, "eta_g": n[f"{x}_eta_g"], "eta_a": n[f"{x}_eta_a"]}
     return out
 
 
@@ -219,8 +202,7 @@ def blocks(run_dir, header, netlist, with_cg):
             raise BenchError(f"no file {f}")
     subst = {"HEADER": header, "NETLIST": netlist, "ROOT": ROOT, "VDD": vdd,
              "RELTOL": LEAK_RELTOL, "STEP": LEAK_STEP_PS, "T0": CG_T0 * 1e9, "T1": CG_T1 * 1e9,
-             "XMAX": GAIN_XMAX, "RAMP0": f"{GAIN_RAMP[0] * 1e9:.4f}", "RAMP1": f"{GAIN_RAMP[1] * 1e9:.4f}",
-             "RAMPEND": f"{GAIN_END * 1e9:.4f}", **leak_times()}
+             **leak_times()}
     order = ["leak", "gain", "cmp", "noise"] + (["cg"] if with_cg else [])
     decks = [write_deck(name, run_dir, subst) for name in order]
     runs = run_all(decks)
@@ -234,7 +216,7 @@ def blocks(run_dir, header, netlist, with_cg):
 
     p = params.model_params(
         leak=leak, g_i=leak["c_i"] * gain["i"]["g"], g_q=leak["c_q"] * gain["q"]["g"],
-        k3=gain["k3"], k5=gain["k5"],
+        k3=0.5 * (gain["i"]["k3"] + gain["q"]["k3"]), k5=0.5 * (gain["i"]["k5"] + gain["q"]["k5"]),
         w_i=w_i, w_q=w_q, det_i=det["i"], det_q=det["q"], tau_det=det["tau"], trip_i=trips["trip_i_mv"] * 1e-3,
         trip_q=trips["trip_q_mv"] * 1e-3, vn_env=vn_env, seed=seed)
     info = dict(runs=runs, gain=gain, det=det, noise=noise, out_noise=out_noise,
@@ -282,8 +264,8 @@ def main():
     print(f"lsb_q_mv = {1e3 * i_lsb_q / gain['q']['g'].real:.4f}")
     for x in "iq":
         print(f"k_{x} = {gain[x]['k']:.4f}")
-        print(f"k3_static_{x}_per_v2 = {gain[x]['k3_static']:.4f}")
-        print(f"k5_static_{x}_per_v4 = {gain[x]['k5_static']:.4f}")
+        print(f"k3_{x}_per_v2 = {gain[x]['k3']:.4f}")
+        print(f"k5_{x}_per_v4 = {gain[x]['k5']:.4f}")
     for axis in ("i", "q"):
         print(f"det_{axis}_fit_rms_uv = {det[axis]['rms'] * 1e6:.2f}")
         print(f"det_{axis}_span_mv = {det[axis]['span'] * 1e3:.3f}")

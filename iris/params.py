@@ -112,44 +112,6 @@ def odd_fit(x, y):
     return float(coef[1] / coef[0]), float(coef[2] / coef[0])
 
 
-def ramp_fit(t, c, x, t0, t1, f_lo=F_LO):
-    """(k3, k5) of c(x) = a1 (x + k3 x^3 + k5 x^5) + even terms, from a record in which x ramps
-    across a range symmetric about 0 while the LO switches: c's complex LO bin over each whole LO
-    period in t0..t1 against x's mean over that period, projected on the direction of the linear
-    term (a complex fit), then a real fit of degree 5."""
-    from .spectrum import fourier
-    t = np.asarray(t, dtype=float)
-    c = np.asarray(c, dtype=float)
-    x = np.asarray(x, dtype=float)
-    if t.ndim != 1 or t.shape != c.shape or t.shape != x.shape or len(t) < 20:
-        raise ParamsError("the ramp record needs time, c and x of one length")
-    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(c)) and np.all(np.isfinite(x))):
-        raise ParamsError("the ramp record holds NaN or infinite values")
-    period = 1.0 / f_lo
-    n = int(round((t1 - t0) / period))
-    if n < 11 or t0 < t[0] or t0 + n * period > t[-1] + 1e-15:
-        raise ParamsError(f"the record does not hold 11 LO periods in {t0:g}..{t1:g} s")
-    xs, cs = np.empty(n), np.empty(n, dtype=complex)
-    for k in range(n):
-        a = t0 + k * period
-        grid = np.linspace(a, a + period, 64)
-        xs[k] = float(np.mean(np.interp(grid, t, x)))
-        cs[k] = fourier(t, c, f_lo, a, a + period)
-    if not (xs.min() < 0 < xs.max()) or np.any(np.diff(xs) <= 0):
-        raise ParamsError("x does not rise through zero over the ramp")
-    span = min(-xs.min(), xs.max())
-    if span < 0.5 * max(-xs.min(), xs.max()):
-        raise ParamsError("the ramp is not near symmetric about zero")
-    basis = np.column_stack([xs ** k for k in range(6)])
-    coef_c, *_ = np.linalg.lstsq(basis.astype(complex), cs, rcond=None)
-    if abs(coef_c[1]) == 0:
-        raise ParamsError("no linear term")
-    u = coef_c[1] / abs(coef_c[1])
-    f = np.real(cs * np.conj(u))
-    coef, *_ = np.linalg.lstsq(basis, f, rcond=None)
-    return float(coef[3] / coef[1]), float(coef[5] / coef[1])
-
-
 # ---- detector -------------------------------------------------------------------------------------
 
 def step_shape(t, tau, delay):

@@ -28,6 +28,8 @@ vdd vdd 0 {vdd}
 
 xbias vcc vdd 0 ib_loi ib_loq ib_repi ib_repq ib_det ib_daci ib_dacq ib_cmpi ib_cmpq bias_ok bias
 * the outputs not used here end in kit resistors at their consumers' diode voltage (dac bench)
+xtli ib_loi 0 0 rppd w=1u l=35u
+xtlq ib_loq 0 0 rppd w=1u l=35u
 xtri ib_repi 0 0 rppd w=1u l=35u
 xtrq ib_repq 0 0 rppd w=1u l=35u
 xtd ib_det 0 0 rppd w=1u l=35u
@@ -40,7 +42,7 @@ xgq if_qp if_qn gen_diff amp=0 f=100e6 phase=0
 xifi vcc 0 if_ip if_in gip gin aip ain if_net
 xifq vcc 0 if_qp if_qn gqp gqn aqp aqn if_net
 * sweep sources (bench): gate = if_net's output + share of xs (I) or xq (Q); gains set in .control
-vxs xs 0 dc 0 pwl(0 0 0.3n 0 0.4n -@XMAX@ @RAMP0@n -@XMAX@ @RAMP1@n @XMAX@)
+vxs xs 0 dc 0
 vxq xq 0 dc 0
 egip cgip gip xs 0 0
 egin cgin gin xs 0 0
@@ -54,14 +56,6 @@ xw_gip cgip 0 cparasitic c=5f
 xw_gin cgin 0 cparasitic c=5f
 xw_gqp cgqp 0 cparasitic c=5f
 xw_gqn cgqn 0 cparasitic c=5f
-
-* ---- LO (transient only): 0 dBm per phase from its zero crossings into lo_buf x2, en high; in the
-* operating points and AC runs the generators are at zero and the couplings isolate the bases ------
-xglo_i lo_ip lo_in gen_diff amp=0.894 f=24.125e9 phase=0 zstart=1
-xglo_q lo_qp lo_qn gen_diff amp=0.894 f=24.125e9 phase=-90 zstart=1
-vhi hi 0 {vdd}
-xlobi vcc 0 lo_ip lo_in bi_p bi_n hi ib_loi lo_buf
-xlobq vcc 0 lo_qp lo_qn bq_p bq_n hi ib_loq lo_buf
 
 * ---- core; quad bases steered by bench currents (I first) --------------------------------------
 xcore vcc 0 cgip cgin caip cain cgqp cgqn caqp caqn bi_p bi_n bq_p bq_n eip ein eqp eqn rfp rfn core
@@ -129,11 +123,6 @@ alter egip gain = $&hg
 alter egin gain = $&mhg
 alter eaip gain = $&ha
 alter eain gain = $&mha
-* kept as strings for the ramp at the end (vectors stay with their plot)
-set ramp_hg = $&hg
-set ramp_mhg = $&mhg
-set ramp_ha = $&ha
-set ramp_mha = $&mha
 alter @v.xgi.vp[acmag] = 0
 alter @v.xgi.vn[acmag] = 0
 dc vxs -0.45 0.45 0.01
@@ -196,22 +185,5 @@ alter @v.xgi.vn[acmag] = 0.5
 alter @v.xgi.vn[acphase] = 180
 ac dec 10 1e6 3e9
 write gain_ac_i.raw i(vmp) i(vmn) v(if_ip) v(if_in)
-* ================= I cell switching: the LO on, the pad-equivalent IF voltage ramped ===============
-* xs stepped to -@XMAX@ V at 0.3-0.4 ns while the LO settles (0.6 ns from its zero crossing), then
-* ramped to +@XMAX@ V over @RAMP0@..@RAMP1@ ns (about a 260 MHz sine's slope at that peak); the
-* collector difference's LO bin in each LO period gives c(x) with the quads switching
-* (iris/params.py: ramp_fit)
-alter isip dc = 0
-alter isin dc = 0
-alter @v.xgi.vp[acmag] = 0
-alter @v.xgi.vn[acmag] = 0
-alter egip gain = $ramp_hg
-alter egin gain = $ramp_mhg
-alter eaip gain = $ramp_ha
-alter eain gain = $ramp_mha
-option reltol=1e-3
-save i(vmp) i(vmn) v(xs)
-tran 0.5p @RAMPEND@n 0 1p
-write gain_ramp_i.raw i(vmp) i(vmn) v(xs)
 .endc
 .end

@@ -489,7 +489,7 @@ The bench's parts are these:
 |---|---|
 | command | `benches/model.py`, at each corner and mismatch sample: the block decks of `benches/model/` written into the run folder on `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, run one at a time; `iris/params.py` turns their records into the model's parameters (`iris/model_params.py`); `iris.model.run` runs the model |
 | leak.sp | a DC sweep of the DAC bit weights, then 3.8 ns of the whole LO and rf+- chain (bias, lo_buf x2, lo_rep x2, if_net x2 with the IF off, core, trim_dac x2, detector, the idle comparators, the L-match load; the codes from bench sources with 20 ps edges): the LO, started at its zero crossings, settles in 0.6 ns; the LO bin over 12 periods at codes (0, 0) from 0.6 ns, I at +32 (edge 1.1 ns), Q at +32 (2.0 ns), and muted (2.9 ns), each window 0.4 ns after its edge, and the detector's outputs over the whole record (its axes, offsets and time constant) |
-| gain.sp | operating points and AC with the quads steered by bench currents (the LO generators at zero): the IF path's transconductance at 100 MHz and the I path's response over IF frequency (for the datasheet's plot); a static +-0.45 V DC sweep (printed as k3_static, k5_static); then the LO on (lo_buf x2, from its zero crossings) and the I cell's pad-equivalent IF voltage ramped from -0.45 to +0.45 V over 0.7..1.9 ns: the collector difference's LO bin in each LO period against the ramp gives k3 and k5 with the quads switching |
+| gain.sp | no LO, the quads steered by bench currents: the IF path's transconductance at 100 MHz, k3 and k5 from a +-0.45 V DC sweep, and the I path's response over IF frequency (for the datasheet's plot) |
 | cmp.sp | both comparators' trip points after auto-zero (a shortened cmp_offset search) |
 | noise.sp | .noise of the detector and the I preamp (the noise bench's circuit) |
 | cg.sp | at the corners only: the transistors' conversion gain over one IF period, IF -30 dBm |

@@ -498,6 +498,18 @@ benches/model/), schematic blocks with the drawn core extracted, unless a note s
   +-0.2 V, k3 = -0.84 /V^2, would give about 12 dBm: the no-aux core's figure). The oip3 row
   (>= 4 dBm) is met on this pessimistic figure (9.07 / 6.88 dBm at tt / slow_cold); a faithful k3
   needs the quads switching, which a DC sweep cannot give.
+- **A k3 taken with the quads switching tracked the transistors no better (crossing_oip3,
+  attempt 2).** Tried: gain.sp with lo_buf x2 on and the I cell's pad-equivalent IF voltage ramped
+  across -0.45..+0.45 V, c(x) from the collector difference's LO bin in each LO period. At tt the
+  1.2 ns ramp (a 265 MHz sine's slope at 0.45 V) gave k3 = +0.16 /V^2, k5 = -5.7 /V^4 and a model
+  OIP3 of 19.4 dBm (the transistors' two-tone, aux bench: 21.6 dBm; the static sweep's model 9.3);
+  but a 2.4 ns ramp gave k3 = +1.00, and at ss, 105 C, low supplies the 1.2 ns ramp's model read
+  13.2 dBm where the transistors' two-tone reads 6.0 dBm (aux bench at that crossing: 3.9 dBm without
+  the aux devices, CG 4.7 dB) and the static sweep's model 3.7. Cause: the residue of the
+  cancellation depends on the signal's rate (memory in the aux path), which no static polynomial
+  holds; the static sweep stays on the pessimistic side at every point run, the ramp does not.
+  Kept: the static sweep (signoff sim of the model bench at tt and at that crossing, scratch
+  runs of gain.sp at tt; not committed).
 
 ## Calibration loop sign
 
@@ -537,5 +549,10 @@ benches/model/), schematic blocks with the drawn core extracted, unless a note s
   at 0.4 ns and 190 uV at 2.6 ns from the crest. The leak block run now reads L0 from 0.6 ns and
   ends at 3.8 ns instead of 6.1; core_offset had read L0 at 0.8 ns, inside the artefact (about 460
   uV, 1.2 LSB), and now reads it from 0.6 ns: over the ten tt samples the offsets moved by up to 2.4
-  LSB, the worst from 38.8 to 36.4 LSB (signoff sim, tt, samples 1-10). Benches whose windows start
-  3 ns or later (top, the aux bench's 3 ns lead-in) were not affected by more than the decay left.
+  LSB, the worst from 38.8 to 36.4 LSB (signoff sim, tt, samples 1-10). top's window starts at
+  3 ns, where the crest start's decay has left less than 0.3% of it.
+- **The aux bench's lead-in cannot be cut to 3 ns.** With the LO from its zero crossings and the
+  runs shortened from 28 to 23 ns (the last 20 ns kept), the core with its aux devices read 18.0
+  dBm OIP3 against 21.6 and an IM3 slope of 0.98 against 2.81 at tt, the no-aux core 12.76 against
+  12.38 dBm: the aux chain's IM3 products (near -97 dBm) still move after 3 ns. The bench keeps its
+  8 ns lead-in and its crest start (signoff sim, tt).
