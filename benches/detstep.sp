@@ -26,11 +26,12 @@ rl1  loip 0 10k
 rl2  loin 0 10k
 rl3  loqp 0 10k
 rl4  loqn 0 10k
-* ---- detector, comparators idle (clk and az low) -------------------------------------------------
+* ---- detector, the I comparator idle (clk and az low) on the I outputs ----------------------------
+* The Q comparator, as first built, loaded only the Q outputs, which the bench does not read: without
+* it, at tt, residue 0.0135 / 0.0047 LSB, tau_det 3.461 / 3.443 ns, det_gain 2.569 / 2.569, pre_gain
+* 7.026 / 7.026, in 127 against 201 s (both runs side by side on a shared machine)
 xd   vcc vdd 0 rfp rfn loip loin loqp loqn oip oin oqp oqn ibd detector
 xci  vdd 0 oip oin 0 0 cpi cni ibc comparator
-ibc2 vdd ibc2 100u
-xcq  vdd 0 oqp oqn 0 0 cpq cnq ibc2 comparator
 .option method=gear reltol=1e-4
 .control
 save v(oip) v(oin) v(oqp) v(oqn) v(xci.pop) v(xci.pon)
