@@ -28,9 +28,9 @@ xtrq  ib_repq 0 0 rppd w=1u l=35u
 xtci  ib_cmpi 0 0 rppd w=1u l=19u
 xtcq  ib_cmpq 0 0 rppd w=1u l=19u
 
-* ---- LO: 0 dBm per phase, lo_buf on (en at vdd) --------------------------------------------------
-xglo_i  lo_ip lo_in gen_diff amp=0.894 f=24.125e9 phase=0
-xglo_q  lo_qp lo_qn gen_diff amp=0.894 f=24.125e9 phase=-90
+* ---- LO: 0 dBm per phase from its zero crossings, lo_buf on (en at vdd) ---------------------------
+xglo_i  lo_ip lo_in gen_diff amp=0.894 f=24.125e9 phase=0 zstart=1
+xglo_q  lo_qp lo_qn gen_diff amp=0.894 f=24.125e9 phase=-90 zstart=1
 xlobi   vcc 0 lo_ip lo_in bi_p bi_n vdd ib_loi lo_buf
 xlobq   vcc 0 lo_qp lo_qn bq_p bq_n vdd ib_loq lo_buf
 xw_bi_p bi_p 0 cparasitic c=10f
@@ -149,10 +149,12 @@ reset
 * e_star_v 0.5135 / 0.5143, vcb_max_v 1.0927 / 1.0912, mos_v_max_v 1.4289 / 1.4287, in 157 / 327
 * CPU-seconds for both runs
 option reltol=1e-3
-* run 1: IF -30 dBm; window 1..11 ns (the LO networks settle within 0.5 ns: 0.003 dB, 1.2 mV on e*)
+* run 1: IF -30 dBm; window 1..6 ns, half an IF period (least-squares fits). Against 1..11 ns with the
+* LO from its crest, as first built, at tt: cg_db 9.115 / 9.093, lo_dbc -41.1 / -42.95, image_dbc
+* -60.7 / -59.5, e_star_v 0.4892 / 0.4878, vcb_max_v and mos_v_max_v alike (1.0693 / 1.0696, 1.449)
 save outp outn eip ein eqp eqn i(vcc) i(vdd)
 * 1 ps largest step: 2 ps gave the same CPU time and CG (0.002 dB), tt, first cut
-tran 0.5p 11n 0 1p
+tran 0.5p 6n 0 1p
 write core_cg_m30.raw outp outn eip ein eqp eqn i(vcc) i(vdd)
 * run 2: IF -10 dBm, window 1..3.5 ns: every node, for the quads' Vcb and the MOS voltages
 setplot ac1

@@ -46,11 +46,12 @@ def leak_times():
     out["TEND"] = f"{LEAK_END * 1e9:.4f}"
     return out
 
-# cg.sp: least-squares window of one IF period from 0.5 ns (core_cg's, whose windows from 0.5 and
-# 8 ns agreed within 0.003 dB). Half a period is too short: at tt, 1..6 ns read 9.205 dB with the LO
-# bin at -32.9 dBc (over half a period the LO and the sideband are not told apart) against 9.093 dB
-# and -43.0 dBc over 1..11 ns, in 132 against 214 CPU-seconds.
-CG_T0, CG_T1 = 0.5e-9, 10.5e-9
+# cg.sp: least-squares window of half an IF period, 1..6 ns, with the LO from its zero crossings
+# (core_cg's). Started at the I LO's crest, as first built, 1..6 ns read 9.205 dB with the LO bin at
+# -32.9 dBc and the image at -39 dBc (the start's decay, no tone, spread over the fitted tones),
+# where 1..11 ns read 9.093 dB; from the zero crossings 1..6 ns reads 9.115 dB with the LO bin at
+# -41.1 and the image at -60.7 dBc (tt), in 118 against about 190 CPU-seconds.
+CG_T0, CG_T1 = 1e-9, 6e-9
 CG_IF_AMP = 0.0283
 F_IF = 100e6
 

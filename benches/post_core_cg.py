@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from iris import devices, measure, raw, spectrum  # noqa: E402
 
-T0, T1 = 1e-9, 11e-9    # run 1's window: one IF period
+T0, T1 = 1e-9, 6e-9     # run 1's window: half an IF period (least-squares fits)
 V0, V1 = 1e-9, 3.5e-9   # run 2's window, around the Q channel's peak at 2.5 ns
 IF_AMP = 0.0283         # run 1's peak differential EMF (-30 dBm)
 F_IF = 100e6
@@ -40,7 +40,11 @@ def main():
     print(f"lo_dbc = {figs['lo_dbc']:.2f}")
     print(f"image_dbc = {figs['image_dbc']:.2f}")
     data = raw.last(first)["data"]
-    means = {n: spectrum.fourier(t, vec(data, n, first), 0, T0, T1).real for n in ("eip", "ein", "eqp", "eqn")}
+    # the fitted constant under the IF's tones and the LO's second harmonic: over half an IF period
+    # a plain mean would hold 2/pi of each node's IF swing
+    ripple = [F_IF, 2 * F_IF, 3 * F_IF, 2 * measure.F_LO]
+    means = {n: spectrum.fit(t, vec(data, n, first), ripple, T0, T1, mean=True)[0]
+             for n in ("eip", "ein", "eqp", "eqn")}
     worst = max(means, key=lambda n: abs(means[n] - 0.5))
     print(f"e_star_v = {means[worst]:.4f}")
     print(f"dac_headroom_v = {vdd - max(means.values()):.4f}")

@@ -113,10 +113,11 @@ def plain_fft_amplitude(t, v, f, t0, t1, fs):
     return abs(spectrum[k])
 
 
-def fit(t, v, freqs, t0, t1, step=0.2e-12):
+def fit(t, v, freqs, t0, t1, step=0.2e-12, mean=False):
     """{f: complex amplitude} by a least-squares fit of a constant and one sinusoid at each of the
     given frequencies over [t0, t1]. Unlike tones(), the window need not be coherent, as long as
-    every tone of the record is in the list: used for the halves of a window (design review R7)."""
+    every tone of the record is in the list: used for the halves of a window (design review R7).
+    mean=True returns (the fitted constant, that dict)."""
     t, v = _check_record(t, v, t0, t1)
     freqs = list(freqs)
     if len(set(freqs)) != len(freqs) or any(f <= 0 for f in freqs):
@@ -131,4 +132,5 @@ def fit(t, v, freqs, t0, t1, step=0.2e-12):
         raise SpectrumError("the frequencies cannot be told apart in this window")
     coef, *_ = np.linalg.lstsq(basis, samples, rcond=None)
     # a cos + b sin = Re((a - j b) exp(j w t))
-    return {f: complex(coef[1 + 2 * k], -coef[2 + 2 * k]) for k, f in enumerate(freqs)}
+    found = {f: complex(coef[1 + 2 * k], -coef[2 + 2 * k]) for k, f in enumerate(freqs)}
+    return (float(coef[0]), found) if mean else found

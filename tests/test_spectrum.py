@@ -122,3 +122,14 @@ def test_fit_refuses_repeated_frequencies():
     t, v = record([(0.1, F_LO, 0)])
     with pytest.raises(spectrum.SpectrumError):
         spectrum.fit(t, v, [F_LO, F_LO], T0, T1)
+
+
+def test_fit_mean_over_half_an_if_period():
+    # a DC level under a 100 MHz tone, over half its period: the plain mean is off by 2/pi of the
+    # tone, the fitted constant is not
+    t = np.linspace(0, 10e-9, 20001)
+    v = 0.5 + 0.03 * np.cos(2 * np.pi * 100e6 * t - 1.0)
+    dc, found = spectrum.fit(t, v, [100e6, 200e6], 1e-9, 6e-9, mean=True)
+    assert dc == pytest.approx(0.5, abs=1e-6)
+    assert abs(found[100e6]) == pytest.approx(0.03, rel=1e-4)
+    assert abs(spectrum.fourier(t, v, 0, 1e-9, 6e-9).real - 0.5) > 0.005

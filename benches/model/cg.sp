@@ -6,8 +6,8 @@ model_cg -- the transistors' conversion gain for the model's comparison (core_cg
 * (I = cos, Q = sin), IF 100 MHz at -30 dBm per channel in quadrature (I = cos, Q = -sin): the
 * wanted sideband is f_LO + f_IF. The IF networks start at their steady state (design review R7):
 * each network node's .ic is its operating point plus the real part of its AC phasor at f_IF.
-* Window: @T0@..@T1@ ns, a least-squares fit of the known tones (iris.measure.conversion) over one IF
-* period (see benches/model.py, CG_*).
+* The LO from its zero crossings (gen_diff zstart=1). Window: @T0@..@T1@ ns, a least-squares fit of
+* the known tones (iris.measure.conversion) over half an IF period (see benches/model.py, CG_*).
 .include "@HEADER@"
 .include "@NETLIST@"
 .include "@ROOT@/benches/lib/sources.sp"
@@ -24,8 +24,8 @@ xtrq ib_repq 0 0 rppd w=1u l=35u
 xtci ib_cmpi 0 0 rppd w=1u l=19u
 xtcq ib_cmpq 0 0 rppd w=1u l=19u
 
-xglo_i lo_ip lo_in gen_diff amp=0.894 f=24.125e9 phase=0
-xglo_q lo_qp lo_qn gen_diff amp=0.894 f=24.125e9 phase=-90
+xglo_i lo_ip lo_in gen_diff amp=0.894 f=24.125e9 phase=0 zstart=1
+xglo_q lo_qp lo_qn gen_diff amp=0.894 f=24.125e9 phase=-90 zstart=1
 xlobi vcc 0 lo_ip lo_in bi_p bi_n vdd ib_loi lo_buf
 xlobq vcc 0 lo_qp lo_qn bq_p bq_n vdd ib_loq lo_buf
 xw_bi_p bi_p 0 cparasitic c=10f

@@ -180,12 +180,12 @@ The bench's parts are these:
 |---|---|
 | deck | `benches/core_cg.sp`, figures by `benches/post_core_cg.py` |
 | circuit | bias, lo_buf x2 (on), if_net x2, core, trim_dac x2 at code 0, the detector as the tap load on rf+- (its LO inputs quiet: lo_rep is not in this bench), and the L-match load per side (rf_load_side) |
-| stimulus | LO from gen_diff at 0 dBm per phase (I = cos, Q = sin); IF 100 MHz per channel in quadrature (I = cos, Q = -sin), so the wanted sideband is f_LO + f_IF |
-| start | the IF coupling networks start at their steady state (design review R7): an AC run at f_IF gives each network node's phasor, and the .ic of each node is its operating point plus the real part of its phasor (the sources are cosines at t = 0). The LO networks settle within 0.5 ns: the 10 ns least-squares CG of a 28 ns run moved 0.003 dB between windows starting at 0.5 and 8 ns, and e* 1.2 mV (tt, first cut), so each window starts at 1 ns |
-| run 1 | IF at -30 dBm per channel (28.3 mV peak differential EMF), 0..11 ns, window 1..11 ns (one IF period) |
+| stimulus | LO from gen_diff at 0 dBm per phase (I = cos, Q = sin), each from its zero crossing (zstart=1: no LO in the operating point); IF 100 MHz per channel in quadrature (I = cos, Q = -sin), so the wanted sideband is f_LO + f_IF |
+| start | the IF coupling networks start at their steady state (design review R7): an AC run at f_IF gives each network node's phasor, and the .ic of each node is its operating point plus the real part of its phasor (the sources are cosines at t = 0). The LO networks settle within 0.5 ns: the 10 ns least-squares CG of a 28 ns run moved 0.003 dB between windows starting at 0.5 and 8 ns, and e* 1.2 mV (tt, first cut), so each window starts at 1 ns. Started at the I LO's crest, a half-period window from 1 ns held the start's decay (LO bin -33 dBc, image -39 dBc, CG +0.11 dB); from the zero crossings it agrees with the whole period's (below) |
+| run 1 | IF at -30 dBm per channel (28.3 mV peak differential EMF), 0..6 ns, window 1..6 ns (half an IF period, least-squares fits). Against 1..11 ns from the LO's crest, at tt: cg_db 9.115 / 9.093, lo_dbc -41.1 / -42.95, image_dbc -60.7 / -59.5, e_star_v 0.4892 / 0.4878 V |
 | run 2 | IF at -10 dBm (283 mV), 0..3.5 ns, window 1..3.5 ns around the Q channel's peak at 2.5 ns (the sideband's envelope is constant, so the collectors swing fully in any window; the p and n halves and the I and Q cells are alike); every node saved |
 | step, tolerance | largest step 1 ps, reltol 1e-3 (the comparisons beside the deck's lines) |
-| CPU | 157 CPU-seconds for both runs at reltol 1e-3 (327 at 1e-4), tt |
+| CPU | 157 CPU-seconds for both runs at reltol 1e-3 (327 at 1e-4), tt, with the 11 ns run 1; run 1 of 6 ns takes about half of its time |
 
 The load (lval, cser): the quads are current sources into the collector node. A shunt 350 pH (Q =
 10: 530 ohm parallel loss) resonates the collector capacitance (4 quad collectors, wiring, the
@@ -199,9 +199,9 @@ The figures, from `benches/post_core_cg.py`, are these:
 
 | figure | run | definition |
 |---|---|---|
-| cg_db | 1 | wanted sideband power into the 100 ohm load over one IF channel's available power, from a least-squares fit of the known tones (the window is one IF period; 2 f_LO x 10 ns is not whole, so the demodulated FFT of iris.measure.upconversion does not apply) |
+| cg_db | 1 | wanted sideband power into the 100 ohm load over one IF channel's available power, from a least-squares fit of the known tones (the window is half an IF period, so the demodulated FFT of iris.measure.upconversion does not apply) |
 | lo_dbc, image_dbc | 1 | the LO bin and the image (f_LO - f_IF), relative to the wanted sideband, same fit |
-| e_star_v | 1 | the mean emitter-node voltage (eip, ein, eqp, eqn) farthest from 0.5 V |
+| e_star_v | 1 | the mean emitter-node voltage (eip, ein, eqp, eqn) farthest from 0.5 V: each node's constant in a least-squares fit with the IF's first three harmonics and 2 f_LO (over half an IF period a plain mean would hold 2/pi of the node's IF swing) |
 | dac_headroom_v | 1 | vdd less the highest mean emitter-node voltage |
 | vcb_max_v | 2 | the peak of max(rfp, rfn) - min(quad bases): every quad device has its collector on rfp or rfn and its base on one of the four LO nodes, and each collector node meets every base node in some device |
 | mos_vds_max_v, mos_vgs_max_v, mos_vgd_max_v | 2 | the largest \|Vds\|, \|Vgs\|, \|Vgd\| of every sg13_lv device of the core and of both DACs (iris.devices) |
@@ -492,7 +492,7 @@ The bench's parts are these:
 | gain.sp | no LO, the quads steered by bench currents: the IF path's transconductance at 100 MHz, k3 and k5 from a +-0.45 V DC sweep, and the I path's response over IF frequency (for the datasheet's plot) |
 | cmp.sp | both comparators' trip points after auto-zero (a shortened cmp_offset search) |
 | noise.sp | .noise of the detector and the I preamp (the noise bench's circuit) |
-| cg.sp | at the corners only: the transistors' conversion gain over one IF period, IF -30 dBm |
+| cg.sp | at the corners only: the transistors' conversion gain over half an IF period (1..6 ns, the LO from its zero crossings), IF -30 dBm |
 | CPU | about 3.4 CPU-minutes a mismatch sample and 7.5 a corner at tt (the printed cpu_total_s) |
 
 The figures are these:
