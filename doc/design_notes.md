@@ -551,6 +551,13 @@ benches/model/), schematic blocks with the drawn core extracted, unless a note s
   uV, 1.2 LSB), and now reads it from 0.6 ns: over the ten tt samples the offsets moved by up to 2.4
   LSB, the worst from 38.8 to 36.4 LSB (signoff sim, tt, samples 1-10). top's window starts at
   3 ns, where the crest start's decay has left less than 0.3% of it.
+- **Half an IF period was "too short" for the CG because of the same start (core_cg, the model's
+  cg.sp).** A least-squares CG over 1..6 ns had read 9.205 dB against 9.093 over 1..11 ns, with
+  the LO bin at -33 and the image at -39 dBc: the crest start's decay, no tone, spread over the
+  fitted tones. From the zero crossings 1..6 ns reads 9.115 dB, LO bin -41.1 and image -60.7 dBc
+  (tt, both benches alike), and over the old record 6..11 ns read 9.099: the windows are now half
+  an IF period, and e* is each emitter node's fitted constant under the IF's tones instead of a
+  plain mean (over half a period that would hold 2/pi of the node's IF swing).
 - **The aux bench's lead-in cannot be cut to 3 ns.** With the LO from its zero crossings and the
   runs shortened from 28 to 23 ns (the last 20 ns kept), the core with its aux devices read 18.0
   dBm OIP3 against 21.6 and an IM3 slope of 0.98 against 2.81 at tt, the no-aux core 12.76 against
