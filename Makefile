@@ -12,6 +12,7 @@
 #   make mismatch-corners   the mismatch rows at slow_cold and fast_hot (runs/mismatch_corners.txt)
 #   make r3-codes           the whole circuit at fast_hot with codes +60 / -60 loaded (runs/r3_codes.txt)
 #   make r5-unmute          the LO's return after the mute, at slow_cold (runs/r5_unmute.txt)
+#   make bench-times        each bench's CPU time at tt and what CI's runs of it cost (runs/bench_times.md)
 #
 # Every ngspice run is single-threaded (signoff sets num_threads=1).
 
@@ -20,7 +21,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all deps top test unit rtl model-va gmid signoff clean logic-bench flow layout extracted crossings crossings-model mismatch-corners r3-codes r5-unmute
+.PHONY: all deps top test unit rtl model-va gmid signoff clean logic-bench flow layout extracted crossings crossings-model mismatch-corners r3-codes r5-unmute bench-times
 
 all: test
 
@@ -83,6 +84,10 @@ crossings: deps rtl model-va extracted
 # Written by this target: the model bench (detector axes, calibration) at the crossings.
 crossings-model: deps rtl model-va extracted
 	$(PYTHON) tools/crossings.py --benches model --parallel 3 --out runs/crossings_model.md
+
+# Written by this target: each bench once at tt under signoff sim, with its CPU time (design review T1).
+bench-times: deps rtl model-va extracted
+	$(PYTHON) tools/bench_times.py --parallel 4
 
 # Written by this target: signoff's own output of the mismatch rows' benches at the two other corners.
 mismatch-corners: deps rtl extracted
