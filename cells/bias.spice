@@ -77,15 +77,18 @@ xrbn vcc vg0 vss rppd w=1u l=41u                                                
 xmrn vg0 vg0 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; as if_net's xmrn
 xcg0 vg0 vss cap_cmim w=20u l=20u                                                        ; 0.6 pF
 * Step: I_s (2 CTAT units, ~48 uA tt) sourced into vgp, down Rs/2 + Rs/2 through vg0, sunk from
-* vgm: vgp - vgm = Vs = I_s x Rs ~ 165 mV = Vbe x Rs/R1, a resistor ratio of a junction voltage,
+* vgm: vgp - vgm = Vs = I_s x Rs ~ 177 mV (tt) = Vbe x Rs/R1, a resistor ratio of a junction voltage,
 * symmetric about vg0 (no net current into the diode). The sink is the same units mirrored by NMOS.
 * Vs is CTAT on purpose: with a flat Vs (1 PTAT + 3 CTAT units, I_s x Rs within +-1.2%) the LSB
 * still ran -8.8% / +5.3% at slow_cold / fast_hot (the replica's gm x Vs against the core's
 * transconductance from the IF pads, with its aux devices and the quads, in the dac bench); the
-* CTAT Vs takes that out (0.265 / 0.269 / 0.257 mV).
+* CTAT Vs takes that out (now 0.276 / 0.276 / 0.265 mV at slow_cold / tt / fast_hot).
 xmsc1 vgp pc vcc vcc sg13_lv_pmos w=25u l=1u ng=2 as=6.4p ad=4.25p ps=32u pd=29u       ; 2 CTAT units
-xrsa  vgp vg0 vss rppd w=1u l=6.8u                                                     ; Rs/2 ~ 1.77k
-xrsb  vg0 vgm vss rppd w=1u l=6.8u                                                     ; Rs/2 ~ 1.77k
+* Rs sets the LSB's level: at 6.8 um (Rs/2 1.77k) with the DAC's reference mirror cascoded the LSB
+* read 0.293 mV at tt and 0.318 at ff MOS with wcs passives; 6.3 um centres the corners and the
+* crossings between 0.255 mV (ss, 105 C, low supplies: range 16.09 mV) and 0.299 mV (ff MOS, wcs)
+xrsa  vgp vg0 vss rppd w=1u l=6.3u                                                     ; Rs/2 ~ 1.64k
+xrsb  vg0 vgm vss rppd w=1u l=6.3u                                                     ; Rs/2 ~ 1.64k
 xmsc2 nsd pc vcc vcc sg13_lv_pmos w=25u l=1u ng=2 as=6.4p ad=4.25p ps=32u pd=29u       ; 2 CTAT units into the sink's diode
 xmsd  nsd nsd vss vss sg13_lv_nmos w=10u l=1u ng=5 as=2.04p ad=1.7p ps=13.4u pd=11.4u  ; I_s diode (2 um fingers)
 xmss  vgm nsd vss vss sg13_lv_nmos w=10u l=1u ng=5 as=2.04p ad=1.7p ps=13.4u pd=11.4u  ; sinks I_s from vgm
@@ -97,7 +100,9 @@ xcgm  vgm vss cap_cmim w=10u l=10u
 * the current at 4 x 0.1 mA (not simulated with mismatch yet).
 xmra ra vgp vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.02p ad=0.68p ps=6.04u pd=4.68u
 xmrb rb vgm vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.02p ad=0.68p ps=6.04u pd=4.68u
-* npn cascodes hold both drains near the core's e* (0.45-0.5 V), as the quads hold the core's
+* npn cascodes hold both drains near the core's e* (0.45-0.5 V), as the quads hold the core's; the
+* quads' Vbe at 2.6 mA leaves e* 17 mV under ra at wcs HBT and 31 mV over at bcs (dac bench's
+* operating points), which moves the replica's gm x Vs against the core's gm by about +-1%
 xqca y  vcas ra vss npn13G2 Nx=1
 xqcb pb vcas rb vss npn13G2 Nx=1
 * cascode base: the core's Vbe-replica base bias at a tenth of its current
@@ -107,10 +112,11 @@ xrda2 vcc nxr vss rppd w=0.5u l=84.5u   ; 44k
 xrdb2 nxr vss vss rppd w=0.5u l=21.7u   ; 11.3k
 xcvc  vcas vss cap_cmim w=20u l=20u
 * Difference: I_b mirrored 1:1 (L = 2 um for matching) into y against I_a; the rest, I_a - I_b
-* (~0.23 mA tt), comes from the diode xmp5, mirrored 1:4 into the NMOS diode (2 fingers) and
-* 3/2 of that sunk from each DAC's ib: ~86 uA, a DAC LSB of 0.281 mV IF-referred at tt (dac bench, with
-* the aux devices at their final bias; 0.269 mV before, when they took 78 uA and added 1.4 mS).
-* LSB x 63 >= 16 mV is the range; the design LSB of 0.25 mV gave 15.75 mV.
+* (~0.24 mA tt), comes from the diode xmp5, mirrored 1:4 into the NMOS diode (2 fingers) and
+* 3/2 of that sunk from each DAC's ib: ~91 uA, a DAC LSB of 0.276 mV IF-referred at tt (dac bench).
+* LSB x 63 >= 16 mV is the range; the design LSB of 0.25 mV gave 15.75 mV. The sink xmk1/2 sits at
+* the DAC's ib pin (0.37-0.64 V) against xmnd2's 0.37-0.48 V: its ratio runs -6% / +6% at
+* slow_cold / fast_hot (vdd and the DAC's Vsg), which the CTAT Vs above was tuned against.
 xmp3  pb pb vcc vcc sg13_lv_pmos w=40u l=2u ng=4 as=8.5p ad=6.8p ps=48u   pd=44u
 xmp4  y  pb vcc vcc sg13_lv_pmos w=40u l=2u ng=4 as=8.5p ad=6.8p ps=48u   pd=44u
 xmp5  y  y  vcc vcc sg13_lv_pmos w=40u l=2u ng=4 as=8.5p ad=6.8p ps=48u   pd=44u

@@ -5,8 +5,13 @@
 
 .subckt trim_dac vcc vdd vss b0 b1 b2 b3 b4 b5 b6 outp outn ib
 * bias: md1 = 35 units in parallel; rc (2 kOhm rppd) sets the cascode gate (the ib pin) 0.2 V below
-* md1's gate
-xmd1 vb1 vb1 vdd vdd sg13_lv_pmos w=70u l=1u ng=35 as={70u*0.34u} ad={70u*0.34u} ps={2*(70u+35*0.34u)} pd={2*(70u+35*0.34u)}
+* md1's gate. md2 = 35 cascode units on the ib pin, in series with md1 and diode-connected through
+* it (a wide-swing cascode mirror): md1 then sits at the sources' Vsd (vdd - ib - Vsg of a cascode,
+* 0.2-0.3 V) instead of its own Vsg: the unit within 0.3% of 1/35 of ib. md1 as a plain diode gave
+* a unit 3.4-6.0% under 1/35 of ib, lower at ss MOS (the sources' Vsd shrinks as the cascodes' Vsg
+* grows): a process spread of the LSB that the replica reference cannot see
+xmd1 sr  vb1 vdd vdd sg13_lv_pmos w=70u l=1u   ng=35 as={70u*0.34u} ad={70u*0.34u} ps={2*(70u+35*0.34u)} pd={2*(70u+35*0.34u)}
+xmd2 vb1 ib  sr  vdd sg13_lv_pmos w=70u l=0.3u ng=35 as={70u*0.34u} ad={70u*0.34u} ps={2*(70u+35*0.34u)} pd={2*(70u+35*0.34u)}
 xrc  vb1 ib vss rppd w=1u l=7.7u
 * gate nodes held to vdd, so the sources' Vsg rides with vdd's ripple
 xcb1 vb1 vdd cap_cmim w=20u l=20u
