@@ -3,6 +3,7 @@
 * ==================================================================================================
 * Method, circuits, windows and figures: the description of the benches, section 13.
 
+.include ../cells/bias.spice
 .include ../cells/detector.spice
 .include ../cells/comparator.spice
 .include ../models/ind.lib
@@ -23,9 +24,19 @@ rn3  nlqp 0 10k
 rn4  nlqn 0 10k
 ign1 0 xdn.gip 4.6u     ; noiseless: +-0.09 V on the I gates through the 19 kohm gate resistors
 ign2 xdn.gin 0 4.6u
-ibdn vcc nibd 100u
-ibcn vdd nibc 100u
 xcn  vdd 0 noip noin 0 0 ncpi ncni nibc comparator
+* the detector's and the comparator's currents from the bias block, as in the top netlist: its PTAT
+* units move with rppd and temperature, and the detector's output common mode with them (a fixed
+* 100 uA here read the preamp's gain 1.7 at ff MOS with wcs passives, where the bias block gives 4.2
+* to the cell before its bleed; 5.7 against 0.8 at ss, 105 C, low supplies)
+xbn  vcc vdd 0 nlo1 nlo2 nre1 nre2 nibd nda1 nda2 nibc nic2 nok bias
+xtn1 nlo1 0 0 rppd w=1u l=35u   ; unused outputs into kit resistors at their consumers' diode voltage
+xtn2 nlo2 0 0 rppd w=1u l=35u
+xtn3 nre1 0 0 rppd w=1u l=35u
+xtn4 nre2 0 0 rppd w=1u l=35u
+xtn5 nic2 0 0 rppd w=1u l=19u
+xpn1 nda1 nda1 vdd vdd sg13_lv_pmos w=70u l=1u ng=35 as=23.8p ad=23.8p ps=163.8u pd=163.8u  ; the DACs' reference diodes
+xpn2 nda2 nda2 vdd vdd sg13_lv_pmos w=70u l=1u ng=35 as=23.8p ad=23.8p ps=163.8u pd=163.8u
 
 * ---- circuits a and b: conversion gain with the LO running ---------------------------------------
 .subckt detpre vcc vdd rfph=0
@@ -41,8 +52,14 @@ rl1  loip 0 10k
 rl2  loin 0 10k
 rl3  loqp 0 10k
 rl4  loqn 0 10k
-ibd  vcc ibd 100u
-ibc  vdd ibc 100u
+xbb  vcc vdd 0 blo1 blo2 bre1 bre2 ibd bda1 bda2 ibc bic2 bok bias
+xtb1 blo1 0 0 rppd w=1u l=35u
+xtb2 blo2 0 0 rppd w=1u l=35u
+xtb3 bre1 0 0 rppd w=1u l=35u
+xtb4 bre2 0 0 rppd w=1u l=35u
+xtb5 bic2 0 0 rppd w=1u l=19u
+xpb1 bda1 bda1 vdd vdd sg13_lv_pmos w=70u l=1u ng=35 as=23.8p ad=23.8p ps=163.8u pd=163.8u
+xpb2 bda2 bda2 vdd vdd sg13_lv_pmos w=70u l=1u ng=35 as=23.8p ad=23.8p ps=163.8u pd=163.8u
 xd   vcc vdd 0 rfp rfn loip loin loqp loqn oip oin oqp oqn ibd detector
 xc   vdd 0 oip oin 0 0 cpi cni ibc comparator
 .ends detpre

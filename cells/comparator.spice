@@ -15,13 +15,24 @@ xmnt2 pt2 ib vss vss sg13_lv_nmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd
 * stage 3 tail: x2 = 200 uA, as stage 2
 xmnt3 pt3 ib vss vss sg13_lv_nmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
-* ---- stage 1: W=100u L=0.3u at 100 uA each, gm/ID about 22 (gm 2.2 mS, weak-moderate inversion:
+* ---- stage 1: W=100u L=0.3u at 100 uA each, gm/ID about 22 (gm 2.2-2.8 mS, weak-moderate inversion:
 * the gain per volt of load drop is highest there); L=0.3u for gm/gds about 25 (at L=0.13u the device's
-* own output resistance halved the gain); load 4.7 kohm (0.47 V drop): gain 7.1 at tt (5.7-9.0)
+* own output resistance halved the gain); load 4.7 kohm: gain gm x 4.7k, 5.9-8.5 over the corners
+* and crossings with the bias block's PTAT current (op and AC of the stage)
 xm1  pon inp pt vss sg13_lv_nmos w=100u l=0.3u ng=1 as=34p ad=34p ps=200.7u pd=200.7u
 xm2  pop inn pt vss sg13_lv_nmos w=100u l=0.3u ng=1 as=34p ad=34p ps=200.7u pd=200.7u
 xrl1 vdd pon vss rppd w=1u l=18u
 xrl2 vdd pop vss rppd w=1u l=18u
+* bleed: 0.45 ib into each load node from PMOS sources, so the loads carry about 0.6 of the pair's
+* current and drop 0.25-0.45 V for the same gm x R. The inputs sit at the detector's output common
+* mode, 0.54-0.80 V (rhigh x PTAT/rppd), and with the whole current in the loads (0.47-0.66 V) the
+* pair's Vds fell to 0.04-0.08 V at ff MOS / wcs passives and at ss, 105 C, low supplies: gain 4.2
+* and 0.8. W=4u L=1u: strong inversion (gm 0.13 mS against the pair's 2.6 mS: +5% of the stage's
+* noise power); they leave saturation gracefully where the drop is least (slow_cold, 0.3 V)
+xmnb pbb ib  vss vss sg13_lv_nmos w=2.25u l=0.5u ng=1 as=0.77p ad=0.77p ps=5.18u pd=5.18u  ; 0.45 x xmnd
+xmpb pbb pbb vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u       ; bleed diode
+xmb1 pon pbb vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmb2 pop pbb vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * band limit: 200 fF per side with the storage path's load: tau 1.2-1.5 ns, the chain's dominant pole
 * (noise bandwidth); stages 2 and 3 add about 0.5 ns
 xcl1 pon vss cap_cmim w=11.5u l=11.5u
