@@ -29,7 +29,9 @@ xcn  vdd 0 noip noin 0 0 ncpi ncni nibc comparator
 * units move with rppd and temperature, and the detector's output common mode with them (a fixed
 * 100 uA here read the preamp's gain 1.7 at ff MOS with wcs passives, where the bias block gives 4.2
 * to the cell before its bleed; 5.7 against 0.8 at ss, 105 C, low supplies)
-xbn  vcc vdd 0 nlo1 nlo2 nre1 nre2 nibd nda1 nda2 nibc nic2 nok bias
+xbn  vcc vdd 0 nlo1 nlo2 nre1 nre2 nbd nda1 nda2 nbc nic2 nok bias
+vmbd nbd nibd 0                 ; ammeters: circuits a and b take copies of these two currents
+vmbc nbc nibc 0
 xtn1 nlo1 0 0 rppd w=1u l=35u   ; unused outputs into kit resistors at their consumers' diode voltage
 xtn2 nlo2 0 0 rppd w=1u l=35u
 xtn3 nre1 0 0 rppd w=1u l=35u
@@ -39,7 +41,7 @@ xpn1 nda1 nda1 vdd vdd sg13_lv_pmos w=70u l=1u ng=35 as=23.8p ad=23.8p ps=163.8u
 xpn2 nda2 nda2 vdd vdd sg13_lv_pmos w=70u l=1u ng=35 as=23.8p ad=23.8p ps=163.8u pd=163.8u
 
 * ---- circuits a and b: conversion gain with the LO running ---------------------------------------
-.subckt detpre vcc vdd rfph=0
+.subckt detpre vcc vdd ibd ibc rfph=0
 brf  rfe 0 v = {arf}*cos(2*pi*{flo}*time + {rfph}*pi/180)
 erp  rfpe vcc rfe 0 0.5
 ern  rfne vcc rfe 0 -0.5
@@ -52,19 +54,17 @@ rl1  loip 0 10k
 rl2  loin 0 10k
 rl3  loqp 0 10k
 rl4  loqn 0 10k
-xbb  vcc vdd 0 blo1 blo2 bre1 bre2 ibd bda1 bda2 ibc bic2 bok bias
-xtb1 blo1 0 0 rppd w=1u l=35u
-xtb2 blo2 0 0 rppd w=1u l=35u
-xtb3 bre1 0 0 rppd w=1u l=35u
-xtb4 bre2 0 0 rppd w=1u l=35u
-xtb5 bic2 0 0 rppd w=1u l=19u
-xpb1 bda1 bda1 vdd vdd sg13_lv_pmos w=70u l=1u ng=35 as=23.8p ad=23.8p ps=163.8u pd=163.8u
-xpb2 bda2 bda2 vdd vdd sg13_lv_pmos w=70u l=1u ng=35 as=23.8p ad=23.8p ps=163.8u pd=163.8u
 xd   vcc vdd 0 rfp rfn loip loin loqp loqn oip oin oqp oqn ibd detector
 xc   vdd 0 oip oin 0 0 cpi cni ibc comparator
 .ends detpre
-xa vcc vdd detpre rfph=0    ; rf in phase with the I LO
-xb vcc vdd detpre rfph=-90  ; rf in phase with the Q LO
+* the bias block's two currents at this corner, copied: a bias block in each circuit took 395
+* CPU-seconds at tt, the copies 238 (192 with the fixed 100 uA), signoff sim on a shared machine
+fda vcc ida vmbd 1
+fca vcc ica vmbc 1
+fdb vcc idb vmbd 1
+fcb vcc icb vmbc 1
+xa vcc vdd ida ica detpre rfph=0    ; rf in phase with the I LO
+xb vcc vdd idb icb detpre rfph=-90  ; rf in phase with the Q LO
 
 .option method=gear reltol=1e-4
 .control

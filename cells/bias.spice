@@ -115,8 +115,9 @@ xcvc  vcas vss cap_cmim w=20u l=20u
 * (~0.24 mA tt), comes from the diode xmp5, mirrored 1:4 into the NMOS diode (2 fingers) and
 * 3/2 of that sunk from each DAC's ib: ~91 uA, a DAC LSB of 0.276 mV IF-referred at tt (dac bench).
 * LSB x 63 >= 16 mV is the range; the design LSB of 0.25 mV gave 15.75 mV. The sink xmk1/2 sits at
-* the DAC's ib pin (0.37-0.64 V) against xmnd2's 0.37-0.48 V: its ratio runs -6% / +6% at
-* slow_cold / fast_hot (vdd and the DAC's Vsg), which the CTAT Vs above was tuned against.
+* the DAC's ib pin (0.37-0.64 V) against xmnd2's 0.37-0.48 V: its ratio runs 4% under / 9% over
+* 3/8 at slow_cold / fast_hot (2% over at tt; vdd and the DAC's Vsg), which the CTAT Vs above was
+* tuned against.
 xmp3  pb pb vcc vcc sg13_lv_pmos w=40u l=2u ng=4 as=8.5p ad=6.8p ps=48u   pd=44u
 xmp4  y  pb vcc vcc sg13_lv_pmos w=40u l=2u ng=4 as=8.5p ad=6.8p ps=48u   pd=44u
 xmp5  y  y  vcc vcc sg13_lv_pmos w=40u l=2u ng=4 as=8.5p ad=6.8p ps=48u   pd=44u
