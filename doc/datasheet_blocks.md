@@ -16,13 +16,13 @@ The block's ports, as its subcircuit line in `cells/bias.spice` orders them, are
 | ib_loi, ib_loq | out | 100 uA sourced into lo_buf I and Q (bandgap share: 7/8 CTAT, 1/8 PTAT) |
 | ib_repi, ib_repq | out | 100 uA sourced into lo_rep I and Q (as ib_lo*) |
 | ib_det | out | 100 uA PTAT sourced into the detector |
-| ib_daci, ib_dacq | out | about 86 uA sunk from each trim DAC's PMOS diode (the DAC reference) |
+| ib_daci, ib_dacq | out | about 91 uA sunk from each trim DAC's PMOS reference (the DAC reference) |
 | ib_cmpi, ib_cmpq | out | 100 uA PTAT sourced into the comparators |
 | bias_ok | out | vdd logic: reference and vcc good, after a settling delay |
 
 Core (vcc): self-biased bipolar constant-gm reference, no amplifier: a PMOS 1:1 mirror forces equal currents into npn13G2 Nx=1 (diode) and Nx=8 with R0 in its emitter, so I0 = Vt*ln(8)/R0 = 25 uA (tt): an npn's gm at a fixed multiple of I0 is 1/R0-referred. Start-up: a divider holds an NMOS on that pulls the mirror gate down while the core is off; once the core's current is up (a PMOS copy of I0 into a resistor), a second NMOS shorts the divider and the first is off. Bandgap-referenced share (no amplifier): an npn at I0 with its Vbe held across R1 by an NMOS follower gives a CTAT unit Vbe/R1; summed with PTAT units (Vt ln 8/R0) it gives currents (a Vbe + b Vt ln 8)/R, all resistors rppd, so a current times an rppd load follows only junction voltages and resistor ratios. Each consumer's mix of the two is set by what must hold. Outputs: ib_loi/q and ib_repi/q (100 uA, tt): 7/8 CTAT, 1/8 PTAT, for lo_buf and lo_rep, so that the LO swing at the quad bases (and with it e*) holds over corners; ib_det and ib_cmp* (100 uA): PTAT units, for the consumers whose gain follows gm. All sourced from vcc into the consumers' diodes (npn diode ~0.95-1.1 V, NMOS diode ~0.5 V). ib_daci/q: sunk from the DAC's PMOS diode (to vdd): the current difference of a replica of the core's NMOS transconductor (same finger, same gate bias as if_net's replica, drains at ~0.5 V) driven by +-Vs/2 about its bias, Vs a resistor ratio of the bandgap share, so the DAC's unit current is gm x a fixed voltage and its IF-referred LSB a voltage (design review T3). bias_ok (vdd logic): high once (a) the reference is >= ~70% of nominal, (b) vcc is above ~1.58-1.60 V, and (c) an RC delay of ~150-550 ns (corners) has run since both held. (a) and (b) reach the vdd domain only as NMOS gate voltages below 0.7 V, so neither rail at 0 V forward-biases a junction to the other. Loss of either condition discharges the RC at once.
 
-Supply (DC, outputs into their consumers' diodes): vcc 1.63 mA at tt (1.37 slow_cold, 1.96 fast_hot): PTAT core, start-up sense and vcc sense ~0.1 mA, CTAT unit 0.05 mA, seven ~100 uA outputs 0.7 mA, DAC reference ~0.8 mA (replica bias 0.1, step 0.1, pair 0.4, mirrors 0.2 mA); vdd ~3 uA (bias_ok high) besides the two DAC references it sinks (~86 uA each).
+Supply (DC, outputs into their consumers' diodes): vcc 1.63 mA at tt (1.37 slow_cold, 1.96 fast_hot): PTAT core, start-up sense and vcc sense ~0.1 mA, CTAT unit 0.05 mA, seven ~100 uA outputs 0.7 mA, DAC reference ~0.8 mA (replica bias 0.1, step 0.1, pair 0.4, mirrors 0.2 mA); vdd ~3 uA (bias_ok high) besides the two DAC references it sinks (~91 uA each).
 
 ## 2. LO buffer (lo_buf)
 
@@ -120,9 +120,9 @@ The block's ports, as its subcircuit line in `cells/trim_dac.spice` orders them,
 | outp, outn | out | into e+ and e- of one Gilbert cell (0.5 V) |
 | ib | bias | cascode gate; the bias block sinks the DAC reference out of it |
 
-The units and the bias run from vdd. The bias block sinks its DAC reference out of this pin through the diode-connected PMOS md1 (35 units) and rc; every unit source mirrors md1. That reference is not a bias current but 3/8 of the current difference of a replica of the core's NMOS transconductor driven by a fixed step Vs (a resistor ratio of a junction voltage, see bias): ~86 uA at tt, so one unit is ~2.6 uA (dac bench, outputs at 0.5 V) and tracks gm x Vs (design review T3).
+The units and the bias run from vdd. The bias block sinks its DAC reference out of this pin through rc and the PMOS reference md1 (35 units) with its cascode md2 (35 cascode units, gate on the ib pin): a wide-swing cascode mirror, so md1 sits at the units' Vsd (0.2-0.3 V) and every unit source mirrors it within 0.3% (as a plain diode at its own Vsg, md1 gave units 3.4-6.0% low, lowest at ss MOS). That reference is not a bias current but 3/8 of the current difference of a replica of the core's NMOS transconductor driven by a fixed step Vs (a resistor ratio of a junction voltage, see bias): ~91 uA at tt, so one unit is ~2.6 uA (dac bench, outputs at 0.5 V) and tracks gm x Vs (design review T3).
 
-Transfer: I(outn) - I(outp) = 2 x code x Iu, code = -64 b6 + 32 b5 + ... + b0. Bits 0..5 (2^k units) steer to outn when high, to outp when low; bit 6 (64 units, weight -64) steers to outp when high. One fixed unit always flows into outp. Code 0 then gives zero differential current; every code keeps 128 units (~0.3 mA) of common-mode current. LSB: 2 Iu over the core's differential transconductance from the IF pads (17.3 mS at tt with the aux devices, if_net's coupling and the quads, dac bench): 0.265 / 0.269 / 0.257 mV at slow_cold / tt / fast_hot; range -64..+63 LSB: 16.7 / 16.9 / 16.2 mV IF-referred (dac bench, with the aux devices at their first bias). With the aux devices at their final bias, the dac bench at tt (signoff sim, schematic blocks with the extracted core) gives an LSB of 0.281 mV, a range of 17.69 mV and a transconductance of 16.5 mS; slow_cold and fast_hot were not rerun for this datasheet. With outn on e- (and outp on e+), a positive code acts like a positive IF offset on (gp - gn): it takes current from the e- side of the quad, as a lower gate voltage on gn would.
+Transfer: I(outn) - I(outp) = 2 x code x Iu, code = -64 b6 + 32 b5 + ... + b0. Bits 0..5 (2^k units) steer to outn when high, to outp when low; bit 6 (64 units, weight -64) steers to outp when high. One fixed unit always flows into outp. Code 0 then gives zero differential current; every code keeps 128 units (~0.3 mA) of common-mode current. LSB: 2 Iu over the core's differential transconductance from the IF pads (16.5 mS at tt with the aux devices, if_net's coupling and the quads). The dac bench (signoff sim, schematic blocks with the extracted core) gives 0.276 / 0.276 / 0.265 mV at slow_cold / tt / fast_hot, range 17.37 / 17.39 / 16.68 mV IF-referred, and over the six crossings of the specification's ranges 0.255 mV (ss, 105 C, low supplies: range 16.09 mV) to 0.299 mV (ff MOS with wcs passives) (runs/dac_noise_crossings.md). The window is narrow: range >= 16 mV asks LSB >= 0.254 mV, so the LSB may spread 18% in all; it spreads 17%. What moves it (dac bench operating points): the quads' emitter impedance takes 7-34% of the transconductor's current away from the collectors (13.5 mS at ff MOS with wcs passives and HBT), but it takes the same share of the DAC's current, so the LSB sees only the difference between DC and 100 MHz there (+1.9 to +6.7%, highest with wcs HBT); if_net's coupling (0.966-0.974) and the aux devices (+-0.3%) barely move it; the replica's drains sit 17 mV over e* at wcs HBT and 31 mV under at bcs (+-1%); the bias block's NMOS sink at the DAC's ib pin voltage (-6 / +6% at slow_cold / fast_hot against tt, which the CTAT Vs balances) and Vs's own process spread (+-1.4% at 27 C) are the rest. With outn on e- (and outp on e+), a positive code acts like a positive IF offset on (gp - gn): it takes current from the e- side of the quad, as a lower gate voltage on gn would.
 
 Unit: current source L = 1 um, W = 2 um (gm/ID 9.7, WL 2 um^2 for matching; Vdsat 0.2 V), cascode L = 0.3 um W = 2 um at gm/ID 15, switches L = 0.13 um sized for a Vds under 30 mV. Headroom: rc drops 0.2 V so the current sources keep Vsd 0.3 V; the outputs work down to vdd - 0.45 V (cascode Vsd 0.1 V at the edge). Wells: current sources, cascodes and the bias devices in the vdd well; the output switches in a well on vcc, so with vcc up and vdd at 0 V no junction on outp/outn (0.5 V) forward-biases. Logic inputs through the kit's buffer and inverter cells (complementary switch gates). Supply: ~0.3 mA units + ~0.09 mA bias from vdd (tt).
 
@@ -154,20 +154,20 @@ The block's ports, as its subcircuit line in `cells/comparator.spice` orders the
 | port | direction | what |
 |---|---|---|
 | vdd, vss | supply | MOS rail, ground |
-| inp, inn | in | the detector's DC outputs, common mode about 0.65 V |
+| inp, inn | in | the detector's DC outputs, common mode 0.54-0.80 V over the corners and crossings (0.69 V at tt) |
 | clk | in | strobe: high evaluates |
 | az | in | auto-zero, while the core is muted and clk is low |
 | outp, outn | out | SR latch outputs; outp = 1 when v(inp) > v(inn) at clk's rising edge |
-| ib | in | 100 uA from the bias block into the diode xmnd (about 0.5 V) |
+| ib | in | 100 uA PTAT from the bias block (75-148 uA over the corners and crossings) into the diode xmnd (about 0.5 V) |
 
 The signal passes, from inp/inn:
 
-1. stage 1: resistively loaded NMOS pair, gain 5.7-9.0 (fast_hot..slow_cold), outputs pop/pon; its 200 fF per side is the chain's dominant pole (the noise bench reads pop/pon);
+1. stage 1: resistively loaded NMOS pair with PMOS bleeds (0.45 ib into each load node), so the 4.7 kohm loads carry about 0.6 of the pair's current and drop 0.25-0.45 V: the pair keeps Vds >= 0.2 V with its inputs at the detector's common mode, and the gain (gm x 4.7k) is 5.9-8.5 over the corners and crossings with the bias block's current (7.2 at tt; operating point and AC of the stage); without the bleeds the pair fell to Vds 0.04-0.08 V at ff MOS with wcs passives and at ss, 105 C, low supplies (gain 4.2 and 0.8). Outputs pop/pon; its 200 fF per side is the chain's dominant pole (the noise bench reads pop/pon);
 2. series storage caps cs1/cs2 (700 fF), then stage 2: resistively loaded NMOS pair, gain 2.9-4.6;
 3. series storage caps cs3/cs4 (700 fF), then stage 3: a copy of stage 2, outputs q3p/q3n;
 4. StrongARM latch, DC-coupled (clk high evaluates), inverters, NOR SR latch, outp/outn.
 
-Preamp gain (input to the latch's gates) 47 (fast_hot), 97 (tt), 192 (slow_cold); step response to 63 % in 1.7-2.1 ns. outp = 1 when v(inp) > v(inn) at the rising edge of clk; the SR latch holds the decision while clk is low. Auto-zero (az high, core muted, clk low): PMOS switches tie each stage-2 and stage-3 gate to its own drain. Each stage then sits at its diode-connected operating point, and each pair of storage caps holds the previous stage's output offset (the detector's offset included) on one plate and the next stage's own offset, reduced by (1 + A), on the other. Not stored: stage 2's offset / (1 + A2) and stage 3's / (1 + A3) A2, divided again by A1 at the input, and the latch's offset divided by the whole preamp gain. Kickback: the latch hangs on stage 3's driven outputs (3.4 kohm), not on a floating node; the floating gates see it only through stage 3's Cgd (a few fF against 700 fF). The diode connection sets the floating nodes' common mode at every az (0.75-0.90 V), so the latch's gates sit at a defined level at every corner. (A first version hung the latch pair on the floating storage nodes: its gate charge pulled them 0.28 V down at each strobe; see the design notes.) Bias: ib (100 uA sourced by the bias block) into the diode xmnd (about 0.5 V). vdd: 0.66 mA at tt (three tails of 0.2 mA, 0.63-0.68 mA over corners), about 10 uA more while strobing once in eight cycles.
+Preamp gain (input to the latch's gates) 47 (fast_hot), 97 (tt), 192 (slow_cold); step response to 63 % in 1.7-2.1 ns. outp = 1 when v(inp) > v(inn) at the rising edge of clk; the SR latch holds the decision while clk is low. Auto-zero (az high, core muted, clk low): PMOS switches tie each stage-2 and stage-3 gate to its own drain. Each stage then sits at its diode-connected operating point, and each pair of storage caps holds the previous stage's output offset (the detector's offset included) on one plate and the next stage's own offset, reduced by (1 + A), on the other. Not stored: stage 2's offset / (1 + A2) and stage 3's / (1 + A3) A2, divided again by A1 at the input, and the latch's offset divided by the whole preamp gain. Kickback: the latch hangs on stage 3's driven outputs (3.4 kohm), not on a floating node; the floating gates see it only through stage 3's Cgd (a few fF against 700 fF). The diode connection sets the floating nodes' common mode at every az (0.75-0.90 V), so the latch's gates sit at a defined level at every corner. (A first version hung the latch pair on the floating storage nodes: its gate charge pulled them 0.28 V down at each strobe; see the design notes.) Bias: ib (100 uA sourced by the bias block) into the diode xmnd (about 0.5 V); xmnb mirrors 0.45 ib into the bleeds' PMOS diode. vdd: 0.66 mA at tt before the bleeds (three tails of 0.2 mA, 0.63-0.68 mA over corners), about 10 uA more while strobing once in eight cycles; the bleeds add their diode branch, 48 uA at tt (operating point; the bleeds themselves take their current out of the loads' share), about 0.71 mA in all (not re-measured on a transient).
 
 ## 9. Top level (iris_upmix)
 

@@ -351,11 +351,30 @@ from `cmp_offset` (fixed-seed mismatch samples, schematic).
 - **Aux PMOS |Vds| over 1.5 V at vcc 1.89 V or with e* low (core).** Cause: the aux device sits
   between vcc and e*, so it takes every error of e*. Fix (open): R3's e* held over the crossings,
   or a cascode or a lower rail for the aux.
-- **LSB 0.307 mV at ff MOS with wcs passives (trim_dac).** Cause: the replica transconductor tracks
-  the core's resistive loading from the IF pads only in part (13.5 mS there against 18.3 mS at ss
-  MOS with bcs passives). Fix (open): a replica that copies that loading.
-- **Noise 57.3 uV at ff MOS with wcs passives (comparator).** The detector's gain holds (2.42 V/V);
-  the comparator's first stage gives 1.74 against 7.2 elsewhere. Not traced.
+- **LSB 0.307 mV at ff MOS with wcs passives (trim_dac).** Cause, from the dac bench's operating
+  points and a 100 MHz AC point at every corner and crossing: not the IF pads' loading. The 13.5 mS
+  there is the quads' emitter impedance taking 30% of the transconductor's current away from the
+  collectors (7-34% over the corners), but it takes the same share of the DAC's current, so it
+  leaves only its DC-against-100 MHz difference (+1.9 to +6.7%, highest with wcs HBT, alike at
+  ff_mos_wcs and ss_hot_low); if_net's coupling (0.966-0.974) and the aux devices (+-0.3%) are
+  flat. What did not track was the DAC's own mirror: md1, a plain diode at its Vsg, fed units that
+  sit at Vsd 0.2-0.3 V behind their cascodes, 3.4-4.7% under 1/35 at ff MOS and 5.7-6.0% at ss
+  MOS: a 2.4% process spread between the two ends of the window, on top of the replica's drains
+  against e* (+-1%) and the bias block's sink at the DAC's ib pin (+2.2% at ff_mos_wcs). Fix:
+  md1 cascoded by md2 (wide-swing, gate on ib), the unit within 0.3% of 1/35; Rs/2 6.8 -> 6.3 um
+  to re-centre: 0.255-0.299 mV over the corners and crossings (runs/dac_noise_crossings.md). The
+  margin is thin (0.4% to 0.30 mV, 0.5% to range 16 mV); the bias block's sink at the DAC's pin
+  voltage (-6 / +6% at slow_cold / fast_hot against tt, which the CTAT Vs balances) is the next spread to take
+  out, with a flatter Vs.
+- **Noise 57.3 uV at ff MOS with wcs passives (comparator; the bench too).** Cause: the preamp's
+  first stage ran with its input pair at Vds 0.04-0.08 V. Its inputs sit at the detector's output
+  common mode (20 uA x rhigh, 0.54-0.83 V) and its loads dropped the whole pair current (0.47-0.66
+  V), so at ff MOS with wcs passives the pair left saturation: gain 1.73 with the bench's fixed
+  100 uA, 4.16 with the bias block's PTAT current. The bench hid the worse case: with the bias
+  block's current the stage gave 0.77 at ss, 105 C, low supplies (5.71 with the fixed 100 uA).
+  Fix: the noise bench takes the detector's and the comparator's currents from the bias block, as
+  the top netlist does; PMOS bleeds (0.45 ib a side) carry part of the pair's current, so the
+  loads drop 0.25-0.45 V for the same gm x R: stage 1 gives 5.9-8.5 at every corner and crossing.
 - **The muted LO is still settling in mute's window (mute, tt).** Read from the CI run's waveform: en
   falls at 2.2 ns, the LO at the load drops from 34.1 mV to 38 uV within 0.3 ns and then decays
   slowly (20.1 uV at 3.5 ns, 18.1 uV at 4.5 ns, 12-period windows), so mute_conv_db (window from
