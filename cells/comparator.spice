@@ -17,8 +17,8 @@ xmnt3 pt3 ib vss vss sg13_lv_nmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd
 
 * ---- stage 1: W=100u L=0.3u at 100 uA each, gm/ID about 22 (gm 2.2-2.8 mS, weak-moderate inversion:
 * the gain per volt of load drop is highest there); L=0.3u for gm/gds about 25 (at L=0.13u the device's
-* own output resistance halved the gain); load 4.7 kohm: gain gm x 4.7k, 5.9-8.5 over the corners
-* and crossings with the bias block's PTAT current (op and AC of the stage)
+* own output resistance halved the gain); load 4.7 kohm: gain gm x 4.7k, 5.2-7.6 from the detector's
+* outputs to pon/pop (noise bench, the locked corners and the six crossings; 6.9 at tt)
 xm1  pon inp pt vss sg13_lv_nmos w=100u l=0.3u ng=1 as=34p ad=34p ps=200.7u pd=200.7u
 xm2  pop inn pt vss sg13_lv_nmos w=100u l=0.3u ng=1 as=34p ad=34p ps=200.7u pd=200.7u
 xrl1 vdd pon vss rppd w=1u l=18u

@@ -162,12 +162,12 @@ The block's ports, as its subcircuit line in `cells/comparator.spice` orders the
 
 The signal passes, from inp/inn:
 
-1. stage 1: resistively loaded NMOS pair with PMOS bleeds (0.45 ib into each load node), so the 4.7 kohm loads carry about 0.6 of the pair's current and drop 0.25-0.45 V: the pair keeps Vds >= 0.2 V with its inputs at the detector's common mode, and the gain (gm x 4.7k) is 5.9-8.5 over the corners and crossings with the bias block's current (7.2 at tt; operating point and AC of the stage); without the bleeds the pair fell to Vds 0.04-0.08 V at ff MOS with wcs passives and at ss, 105 C, low supplies (gain 4.2 and 0.8). Outputs pop/pon; its 200 fF per side is the chain's dominant pole (the noise bench reads pop/pon);
+1. stage 1: resistively loaded NMOS pair with PMOS bleeds (0.45 ib into each load node), so the 4.7 kohm loads carry about 0.6 of the pair's current and drop 0.25-0.45 V: the pair keeps Vds >= 0.2 V with its inputs at the detector's common mode, and the gain (gm x 4.7k) from the detector's outputs is 5.2-7.6 over the locked corners and the six crossings with the bias block's current (6.9 at tt; noise bench, runs/dac_noise_crossings.md); without the bleeds the pair fell to Vds 0.04-0.08 V at ff MOS with wcs passives and at ss, 105 C, low supplies (gain 4.2 and 0.8). Outputs pop/pon; its 200 fF per side is the chain's dominant pole (the noise bench reads pop/pon);
 2. series storage caps cs1/cs2 (700 fF), then stage 2: resistively loaded NMOS pair, gain 2.9-4.6;
 3. series storage caps cs3/cs4 (700 fF), then stage 3: a copy of stage 2, outputs q3p/q3n;
 4. StrongARM latch, DC-coupled (clk high evaluates), inverters, NOR SR latch, outp/outn.
 
-Preamp gain (input to the latch's gates) 47 (fast_hot), 97 (tt), 192 (slow_cold); step response to 63 % in 1.7-2.1 ns. outp = 1 when v(inp) > v(inn) at the rising edge of clk; the SR latch holds the decision while clk is low. Auto-zero (az high, core muted, clk low): PMOS switches tie each stage-2 and stage-3 gate to its own drain. Each stage then sits at its diode-connected operating point, and each pair of storage caps holds the previous stage's output offset (the detector's offset included) on one plate and the next stage's own offset, reduced by (1 + A), on the other. Not stored: stage 2's offset / (1 + A2) and stage 3's / (1 + A3) A2, divided again by A1 at the input, and the latch's offset divided by the whole preamp gain. Kickback: the latch hangs on stage 3's driven outputs (3.4 kohm), not on a floating node; the floating gates see it only through stage 3's Cgd (a few fF against 700 fF). The diode connection sets the floating nodes' common mode at every az (0.75-0.90 V), so the latch's gates sit at a defined level at every corner. (A first version hung the latch pair on the floating storage nodes: its gate charge pulled them 0.28 V down at each strobe; see the design notes.) Bias: ib (100 uA sourced by the bias block) into the diode xmnd (about 0.5 V); xmnb mirrors 0.45 ib into the bleeds' PMOS diode. vdd: 0.66 mA at tt before the bleeds (three tails of 0.2 mA, 0.63-0.68 mA over corners), about 10 uA more while strobing once in eight cycles; the bleeds add their diode branch, 48 uA at tt (operating point; the bleeds themselves take their current out of the loads' share), about 0.71 mA in all (not re-measured on a transient).
+Preamp gain (input to the latch's gates) 47 (fast_hot), 97 (tt), 192 (slow_cold), measured before the bleeds and not re-measured; step response to 63 % in 1.7-2.1 ns. outp = 1 when v(inp) > v(inn) at the rising edge of clk; the SR latch holds the decision while clk is low. Auto-zero (az high, core muted, clk low): PMOS switches tie each stage-2 and stage-3 gate to its own drain. Each stage then sits at its diode-connected operating point, and each pair of storage caps holds the previous stage's output offset (the detector's offset included) on one plate and the next stage's own offset, reduced by (1 + A), on the other. Not stored: stage 2's offset / (1 + A2) and stage 3's / (1 + A3) A2, divided again by A1 at the input, and the latch's offset divided by the whole preamp gain. Kickback: the latch hangs on stage 3's driven outputs (3.4 kohm), not on a floating node; the floating gates see it only through stage 3's Cgd (a few fF against 700 fF). The diode connection sets the floating nodes' common mode at every az (0.75-0.90 V), so the latch's gates sit at a defined level at every corner. (A first version hung the latch pair on the floating storage nodes: its gate charge pulled them 0.28 V down at each strobe; see the design notes.) Bias: ib (100 uA sourced by the bias block) into the diode xmnd (about 0.5 V); xmnb mirrors 0.45 ib into the bleeds' PMOS diode. vdd: 0.66 mA at tt before the bleeds (three tails of 0.2 mA, 0.63-0.68 mA over corners), about 10 uA more while strobing once in eight cycles; the bleeds add their diode branch, 48 uA at tt (operating point; the bleeds themselves take their current out of the loads' share), about 0.71 mA in all (not re-measured on a transient).
 
 ## 9. Top level (iris_upmix)
 

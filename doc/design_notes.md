@@ -374,7 +374,8 @@ from `cmp_offset` (fixed-seed mismatch samples, schematic).
   block's current the stage gave 0.77 at ss, 105 C, low supplies (5.71 with the fixed 100 uA).
   Fix: the noise bench takes the detector's and the comparator's currents from the bias block, as
   the top netlist does; PMOS bleeds (0.45 ib a side) carry part of the pair's current, so the
-  loads drop 0.25-0.45 V for the same gm x R: stage 1 gives 5.9-8.5 at every corner and crossing.
+  loads drop 0.25-0.45 V for the same gm x R: stage 1 gives 5.2-7.6 in the noise bench at the
+  locked corners and the six crossings, and the noise reads 22.9-48.4 uV (34.1 at ff_mos_wcs).
 - **The muted LO is still settling in mute's window (mute, tt).** Read from the CI run's waveform: en
   falls at 2.2 ns, the LO at the load drops from 34.1 mV to 38 uV within 0.3 ns and then decays
   slowly (20.1 uV at 3.5 ns, 18.1 uV at 4.5 ns, 12-period windows), so mute_conv_db (window from
