@@ -134,6 +134,22 @@ locked configuration, with the same figures: tt 0.27595, slow_cold 0.27572, fast
     row mos_voltages, met on the schematic: 1.4491 V (at most 1.5) at tt
 
 
+### mute and startup at tt (mute reads the DAC at codes +60 and -60; startup, the bias block)
+
+    signoff sim signoff/iris_upmix.toml mute --corner tt -j 1 --out build/a3/tt.mute
+
+146 CPU-seconds, 145 s wall
+
+    mute tt: lo_on_mv=33.521, lo_off_mv=0.01821, mute_conv_db=-65.3
+    row s1_muted_leakage, met on the schematic: -65.3 dB (at most -42) at tt
+
+    signoff sim signoff/iris_upmix.toml startup --corner tt -j 1 --out build/a3/tt.startup
+
+52 CPU-seconds, 52 s wall
+
+    startup tt: ia_end=0.00010366, ib_end=0.00010366, ic_end=0.00010366, tok_a=1.7097e-06, tok_b=2.2097e-06, tok_c=1.8353e-06, vcc_at_ok_a=1.8, okd_max=1.7774e-06, oke_max=5.7341e-09, icross_vcc0=-4.688e-11, ivdd_vcc0=-3.3934e-06, icross_vdd0=1.0795e-13, ivcc_vdd0=-0.0016195, iref_ratio=1, iref_ratio_vcclate=1, iref_ratio_vddfirst=1, iref_ratio_vccfirst=1, t_bias_ok_ns=209.7, t_bias_ok_vddfirst_ns=209.69, t_bias_ok_vccfirst_ns=-164.69, vcc_at_bias_ok_v=1.8, bias_ok_vcc0_v=1.7774e-06, bias_ok_vdd0_v=5.7341e-09, i_cross_vcc0_ua=4.688e-05, i_cross_vdd0_ua=1.0795e-07, i_vdd_vcc0_ua=3.3934, i_vcc_vdd0_ua=1619.5
+    row startup, met on the schematic: 0.9999971 (at least 0.95, at most 1.05) at tt
+
 ## Trace of the noise (before the change)
 
 The preamp's first stage alone: copies of the detector and comparator cells from the noise bench's
