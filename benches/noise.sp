@@ -3,6 +3,7 @@
 * ==================================================================================================
 * Method, circuits, windows and figures: the description of the benches, section 13.
 
+.include ../cells/bias.spice
 .include ../cells/detector.spice
 .include ../cells/comparator.spice
 .include ../models/ind.lib
@@ -23,12 +24,24 @@ rn3  nlqp 0 10k
 rn4  nlqn 0 10k
 ign1 0 xdn.gip 4.6u     ; noiseless: +-0.09 V on the I gates through the 19 kohm gate resistors
 ign2 xdn.gin 0 4.6u
-ibdn vcc nibd 100u
-ibcn vdd nibc 100u
 xcn  vdd 0 noip noin 0 0 ncpi ncni nibc comparator
+* the detector's and the comparator's currents from the bias block, as in the top netlist: its PTAT
+* units move with rppd and temperature, and the detector's output common mode with them (a fixed
+* 100 uA here read the preamp's gain 1.7 at ff MOS with wcs passives, where the bias block gives 4.2
+* to the cell before its bleed; 5.7 against 0.8 at ss, 105 C, low supplies)
+xbn  vcc vdd 0 nlo1 nlo2 nre1 nre2 nbd nda1 nda2 nbc nic2 nok bias
+vmbd nbd nibd 0                 ; ammeters: circuits a and b take copies of these two currents
+vmbc nbc nibc 0
+xtn1 nlo1 0 0 rppd w=1u l=35u   ; unused outputs into kit resistors at their consumers' diode voltage
+xtn2 nlo2 0 0 rppd w=1u l=35u
+xtn3 nre1 0 0 rppd w=1u l=35u
+xtn4 nre2 0 0 rppd w=1u l=35u
+xtn5 nic2 0 0 rppd w=1u l=19u
+xpn1 nda1 nda1 vdd vdd sg13_lv_pmos w=70u l=1u ng=35 as=23.8p ad=23.8p ps=163.8u pd=163.8u  ; the DACs' reference diodes
+xpn2 nda2 nda2 vdd vdd sg13_lv_pmos w=70u l=1u ng=35 as=23.8p ad=23.8p ps=163.8u pd=163.8u
 
 * ---- circuits a and b: conversion gain with the LO running ---------------------------------------
-.subckt detpre vcc vdd rfph=0
+.subckt detpre vcc vdd ibd ibc rfph=0
 brf  rfe 0 v = {arf}*cos(2*pi*{flo}*time + {rfph}*pi/180)
 erp  rfpe vcc rfe 0 0.5
 ern  rfne vcc rfe 0 -0.5
@@ -41,13 +54,17 @@ rl1  loip 0 10k
 rl2  loin 0 10k
 rl3  loqp 0 10k
 rl4  loqn 0 10k
-ibd  vcc ibd 100u
-ibc  vdd ibc 100u
 xd   vcc vdd 0 rfp rfn loip loin loqp loqn oip oin oqp oqn ibd detector
 xc   vdd 0 oip oin 0 0 cpi cni ibc comparator
 .ends detpre
-xa vcc vdd detpre rfph=0    ; rf in phase with the I LO
-xb vcc vdd detpre rfph=-90  ; rf in phase with the Q LO
+* the bias block's two currents at this corner, copied: a bias block in each circuit took 395
+* CPU-seconds at tt, the copies 238 (192 with the fixed 100 uA), signoff sim on a shared machine
+fda vcc ida vmbd 1
+fca vcc ica vmbc 1
+fdb vcc idb vmbd 1
+fcb vcc icb vmbc 1
+xa vcc vdd ida ica detpre rfph=0    ; rf in phase with the I LO
+xb vcc vdd idb icb detpre rfph=-90  ; rf in phase with the Q LO
 
 .option method=gear reltol=1e-4
 .control
