@@ -40,12 +40,14 @@ xw_ri_n ri_n 0 cparasitic c=8f
 xw_rq_p rq_p 0 cparasitic c=8f
 xw_rq_n rq_n 0 cparasitic c=8f
 
-* ---- mute: the logic's mute through the top netlist's kit inverter (en high = on) ----------------
+* ---- mute: the logic's mute through the top netlist's mute driver (en high = on) -----------------
 * en falls at 2.2 ns; make r5-unmute sets mute_ns and t_end so that it rises again (design review R5)
 .param mute_ns=1000 t_end=5.1n
 .csparam t_end={t_end}
 vmute mute_src 0 pulse(0 {vdd} 2.2n 40p 40p {mute_ns*1n} 10u)
-xinvm lo_en mute_src vdd 0 sg13g2_inv_1
+xbufm mute_d mute_src vdd 0 sg13g2_buf_4
+xinvm lo_en  mute_d   vdd 0 sg13g2_inv_16
+xw_lo_en lo_en 0 cparasitic c=10f
 
 * ---- IF off: pads terminated in 50 ohm per leg (the generators at zero amplitude) ----------------
 xgi  if_ip if_in gen_diff amp=0 f=100e6 phase=0

@@ -51,11 +51,18 @@ xcc2 cn outn cap_cmim w=11.5u l=11.5u  ; 200 fF coupling, side n
 * tt / slow_cold / fast_hot, lo_buf bench).
 xqr  ib ib er vss npn13G2 Nx=1       ; reference diode; ib pin sits near 0.95 V (tt)
 xrer er vss vss rppd w=0.5u l=3.75u  ; ~2k reference degeneration (0.2 V)
-xrb  ib nbt vss rppd w=0.5u l=3u     ; ~1.6k base feed: isolates ib from the mute pull-down,
-                                         ; and drops the tail's base current as xrer does
+xrb  ib nbt vss rppd w=0.5u l=3u     ; ~1.6k base feed: drops the tail's base current as xrer
+                                     ; drops the reference's
 xqt  ce nbt et vss npn13G2 Nx=4     ; tail, 4 mA = 1 mA/emitter, Vce 0.36 V at slow_cold (measured)
-xret et vss vss rppd w=10u l=0.64u  ; ~24 ohm tail degeneration (0.1 V), w=10u for 4 mA
-* mute: en low -> PMOS (source at the tail base, well tied to it) turns on with Vsg ~ 0.95 V and
-* holds the tail base near |Vtp| (~0.5 V): tail off. en high: Vsg <= 0, off at every corner.
-xmm vss en nbt nbt sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; 4 um: pulls > 0.3 mA; R_b limits it
+xret et ets vss rppd w=10u l=0.5u   ; ~21 ohm tail degeneration, w=10u for 4 mA; with the switch's
+                                    ; Ron below it the tail keeps its 24 ohm current (3.96 mA, tt)
+* mute: en (vdd logic level, high = on) gates an NMOS switch under the tail's degeneration; en low
+* opens the tail's emitter, which leaves the tail nothing but the switch's leakage at every corner
+* (a PMOS pulling the tail base down stops at |Vtp| plus overdrive, 0.64 V at ss 105 C, where the
+* tail still passed ~40 uA). The base network stays biased in mute, so the unmute waits only for
+* the gate's edge (the top's mute driver is sized for this gate).
+* 160 um: Ron ~3 ohm, an eighth of the degeneration, so the tail moves within 1.6% of the
+* switchless mirror over the corners and crossings (lo_buf bench); gate ~0.4 pF, the load the
+* top's mute driver is sized for.
+xmt ets en vss vss sg13_lv_nmos w=160u l=0.13u ng=16 as=54.4p ad=54.4p ps=330.88u pd=330.88u
 .ends lo_buf
