@@ -108,10 +108,12 @@ xbci6  bci6    a_ci6 vdd vss sg13g2_buf_1
 xbcq6  bcq6    a_cq6 vdd vss sg13g2_buf_1
 xoci6  code_i6 a_ci6 vdd vss sg13g2_buf_1
 xocq6  code_q6 a_cq6 vdd vss sg13g2_buf_1
-* mute driver: lo_en (high = on) gates both lo_bufs' 160 um tail switches, ~0.9 pF with the wire.
-* inv_16 (17.9 um PMOS, 11.8 um NMOS) charges it in ~0.15 ns at slow_cold, so the LO is back
-* within 1% about 0.5 ns after en rises (design review R5); buf_4 tapers the logic's output to
-* the inv_16's ~40 fF input (fanout ~4). An inv_1 took 1.1-1.6 ns and the unmute did not settle.
+* mute driver: lo_en (high = on) gates both lo_bufs' 160 um tail switches, ~0.9 pF with the wire
+* (estimate).
+* inv_16 (17.9 um PMOS, 11.8 um NMOS) swings it 10-90% in 0.25 ns at slow_cold, and the LO is
+* back within 1% 0.42 ns after en rises (design review R5, mute bench); buf_4 tapers the logic's
+* output to the inv_16's ~40 fF input (fanout ~4). An inv_1 took 1.1-1.6 ns, and the LO had not
+* settled within R5's record.
 xbufm  mute_d a_mute vdd vss sg13g2_buf_4
 xinvm  lo_en mute_d vdd vss sg13g2_inv_16
 xbaz   az     a_az     vdd vss sg13g2_buf_2

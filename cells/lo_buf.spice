@@ -47,7 +47,7 @@ xcc2 cn outn cap_cmim w=11.5u l=11.5u  ; 200 fF coupling, side n
 * I_ref*R_ref = I_tail*R_tail + dVbe (+ base-feed drop): 100u*2k = 4m*24 + 85 mV (dVbe from the
 * model at these densities, incl. emitter resistance). The resistors are one type; dVbe is PTAT and
 * takes a share of the reference drop, which the bias's mix of CTAT and PTAT units allows for: the
-* swing at the quad bases, not I x R_load, is what the mix holds (0.846 / 0.851 / 0.823 Vpp diff at
+* swing at the quad bases, not I x R_load, is what the mix holds (0.856 / 0.864 / 0.817 Vpp diff at
 * tt / slow_cold / fast_hot, lo_buf bench).
 xqr  ib ib er vss npn13G2 Nx=1       ; reference diode; ib pin sits near 0.95 V (tt)
 xrer er vss vss rppd w=0.5u l=3.75u  ; ~2k reference degeneration (0.2 V)

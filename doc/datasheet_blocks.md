@@ -36,9 +36,9 @@ The block's ports, as its subcircuit line in `cells/lo_buf.spice` orders them, a
 | en | in | vdd logic, high = on; low mutes the core |
 | ib | in | 100 uA from the bias block's bandgap share, diode near 0.95 V |
 
-npn13G2 CML pair, rppd load with series shunt-peaking inductor, outputs AC-coupled (MIM) into the quad bases, whose DC bias is the core's Vbe replica. Tail from a degenerated npn mirror of ib (100 uA sourced by the bias into the diode held here). en (vdd logic level, high = on): low pulls the tail base down through a PMOS, which turns the tail off and mutes the core (its quads then get no LO). Cross-coupled dummy npn13G2 (emitter tied to base) neutralise the pair's Cbc, so that the LO which reaches the quad bases in mute stays > 42 dB below the on-state swing (design review T4; lo_buf bench: -65.9 / -64.7 / -54.5 dB at tt / slow_cold / fast_hot).
+npn13G2 CML pair, rppd load with series shunt-peaking inductor, outputs AC-coupled (MIM) into the quad bases, whose DC bias is the core's Vbe replica. Tail from a degenerated npn mirror of ib (100 uA sourced by the bias into the diode held here). en (vdd logic level, high = on) gates a 160/0.13 um NMOS switch under the tail's degeneration (about 21 ohm of rppd over a Ron of about 3 ohm: the switchless mirror's 24 ohm); en low opens the tail's emitter, which turns the tail off and mutes the core (its quads then get no LO), while the base network stays biased, so the unmute waits only for the switch's gate. The two lo_bufs' gates (about 0.9 pF with the wire) are the load of the top's mute driver, a kit buf_4 into an inv_16. Cross-coupled dummy npn13G2 (emitter tied to base) neutralise the pair's Cbc, so that the LO which reaches the quad bases in mute stays > 42 dB below the on-state swing (design review T4; lo_buf bench, schematic: -65.6 / -63.0 / -73.6 dB at tt / slow_cold / fast_hot, -56.7 dB at the worst crossing, ss at 105 C with low supplies).
 
-ib takes the bias block's bandgap share, about 7/8 Vbe/R1 and 1/8 PTAT, so the swing at the bases holds over corners. Supply: 4.0 mA tail + 0.1 mA reference + 0.1 mA input common-mode divider, tt.
+ib takes the bias block's bandgap share, about 7/8 Vbe/R1 and 1/8 PTAT, so the swing at the bases holds over corners (lo_buf bench: 0.856 / 0.864 / 0.817 Vpp differential at tt / slow_cold / fast_hot, 0.512 at ss 105 C with low supplies). Supply from vcc: 3.96 mA at tt (lo_buf bench: the tail, about 3.86 mA, and the input common-mode divider's 0.1 mA); the 0.1 mA reference comes in through ib from the bias block. Muted: the divider and the reference only.
 
 ## 3. Replica LO path (lo_rep)
 

@@ -360,6 +360,23 @@ from `cmp_offset` (fixed-seed mismatch samples, schematic).
   falls at 2.2 ns, the LO at the load drops from 34.1 mV to 38 uV within 0.3 ns and then decays
   slowly (20.1 uV at 3.5 ns, 18.1 uV at 4.5 ns, 12-period windows), so mute_conv_db (window from
   4.0 ns) reads about 0.5 dB on the high side of its settled value.
+- **The tail switch's gates slowed the unmute past R5's record (top, mute bench at slow_cold).**
+  Cause: the two 160 um switches (about 0.9 pF with the wire, estimate) hung on the top's kit
+  inv_1, whose 1.1 um PMOS took 1.1-1.6 ns per edge. Fix: the top's mute driver is a kit buf_4
+  into an inv_16 (en 10-90% in 0.25 ns at slow_cold); the mute PMOS on the tail base is gone, so
+  the base network stays biased in mute and the unmute waits only for the gate; the tail's rppd
+  degeneration is re-set to about 21 ohm so that with the switch's Ron it keeps the switchless
+  mirror's current (3.96 against 3.97 mA at tt; within 1.6% at every crossing). Measured
+  (schematic lo_buf; mute with the core extracted): lo_mute -56.7 dB at ss hot low supplies and
+  -71.3 dB at ss MOS with bcs, s1_muted_leakage -70.7 and -70.5 dB there, R5's LO back within 1%
+  0.42 ns after en rises (runs/lo_buf_mute_driver.txt). With the switch the muted LO at the load
+  falls to 3-6 uV within 1 ns at tt; at fast_hot it still decays in the window (44 uV at 3.0 ns,
+  16 uV at 4.0 ns), so mute_conv_db reads on the high side there.
+- **Open: the model's leakage block run still mutes through an inv_1.** Its copy of the top's mute
+  driver now hangs the two switches' gates on a kit inv_1, so its muted segment (en falling from
+  5.2 ns, read from 5.6 ns) is read before en has fallen: the model bench at tt took a mute ratio
+  of 0.54 + 0.08j where the mute bench gives -79.6 dB (cal_leakage still -48.5 dBc; signoff sim
+  of the tree with the switch). Fix: the block run carries the top's buf_4 and inv_16.
 
 ## Model
 
