@@ -376,7 +376,9 @@ from `cmp_offset` (fixed-seed mismatch samples, schematic).
   driver now hangs the two switches' gates on a kit inv_1, so its muted segment (en falling from
   5.2 ns, read from 5.6 ns) is read before en has fallen: the model bench at tt took a mute ratio
   of 0.54 + 0.08j where the mute bench gives -79.6 dB (cal_leakage still -48.5 dBc; signoff sim
-  of the tree with the switch). Fix: the block run carries the top's buf_4 and inv_16.
+  of the tree with the switch), and the top, whose codes come from the same block runs, leaves
+  -45.8 dBc at fast_hot (-48.0 before). Fix: the block run carries the top's buf_4 and inv_16
+  (tried outside the tree: mute ratio -0.0015 + 0.0070j, cal_leakage -49.55 dBc at tt).
 
 ## Model
 
