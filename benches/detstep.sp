@@ -3,6 +3,7 @@
 * ==================================================================================================
 * Circuit, stimulus, window and figures: the description of the benches, section 12.
 
+.include ../cells/bias.spice
 .include ../cells/detector.spice
 .include ../cells/comparator.spice
 .include ../models/ind.lib
@@ -10,9 +11,17 @@
 .param lsb=0.31m nstep=28 t0=5n flo=24.125e9
 vcc vcc 0 {vcc}
 vdd vdd 0 {vdd}
-* ---- bias currents of the detector and the I comparator (the bias block sources them) ------------
-ibd vcc ibd 100u
-ibc vdd ibc 100u
+* ---- bias currents of the detector and the I comparator -------------------------------------------
+* from the bias block, as in the top netlist: its PTAT units move with
+* rppd and temperature (a fixed 100 uA, as first built, hid the preamp's loss of gain at the crossings)
+xbias vcc vdd 0 bt_lo1 bt_lo2 bt_re1 bt_re2 ibd bt_da1 bt_da2 ibc bt_cq bt_ok bias
+xbt1 bt_lo1 0 0 rppd w=1u l=35u   ; unused outputs into kit resistors at their consumers' diode voltage
+xbt2 bt_lo2 0 0 rppd w=1u l=35u
+xbt3 bt_re1 0 0 rppd w=1u l=35u
+xbt4 bt_re2 0 0 rppd w=1u l=35u
+xbt5 bt_cq 0 0 rppd w=1u l=19u
+xbt6 bt_da1 bt_da1 vdd vdd sg13_lv_pmos w=70u l=1u ng=35 as=23.8p ad=23.8p ps=163.8u pd=163.8u  ; the DACs' reference diodes
+xbt7 bt_da2 bt_da2 vdd vdd sg13_lv_pmos w=70u l=1u ng=35 as=23.8p ad=23.8p ps=163.8u pd=163.8u
 * ---- rf: amplitude step at t0, in phase with the I LO; DC at vcc through 25 ohm per leg ----------
 brf rfe 0 v = (time > t0 ? nstep*lsb : 0) * cos(2*pi*flo*time)
 erp rfpe vcc rfe 0 0.5
@@ -29,7 +38,8 @@ rl4  loqn 0 10k
 * ---- detector, the I comparator idle (clk and az low) on the I outputs ----------------------------
 * The Q comparator, as first built, loaded only the Q outputs, which the bench does not read: without
 * it, at tt, residue 0.0135 / 0.0047 LSB, tau_det 3.461 / 3.443 ns, det_gain 2.569 / 2.569, pre_gain
-* 7.026 / 7.026, in 127 against 201 s (both runs side by side on a shared machine)
+* 7.026 / 7.026, in 127 against 201 s (both runs side by side on a shared machine); the bias block
+* since (for the currents) about doubles the time again
 xd   vcc vdd 0 rfp rfn loip loin loqp loqn oip oin oqp oqn ibd detector
 xci  vdd 0 oip oin 0 0 cpi cni ibc comparator
 .option method=gear reltol=1e-4

@@ -12,16 +12,24 @@ model_cmp -- both comparators' trip points after auto-zero (the cmp_offset bench
 *              high, up when it is low. The last decision is 304 ns after az ends (the calibration's
 *              last is 288 ns after it), so the storage nodes' droop is inside the figure.
 * Prints trip_i_mv, trip_q_mv: the differential input at the trip point less the input during az.
-* ib: 100 uA per comparator from the bench, as in cmp_offset.
+* ib: each comparator's current from the bias block, as in the top netlist.
 * Largest step 100 ps (cmp_offset's 20 ps): at tt, trip 0.01400 against 0.01367 mV (within the search's
 * 1 uV resolution), in 13 against 49 CPU-seconds; both at the configuration's reltol 1e-4.
 .include "@HEADER@"
 .include "@NETLIST@"
 .param vcm=0.65 vos=5m tp=32n t0=48n nsearch=10 w0=0.5m
+vcc vcc 0 {vcc}
 vdd vdd 0 {vdd}
-vbb vbb 0 {vdd}
-ibi vbb ibi 100u
-ibq vbb ibq 100u
+* the comparators' currents from the bias block, as in the top netlist: its PTAT units move with
+* rppd and temperature (a fixed 100 uA, as first built, hid the preamp's loss of gain at the crossings)
+xbias vcc vdd 0 bt_lo1 bt_lo2 bt_re1 bt_re2 bt_det bt_da1 bt_da2 ibi ibq bt_ok bias
+xbt1 bt_lo1 0 0 rppd w=1u l=35u   ; unused outputs into kit resistors at their consumers' diode voltage
+xbt2 bt_lo2 0 0 rppd w=1u l=35u
+xbt3 bt_re1 0 0 rppd w=1u l=35u
+xbt4 bt_re2 0 0 rppd w=1u l=35u
+xbt5 bt_det 0 0 rppd w=1u l=35u
+xbt6 bt_da1 bt_da1 vdd vdd sg13_lv_pmos w=70u l=1u ng=35 as=23.8p ad=23.8p ps=163.8u pd=163.8u  ; the DACs' reference diodes
+xbt7 bt_da2 bt_da2 vdd vdd sg13_lv_pmos w=70u l=1u ng=35 as=23.8p ad=23.8p ps=163.8u pd=163.8u
 
 vgw gw 0 pulse(0 1 {t0+5n} 100p 100p 0.9n {tp})
 baci 0 acci i = (time < {t0 + nsearch*tp - 10n} ? 1 : 0) * v(gw) * 1e-3

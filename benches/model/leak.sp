@@ -23,10 +23,10 @@ model_leak -- the model's leakage vectors, DAC bit weights and mute ratio, one 2
 *    (0.5 ns): the code-zero LO bin fell from 938 uV (0.4 ns) to 190 uV at 2.6 ns, where L0 then
 *    had to be read. From a zero crossing it is 187 / 181.5 / 179.6 uV at 0.4 / 0.6 / 1.0 ns (tt),
 *    flat to 2.6 ns.
-*             (the muted LO drops within 0.3 ns and then has a slow tail: the mute bench reads it
-*             settled to 10% only 2 ns after en falls; mute x l0 stays below 1e-3 LSB here).
+*             (the mute driver here is the top netlist's: with an inv_1 on lo_buf's tail
+*             switches, en had not fallen when L_M was read, and the mute ratio read 0.54).
 *    The load's envelope steps 0.1-0.2 ns after each bench edge (the DACs' own kit cells and
-*    switches, the mute's inverter); iris/params.py times each step from the envelope.
+*    switches, the mute's driver); iris/params.py times each step from the envelope.
 *    The detector's outputs over the whole record give its axes (iris/params.py: detector_axis):
 *    the comparators load them, idle, as in operation.
 * This timeline against the first build's (kit buffers, crest start, segments at 3.2 / 4.2 / 5.2 ns,
@@ -71,9 +71,10 @@ xw_ri_n ri_n 0 cparasitic c=8f
 xw_rq_p rq_p 0 cparasitic c=8f
 xw_rq_n rq_n 0 cparasitic c=8f
 
-* ---- mute through the top netlist's kit inverter (en high = on): muted from @TM@ ns ---------------
+* ---- mute through the top netlist's driver, kit buf_4 into inv_16 (en high = on): muted from @TM@ ns
 vmute mute_src 0 pwl(0 0 @TM@n 0 @TME@n {vdd})
-xinvm lo_en mute_src vdd 0 sg13g2_inv_1
+xbufm mute_d mute_src vdd 0 sg13g2_buf_4
+xinvm lo_en mute_d vdd 0 sg13g2_inv_16
 xw_lo_en lo_en 0 cparasitic c=10f
 
 * ---- IF off: pads terminated in 50 ohm per leg ------------------------------------------------

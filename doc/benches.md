@@ -335,10 +335,10 @@ The bench's parts are these:
 | item | what |
 |---|---|
 | deck | `benches/detstep.sp` |
-| circuit | the detector and the I comparator (idle: clk and az low, loading the I outputs as in operation; the Q outputs, which the bench does not read, unloaded: without the Q comparator the figures moved by at most 0.009 LSB of residue and 0.5% of tau_det at tt, in 63% of the time); the bias currents from bench sources |
+| circuit | the detector and the I comparator (idle: clk and az low, loading the I outputs as in operation; the Q outputs, which the bench does not read, unloaded: without the Q comparator the figures moved by at most 0.009 LSB of residue and 0.5% of tau_det at tt, in 63% of the time); their currents from the bias block, as in the top netlist (a fixed 100 uA, as first built, hid the preamp's loss of gain at the crossings) |
 | stimulus | rf+-: a step from 0 to 28 LSB (28 x 0.31 mV = 8.7 mV differential amplitude at 24.125 GHz, in phase with the I LO) at t0 = 5 ns, from 25 ohm per leg, DC at vcc. LO as lo_rep's outputs: 0.44 V peak-to-peak differential EMF per axis, 75 ohm per leg (150 ohm differential), quadrature, with a 10 kohm DC return per pin: about 0.35 Vpp at the gates, what lo_rep delivers in det_axis at tt |
 | window | 60 ns at reltol 1e-3 and a 1 ps largest step; the settled value over 55..60 ns (14 tau_det after the step), the start over 3..5 ns |
-| CPU | 220 CPU-seconds with both comparators (476 for 75 ns at 1e-4 and 0.5 ps), about 140 with the I comparator alone, tt |
+| CPU | 220 CPU-seconds with both comparators and bench currents (476 for 75 ns at 1e-4 and 0.5 ps); with the I comparator alone and the bias block, about the same, tt |
 
 The bench prints these figures:
 
