@@ -602,3 +602,39 @@ benches/model/), schematic blocks with the drawn core extracted, unless a note s
   dBm OIP3 against 21.6 and an IM3 slope of 0.98 against 2.81 at tt, the no-aux core 12.76 against
   12.38 dBm: the aux chain's IM3 products (near -97 dBm) still move after 3 ns. The bench keeps its
   8 ns lead-in and its crest start (signoff sim, tt).
+
+## e* and the aux device at the crossings
+
+- **Aux PMOS |Vds| 1.516 V at tt with vcc 1.89 / vdd 1.14 V and 1.506 V at ff MOS with wcs passives
+  (core_cg, limit 1.5 V; crossing_aux_vds attempt 2, not kept).** Cause: the aux device sits between
+  vcc and e*, so it takes vcc - e* plus the emitter node's IF swing at -10 dBm. Tried: a PMOS cascode
+  (28 um) between each aux drain and its emitter node, gate at vcas = 0.2 vcc (rhigh divider in the
+  core), drawn (DRC clean, LVS matched): the aux device then sees about 0.9 V and the cascode
+  0.27-0.5 V at the locked corners and the six crossings (runs/core_crossings.md). At 0.9 V of Vsd
+  the kit's PMOS passes about 30% less current per um at if_net's gate bias (drain-induced barrier
+  lowering), so the aux device was widened from 112 to 168 um (20.9 uA at tt). But the aux bench's
+  OIP3 gain fell from 9.26 to 4.40 dB (tt, extracted: 17.67 / 13.27 dBm with / without aux, the
+  worse side 3.85 dB): with its drain on e*, the aux device's current also followed e*'s IF swing
+  (the same barrier lowering), and that share of the cancellation is gone under the cascode. A
+  sweep of the aux width under the cascode (schematic, tt, with the tail-switch lo_buf and the
+  cascoded DAC mirror): 112 / 168 / 252 / 336 um gave 4.33 / 2.99 / 0.66 / -0.68 dB. Not kept: the
+  core stays without the cascode, and |Vds| stays listed. Left: a lower source rail for the aux
+  device (its drain kept on e*), with if_net's replica on the same rail.
+- **An e* servo with a 11-25 MHz crossover shows in the benches as a drifting e* (e* attempt 2).**
+  The mean of the four emitter nodes (4 x 20 kOhm) against vref = 0.278 vcc, a two-stage error
+  amplifier (PMOS pair, Miller capacitor 0.49 pF) sinking qrep's current at nx: 35-39 dB of loop
+  gain, 57-68 degrees of margin, e* within 1.5 mV of vref at the operating point (no LO) at every
+  locked corner and crossing (schematic). Cause of the failure: the benches start from an operating
+  point without LO, and the LO's rectified share of e* (+25 to +165 mV over the crossings, against
+  the operating point) arrives within 0.5 ns, while the loop needs 20-40 ns to take it out: e* fell
+  from 0.518 to 0.490 V through core_cg's window at ss hot (window figure 0.507 V) and from 0.657
+  to 0.519 V at ff cold (0.599 V, missed), and the aux bench's two-tone record read OIP3 4.9 / 4.5
+  dBm with and without aux (IM3 slope 1.06: the drift, not the core). Not kept (drawn once, DRC
+  clean and LVS matched, then taken out).
+- **A single-stage servo (the error amplifier's output on nx) has too little gain (e* attempt 3).**
+  Cause: nx sees rrep's 3 kOhm through qrep, so a PMOS pair (32/0.5 um, 0.1 mA tail) with a 1:4
+  NMOS mirror gives 7.5-9.9 dB of loop gain (crossover 39-72 MHz); e* stood 2-31 mV under vref at
+  the operating point (ss hot: 0.450 against 0.479 V; schematic, no LO). Not kept. What is left:
+  a servo that settles within about 1 ns of the LO's start (crossover of 150 MHz or more: a current
+  source instead of rrep at bb, so that nx is a high-impedance node, with cnx taken out), or benches
+  that start the base bias at its LO-on point.
