@@ -360,7 +360,8 @@ The bench's parts are these:
 | circuit n | rf+- at vcc through 25 ohm (the source's impedance); LO pins held by 10 kohm to ground (as the lo_rep outputs' DC return); the output is the I preamp's differential output |
 | circuits a, b | rf amplitude 10 mV from 25 ohm per leg; LO as lo_rep's outputs, 0.44 V peak-to-peak differential EMF from 150 ohm differential: about 0.35 Vpp at the gates, what lo_rep delivers in det_axis at tt |
 | window | noise integrated from 1 MHz to 20 GHz (the preamp's pole sets the band that the latch sees); transient 24 ns at reltol 1e-3 and a 1 ps largest step, outputs averaged over 20-24 ns |
-| CPU | 229 CPU-seconds at fast_hot (about 790 s at 1e-4 and 0.5 ps), both on a loaded machine |
+| currents | the detector's and the I comparator's from one bias block in circuit n, as in the top netlist; circuits a and b take copies of those two currents (CCCS on ammeters), since a bias block in each circuit cost 395 CPU-seconds at tt. A fixed 100 uA, as first built, read the preamp's first-stage gain 1.73 at ff MOS with wcs passives and 5.71 at ss hot low supplies, where the bias block's current gives 4.16 and 0.77 (before the preamp's bleeds) |
+| CPU | 229 CPU-seconds at fast_hot with bench currents (about 790 s at 1e-4 and 0.5 ps), both on a loaded machine; 238 at tt with the bias block |
 
 Folded noise from around f_LO and its harmonics (the tap's own noise) is not in a static .noise;
 the figure is the estimate that the specification names. The bench prints these figures:
@@ -415,7 +416,7 @@ This bench checks the second review's S1 and design review T4; its parts are the
 | item | what |
 |---|---|
 | deck | `benches/mute.sp`, figures by `benches/post_mute.py` |
-| circuit | every analog block of the top netlist that touches the LO or rf+-: bias, lo_buf x2, lo_rep x2 (driving the detector's gates), if_net x2 with the IF pads terminated in 50 ohm per leg (IF off), core, trim_dac x2, the detector, and the L-match load. The calibration logic is not in the deck: the DAC codes come from kit tie buffers and the mute from a kit inverter driven by a bench pulse, as the logic drives lo_buf's en in the top netlist |
+| circuit | every analog block of the top netlist that touches the LO or rf+-: bias, lo_buf x2, lo_rep x2 (driving the detector's gates), if_net x2 with the IF pads terminated in 50 ohm per leg (IF off), core, trim_dac x2, the detector, and the L-match load. The calibration logic is not in the deck: the DAC codes come from kit tie buffers and the mute from the top netlist's mute driver (kit buf_4 into inv_16, with its 10 fF of wire) driven by a bench pulse, as the logic drives lo_buf's en in the top netlist |
 | offset | the DACs hold +60 LSB on I and -60 LSB on Q (15 mV IF-referred on each axis, the end of the trim range), which the muted core converts as it would a core offset of that size |
 | stimulus | unmuted from the operating point; en falls at 2.2 ns (the logic's mute). The run outside CI for design review R5 (`make r5-unmute`) sets mute_ns and t_end so that en rises again (the logic's unmute) and the LO's return is followed |
 | window | 5.1 ns transient (t_end), largest step 1 ps, at the configuration's tolerance |

@@ -16,6 +16,10 @@ signoff's own output. "Generated" files are written by the command named; "by ha
 | r5_unmute.txt | design review R5: the mute bench at slow_cold with en rising again at 5.24 ns | `signoff sim signoff/iris_upmix.toml mute --corner slow_cold --at mute_ns=3 --at t_end=8n --out build/r5_unmute` (`make r5-unmute`' command) | generated |
 | lo_buf_tail_switch.txt | the lo_buf bench with a tail switch tried in lo_buf (commit d9d14a4, since taken out), at ss_hot_low, ss_mos_bcs and the locked corners | the commands it lists, each above its output | generated, with a header by hand |
 | r5_unmute_tail_switch.txt | R5's run with that tail switch in place: the post failed (the LO did not settle within the record) | `make r5-unmute`'s command, as listed in its header | generated, with a header by hand |
+| lo_buf_mute_driver.txt | lo_buf's NMOS tail switch with the top's buf_4 / inv_16 mute driver (kept): lo_buf and mute at the six crossings and the locked corners, R5, core_cg and top at the locked corners | the commands it lists, each above its output | generated, with a header by hand |
+| dac_noise_crossings.md | the DAC's cascoded reference mirror and the comparator's stage-1 bleeds (kept): dac and noise at the six crossings and the locked corners, with the trace of both misses | the commands it lists, each above its output | generated, with notes by hand |
+| core_crossings.md | the core with a PMOS cascode under each aux device (tried, not kept: the aux bench's OIP3 gain fell to 4.40 dB) and the e* servos: core_cg, dac, mute, aux, model and top runs with it | the commands it lists, each above its output | generated, with notes by hand |
+| bench_times.md | each bench once at tt with its CPU time, and what CI's runs of it cost | `python3 tools/bench_times.py --parallel 4` (`make bench-times`) | generated |
 | README.md | this list | by hand | |
 
 The make targets' own commands were run directly, so that `make` did not rebuild the layout and its
