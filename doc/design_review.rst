@@ -61,7 +61,7 @@ First reading (R1-R9)
      - Mute by switching the lo_buf tails off; gm and aux stay biased.
      - ``make r5-unmute``: the mute bench at slow_cold with en rising again, the LO's return to within
        1% (0.25 LSB of a 25 LSB offset) timed; the detector's own settling is ``detstep`` (R2).
-     - Met at slow_cold: the LO at rf+- is back within 1% 0.54 ns after en rises (``runs/r5_unmute.txt``), against 15 cycles (60 ns) to the first strobe; the detector and preamp settle to 0.005 LSB in 28 ns (``detstep``). The whole search at 24 GHz on transistors is not run.
+     - Met at slow_cold: with lo_buf's tail switch and the top's buf_4 / inv_16 mute driver the LO at rf+- is back within 1% 0.415 ns after en rises (``runs/r5_unmute.txt``; 0.54 ns with the first mute), against 15 cycles (60 ns) to the first strobe; the detector and preamp settle to 0.005 LSB in 28 ns (``detstep``). The whole search at 24 GHz on transistors is not run.
    * - R6
      - Codes wrap at the ends of the range (-63.9 LSB ends at +63, then wraps to -64).
      - moderate
@@ -115,7 +115,7 @@ shortest bench that shows it.
      - ``lo_buf`` bench, row ``lo_mute`` (muted swing at the bases relative to on, every corner).
        The muted leakage of the whole circuit with a near-full-range core offset (``mute``), and that
        vector in the model's auto-zero (the model bench's ``mute`` parameter, from its leak run).
-     - Met: muted LO at the bases -54.5 to -65.9 dB relative to on (row ``lo_mute``, now at -42 dB from T4); the whole LO path muted with codes +60 / -60 converts at most -42 dB of the unmuted (row ``s1_muted_leakage``, every corner). The model's auto-zero takes the muted vector of the same block run at each corner and sample (``mute_re_ratio``, ``mute_im_ratio``; -65.5 dB at tt).
+     - Met: muted LO at the bases -63.0 to -73.6 dB relative to on with lo_buf's tail switch (row ``lo_mute``, now at -42 dB from T4; the neutralising dummies stay); the whole LO path muted with codes +60 / -60 converts at most -42 dB of the unmuted (row ``s1_muted_leakage``, every corner). The model's auto-zero takes the muted vector of the same block run at each corner and sample (``mute_re_ratio``, ``mute_im_ratio``; -65.5 dB at tt).
    * - S2
      - Output offset storage leaves the latch offset; 20 mV of latch offset over a gain of 10 is
        3.3 LSB on one axis, about -38 dBc, and no bench measured it.
@@ -185,7 +185,7 @@ below were shown with numbers, and each has its test or run.
      - The DAC's unit current from a replica transconductor driven by a bandgap-derived step.
      - ``dac`` bench: rows ``lsb_mv`` (0.20-0.30 mV) and ``range_mv`` (at least 16 mV) at every
        corner; the crossings in ``runs/crossings.md``.
-     - Met at the three corners (``dac``).
+     - Met at the three corners (``dac``) and, since the DAC's reference mirror was cascoded, at the six crossings: 0.255-0.299 mV, range 16.09 mV at the least (``runs/dac_noise_crossings.md``; thin margins, 0.4% and 0.5%).
    * - T4
      - A shallow mute lets auto-zero store part of the leakage: at -30 dB a 16 mV offset leaves
        about -34 dBc.
@@ -193,7 +193,7 @@ below were shown with numbers, and each has its test or run.
      - Mute limit from the residual: the muted core converts at most -42 dB of the switched one.
      - Rows ``lo_mute`` (-42 dB) and ``s1_muted_leakage`` (the LO path muted with codes +60 / -60),
        every corner; the crossings in ``runs/crossings.md``.
-     - Met at the three corners.
+     - Met at the three corners and, with lo_buf's NMOS tail switch and a stronger mute driver, at the six crossings: ``lo_mute`` -56.7 to -73.6 dB, ``s1_muted_leakage`` -68.5 to -81.5 dB (``runs/lo_buf_mute_driver.txt``).
    * - T5
      - The aux comparison could hold two views of the core (extracted against a hand copy).
      - moderate
