@@ -168,17 +168,20 @@ below were shown with numbers, and each has its test or run.
        (core_cg 11 + 3.5 ns, top 23 ns, mute 5 ns, core_offset 3.4 ns); aux on its own blocks; the
        bias_ok fault aimed at a 20-second bench; reltol changes shown by comparison runs.
      - ``.ci/run`` prints its wall and CPU time; bench times in the README.
-     - Open (pending ``r9_ci_time``): the clean-clone run of cc48d84 took 37.8 minutes wall and 245
-       CPU-minutes (the README). ngspice's
+     - Open (pending ``r9_ci_time``, three attempts recorded): the clean-clone run of d7cf94f took
+       35.0 minutes wall and 230 CPU-minutes (cc48d84: 37.8 and 245; the README). Attempt 1: ngspice's
        tighter truncation tolerance under XSPICE code models (xtrtol = 1) cost the whole circuit
-       half its time: set to 7, top runs 15 CPU-minutes a corner against 29. The model's rows
-       (3 corners and 10 samples at each) and top's own model calibration added since.
+       half its time; at 7, top runs 15 CPU-minutes a corner against 29. Attempt 2: the benches' LO
+       from its zero crossings (the leak block run's 2.6 ns wait was the crest start's artefact):
+       the model bench 44 CPU-minutes against 67. Attempt 3: half-IF-period CG windows (core_cg,
+       the model's cg.sp). Left: top's three 23 ns whole-circuit runs (about 57 CPU-minutes with
+       its calibration) and the model's 16 calibrations; each bench's CPU in ``runs/bench_times.md``.
    * - T2
      - A bench that forks processes defeats "half its allowance".
      - serious
      - Each bench's ``minutes`` from its CPU time; aux as one ngspice process.
      - ``aux`` as a plain deck, ``minutes = 24`` against 9.8 CPU-minutes at tt on a loaded machine.
-     - Met for aux (minutes 30) and top (minutes 60 against 19-23 CPU-minutes a corner with the model's block runs in it); the model bench runs its block runs one at a time.
+     - Met for aux (minutes 30) and top (minutes 60 against 17.1-23.0 CPU-minutes a corner with the model's block runs in it, clean-clone run of d7cf94f); the model bench runs its block runs one at a time.
    * - T3
      - An LSB from the transconductor's bias current moves with I_D/gm, 0.18-0.33 mV.
      - serious

@@ -33,45 +33,48 @@ core is drawn (layout/core.py) and signed off extracted.
 
 ## Results
 
-Verdicts of the last clean-clone run (`bash .ci/run` with an empty HOME, commit cc48d84, 2026-12-21
-07:29-08:12 UTC, the machine otherwise idle): **iris_core SIGNOFF PASS** (the drawn core: DRC clean,
+Verdicts of the last clean-clone run (`bash .ci/run` with an empty HOME, commit d7cf94f, 2026-12-21
+12:37-13:12 UTC, the machine otherwise idle): **iris_core SIGNOFF PASS** (the drawn core: DRC clean,
 LVS matched, `cg_extracted` met at the three corners, the planted layout fault caught) and
 **iris_upmix SIGNOFF OPEN**, not signed off: 38 of its 39 rows met; `r7_lo_halves` misses at
-slow_cold (0.61 dB, limit 0.5) and stands in `signoff/pending` after three recorded attempts; the
-three planted faults of iris_upmix caught. The later commits change no circuit, bench or
-configuration: this README, the datasheet and its generator, the design notes and review table, the
-pending list's project rows, `runs/`, and the crossings tool with its `make crossings-model` target.
+slow_cold (0.87 dB, limit 0.5) and stands in `signoff/pending` after three recorded attempts; the
+three planted faults of iris_upmix caught; 121 unit tests passed. The later commits change no
+circuit, bench or configuration setting: this README, the datasheet generated from that run, the
+design review table, the pending list's project rows, the CPU comments in
+`signoff/iris_upmix.toml`, and `runs/bench_times.md`.
 
 Every figure below comes from that run, written by `tools/results_table.py` from its values. "core
 extracted" means the drawn core's extracted netlist with the other blocks as schematics; "model"
 means the complex-envelope model (models/iris_upmix.va) with its parameters from block runs at the
 same corner or sample in the same command. Margins are to the limit at the worst corner (or
 sample). Rows with fewer corners in the configuration (power, function_tt, oip3_aux, the mismatch
-rows) are judged there alone. The stretch row irr misses in 4 of 10 samples (gates nothing); the
-datasheet (doc/datasheet.md) holds these tables with the leakage of every sample and the plots.
+rows) are judged there alone. The calibrated leakage over the ten mismatch samples has 1.75 dB to
+spare at its worst (sample 6, -41.75 dBc). The stretch row irr misses in 6 of 10 samples (gates
+nothing); the datasheet (doc/datasheet.md) holds these tables with the leakage of every sample and
+the plots.
 
 Configuration iris_upmix (kind models: the locked rows, then the project's own rows):
 
 | row | figure | limit | tt | slow_cold | fast_hot | worst margin | from |
 |---|---|---|---|---|---|---|---|
-| cg | `core_cg.cg_db` | >= 3 dB | 9.093 | 8.321 | 9.501 | 5.321 | core extracted, other blocks schematic |
-| quad_vcb | `core_cg.vcb_max_v` | <= 1.6 V | 1.07 | 0.9227 | 1.21 | 0.3899 | core extracted, other blocks schematic |
-| oip3 | `model.oip3_dbm` | >= 4 dBm | 9.29 | 7.09 | 13.04 | 3.09 | model (parameters from block runs: core extracted, other blocks schematic) |
-| oip3_aux | `aux.oip3_gain_db` | >= 4 dB | 9.26 |  |  | 5.26 | core extracted, other blocks schematic |
-| cal_leakage | `model.leak_dbc` | <= -40 dBc | -49.53 | -49.47 | -50.44 | 9.47 | model (parameters from block runs: core extracted, other blocks schematic) |
-| cal_leakage_mc | `model.leak_dbc` | <= -40 dBc | -59.54..-44.4 (10 samples) |  |  | 4.4 | model (parameters from block runs: core extracted, other blocks schematic) |
+| cg | `core_cg.cg_db` | >= 3 dB | 9.083 | 8.332 | 9.435 | 5.332 | core extracted, other blocks schematic |
+| quad_vcb | `core_cg.vcb_max_v` | <= 1.6 V | 1.073 | 0.9274 | 1.208 | 0.3925 | core extracted, other blocks schematic |
+| oip3 | `model.oip3_dbm` | >= 4 dBm | 9.26 | 7.06 | 12.95 | 3.06 | model (parameters from block runs: core extracted, other blocks schematic) |
+| oip3_aux | `aux.oip3_gain_db` | >= 4 dB | 9.162 |  |  | 5.162 | core extracted, other blocks schematic |
+| cal_leakage | `model.leak_dbc` | <= -40 dBc | -49.48 | -49.53 | -50.37 | 9.48 | model (parameters from block runs: core extracted, other blocks schematic) |
+| cal_leakage_mc | `model.leak_dbc` | <= -40 dBc | -77.07..-41.75 (10 samples) |  |  | 1.75 | model (parameters from block runs: core extracted, other blocks schematic) |
 | cal_cycles | `model.cal_cycles` | <= 128 cycles | 96 | 96 | 96 | 32 | model (parameters from block runs: core extracted, other blocks schematic) |
 | cal_cycles_mc | `model.cal_cycles` | <= 128 cycles | 96..96 (10 samples) |  |  | 32 | model (parameters from block runs: core extracted, other blocks schematic) |
-| detector_rotation | `model.rot_deg` | <= 25 deg | 1.15 | 3.06 | 4.25 | 20.75 | model (parameters from block runs: core extracted, other blocks schematic) |
-| leak_transistors | `top.leak_dbc` | <= -40 dBc | -47.43 | -48.64 | -48.03 | 7.43 | core extracted, other blocks schematic |
-| noise | `noise.vin_uv` | <= 50 uV | 30.09 | 29 | 44.2 | 5.795 | schematic |
-| ripple_spur | `top.spur_dbc` | <= -45 dBc | -86.81 | -84.48 | -86.56 | 39.48 | core extracted, other blocks schematic |
-| power | `top.power_mw` | <= 70 mW | 49.2 |  |  | 20.8 | core extracted, other blocks schematic |
-| model_cg | `model.cg_err_db` | <= 1 dB | 0.093 | 0.237 | 0.233 | 0.763 | model (parameters from block runs: core extracted, other blocks schematic) |
-| irr (stretch) | `model.irr_db` | >= 30 dB | 18.71..44.4 (10 samples) |  |  | -11.29 | model (parameters from block runs: core extracted, other blocks schematic) |
-| op1db (stretch) | `model.op1db_dbm` | >= -4 dBm | -1.65 | -3.48 | 0.62 | 0.52 | model (parameters from block runs: core extracted, other blocks schematic) |
-| function_tt | `top.cg_db` | >= 3 dB | 9.54 |  |  | 6.54 | core extracted, other blocks schematic |
-| function | `top.cg_db` | >= 3 dB | 9.54 | 8.803 | 9.935 | 5.803 | core extracted, other blocks schematic |
+| detector_rotation | `model.rot_deg` | <= 25 deg | 0.53 | 4.37 | 2.75 | 20.63 | model (parameters from block runs: core extracted, other blocks schematic) |
+| leak_transistors | `top.leak_dbc` | <= -40 dBc | -47.63 | -48.68 | -48.23 | 7.63 | core extracted, other blocks schematic |
+| noise | `noise.vin_uv` | <= 50 uV | 30.58 | 23.21 | 41.19 | 8.813 | schematic |
+| ripple_spur | `top.spur_dbc` | <= -45 dBc | -85.67 | -84.61 | -87.56 | 39.61 | core extracted, other blocks schematic |
+| power | `top.power_mw` | <= 70 mW | 49.23 |  |  | 20.77 | core extracted, other blocks schematic |
+| model_cg | `model.cg_err_db` | <= 1 dB | 0.066 | 0.195 | 0.243 | 0.757 | model (parameters from block runs: core extracted, other blocks schematic) |
+| irr (stretch) | `model.irr_db` | >= 30 dB | 17.43..48.16 (10 samples) |  |  | -12.57 | model (parameters from block runs: core extracted, other blocks schematic) |
+| op1db (stretch) | `model.op1db_dbm` | >= -4 dBm | -1.68 | -3.51 | 0.54 | 0.49 | model (parameters from block runs: core extracted, other blocks schematic) |
+| function_tt | `top.cg_db` | >= 3 dB | 9.508 |  |  | 6.508 | core extracted, other blocks schematic |
+| function | `top.cg_db` | >= 3 dB | 9.508 | 8.787 | 9.855 | 5.787 | core extracted, other blocks schematic |
 | startup | `startup.iref_ratio` | >= 0.95 and <= 1.05 | 1 | 1 | 1 | 0.05 | schematic |
 | logic_bench | `logic.failures` | <= 0 | 0 |  |  | 0 | configured |
 | logic_reset | `logic.reset_unknowns` | <= 0 | 0 |  |  | 0 | configured |
@@ -82,55 +85,73 @@ Configuration iris_upmix (kind models: the locked rows, then the project's own r
 | r4_vcc_at_cal_start | `startup_logic.vcc_at_cal_start_v` | >= 1.7 V | 1.8 | 1.71 | 1.89 | 0.01 | schematic |
 | r4_vcc_slow_ramp | `startup_slow.vcc_at_cal_start_slow_v` | >= 1.55 V | 1.703 | 1.71 | 1.674 | 0.1236 | schematic |
 | r4_bias_ok_slow_ramp | `bias_ok_slow.vcc_at_bias_ok_slow_v` | >= 1.55 V | 1.684 | 1.71 | 1.653 | 0.1034 | schematic |
-| r7_lo_halves | `top.lo_halves_db` | <= 0.5 dB | 0.04 | 0.61 | 0.1 | -0.11 | core extracted, other blocks schematic |
-| cmp_trip_mc | `cmp_offset.trip_mv` | >= -0.33 and <= 0.33 mV | -0.02246..0.06348 (10 samples) |  |  | 0.2665 | schematic |
-| lo_swing | `lo_buf.lo_vpp_diff` | >= 0.5 V | 0.8458 | 0.8505 | 0.8225 | 0.3225 | schematic |
-| lo_mute | `lo_buf.lo_mute_db` | <= -42 dB | -65.92 | -64.7 | -54.5 | 12.5 | schematic |
-| r3_e_star | `core_cg.e_star_v` | >= 0.45 and <= 0.55 V | 0.4878 | 0.469 | 0.5093 | 0.019 | core extracted, other blocks schematic |
-| r3_dac_headroom | `core_cg.dac_headroom_v` | >= 0.45 V | 0.7105 | 0.6695 | 0.7507 | 0.2195 | core extracted, other blocks schematic |
-| mos_voltages | `core_cg.mos_v_max_v` | <= 1.5 V | 1.449 | 1.396 | 1.494 | 0.0062 | core extracted, other blocks schematic |
-| s1_muted_leakage | `mute.mute_conv_db` | <= -42 dB | -65.29 | -69.11 | -53.29 | 11.29 | core extracted, other blocks schematic |
-| core_offset_mc | `core_offset.offset_lsb` | <= 50 LSB | 1.929..38.76 (10 samples) |  |  | 11.24 | core extracted, other blocks schematic |
-| r2_step_residue | `detstep.step_residue_lsb` | <= 0.25 LSB | 0.004664 | 0.06005 | 0.003211 | 0.1899 | schematic |
-| lsb_mv | `dac.lsb_mv` | >= 0.2 and <= 0.3 mV | 0.2808 | 0.2774 | 0.2704 | 0.01921 | core extracted, other blocks schematic |
-| range_mv | `dac.range_mv` | >= 16 mV | 17.69 | 17.48 | 17.04 | 1.038 | core extracted, other blocks schematic |
-| dac_iv | `dac.dac_iv_err_lsb` | <= 0.5 LSB | 0.0433 | 0.05841 | 0.05566 | 0.4416 | core extracted, other blocks schematic |
+| r7_lo_halves | `top.lo_halves_db` | <= 0.5 dB | 0.2 | 0.87 | 0.18 | -0.37 | core extracted, other blocks schematic |
+| cmp_trip_mc | `cmp_offset.trip_mv` | >= -0.33 and <= 0.33 mV | -0.06152..0.02051 (10 samples) |  |  | 0.2685 | schematic |
+| lo_swing | `lo_buf.lo_vpp_diff` | >= 0.5 V | 0.8556 | 0.8639 | 0.8173 | 0.3173 | schematic |
+| lo_mute | `lo_buf.lo_mute_db` | <= -42 dB | -65.59 | -62.98 | -73.63 | 20.98 | schematic |
+| r3_e_star | `core_cg.e_star_v` | >= 0.45 and <= 0.55 V | 0.4897 | 0.4715 | 0.5095 | 0.0215 | core extracted, other blocks schematic |
+| r3_dac_headroom | `core_cg.dac_headroom_v` | >= 0.45 V | 0.7082 | 0.6665 | 0.7505 | 0.2165 | core extracted, other blocks schematic |
+| mos_voltages | `core_cg.mos_v_max_v` | <= 1.5 V | 1.447 | 1.395 | 1.492 | 0.0076 | core extracted, other blocks schematic |
+| s1_muted_leakage | `mute.mute_conv_db` | <= -42 dB | -79.57 | -68.85 | -68.36 | 26.36 | core extracted, other blocks schematic |
+| core_offset_mc | `core_offset.offset_lsb` | <= 50 LSB | 3.518..32.53 (10 samples) |  |  | 17.47 | core extracted, other blocks schematic |
+| r2_step_residue | `detstep.step_residue_lsb` | <= 0.25 LSB | 0.03755 | 0.09203 | 0.009064 | 0.158 | schematic |
+| lsb_mv | `dac.lsb_mv` | >= 0.2 and <= 0.3 mV | 0.276 | 0.2757 | 0.2647 | 0.02405 | core extracted, other blocks schematic |
+| range_mv | `dac.range_mv` | >= 16 mV | 17.38 | 17.37 | 16.68 | 0.6776 | core extracted, other blocks schematic |
+| dac_iv | `dac.dac_iv_err_lsb` | <= 0.5 LSB | 0.04533 | 0.05426 | 0.0616 | 0.4384 | core extracted, other blocks schematic |
 
 Configuration iris_core (kind analog: the core drawn and extracted):
 
 | row | figure | limit | tt | slow_cold | fast_hot | worst margin | from |
 |---|---|---|---|---|---|---|---|
-| cg_extracted | `core_cg.cg_db` | >= 3 dB | 9.093 | 8.321 | 9.501 | 5.321 | extracted |
+| cg_extracted | `core_cg.cg_db` | >= 3 dB | 9.083 | 8.332 | 9.435 | 5.332 | extracted |
 
 ### Release check
 
-`signoff run --release` on both configurations, in the same clean clone of cc48d84 right after its
-CI run (2026-12-21 08:13-09:02 UTC): **iris_core SIGNOFF PASS**; **iris_upmix SIGNOFF FAIL**, no
-release: 38 of 39 rows met as in CI, and `r7_lo_halves` (0.61 dB at slow_cold) may not stand open at
-a release. The crossings, CPU-time and other parts listed in `signoff/pending` stand open too.
+`signoff run --release` was run on both configurations in the clean clone of cc48d84 (2026-12-21
+08:13-09:02 UTC): **iris_core SIGNOFF PASS**; **iris_upmix SIGNOFF FAIL**, no release, on
+`r7_lo_halves` alone (an open row may not stand at a release). It was not run again on d7cf94f,
+where the same row is the only miss. The crossings, CPU-time and other parts listed in
+`signoff/pending` stand open too.
 
 ### CPU time (design review R9 and T1, not met)
 
-The clean-clone run took 2268 s (37.8 minutes) wall and 14,695 CPU-seconds (245 CPU-minutes),
-`.ci/run`'s own line, against an aim of 30 minutes and 120 CPU-minutes. The largest shares, from the
-commands' own CPU lines in that run: the model bench, 7.0-8.5 CPU-minutes at each corner and
-4.1-4.8 at each of the 10 samples (about 67 in all), and `top`, 16.9-21.0 CPU-minutes a corner (3.9-5.0
-of block runs for the model's calibration, 13.0-16.1 of the whole circuit; about 56 in all). The whole circuit's own cost was halved before this run: ngspice held every node to a seven times
-tighter truncation error whenever the logic's XSPICE models were in the circuit (xtrtol 1); at 7,
-the tolerance of every bench without the logic, top's 23 ns took 15 instead of 29 CPU-minutes at tt with
-the same figures (signoff sim, design notes).
+The clean-clone run took 2097 s (35.0 minutes) wall and 13,784 CPU-seconds (230 CPU-minutes),
+`.ci/run`'s own line, against an aim of 30 minutes and 120 CPU-minutes (cc48d84's run: 37.8 and
+245). The largest shares, from the commands' own CPU lines in that run: `top`, 17.1-23.0
+CPU-minutes a corner (2.6-3.6 of block runs for the model's calibration, 14.4-19.5 of the whole
+circuit's 23 ns; about 57 in all), and the model bench, 4.7-5.6 CPU-minutes at each corner and
+2.8-3.1 at each of the 10 samples (about 44 in all, against 67). What came off since cc48d84: the
+benches' LO now starts at its zero crossings, so the leak block run no longer waits 2.6 ns for a
+start artefact (3.8 ns against 6.1: 109 against 210 CPU-seconds at tt), and the CG windows are half
+an IF period (core_cg, the model's cg.sp). What went back on: the bias block in the detector and
+comparator benches (their currents at the crossings) and the mends' devices. Each bench's CPU at
+tt, run alone, and what CI's runs of it cost: `runs/bench_times.md` (`make bench-times`). A 2-core
+machine twice as slow would need about 230 minutes; the three recorded attempts and what is left
+stand in `signoff/pending` (`r9_ci_time`).
 
 ### Runs outside CI (runs/, each with its command)
 
 - Crossings of the ranges (`make crossings`, `runs/crossings.md`): each block's shortest bench at
-  six crossings. Every row held at tt with vcc 1.71 / vdd 1.26. Misses, each listed in
-  `signoff/pending` with its cause: the mute at ss hot and ss MOS with bcs passives (lo_mute -32.2
-  and -40.2 dB), e* at three crossings (0.380-0.557 V), the aux PMOS's |Vds| at high vcc (1.506-1.516
-  V), the LSB at ff MOS with wcs passives (0.307 mV), and noise there (57.3 uV).
+  six crossings. Every row held at tt with vcc 1.71 / vdd 1.26. The first run's misses and what
+  became of them (signoff's own output in the runs files named):
+  - the mute at ss hot and ss MOS with bcs passives (lo_mute -32.2 and -40.2 dB): met at all six
+    crossings and the locked corners with lo_buf's NMOS tail switch and a kit buf_4 into inv_16 as
+    the top's mute driver (lo_mute -56.7 to -73.6 dB, s1_muted_leakage -68.5 to -81.5 dB;
+    `runs/lo_buf_mute_driver.txt`);
+  - the LSB at ff MOS with wcs passives (0.307 mV) and the comparator's noise there (57.3 uV): met
+    everywhere with the DAC's reference mirror cascoded and PMOS bleeds on the preamp's first stage
+    (0.255-0.299 mV, noise 22.9-48.4 uV; `runs/dac_noise_crossings.md`), with thin margins (0.4%
+    to 0.30 mV, 0.5% to 16 mV of range, 3% to 50 uV at ss hot);
+  - e* at three crossings (0.380-0.557 V) and the aux PMOS's |Vds| at high vcc (1.506-1.516 V):
+    still missed and listed; an e* servo (two designs) and a cascode under each aux device were
+    tried and not kept (the cascode met |Vds| everywhere but took the aux bench's OIP3 gain from
+    9.26 to 4.40 dB; `runs/core_crossings.md`, design notes).
 - The model bench at the same six crossings (`make crossings-model`, `runs/crossings_model.md`, no
   mismatch): the calibrated leakage -47.7 to -51.4 dBc and the detector's rotation 0.7-16.4 degrees
   hold everywhere; OIP3 (model) misses at ss hot with low supplies (3.7 dBm), listed in
-  `signoff/pending` (`crossing_oip3`).
+  `signoff/pending` (`crossing_oip3`). The transistors' own two-tone there (the aux bench at that
+  crossing, signoff sim) reads 5.97 dBm with the aux devices, 3.89 without: the model's static k3 is
+  pessimistic by 2.3 dB there (by 12.3 dB at tt).
 - Mismatch at slow_cold and fast_hot (`make mismatch-corners`, 10 fixed seeds each): the core's
   offset at most 40.5 LSB (row limit 50), the comparator's trip point -0.067..+0.130 mV.
 - The detector over mismatch (6 fixed seeds at tt, `runs/det_mismatch.txt`, det_axis at reltol
@@ -139,7 +160,8 @@ the same figures (signoff sim, design notes).
 - Design review R3 (`make r3-codes`): the whole circuit at fast_hot with codes +60 / -60 loaded
   converts at 9.95 dB with e* 0.514 V, DAC headroom 0.746 V and the ripple spur at -57.7 dBc.
 - Design review R5 (`make r5-unmute`): at slow_cold the LO at rf+- is back within 1% of its settled
-  value 0.54 ns after the unmute; the muted LO path converts -69.1 dB of the unmuted.
+  value 0.415 ns after the unmute (lo_buf's tail switch, the top's buf_4 / inv_16 driver); the muted
+  LO path converts -68.85 dB of the unmuted.
 - Code-zero LO leakage of the whole circuit before the model's codes were loaded (no mismatch;
   `top` at code zero, signoff sim of an earlier tree): -57.9 dBc (tt), -57.1 (slow_cold), -58.7
   (fast_hot).
@@ -152,7 +174,7 @@ the same figures (signoff sim, design notes).
   the final codes at cycle 96 (the datasheet, section 4). A live IF during the search would steer it.
 - After `cal_done` the codes are kept through a loss of `bias_ok`; only a reset recalibrates.
 - Test mode: `load_en` high applies `load_i`/`load_q` as the trim codes and unmutes the core.
-- Codes are two's complement, -64..+63; one step is 0.27-0.28 mV IF-referred (row `lsb_mv`), so the
+- Codes are two's complement, -64..+63; one step is 0.26-0.28 mV IF-referred (row `lsb_mv`), so the
   range reaches at least 16 mV on either side at every corner (row `range_mv`).
 
 ## What you need
@@ -174,8 +196,8 @@ the same figures (signoff sim, design notes).
                     # core's layout and extraction, and `signoff run` on every configuration in signoff/
 
 Longer runs are make targets whose results are committed under `runs/`, failures too:
-`make crossings`, `make crossings-model`, `make mismatch-corners`, `make r3-codes`, `make r5-unmute`
-(see `runs/README.md`).
+`make crossings`, `make crossings-model`, `make mismatch-corners`, `make r3-codes`, `make r5-unmute`,
+`make bench-times` (see `runs/README.md`).
 
 ## The tree
 
@@ -189,7 +211,7 @@ Longer runs are make targets whose results are committed under `runs/`, failures
 | `models/ind.lib` | the inductor model (an estimate: the kit has none) |
 | `flow/` | the logic through the kit's stock OpenROAD flow (`make flow`) |
 | `iris/` | measurement code: ngspice raw files, tones demodulated by exactly f_LO, least-squares fits, leakage vectors, MOS terminal voltages; the model's parameters (`model_params.py`, `params.py`) and runner (`model.py`) |
-| `tools/` | gm/ID tables (`gmid.py`), the crossings runner (`crossings.py`), the results table (`results_table.py`), the datasheet's generated sections and plots (`datasheet.py`) |
+| `tools/` | gm/ID tables (`gmid.py`), the crossings runner (`crossings.py`), each bench's CPU at tt (`bench_times.py`), the results table (`results_table.py`), the datasheet's generated sections and plots (`datasheet.py`) |
 | `signoff/` | the two configurations, the project's copies of the locked limits, and the pending list |
 | `runs/` | results of the runs outside CI, with the commands that made them |
 | `tests/` | unit tests (`tests/cases/`: inputs the project writes; `tests/faults/`: planted faults) |
