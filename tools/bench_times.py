@@ -5,8 +5,10 @@ it); its CPU is the summed user and system time of the whole process tree (wait4
 bench's is counted. The CI count is the number of runs that `signoff run` makes of the bench (its
 rows' corners and samples, as in build/signoff/NAME/spec/BENCH/); CI's CPU for the bench is taken as
 that count times the tt run's, which the corners' spread makes an estimate (the README gives CI's
-own measured total). Benches whose rows are all mismatch rows time one sample; the model bench is
-timed at tt (with its corners-only CG run) and at one sample. Figures and verdicts are signoff's own.
+own measured total). Benches whose rows are all mismatch rows time two samples (signoff sim takes
+--samples 0 or 2 or more), half of which is one sample's; the model bench is timed at tt (with its
+corners-only CG run) and at tt with two samples, half the difference being one sample's. A run that
+exits with an error counts in no estimate. Figures and verdicts are signoff's own.
 
     python3 tools/bench_times.py [--parallel N] [--out runs/bench_times.md] [--only BENCH,...]
 """
@@ -36,10 +38,10 @@ RUNS = [
     ("detstep", "signoff/iris_upmix.toml", "detstep", [], 3),
     ("mute", "signoff/iris_upmix.toml", "mute", [], 3),
     ("dac", "signoff/iris_upmix.toml", "dac", [], 3),
-    ("cmp_offset (one sample)", "signoff/iris_upmix.toml", "cmp_offset", ["--samples", "1"], 10),
-    ("core_offset (one sample)", "signoff/iris_upmix.toml", "core_offset", ["--samples", "1"], 10),
+    ("cmp_offset (two samples)", "signoff/iris_upmix.toml", "cmp_offset", ["--samples", "2"], 5),
+    ("core_offset (two samples)", "signoff/iris_upmix.toml", "core_offset", ["--samples", "2"], 5),
     ("model (tt, with cg.sp)", "signoff/iris_upmix.toml", "model", ["--samples", "0"], 3),
-    ("model (tt and one sample)", "signoff/iris_upmix.toml", "model", ["--samples", "1"], None),
+    ("model (tt and two samples)", "signoff/iris_upmix.toml", "model", ["--samples", "2"], None),
     ("top", "signoff/iris_upmix.toml", "top", [], 3),
     ("logic", "signoff/iris_upmix.toml", "logic", [], 1),
     ("flow", "signoff/iris_upmix.toml", "flow", [], 1),
@@ -73,20 +75,24 @@ def main():
         futures = [(r, pool.submit(run, *r[:4])) for r in todo]
     results = [(r, f.result()) for r, f in futures]
     cpu_of = {r[0]: res[2] for r, res in results}
+    rc_of = {r[0]: res[1] for r, res in results}
     doc = ["# Each bench's CPU time at tt", "",
            f"Written by tools/bench_times.py on {datetime.date.today().isoformat()} at commit {commit} "
            f"(`make bench-times`, {args.parallel} runs at once). Each line is one `signoff sim` at tt",
            "with one process at a time inside it; CPU is the summed user and system time of its whole process",
            "tree. 'In CI' is the number of runs `signoff run` makes of the bench and that count times the tt",
            "run's CPU: an estimate, since the corners' runs differ; the README gives CI's own measured total.", "",
+           "A line of two samples counts as half the CI runs of one.", "",
            "| bench | exit | CPU-s at tt | wall s | runs in CI | CPU-min in CI (estimate) |",
            "|---|---|---|---|---|---|"]
     total = 0.0
     failures = 0
     for (label, _config, _bench, _extra, count), (cmd, rc, cpu, wall, lines) in results:
-        if label == "model (tt and one sample)" and "model (tt, with cg.sp)" in cpu_of:
-            sample = cpu - cpu_of["model (tt, with cg.sp)"]
-            doc.append(f"| model, one sample (the two runs' difference) | {rc} | {sample:.0f} | | 10 | "
+        if rc != 0:
+            doc.append(f"| {label} | {rc} | (failed) | {wall:.0f} | {count or ''} | |")
+        elif label == "model (tt and two samples)" and rc_of.get("model (tt, with cg.sp)") == 0:
+            sample = (cpu - cpu_of["model (tt, with cg.sp)"]) / 2
+            doc.append(f"| model, one sample (half the two runs' difference) | {rc} | {sample:.0f} | | 10 | "
                        f"{10 * sample / 60:.1f} |")
             total += 10 * sample
         elif count is None:

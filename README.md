@@ -131,23 +131,19 @@ stand in `signoff/pending` (`r9_ci_time`).
 
 ### Runs outside CI (runs/, each with its command)
 
-- Crossings of the ranges (`make crossings`, `runs/crossings.md`): each block's shortest bench at
-  six crossings. Every row held at tt with vcc 1.71 / vdd 1.26. The first run's misses and what
-  became of them (signoff's own output in the runs files named):
-  - the mute at ss hot and ss MOS with bcs passives (lo_mute -32.2 and -40.2 dB): met at all six
-    crossings and the locked corners with lo_buf's NMOS tail switch and a kit buf_4 into inv_16 as
-    the top's mute driver (lo_mute -56.7 to -73.6 dB, s1_muted_leakage -68.5 to -81.5 dB;
-    `runs/lo_buf_mute_driver.txt`);
-  - the LSB at ff MOS with wcs passives (0.307 mV) and the comparator's noise there (57.3 uV): met
-    everywhere with the DAC's reference mirror cascoded and PMOS bleeds on the preamp's first stage
-    (0.255-0.299 mV, noise 22.9-48.4 uV; `runs/dac_noise_crossings.md`), with thin margins (0.4%
-    to 0.30 mV, 0.5% to 16 mV of range, 3% to 50 uV at ss hot);
-  - e* at three crossings (0.380-0.557 V) and the aux PMOS's |Vds| at high vcc (1.506-1.516 V):
-    still missed and listed; an e* servo (two designs) and a cascode under each aux device were
-    tried and not kept (the cascode met |Vds| everywhere but took the aux bench's OIP3 gain from
-    9.26 to 4.40 dB; `runs/core_crossings.md`, design notes).
+- Crossings of the ranges (`runs/crossings.md`: `make crossings`' runner without the model bench, on
+  d7cf94f, the clean-clone CI's tree): each block's shortest bench at six crossings. Misses, each
+  listed in `signoff/pending`: e* at three crossings (0.382-0.557 V) and the aux PMOS's |Vds| at two
+  (1.506-1.515 V); an e* servo (two designs) and a cascode under each aux device were tried and not
+  kept (the cascode met |Vds| everywhere but took the aux bench's OIP3 gain from 9.26 to 4.40 dB;
+  `runs/core_crossings.md`, design notes). Everything else held, with thin margins at ss hot low
+  supplies (lo_swing 2.5%, range_mv 0.5%, noise 3%) and lsb_mv at ff MOS with wcs passives (0.4%).
+  The first run of the crossings (bd1f755) also missed the mute (lo_mute -32.2 dB), the LSB (0.307
+  mV) and the noise (57.3 uV): mended by lo_buf's NMOS tail switch with a kit buf_4 into inv_16 as
+  the top's mute driver (`runs/lo_buf_mute_driver.txt`), the DAC's cascoded reference mirror and
+  PMOS bleeds on the preamp's first stage (`runs/dac_noise_crossings.md`).
 - The model bench at the same six crossings (`make crossings-model`, `runs/crossings_model.md`, no
-  mismatch): the calibrated leakage -47.7 to -51.4 dBc and the detector's rotation 0.7-16.4 degrees
+  mismatch, an earlier tree, before the mends above): the calibrated leakage -47.7 to -51.4 dBc and the detector's rotation 0.7-16.4 degrees
   hold everywhere; OIP3 (model) misses at ss hot with low supplies (3.7 dBm), listed in
   `signoff/pending` (`crossing_oip3`). The transistors' own two-tone there (the aux bench at that
   crossing, signoff sim) reads 5.97 dBm with the aux devices, 3.89 without: the model's static k3 is

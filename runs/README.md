@@ -6,8 +6,8 @@ signoff's own output. "Generated" files are written by the command named; "by ha
 | File | What it holds | Written by | Kind |
 |---|---|---|---|
 | crossings.toml | the two passives-against-transistors corners (ss_mos_bcs, ff_mos_wcs) for `make crossings` | by hand | configuration |
-| crossings.md | each block's shortest bench at the six crossings; below the rule, the verdict per crossing | `python3 tools/crossings.py` (`make crossings`; run as two halves with `--crossings`, `-j 1`, joined), then the last section by hand | generated, last section by hand |
-| crossings_model.md | the model bench (detector axes against the DAC vectors, calibration, linearity) at the six crossings, nominal circuit (no samples) | `python3 tools/crossings.py --benches model --parallel 3 --out runs/crossings_model.md` (`make crossings-model`) | generated |
+| crossings.md | each block's shortest bench at the six crossings, on the clean-clone CI's tree (d7cf94f); below the rule, the verdict per crossing | `python3 tools/crossings.py --benches lo_buf,dac,core_cg,mute,noise,startup --parallel 3 -j 1` (`make crossings` without the model bench), then the last section by hand | generated, last section by hand |
+| crossings_model.md | the model bench (detector axes against the DAC vectors, calibration, linearity) at the six crossings, nominal circuit (no samples), on an earlier tree (before the mute, DAC and comparator mends) | `python3 tools/crossings.py --benches model --parallel 3 --out runs/crossings_model.md` (`make crossings-model`) | generated |
 | mismatch_corners.txt | core_offset and cmp_offset, 10 fixed-seed samples at slow_cold and fast_hot | `signoff sim signoff/iris_upmix.toml core_offset cmp_offset --corner slow_cold,fast_hot --samples 10 -j 1 --out build/mismatch_corners` (`make mismatch-corners`' command, one core) | generated |
 | det_mismatch.toml | the det_axis bench and its rows (rotation within 10 degrees per axis, the plan's budget), samples = 10, tt; includes signoff/iris_upmix.toml | by hand | configuration |
 | det_mismatch.txt | the detector's axes over fixed-seed mismatch samples at tt | `signoff sim runs/det_mismatch.toml det_axis --corner tt --samples 6 -j 2 --out build/det_mismatch` (the command is also its first line) | generated |
