@@ -49,7 +49,8 @@ RUNS = [
 
 
 def run(label, config, bench, extra):
-    out = f"build/bench_times/{label.split(' ')[0].replace(':', '')}.{bench}.{len(extra)}"
+    # one folder per line of RUNS (signoff empties its --out folder first)
+    out = f"build/bench_times/{RUNS.index(next(r for r in RUNS if r[0] == label)):02d}.{bench}"
     cmd = ["signoff", "sim", config, bench, "--corner", "tt", "-j", "1", "--out", out] + extra
     start = time.time()
     with tempfile.TemporaryFile("w+") as out_f, tempfile.TemporaryFile("w+") as err_f:

@@ -125,14 +125,15 @@ benches' LO now starts at its zero crossings, so the leak block run no longer wa
 start artefact (3.8 ns against 6.1: 109 against 210 CPU-seconds at tt), and the CG windows are half
 an IF period (core_cg, the model's cg.sp). What went back on: the bias block in the detector and
 comparator benches (their currents at the crossings) and the mends' devices. Each bench's CPU at
-tt, run alone, and what CI's runs of it cost: `runs/bench_times.md` (`make bench-times`). A 2-core
+tt and what CI's runs of it cost: `runs/bench_times.md` (`make bench-times`; 188 CPU-minutes
+estimated without the model's samples, whose line failed there). A 2-core
 machine twice as slow would need about 230 minutes; the three recorded attempts and what is left
 stand in `signoff/pending` (`r9_ci_time`).
 
 ### Runs outside CI (runs/, each with its command)
 
 - Crossings of the ranges (`runs/crossings.md`: `make crossings`' runner without the model bench, on
-  d7cf94f, the clean-clone CI's tree): each block's shortest bench at six crossings. Misses, each
+  8859621, whose circuits and benches are d7cf94f's): each block's shortest bench at six crossings. Misses, each
   listed in `signoff/pending`: e* at three crossings (0.382-0.557 V) and the aux PMOS's |Vds| at two
   (1.506-1.515 V); an e* servo (two designs) and a cascode under each aux device were tried and not
   kept (the cascode met |Vds| everywhere but took the aux bench's OIP3 gain from 9.26 to 4.40 dB;

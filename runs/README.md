@@ -6,7 +6,7 @@ signoff's own output. "Generated" files are written by the command named; "by ha
 | File | What it holds | Written by | Kind |
 |---|---|---|---|
 | crossings.toml | the two passives-against-transistors corners (ss_mos_bcs, ff_mos_wcs) for `make crossings` | by hand | configuration |
-| crossings.md | each block's shortest bench at the six crossings, on the clean-clone CI's tree (d7cf94f); below the rule, the verdict per crossing | `python3 tools/crossings.py --benches lo_buf,dac,core_cg,mute,noise,startup --parallel 3 -j 1` (`make crossings` without the model bench), then the last section by hand | generated, last section by hand |
+| crossings.md | each block's shortest bench at the six crossings, on 8859621 (the clean-clone CI's circuits and benches, d7cf94f); below the rule, the verdict per crossing | `python3 tools/crossings.py --benches lo_buf,dac,core_cg,mute,noise,startup --parallel 3 -j 1` (`make crossings` without the model bench), then the last section by hand | generated, last section by hand |
 | crossings_model.md | the model bench (detector axes against the DAC vectors, calibration, linearity) at the six crossings, nominal circuit (no samples), on an earlier tree (before the mute, DAC and comparator mends) | `python3 tools/crossings.py --benches model --parallel 3 --out runs/crossings_model.md` (`make crossings-model`) | generated |
 | mismatch_corners.txt | core_offset and cmp_offset, 10 fixed-seed samples at slow_cold and fast_hot | `signoff sim signoff/iris_upmix.toml core_offset cmp_offset --corner slow_cold,fast_hot --samples 10 -j 1 --out build/mismatch_corners` (`make mismatch-corners`' command, one core) | generated |
 | det_mismatch.toml | the det_axis bench and its rows (rotation within 10 degrees per axis, the plan's budget), samples = 10, tt; includes signoff/iris_upmix.toml | by hand | configuration |
@@ -19,7 +19,7 @@ signoff's own output. "Generated" files are written by the command named; "by ha
 | lo_buf_mute_driver.txt | lo_buf's NMOS tail switch with the top's buf_4 / inv_16 mute driver (kept): lo_buf and mute at the six crossings and the locked corners, R5, core_cg and top at the locked corners | the commands it lists, each above its output | generated, with a header by hand |
 | dac_noise_crossings.md | the DAC's cascoded reference mirror and the comparator's stage-1 bleeds (kept): dac and noise at the six crossings and the locked corners, with the trace of both misses | the commands it lists, each above its output | generated, with notes by hand |
 | core_crossings.md | the core with a PMOS cascode under each aux device (tried, not kept: the aux bench's OIP3 gain fell to 4.40 dB) and the e* servos: core_cg, dac, mute, aux, model and top runs with it | the commands it lists, each above its output | generated, with notes by hand |
-| bench_times.md | each bench once at tt with its CPU time, and what CI's runs of it cost | `python3 tools/bench_times.py --parallel 4` (`make bench-times`) | generated |
+| bench_times.md | each bench once at tt with its CPU time, and what CI's runs of it cost (d7cf94f's benches; its line of the model bench with two samples failed: that run and the model's tt run shared one output folder, which signoff empties first, a fault of the tool mended since and not run again) | `python3 tools/bench_times.py --parallel 5` (`make bench-times` runs it with 4) | generated |
 | README.md | this list | by hand | |
 
 The make targets' own commands were run directly, so that `make` did not rebuild the layout and its

@@ -1,33 +1,35 @@
 # Each bench's CPU time at tt
 
-Written by tools/bench_times.py on 2026-12-21 at commit d7cf94f (`make bench-times`, 6 runs at once). Each line is one `signoff sim` at tt
+Written by tools/bench_times.py on 2026-12-21 at commit 8859621 (`make bench-times`, 5 runs at once). Each line is one `signoff sim` at tt
 with one process at a time inside it; CPU is the summed user and system time of its whole process
 tree. 'In CI' is the number of runs `signoff run` makes of the bench and that count times the tt
 run's CPU: an estimate, since the corners' runs differ; the README gives CI's own measured total.
 
+A line of two samples counts as half the CI runs of one.
+
 | bench | exit | CPU-s at tt | wall s | runs in CI | CPU-min in CI (estimate) |
 |---|---|---|---|---|---|
-| iris_core: core_cg | 0 | 186 | 203 | 3 | 9.3 |
-| core_cg | 0 | 186 | 201 | 3 | 9.3 |
-| aux | 0 | 862 | 907 | 1 | 14.4 |
-| noise | 0 | 299 | 331 | 3 | 15.0 |
-| startup | 0 | 70 | 78 | 3 | 3.5 |
-| startup_logic | 0 | 146 | 163 | 3 | 7.3 |
-| startup_slow | 0 | 202 | 241 | 3 | 10.1 |
-| bias_ok_slow | 0 | 21 | 23 | 3 | 1.0 |
-| lo_buf | 0 | 54 | 59 | 3 | 2.7 |
-| detstep | 0 | 347 | 378 | 3 | 17.3 |
-| mute | 0 | 219 | 246 | 3 | 10.9 |
-| dac | 0 | 34 | 39 | 3 | 1.7 |
-| cmp_offset (one sample) | 2 | 2 | 2 | 10 | 0.3 |
-| core_offset (one sample) | 2 | 2 | 2 | 10 | 0.3 |
-| model (tt, with cg.sp) | 0 | 310 | 332 | 3 | 15.5 |
-| model, one sample (the two runs' difference) | 2 | -308 | | 10 | -51.4 |
-| top | 0 | 1110 | 1134 | 3 | 55.5 |
-| logic | 0 | 81 | 92 | 1 | 1.4 |
-| flow | 0 | 468 | 477 | 1 | 7.8 |
+| iris_core: core_cg | 0 | 168 | 169 | 3 | 8.4 |
+| core_cg | 0 | 169 | 170 | 3 | 8.5 |
+| aux | 0 | 819 | 821 | 1 | 13.7 |
+| noise | 0 | 276 | 276 | 3 | 13.8 |
+| startup | 0 | 72 | 72 | 3 | 3.6 |
+| startup_logic | 0 | 142 | 146 | 3 | 7.1 |
+| startup_slow | 0 | 197 | 204 | 3 | 9.9 |
+| bias_ok_slow | 0 | 20 | 20 | 3 | 1.0 |
+| lo_buf | 0 | 52 | 52 | 3 | 2.6 |
+| detstep | 0 | 318 | 318 | 3 | 15.9 |
+| mute | 0 | 195 | 195 | 3 | 9.8 |
+| dac | 0 | 33 | 33 | 3 | 1.6 |
+| cmp_offset (two samples) | 0 | 73 | 73 | 5 | 6.1 |
+| core_offset (two samples) | 0 | 108 | 108 | 5 | 9.0 |
+| model (tt, with cg.sp) | 0 | 288 | 289 | 3 | 14.4 |
+| model (tt and two samples) | 2 | (failed) | 1 |  | |
+| top | 0 | 1073 | 1079 | 3 | 53.7 |
+| logic | 0 | 82 | 81 | 1 | 1.4 |
+| flow | 0 | 457 | 455 | 1 | 7.6 |
 
-Sum of the estimates: 132 CPU-minutes (before unit tests, the layout, extraction, LVS, DRC and the faults).
+Sum of the estimates: 188 CPU-minutes (before unit tests, the layout, extraction, LVS, DRC and the faults).
 
 ## Commands and rows
 
@@ -135,19 +137,21 @@ exit 0
     row range_mv, met on the schematic: 17.385 mV (at least 16) at tt
     row dac_iv, met on the schematic: 0.04533224 LSB (at most 0.5) at tt
 
-### cmp_offset (one sample)
+### cmp_offset (two samples)
 
-    signoff sim signoff/iris_upmix.toml cmp_offset --corner tt -j 1 --out build/bench_times/cmp_offset.cmp_offset.2 --samples 1
+    signoff sim signoff/iris_upmix.toml cmp_offset --corner tt -j 1 --out build/bench_times/cmp_offset.cmp_offset.2 --samples 2
 
-exit 2
+exit 0
 
+    row cmp_trip_mc, met on the schematic: -0.04199219 mV (at least -0.33, at most 0.33) at tt sample 2; 2 values from -0.041992 to -0.0068359
 
-### core_offset (one sample)
+### core_offset (two samples)
 
-    signoff sim signoff/iris_upmix.toml core_offset --corner tt -j 1 --out build/bench_times/core_offset.core_offset.2 --samples 1
+    signoff sim signoff/iris_upmix.toml core_offset --corner tt -j 1 --out build/bench_times/core_offset.core_offset.2 --samples 2
 
-exit 2
+exit 0
 
+    row core_offset_mc, met on the schematic: 28.46 LSB (at most 50) at tt sample 2; 2 values from 8.224 to 28.46
 
 ### model (tt, with cg.sp)
 
@@ -162,9 +166,9 @@ exit 0
     row model_cg, met on the schematic: 0.066 dB (at most 1) at tt
     row op1db, met on the schematic: -1.68 dBm (at least -4) at tt
 
-### model (tt and one sample)
+### model (tt and two samples)
 
-    signoff sim signoff/iris_upmix.toml model --corner tt -j 1 --out build/bench_times/model.model.2 --samples 1
+    signoff sim signoff/iris_upmix.toml model --corner tt -j 1 --out build/bench_times/model.model.2 --samples 2
 
 exit 2
 

@@ -403,8 +403,9 @@ exit 0, 61 CPU-seconds, 61 s wall
 
 ## Verdict per crossing (written by hand, from the lines above)
 
-Run on commit d7cf94f (the clean-clone CI's tree) with `python3 tools/crossings.py --benches
-lo_buf,dac,core_cg,mute,noise,startup --parallel 3 -j 1`; the model bench at the crossings
+Run on commit 8859621 (circuits, benches and settings as d7cf94f, the clean-clone CI's tree) with
+`python3 tools/crossings.py --benches lo_buf,dac,core_cg,mute,noise,startup --parallel 3 -j 1`; the
+model bench at the crossings
 (`runs/crossings_model.md`) was not run again on this tree. Rows not named held at every crossing:
 lo_mute -56.7 to -73.6 dB and s1_muted_leakage -68.5 to -81.5 dB (lo_buf's tail switch), lsb_mv
 0.255-0.299 mV with range_mv 16.09 mV at the least (the cascoded DAC mirror), noise 22.9-48.4 uV
