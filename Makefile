@@ -13,6 +13,8 @@
 #   make r3-codes           the whole circuit at fast_hot with codes +60 / -60 loaded (runs/r3_codes.txt)
 #   make r5-unmute          the LO's return after the mute, at slow_cold (runs/r5_unmute.txt)
 #   make bench-times        each bench's CPU time at tt and what CI's runs of it cost (runs/bench_times.md)
+#   make startup-sens       the codes per mV of core-bias error over the mismatch samples, and if_net's
+#                           gate networks (runs/startup_sens.txt, runs/if_net_ac.txt)
 #
 # Every ngspice run is single-threaded (signoff sets num_threads=1).
 
@@ -21,7 +23,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all deps top test unit rtl model-va gmid signoff clean logic-bench flow layout extracted crossings crossings-model mismatch-corners r3-codes r5-unmute bench-times
+.PHONY: all deps top test unit rtl model-va gmid signoff clean logic-bench flow layout extracted crossings crossings-model mismatch-corners r3-codes r5-unmute bench-times startup-sens
 
 all: test
 
@@ -106,6 +108,15 @@ r5-unmute: deps extracted
 	@mkdir -p runs
 	set -o pipefail; signoff sim signoff/iris_upmix.toml mute --corner slow_cold --at mute_ns=3 --at t_end=8n \
 	  --out build/r5_unmute 2>&1 | tee runs/r5_unmute.txt
+
+# Written by this target: the power-up rows' limits come from it (the description of the benches,
+# section 21); three leak block runs at once in each of two samples.
+startup-sens: deps extracted
+	@mkdir -p runs
+	set -o pipefail; { echo '$$ signoff sim runs/startup_sens.toml if_net_ac --corner tt,slow_cold,fast_hot -j 3 --out build/if_net_ac'; \
+	  signoff sim runs/startup_sens.toml if_net_ac --corner tt,slow_cold,fast_hot -j 3 --out build/if_net_ac 2>&1; } | tee runs/if_net_ac.txt
+	set -o pipefail; { echo '$$ SENS_PARALLEL=3 signoff sim runs/startup_sens.toml startup_sens --corner tt --samples 10 -j 2 --out build/startup_sens'; \
+	  SENS_PARALLEL=3 signoff sim runs/startup_sens.toml startup_sens --corner tt --samples 10 -j 2 --out build/startup_sens 2>&1; } | tee runs/startup_sens.txt
 
 unit: deps
 	$(PYTHON) -m pytest -q tests

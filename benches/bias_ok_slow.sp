@@ -32,7 +32,7 @@ xls  vccs vdds 0 ls1 ls2 rs1 rs2 dts das1 das2 cs1 cs2 loads
 .csparam vhalf={vdd/2}
 .control
 save v(vccs) v(bias_ok_s)
-tran 1n 7u
+tran 1n 7.6u
 meas tran vcc_at_ok_s find v(vccs) when v(bias_ok_s)=vhalf rise=1
 let vcc_at_bias_ok_slow_v = vcc_at_ok_s
 print vcc_at_bias_ok_slow_v

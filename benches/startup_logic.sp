@@ -46,7 +46,7 @@ adac [d_mute d_az d_done] [mute_a az_a done_a] sdac
 .csparam vhalf={vdd/2}
 .control
 save v(vcca) v(bias_ok) v(az_a) v(done_a) v(mute_a)
-tran 1n 2.6u
+tran 1n 3.2u
 meas tran tok when v(bias_ok)=vhalf rise=1
 meas tran t_az when v(az_a)=vhalf rise=1
 meas tran t_done when v(done_a)=vhalf rise=1

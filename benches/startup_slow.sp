@@ -23,10 +23,12 @@ xp1 da1 da1 vdd vdd sg13_lv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.7u pd=16.7u
 xp2 da2 da2 vdd vdd sg13_lv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.7u pd=16.7u
 .ends loads
 
-* ---- clock: 300 cycles from the start, again from 5 us (vcc 1.44 V); running throughout it cost
-* 11-21 CPU-minutes a corner under load, this 4.7 (tt, the same 1.703 V at the search's start)
+* ---- clock: 300 cycles from the start, again from 5.2 us (a search started by a bias_ok risen in
+* between would start at 5.26 us with vcc at most 1.50 V, fast_hot, under the row's 1.55 V) to the
+* end at 7.6 us (bias_ok + 16 cycles by 7.4 us at slow_cold); running throughout it cost 11-21
+* CPU-minutes a corner under load
 vclk1  clk_a 0 pulse(0 {vdd} 2n 50p 50p 1.95n 4n 300)
-vclk2  clk_src clk_a pulse(0 {vdd} 5u 50p 50p 1.95n 4n)
+vclk2  clk_src clk_a pulse(0 {vdd} 5.2u 50p 50p 1.95n 4n)
 * ---- rails: vdd 0-1 us, vcc slowly 0.5-6.5 us ----------------------------------------------------
 vccs   vccs 0 dc 0 pwl(0 0 0.5u 0 6.5u {vcc})
 vdds   vdds 0 dc 0 pwl(0 0 1u {vdd})
@@ -47,7 +49,7 @@ adacs [s_az] [az_s] sdac
 .csparam vhalf={vdd/2}
 .control
 save v(vccs) v(az_s) v(bias_ok_s)
-tran 1n 7u
+tran 1n 7.6u
 meas tran vcc_at_az_s find v(vccs) when v(az_s)=vhalf rise=1
 meas tran vcc_at_ok_s find v(vccs) when v(bias_ok_s)=vhalf rise=1
 let vcc_at_cal_start_slow_v = vcc_at_az_s

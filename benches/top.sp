@@ -9,7 +9,7 @@ top -- the whole iris_upmix on transistors: up-conversion, ripple spur, power, L
 *   (code 0 on both axes until the model's calibration gives the codes at this corner).
 * The IF coupling networks start at their steady state (design review R7): each channel's IF
 * switches on at its first peak (gen_if in lib/sources.sp), which leaves both branches of if_net
-* (92 and 360 ns at tt) settled; the gm gates' common mode and the HBTs' thermal nodes start at their
+* (one time constant, 87-89 ns at tt) settled; the gm gates' common mode and the HBTs' thermal nodes start at their
 * LO-on values (the lines beside them). One analysis only: a d_cosim (Icarus) instance runs once per ngspice process.
 * Window 3..23 ns (20 ns: coherent for LO +- k x 50 MHz, design review R8), after the Q channel's
 * switch-on at 2.5 ns. The LO networks settle within 0.5 ns (core_cg: the conversion gain of 10 ns

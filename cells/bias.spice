@@ -148,9 +148,14 @@ xrpu2 vdd z vss rhigh w=0.5u l=60u                                              
 xmlow z vd vss vss sg13_lv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u  ; 8 x xmnc
 xiref xr x vdd vss sg13g2_inv_1                                                     ; xr high: reference up
 xiand okn xr z vdd vss sg13g2_nand2_1                                               ; okn low: both conditions hold
-* (c) delay: okn high holds the cap at 0; once low, Rd charges Cd (tau ~ 360 ns) to the trigger.
-xrd   vdd c vss rhigh w=0.5u l=110u                                                     ; ~360k: tau 360 ns (tt); rhigh: x0.63 fast_hot, x1.45 slow_cold
-xcd   c vss cap_cmim w=26u l=26u                                                        ; ~1 pF
+* (c) delay: okn high holds the cap at 0; once low, Rd charges Cd (tau ~ 720 ns) to the trigger.
+* It also waits for the core's bias: if_net's gate branches (rhigh into MIM, 89 ns at tt, tracking
+* Rd Cd over corners) start from 0 V at a power-up and must stand within 0.8 mV (gm gates) and
+* 11 mV (aux gates) of their operating point when the search starts, 31 clock periods after
+* bias_ok (startup_core bench). With Cd 2 pF the search starts 8 of their time constants after a
+* 100 ns ramp (gm gates 0.25 mV off at tt); 1 pF left 4.9 (5.7 mV).
+xrd   vdd c vss rhigh w=0.5u l=110u                                                     ; ~360k (tt); rhigh: x0.63 fast_hot, x1.45 slow_cold
+xcd   c vss cap_cmim w=36.8u l=36.8u                                                    ; ~2 pF: tau 720 ns (tt)
 xmdis c okn vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; resets the delay at once
 * Schmitt trigger on the slow RC (ripple on vdd would otherwise chatter through the threshold)
 xsp1  sp  c   vdd vdd sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

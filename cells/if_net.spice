@@ -15,7 +15,7 @@ xrbn vcc vbn vss rppd w=1u l=41u
 xmrn vbn vbn vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as={2u*0.34u} ad={2u*0.34u} ps={2*(2u+0.34u)} pd={2*(2u+0.34u)}
 xcbn vbn vss cap_cmim w=20u l=20u
 * coupling 2.5 pF (40.8 um square) and 30 kOhm rhigh bias resistors (35.6 kOhm in the
-* kit's model of a 0.5 um wide rhigh; the aux's 60 kOhm: 70.6 kOhm)
+* kit's model of a 0.5 um wide rhigh): 89 ns with the gate at tt
 xccgp inp gp cap_cmim w=40.8u l=40.8u
 xccgn inn gn cap_cmim w=40.8u l=40.8u
 xrgp  gp vbn vss rhigh w=0.5u l=11u
@@ -33,11 +33,15 @@ xrgn  gn vbn vss rhigh w=0.5u l=11u
 xmrp vbp vbp vcc vcc sg13_lv_pmos w=128u l=0.13u ng=64 as={128u*0.34u} ad={128u*0.34u} ps={2*(128u+64*0.34u)} pd={2*(128u+64*0.34u)}
 xrbp vbp vss vss rhigh w=0.5u l=52u
 xcbp vbp vcc cap_cmim w=20u l=20u
-* coupling 5 pF (57.7 um square) against the aux gate's 0.12 pF, and 60 kOhm rhigh bias resistors
+* coupling 5 pF (57.7 um square) against the aux gate's 0.12 pF. Bias resistors 17.7 kOhm (rhigh,
+* half the gm branch's for twice its capacitance): both branches have one time constant, 89 ns at
+* tt (high-pass 1.8 MHz), so the IF reaches both gates of a side with one phase, and at a power-up
+* (the coupling caps start empty, the pads held at 0 V) the aux gates settle as fast as the gm
+* gates, within bias_ok's delay (startup_core bench).
 xccap inp ap cap_cmim w=57.7u l=57.7u
 xccan inn an cap_cmim w=57.7u l=57.7u
-xrap  ap vbp vss rhigh w=0.5u l=22u
-xran  an vbp vss rhigh w=0.5u l=22u
+xrap  ap vbp vss rhigh w=0.5u l=5.5u
+xran  an vbp vss rhigh w=0.5u l=5.5u
 
 * wire loads (estimates): gate routes to the core
 xwgp gp vss cparasitic c=5f

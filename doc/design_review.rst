@@ -130,11 +130,11 @@ shortest bench that shows it.
        codes are kept; with a 10 us ramp the whole search ends below 1.3 V.
      - serious
      - bias_ok also needs vcc above its sense threshold (1.58-1.60 V over corners) and a settling
-       delay (RC, 0.15-0.6 us) inside bias.
+       delay (RC, 0.31-1.15 us) inside bias.
      - ``startup_slow`` bench (vcc over 6 us, logic in d_cosim), row ``r4_vcc_slow_ramp``; planted
        fault ``tests/faults/bias_ok_ignores_vcc.patch`` (the vcc sense left out) must fail it.
        Not run yet: the bias currents and gate biases checked at the start of auto-zero.
-     - Fixed: vcc 1.67-1.71 V when the search starts on a 6 us ramp (row ``r4_vcc_slow_ramp``); the planted fault gives 0.90 V at tt.
+     - Fixed: vcc 1.71-1.79 V when the search starts on a 6 us ramp (row ``r4_vcc_slow_ramp``); the planted fault gives 0.81-1.20 V (``r4_bias_ok_slow_ramp``).
    * - S4
      - A bias_ok dip during transmission restarts the search on the live IF and keeps wrong codes.
      - serious
@@ -204,3 +204,23 @@ below were shown with numbers, and each has its test or run.
      - ``aux`` prints ``cg_aux_db`` and ``cg_noaux_db``; their difference is the aux devices' share.
      - Met: one ``core`` subcircuit in both chains (the extracted one once drawn); CG 9.36 against
        9.16 dB at tt (schematic), 0.2 dB for the aux's 0.5 mS.
+
+Found on the circuit (U1)
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 20 10
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - status
+   * - U1
+     - After a 100 ns power-up the search starts with the aux gates 0.43 V, gm gates 5.7 mV off (tt).
+     - serious
+     - Aux bias resistors 17.7 kOhm; bias_ok's Cd 2 pF.
+     - ``startup_core`` rows; fault ``aux_bias_resistor_long``.
+     - Met at the three corners.

@@ -34,6 +34,7 @@ RUNS = [
     ("startup_logic", "signoff/iris_upmix.toml", "startup_logic", [], 3),
     ("startup_slow", "signoff/iris_upmix.toml", "startup_slow", [], 3),
     ("bias_ok_slow", "signoff/iris_upmix.toml", "bias_ok_slow", [], 3),
+    ("startup_core", "signoff/iris_upmix.toml", "startup_core", [], 3),
     ("lo_buf", "signoff/iris_upmix.toml", "lo_buf", [], 3),
     ("detstep", "signoff/iris_upmix.toml", "detstep", [], 3),
     ("mute", "signoff/iris_upmix.toml", "mute", [], 3),

@@ -37,6 +37,7 @@ BENCHES = {
     "mute": "muted leakage with a full-range offset (every block on the LO path)",
     "noise": "detector and comparator (.noise)",
     "startup": "bias (start-up in every rail order)",
+    "startup_core": "the whole circuit from 0 V supplies (the core's gate bias and e* through the calibration's search)",
     "model": "the model bench's block runs and model (detector axes against the DAC vectors: rot_deg; calibration)",
 }
 # signoff sim runs a row's fixed-seed samples too; the crossings take the nominal circuit only

@@ -132,6 +132,18 @@ stand in `signoff/pending` (`r9_ci_time`).
 
 ### Runs outside CI (runs/, each with its command)
 
+- The core's bias after a power-up (`startup_core`, the rows `startup_*`): on the circuit before its
+  mend (`runs/startup_core_before.txt`: the aux gates 366-428 mV, the gm gates 5.7-5.9 mV and e*
+  529-976 mV off their settled values when the search starts, all three rows missed at every
+  corner), and with rail ramps of 1, 2, 5 and 20 us at the three corners (`runs/startup_core_ramps.txt`:
+  met up to 2 us; 5 us misses at fast_hot and 20 us everywhere, where the search starts while vcc
+  still rises: hence the condition on rst_n in "Using it"). The rows' limits come from the code move
+  per mV of each error over the ten fixed-seed samples at tt (`make startup-sens`,
+  `runs/startup_sens.txt`: 0.0283, 0.412 and 0.0114 LSB/mV for the aux gates, the gm gates and e*;
+  `runs/startup_sens_before.txt` on the circuit before the mend), and the gate networks' time
+  constants from `runs/if_net_ac.txt`. At the six crossings (`runs/crossings_startup.md`) the three
+  rows hold (at worst 4.7 mV, 0.44 mV and 0.47 mV at ff MOS with wcs passives); core_cg there misses
+  only what `signoff/pending` lists (e* and the aux |Vds|).
 - Crossings of the ranges (`runs/crossings.md`: `make crossings`' runner without the model bench, on
   8859621, whose circuits and benches are d7cf94f's): each block's shortest bench at six crossings. Misses, each
   listed in `signoff/pending`: e* at three crossings (0.382-0.557 V) and the aux PMOS's |Vds| at two
@@ -166,9 +178,16 @@ stand in `signoff/pending` (`r9_ci_time`).
 ## Using it
 
 - Start-up: release `rst_n` with the LO on and the IF **off** (or at zero): counted from the later
-  of reset release and `bias_ok` (vcc in range, reference up, settled), the logic waits 16 cycles of
-  the 250 MHz clock, mutes the core for auto-zero, searches both codes, and raises `cal_done` with
-  the final codes at cycle 96 (the datasheet, section 4). A live IF during the search would steer it.
+  of reset release and `bias_ok`, the logic waits 16 cycles of the 250 MHz clock, mutes the core for
+  auto-zero, searches both codes, and raises `cal_done` with the final codes at cycle 96 (the
+  datasheet, section 4). A live IF during the search would steer it. `bias_ok` rises once the
+  reference is up and vcc is above its sense (1.58-1.62 V), after a delay (0.31-1.15 us over the
+  corners) that also lets the IF networks' gate bias settle after a power-up, so that the search runs
+  on the core's settled bias (rows `startup_aux_gates`, `startup_gm_gates`, `startup_e_star`). That
+  holds for rails that reach their range within 2 us (`runs/startup_core_ramps.txt`: ramps of 0.1, 1
+  and 2 us met at the three corners, 5 us missed at fast_hot, 20 us everywhere); with slower rails,
+  hold `rst_n` low until both rails have been in range for 1.2 us (eight time constants of the gate
+  networks at slow_cold; derived, not simulated).
 - After `cal_done` the codes are kept through a loss of `bias_ok`; only a reset recalibrates.
 - Test mode: `load_en` high applies `load_i`/`load_q` as the trim codes and unmutes the core.
 - Codes are two's complement, -64..+63; one step is 0.26-0.28 mV IF-referred (row `lsb_mv`), so the
@@ -194,7 +213,7 @@ stand in `signoff/pending` (`r9_ci_time`).
 
 Longer runs are make targets whose results are committed under `runs/`, failures too:
 `make crossings`, `make crossings-model`, `make mismatch-corners`, `make r3-codes`, `make r5-unmute`,
-`make bench-times` (see `runs/README.md`).
+`make bench-times`, `make startup-sens` (see `runs/README.md`).
 
 ## The tree
 
@@ -203,12 +222,12 @@ Longer runs are make targets whose results are committed under `runs/`, failures
 | `cells/` | one leaf block a file (hand-written SPICE): `bias`, `lo_buf`, `lo_rep`, `if_net`, `core`, `trim_dac`, `detector`, `comparator`; the top level `iris_upmix.spice` |
 | `layout/` | the core's layout script (gdstk with the kit's npn13G2 cell and PCells), its picture, and the finger merge of the extracted netlist |
 | `rtl/iris_cal.sv` | the calibration logic; `rtl/tb_iris_cal.sv` its self-checking Icarus bench and reset test |
-| `benches/` | plain ngspice decks, one a bench, and their post scripts; `benches/lib/sources.sp` the bench sources and the RF load; the command benches `model.py` (block runs in `benches/model/` into the model's parameters) and `top_cal.py` (the whole circuit with the model's codes) |
+| `benches/` | plain ngspice decks, one a bench, and their post scripts; `benches/lib/sources.sp` the bench sources and the RF load; the command benches `model.py` (block runs in `benches/model/` into the model's parameters), `top_cal.py` (the whole circuit with the model's codes) and `startup_core.py` (the core's bias after a power-up, through the calibration's search) |
 | `models/iris_upmix.va` | the complex-envelope Verilog-A model (OpenVAF), run with the logic in d_cosim by `benches/model_cal.sp` and `model_lin.sp` |
 | `models/ind.lib` | the inductor model (an estimate: the kit has none) |
 | `flow/` | the logic through the kit's stock OpenROAD flow (`make flow`) |
-| `iris/` | measurement code: ngspice raw files, tones demodulated by exactly f_LO, least-squares fits, leakage vectors, MOS terminal voltages; the model's parameters (`model_params.py`, `params.py`) and runner (`model.py`) |
-| `tools/` | gm/ID tables (`gmid.py`), the crossings runner (`crossings.py`), each bench's CPU at tt (`bench_times.py`), the results table (`results_table.py`), the datasheet's generated sections and plots (`datasheet.py`) |
+| `iris/` | measurement code: ngspice raw files, tones demodulated by exactly f_LO, least-squares fits, leakage vectors, MOS terminal voltages, the search's window after a power-up (`startup.py`); the model's parameters (`model_params.py`, `params.py`) and runner (`model.py`) |
+| `tools/` | gm/ID tables (`gmid.py`), the crossings runner (`crossings.py`), each bench's CPU at tt (`bench_times.py`), the results table (`results_table.py`), the datasheet's generated sections and plots (`datasheet.py`), the codes per mV of core-bias error (`startup_sens.py`) |
 | `signoff/` | the two configurations, the project's copies of the locked limits, and the pending list |
 | `runs/` | results of the runs outside CI, with the commands that made them |
 | `tests/` | unit tests (`tests/cases/`: inputs the project writes; `tests/faults/`: planted faults) |

@@ -44,8 +44,10 @@ differs from the given one starts off by V / (w tau)^2 at most (13 uV per leg at
 tau 92 ns), against V / (w tau) (0.8 mV) for a switch-on at a zero crossing, the first cut's start,
 which left a decaying offset on the gates of the branch whose tau differed from the preset. The
 default tau, 92 ns, is the time constant of if_net's NMOS gate branch with the core's gates as load
-(tt, from an AC run; 146 ns slow_cold, 53 ns fast_hot); its PMOS branch's is 360 ns (570, 206),
-where the start is off by V / (w tau)^2 < 1 uV.
+as first measured (tt; 146 ns slow_cold, 53 ns fast_hot). The if_net_ac deck (section 21,
+runs/if_net_ac.txt) reads 87 / 139 / 49 ns for it and 89 / 142 / 50 ns for the PMOS branch at tt /
+slow_cold / fast_hot: the PMOS branch's resistors are half the NMOS branch's for twice its
+capacitance, so one preset fits both.
 
 The runs behind that start, on core_cg's circuit with the IF at -20 dBm (28 ns, reltol 1e-3,
 schematic), LO bin of 10 ns least-squares fits sliding by 2 ns over 4..28 ns, gave these:
@@ -97,7 +99,7 @@ This bench is the second review of the plan's slow-ramp case without the logic; 
 | deck | `benches/bias_ok_slow.sp` |
 | circuit | bias with the consumers' diode loads, as in the startup bench (section 2) |
 | stimulus | vdd ramps 0-1 us, vcc slowly 0.5-6.5 us, so the reference is up long before vcc is in range and only bias's vcc sense (1.58-1.60 V) holds bias_ok low |
-| window | 7 us transient |
+| window | 7.6 us transient (bias_ok rises by 7.3 us at slow_cold) |
 | CPU | not stated in the deck; the same case with the logic and its 250 MHz clock (section 5) costs about ten times as much |
 
 The bench prints one figure:
@@ -115,7 +117,7 @@ This bench checks design review R4; its parts are these:
 | deck | `benches/startup_logic.sp` |
 | circuit | bias with the consumers' diode loads (as in the startup bench) and the calibration logic (rtl/iris_cal.sv) in d_cosim on the same rails |
 | stimulus | vdd ramps 0-1 us and reset follows it (released as vdd comes up, the plan's worst case); vcc ramps 0.5 us late (0.5-1.5 us). The 250 MHz clock runs from the start through a kit buffer on vdd; the comparators read low; load_en is low |
-| window | 2.6 us transient, one analysis only: a d_cosim (Icarus) instance runs once per ngspice process |
+| window | 3.2 us transient (cal_done by about 3.0 us at slow_cold), one analysis only: a d_cosim (Icarus) instance runs once per ngspice process |
 | CPU | not stated in the deck |
 
 The search must start (az rises) only after bias_ok, so only once vcc is up. The bench prints these
@@ -135,9 +137,9 @@ This bench is the second review of the plan's slow-ramp case with the logic; its
 |---|---|
 | deck | `benches/startup_slow.sp` |
 | circuit | bias with the consumers' diode loads (as in the startup bench) and the calibration logic (rtl/iris_cal.sv) in d_cosim on the same rails |
-| stimulus | vdd ramps 0-1 us and reset follows it; vcc ramps slowly, 0.5-6.5 us, so the reference is up long before vcc is in range and only bias's vcc sense (1.58-1.60 V) holds bias_ok low. The clock, through a kit buffer on vdd, runs for 300 cycles from the start (through reset, which the logic takes on its clock edges) and again from 5 us (vcc 1.44 V): in between the logic only waits for bias_ok, and a bias_ok that rose there would start the search at 5.07 us with vcc near 1.45 V, below the row's 1.55 V, so the row still sees it. The comparators read low; load_en is low |
-| window | 7 us transient, one analysis only (one d_cosim instance a process) |
-| CPU | 4.7 CPU-minutes a corner (tt); a clock running throughout cost 11-21 CPU-minutes a corner under load, with the same 1.703 V at the search's start |
+| stimulus | vdd ramps 0-1 us and reset follows it; vcc ramps slowly, 0.5-6.5 us, so the reference is up long before vcc is in range and only bias's vcc sense (1.58-1.60 V) holds bias_ok low. The clock, through a kit buffer on vdd, runs for 300 cycles from the start (through reset, which the logic takes on its clock edges) and again from 5.2 us: in between the logic only waits for bias_ok, and a bias_ok that rose there would start the search at 5.26 us with vcc at most 1.50 V (fast_hot), below the row's 1.55 V, so the row still sees it. The comparators read low; load_en is low |
+| window | 7.6 us transient (the search starts by 7.4 us at slow_cold), one analysis only (one d_cosim instance a process) |
+| CPU | not measured on this window (4.7 CPU-minutes a corner at tt with the clock from 5 us to 7 us); a clock running throughout cost 11-21 CPU-minutes a corner under load |
 
 The bench prints these figures:
 
@@ -516,3 +518,38 @@ The decks' parts are these:
 | model_lin.sp | the model alone over 20 ns at 5 ps steps: two tones at 200 and 250 MHz per channel from -40 to -5 dBm, and one tone at 100 MHz from -40 to +15 dBm, the IF driven in quadrature as top drives it |
 | runner | `iris/model.py`: writes both decks with the parameters, runs them, and reads the figures of section 18 from their logs and the envelope record |
 | CPU | 2-3 CPU-seconds each |
+
+## 20. The core's bias after a power-up (startup_core)
+
+This bench checks that the start-up calibration runs on a settled core; its parts are these:
+
+| item | what |
+|---|---|
+| command | `python3 benches/startup_core.py`, which writes `benches/startup_core.sp` twice into the run folder on the run's header and netlist (the core extracted): an operating point at the corner's supplies, and a transient from 0 V supplies |
+| circuit | the whole circuit (cells/iris_upmix.spice, the logic in d_cosim) with the L-match load |
+| stimulus | vcc and vdd ramp together from 0 V in 100 ns (`--at t_ramp=...` for a slower ramp); reset follows vdd through a kit buffer; LO off (each pin terminated in 50 ohm through the generators' DC blocks); IF off (each pad at 0 V from 50 ohm, the path that the coupling capacitors charge through); load_en low. The clock is held low, so the logic waits in its reset state (codes 0, core muted): with the LO off the mute and the search's codes leave the core's common bias alone (lo_buf is AC-coupled into the quad bases; the DACs steer a constant common-mode current), and the search's window is counted from bias_ok as the logic counts it |
+| window | the transient to 2.4 us after the ramp, 2 ns largest step, uic (every node at 0 V); the search's window is 31..96 clock periods (4 ns) after bias_ok rises through vdd/2 (iris/startup.py: 16 cycles' wait, two of them in the synchroniser, whose first edge may come a period late; 8 of auto-zero; 8 of settling; 64 of search) |
+| CPU | 17-22 CPU-seconds a corner (both runs) |
+
+Each node's settled value is its value in the operating point. The bench prints these figures:
+
+| figure | definition |
+|---|---|
+| t_ramp_ns, t_bias_ok_ns | the rails' ramp; bias_ok's rise from the ramp's start |
+| search_from_ns, search_to_ns | the search's window |
+| aux_gate_err_mv | the largest distance of aip, ain, aqp, aqn from their operating point over the window (iris.startup.worst_node); aux_gate_err_at_ns where it stands, aux_gate_settled_v that node's settled value |
+| gm_gate_err_mv | the same for gip, gin, gqp, gqn |
+| e_star_err_mv | the same for the emitter nodes eip, ein, eqp, eqn |
+
+The rows' limits give each error a third of an LSB of code move at the worst of the ten fixed-seed
+samples' sensitivities (section 21), so that the three together move the codes by at most one LSB.
+
+## 21. The codes per millivolt of core-bias error (startup_sens, if_net_ac; outside CI)
+
+`make startup-sens` runs these two benches of `runs/startup_sens.toml`:
+
+| item | what |
+|---|---|
+| startup_sens | `python3 tools/startup_sens.py` at tt on the ten fixed-seed mismatch samples: the model bench's leak block run (section 18) four times, as it is and with one bench current source for each error in the direction a power-up leaves it: the four aux gates pulled down (about 30 mV), the four gm gates pulled down (about 5.4 mV), e* pushed up through the core's base-bias divider node nx (about 15.6 mV). Each run's operating point gives the error made, its code-zero LO bin l0. The codes that null l solve l + c_i d_i + c_q d_q = 0 with the unperturbed run's DAC vectors, so an error moves the codes by -[d_i d_q]^-1 dl; it prints the larger code move per mV of each error (aux_lsb_per_mv, gm_lsb_per_mv, estar_lsb_per_mv), the errors made, the other nodes' moves, and each sample's code-zero leakage in LSB (offset_i_lsb, offset_q_lsb). Rows sens_*_mc hold each sensitivity to what the power-up rows assume. About 3-4 CPU-minutes a sample |
+| if_net_ac | `benches/if_net_ac.sp`: an AC run of the I channel's if_net into the core, biased as in core_cg with the LO off; prints the IF share at the gm and aux gates at 100 MHz, each branch's time constant from its -3 dB corner, and the differential input impedance at the pads at 100 MHz |
+

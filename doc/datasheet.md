@@ -134,7 +134,12 @@ outside the signoff run, with each block's shortest bench. Their misses stand on
 
 After `rst_n` rises, and once `bias_ok` from the bias block has held, the logic runs the sequence
 below. Cycles are of the 250 MHz clock, counted from the later of reset release and `bias_ok`
-rising. A loss of `bias_ok` before `cal_done` restarts the sequence, with the codes back at 0. After
+rising. `bias_ok`'s delay lets the core's gate bias settle after a power-up, so that the search runs
+on the settled core, for rails that reach their range within 2 us (runs/startup_core_ramps.txt: the
+startup_core bench with ramps of 0.1, 1 and 2 us met its rows at the three corners; 5 us missed at
+fast_hot and 20 us everywhere, the search then starting while vcc still rises); with slower rails,
+hold `rst_n` low until both rails have been in range for 1.2 us (eight time constants of the gate
+networks at slow_cold, derived and not simulated). A loss of `bias_ok` before `cal_done` restarts the sequence, with the codes back at 0. After
 `cal_done` the codes and `cal_done` are kept through any loss of `bias_ok`, and only `rst_n`
 recalibrates. The IF must be off, or at zero, until `cal_done`: a live IF would steer the search.
 
@@ -164,7 +169,7 @@ The logic holds these registers and signals (the calibration logic, iris_cal):
 | mute | 1 | internal | high mutes the core: the lo_buf tails are switched off through lo_buf's en |
 | az | 1 | internal | the comparators' auto-zero |
 | strobe | 1 | internal | the comparators' clock, high in the last cycle of each decision |
-| bias_ok | 1 | internal | from the bias block: the reference is at least 70% of nominal and vcc is above its sense threshold (1.58-1.62 V), after a settling delay |
+| bias_ok | 1 | internal | from the bias block: the reference is at least 70% of nominal and vcc is above its sense threshold (1.58-1.62 V), after a delay of 0.31 / 0.62 / 1.15 us (fast_hot / tt / slow_cold) that also lets the core's gate bias settle after a power-up (rows startup_aux_gates, startup_gm_gates, startup_e_star) |
 
 The search starts each code at 0 and adds or subtracts every weight once; the weights sum to 75, an
 odd number, so a final code is always odd. An offset near zero therefore ends at +-1 LSB on each

@@ -20,7 +20,7 @@ The block's ports, as its subcircuit line in `cells/bias.spice` orders them, are
 | ib_cmpi, ib_cmpq | out | 100 uA PTAT sourced into the comparators |
 | bias_ok | out | vdd logic: reference and vcc good, after a settling delay |
 
-Core (vcc): self-biased bipolar constant-gm reference, no amplifier: a PMOS 1:1 mirror forces equal currents into npn13G2 Nx=1 (diode) and Nx=8 with R0 in its emitter, so I0 = Vt*ln(8)/R0 = 25 uA (tt): an npn's gm at a fixed multiple of I0 is 1/R0-referred. Start-up: a divider holds an NMOS on that pulls the mirror gate down while the core is off; once the core's current is up (a PMOS copy of I0 into a resistor), a second NMOS shorts the divider and the first is off. Bandgap-referenced share (no amplifier): an npn at I0 with its Vbe held across R1 by an NMOS follower gives a CTAT unit Vbe/R1; summed with PTAT units (Vt ln 8/R0) it gives currents (a Vbe + b Vt ln 8)/R, all resistors rppd, so a current times an rppd load follows only junction voltages and resistor ratios. Each consumer's mix of the two is set by what must hold. Outputs: ib_loi/q and ib_repi/q (100 uA, tt): 7/8 CTAT, 1/8 PTAT, for lo_buf and lo_rep, so that the LO swing at the quad bases (and with it e*) holds over corners; ib_det and ib_cmp* (100 uA): PTAT units, for the consumers whose gain follows gm. All sourced from vcc into the consumers' diodes (npn diode ~0.95-1.1 V, NMOS diode ~0.5 V). ib_daci/q: sunk from the DAC's PMOS diode (to vdd): the current difference of a replica of the core's NMOS transconductor (same finger, same gate bias as if_net's replica, drains at ~0.5 V) driven by +-Vs/2 about its bias, Vs a resistor ratio of the bandgap share, so the DAC's unit current is gm x a fixed voltage and its IF-referred LSB a voltage (design review T3). bias_ok (vdd logic): high once (a) the reference is >= ~70% of nominal, (b) vcc is above ~1.58-1.60 V, and (c) an RC delay of ~150-550 ns (corners) has run since both held. (a) and (b) reach the vdd domain only as NMOS gate voltages below 0.7 V, so neither rail at 0 V forward-biases a junction to the other. Loss of either condition discharges the RC at once.
+Core (vcc): self-biased bipolar constant-gm reference, no amplifier: a PMOS 1:1 mirror forces equal currents into npn13G2 Nx=1 (diode) and Nx=8 with R0 in its emitter, so I0 = Vt*ln(8)/R0 = 25 uA (tt): an npn's gm at a fixed multiple of I0 is 1/R0-referred. Start-up: a divider holds an NMOS on that pulls the mirror gate down while the core is off; once the core's current is up (a PMOS copy of I0 into a resistor), a second NMOS shorts the divider and the first is off. Bandgap-referenced share (no amplifier): an npn at I0 with its Vbe held across R1 by an NMOS follower gives a CTAT unit Vbe/R1; summed with PTAT units (Vt ln 8/R0) it gives currents (a Vbe + b Vt ln 8)/R, all resistors rppd, so a current times an rppd load follows only junction voltages and resistor ratios. Each consumer's mix of the two is set by what must hold. Outputs: ib_loi/q and ib_repi/q (100 uA, tt): 7/8 CTAT, 1/8 PTAT, for lo_buf and lo_rep, so that the LO swing at the quad bases (and with it e*) holds over corners; ib_det and ib_cmp* (100 uA): PTAT units, for the consumers whose gain follows gm. All sourced from vcc into the consumers' diodes (npn diode ~0.95-1.1 V, NMOS diode ~0.5 V). ib_daci/q: sunk from the DAC's PMOS diode (to vdd): the current difference of a replica of the core's NMOS transconductor (same finger, same gate bias as if_net's replica, drains at ~0.5 V) driven by +-Vs/2 about its bias, Vs a resistor ratio of the bandgap share, so the DAC's unit current is gm x a fixed voltage and its IF-referred LSB a voltage (design review T3). bias_ok (vdd logic): high once (a) the reference is >= ~70% of nominal, (b) vcc is above ~1.58-1.60 V, and (c) an RC delay has run since both held: Rd (rhigh) into Cd (2 pF MIM), 0.31 / 0.62 / 1.15 us at fast_hot / tt / slow_cold after vcc passes its sense on a 100 ns ramp (bias_ok 392 / 711 / 1247 ns after the ramp's start, startup_core bench). The delay also waits for the core's bias: if_net's gate networks (the same rhigh and MIM, 49-142 ns) start from 0 V at a power-up, and must stand within 0.8 mV (gm gates) and 11 mV (aux gates) of their operating point when the search starts 31 clock periods later; the delay puts the search about 8 of their time constants after the ramp. (a) and (b) reach the vdd domain only as NMOS gate voltages below 0.7 V, so neither rail at 0 V forward-biases a junction to the other. Loss of either condition discharges the RC at once.
 
 Supply (DC, outputs into their consumers' diodes): vcc 1.63 mA at tt (1.37 slow_cold, 1.96 fast_hot): PTAT core, start-up sense and vcc sense ~0.1 mA, CTAT unit 0.05 mA, seven ~100 uA outputs 0.7 mA, DAC reference ~0.8 mA (replica bias 0.1, step 0.1, pair 0.4, mirrors 0.2 mA); vdd ~3 uA (bias_ok high) besides the two DAC references it sinks (~91 uA each).
 
@@ -74,12 +74,12 @@ The block's ports, as its subcircuit line in `cells/if_net.spice` orders them, a
 | gp, gn | out | gates of the core's NMOS transconductors |
 | ap, an | out | gates of the core's PMOS auxiliary devices |
 
-Both pairs of gates get the IF in phase through their own MIM coupling capacitors, and their DC from a gate-bias replica. NMOS: diode-connected sg13_lv_nmos, 1/28 of a transconductor, fed from vcc by an rppd resistor (TC1 +170 ppm/K), so the transconductor runs at a fixed 28 x the replica's current. PMOS: diode-connected sg13_lv_pmos, 8/7 of an aux device, drawing its current to vss through an rhigh resistor; the aux devices run at the replica's current density in weak inversion. rhigh's TC1 of -2300 ppm/K raises that current when hot, where the aux's gm3 per uA falls. The gate networks, from an AC run of if_net with the core's gates as load, are these (tt / slow_cold / fast_hot):
+Both pairs of gates get the IF in phase through their own MIM coupling capacitors, and their DC from a gate-bias replica. NMOS: diode-connected sg13_lv_nmos, 1/28 of a transconductor, fed from vcc by an rppd resistor (TC1 +170 ppm/K), so the transconductor runs at a fixed 28 x the replica's current. PMOS: diode-connected sg13_lv_pmos, 8/7 of an aux device, drawing its current to vss through an rhigh resistor; the aux devices run at the replica's current density in weak inversion. rhigh's TC1 of -2300 ppm/K raises that current when hot, where the aux's gm3 per uA falls. The gate networks, from an AC run of the I channel's if_net into the core (the if_net_ac deck, runs/if_net_ac.txt: schematic blocks with the extracted core, LO off), are these (tt / slow_cold / fast_hot):
 
-- gm gates: 2.5 pF against the NMOS gate's 0.09 pF: 96.4 / 96.7 / 96.0% of the IF at 100 MHz; tau = 92 / 146 / 53 ns, high-pass corner 1.7 / 1.1 / 3.0 MHz.
-- aux gates: 5 pF against the PMOS gate's 0.13 pF: 97.5 / 97.7 / 97.2%; tau = 360 / 570 / 206 ns, corner 0.44 / 0.27 / 0.78 MHz.
+- gm gates: 2.5 pF against the NMOS gate's 0.09 pF, bias resistors 35.6 kOhm: 96.98 / 97.21 / 96.67% of the differential IF at 100 MHz; tau = 87 / 139 / 49 ns, high-pass corner 1.8 / 1.1 / 3.3 MHz.
+- aux gates: 5 pF against the PMOS gate's 0.13 pF, bias resistors 17.7 kOhm (half the gm branch's for twice its capacitance): 98.22 / 98.36 / 98.04%; tau = 89 / 142 / 50 ns, corner 1.8 / 1.1 / 3.2 MHz. With one time constant in both branches the IF reaches a side's two gates with one phase, and at a power-up both settle within bias_ok's delay.
 
-(2 pF on the gm gates gave 95.5 / 95.9 / 95.1%, too close to the plan's 95% floor for if_net.) The two branches' time constants differ; the benches start both at their steady state (benches/lib/sources.sp, gen_if: each tone switches on at a peak, design review R7). Input at 100 MHz: 40 kOhm per side to vss in parallel with the two coupling branches: 6.7 / 6.9 / 6.0 kOhm differential. Supply: 0.10 mA (NMOS replica) + 0.01 mA (PMOS replica) from vcc.
+(2 pF on the gm gates gave 95.5 / 95.9 / 95.1%, too close to the plan's 95% floor for if_net.) The benches start both branches at their steady state (benches/lib/sources.sp, gen_if: each tone switches on at a peak, design review R7). Input at 100 MHz, the same run: 40 kOhm per side to vss in parallel with the two coupling branches, 13.8 / 15.8 / 10.5 kOhm differential. Supply: 0.10 mA (NMOS replica) + 0.01 mA (PMOS replica) from vcc.
 
 ## 5. Mixer core (core)
 

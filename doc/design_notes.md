@@ -246,6 +246,36 @@ from `cmp_offset` (fixed-seed mismatch samples, schematic).
 - **Open: ib is an ideal 100 uA in cmp_offset;** the bias block's 0.70-1.41x over corners is not in
   the figures (more current at fast_hot raises the gains; stage 1's output falls to about 0.6 V).
 
+## Start-up: the core's bias during the calibration
+
+- **The start-up search ran on a core far from its bias (bias, if_net; startup_core).** Case: both
+  rails from 0 V in 100 ns, reset with vdd, IF pads at 0 V from 50 ohm. The coupling capacitors of
+  if_net start empty, so the gates start at 0 V: the aux gates (5 pF into 70.6 kOhm to vbp, 352 ns
+  at tt) stood 428 / 366 / 409 mV low at the search's start (tt / slow_cold / fast_hot), their
+  devices pulled e* 976 / 972 / 529 mV high, and the gm gates (2.5 pF into 35.6 kOhm, 87 ns) stood
+  5.7-5.9 mV low; bias_ok's delay (Rd into 1 pF, 0.16-0.59 us) watched only the reference and vcc
+  (runs/startup_core_before.txt: this tree's bench on the circuit before the mend). No bench looked
+  at the core's bias during the search: the start-up benches judge the reference, bias_ok and vcc,
+  and the model bench and top start the core at its operating point. What the errors cost: the
+  leak block run at each fixed-seed sample with a bench current pulling the four aux gates down
+  (about 30 mV), the gm gates down (5.4 mV) or e* up (15.6 mV) moved the nulling codes by at most
+  0.0283, 0.412 and 0.0114 LSB per mV on the mended circuit (runs/startup_sens.txt;
+  tools/startup_sens.py; 0.0238, 0.412 and 0.0116 before the mend, with 23 mV on the aux gates,
+  runs/startup_sens_before.txt), so the rows give each error a third of an LSB: 11 mV, 0.8 mV and
+  28 mV.
+  Fix: the aux gates' bias resistors 17.7 kOhm (half the gm branch's for twice its capacitance:
+  one time constant, 89 ns at tt, in both branches; the IF share at the gates and the high-pass
+  corner, 1.8 MHz, are as the gm branch's, the differential input impedance at 100 MHz 13.8 against
+  16.6 kOhm, runs/if_net_ac.txt), and bias_ok's Cd 2 pF, so that the search starts about 8 time
+  constants of the gate networks after the ramp; both are rhigh into MIM, so the ratio holds over
+  corners. Figures after the mend: the README's table (rows startup_aux_gates, startup_gm_gates,
+  startup_e_star). Not taken: a shorter time constant in both branches with bias_ok's delay kept
+  (the IF generators' preset, gen_if's one tau, would then miss the slow and fast corners' branches
+  by 2-4 times more, on the windows of top and the aux bench), and a PMOS switch that precharges the
+  aux gates from vbp while bias_ok is low (its gate needs a vcc-domain drive that keeps every
+  terminal pair within 1.5 V with vbp up to 1.6 V, and through the switch the PMOS replica, at
+  9 uA, still charges the pair's 10 pF with about 38 ns).
+
 ## Whole circuit and benches
 
 - **A d_cosim (Icarus) instance runs once per ngspice process (top, startup).** Cause: a deck that

@@ -20,6 +20,13 @@ signoff's own output. "Generated" files are written by the command named; "by ha
 | dac_noise_crossings.md | the DAC's cascoded reference mirror and the comparator's stage-1 bleeds (kept): dac and noise at the six crossings and the locked corners, with the trace of both misses | the commands it lists, each above its output | generated, with notes by hand |
 | core_crossings.md | the core with a PMOS cascode under each aux device (tried, not kept: the aux bench's OIP3 gain fell to 4.40 dB) and the e* servos: core_cg, dac, mute, aux, model and top runs with it | the commands it lists, each above its output | generated, with notes by hand |
 | bench_times.md | each bench once at tt with its CPU time, and what CI's runs of it cost (d7cf94f's benches; its line of the model bench with two samples failed: that run and the model's tt run shared one output folder, which signoff empties first, a fault of the tool mended since and not run again) | `python3 tools/bench_times.py --parallel 5` (`make bench-times` runs it with 4) | generated |
+| startup_core_before.txt | the power-up bench (startup_core) and its rows on the circuit before their mend (commit 6bee146: if_net's aux bias resistors 70.6 kOhm, bias_ok's Cd 1 pF): all three rows missed at every corner | the command it lists, in a worktree of 6bee146 with this tree's bench, iris/startup.py and configuration copied in | generated, with a header by hand |
+| startup_core_ramps.txt | the power-up bench with rail ramps of 1, 2, 5 and 20 us at the three corners | the command it lists | generated |
+| startup_sens.toml | the sensitivity bench (tools/startup_sens.py) and the if_net_ac deck, with rows that hold each sensitivity to what the power-up rows assume; includes signoff/iris_upmix.toml | by hand | configuration |
+| startup_sens.txt | the calibration's code move per mV of aux-gate, gm-gate and e* error, ten fixed-seed samples at tt | `make startup-sens` (its second command, the first line) | generated |
+| if_net_ac.txt | if_net's gate networks with the core's gates as load: IF share, time constants, input impedance, at the three corners | `make startup-sens` (its first command, the first line) | generated |
+| startup_sens_before.txt | the first run of the sensitivity bench, on the circuit before the mend, with placeholder limits on its rows | the command it lists (the tool as it was then) | generated, with a header by hand |
+| crossings_startup.md | the power-up bench (startup_core), bias's start-up and core_cg (if_net's gate networks) at the six crossings, on this tree: the startup rows met everywhere; core_cg's misses are the pending e* and aux-|Vds| ones | `python3 tools/crossings.py --benches startup_core,startup,core_cg --parallel 2 -j 1 --out runs/crossings_startup.md` | generated |
 | README.md | this list | by hand | |
 
 The make targets' own commands were run directly, so that `make` did not rebuild the layout and its
