@@ -33,15 +33,14 @@ core is drawn (layout/core.py) and signed off extracted.
 
 ## Results
 
-Verdicts of the last clean-clone run (`bash .ci/run` with an empty HOME, commit d7cf94f, 2026-12-21
-12:37-13:12 UTC, the machine otherwise idle): **iris_core SIGNOFF PASS** (the drawn core: DRC clean,
+Verdicts of the last clean-clone run (`bash .ci/run` with an empty HOME, commit 80f5340, 2026-12-22
+03:42-04:06 UTC, the machine otherwise idle): **iris_core SIGNOFF PASS** (the drawn core: DRC clean,
 LVS matched, `cg_extracted` met at the three corners, the planted layout fault caught) and
-**iris_upmix SIGNOFF OPEN**, not signed off: 38 of its 39 rows met; `r7_lo_halves` misses at
+**iris_upmix SIGNOFF OPEN**, not signed off: 41 of its 42 rows met; `r7_lo_halves` misses at
 slow_cold (0.87 dB, limit 0.5) and stands in `signoff/pending` after three recorded attempts; the
-three planted faults of iris_upmix caught; 121 unit tests passed. The later commits change no
+four planted faults of iris_upmix caught; 139 unit tests passed. The later commits change no
 circuit, bench or configuration setting: this README, the datasheet generated from that run, the
-design review table, the pending list's project rows, the CPU comments in
-`signoff/iris_upmix.toml`, and `runs/bench_times.md`.
+design notes and the pending list's project rows.
 
 Every figure below comes from that run, written by `tools/results_table.py` from its values. "core
 extracted" means the drawn core's extracted netlist with the other blocks as schematics; "model"
@@ -51,84 +50,85 @@ sample). Rows with fewer corners in the configuration (power, function_tt, oip3_
 rows) are judged there alone. The calibrated leakage over the ten mismatch samples has 1.75 dB to
 spare at its worst (sample 6, -41.75 dBc). The stretch row irr misses in 6 of 10 samples (gates
 nothing); the datasheet (doc/datasheet.md) holds these tables with the leakage of every sample and
-the plots.
+the plots. The rows `startup_*` are the core's bias when the start-up search begins after a
+100 ns power-up (the `startup_core` bench; their limits and the runs behind them: "Runs outside
+CI" below).
 
 Configuration iris_upmix (kind models: the locked rows, then the project's own rows):
 
 | row | figure | limit | tt | slow_cold | fast_hot | worst margin | from |
 |---|---|---|---|---|---|---|---|
-| cg | `core_cg.cg_db` | >= 3 dB | 9.083 | 8.332 | 9.435 | 5.332 | core extracted, other blocks schematic |
-| quad_vcb | `core_cg.vcb_max_v` | <= 1.6 V | 1.073 | 0.9274 | 1.208 | 0.3925 | core extracted, other blocks schematic |
+| cg | `core_cg.cg_db` | >= 3 dB | 9.055 | 8.319 | 9.384 | 5.319 | core extracted, other blocks schematic |
+| quad_vcb | `core_cg.vcb_max_v` | <= 1.6 V | 1.073 | 0.927 | 1.205 | 0.3948 | core extracted, other blocks schematic |
 | oip3 | `model.oip3_dbm` | >= 4 dBm | 9.26 | 7.06 | 12.95 | 3.06 | model (parameters from block runs: core extracted, other blocks schematic) |
-| oip3_aux | `aux.oip3_gain_db` | >= 4 dB | 9.162 |  |  | 5.162 | core extracted, other blocks schematic |
+| oip3_aux | `aux.oip3_gain_db` | >= 4 dB | 9.521 |  |  | 5.521 | core extracted, other blocks schematic |
 | cal_leakage | `model.leak_dbc` | <= -40 dBc | -49.48 | -49.53 | -50.37 | 9.48 | model (parameters from block runs: core extracted, other blocks schematic) |
-| cal_leakage_mc | `model.leak_dbc` | <= -40 dBc | -77.07..-41.75 (10 samples) |  |  | 1.75 | model (parameters from block runs: core extracted, other blocks schematic) |
+| cal_leakage_mc | `model.leak_dbc` | <= -40 dBc | -80.79..-41.75 (10 samples) |  |  | 1.75 | model (parameters from block runs: core extracted, other blocks schematic) |
 | cal_cycles | `model.cal_cycles` | <= 128 cycles | 96 | 96 | 96 | 32 | model (parameters from block runs: core extracted, other blocks schematic) |
 | cal_cycles_mc | `model.cal_cycles` | <= 128 cycles | 96..96 (10 samples) |  |  | 32 | model (parameters from block runs: core extracted, other blocks schematic) |
-| detector_rotation | `model.rot_deg` | <= 25 deg | 0.53 | 4.37 | 2.75 | 20.63 | model (parameters from block runs: core extracted, other blocks schematic) |
-| leak_transistors | `top.leak_dbc` | <= -40 dBc | -47.63 | -48.68 | -48.23 | 7.63 | core extracted, other blocks schematic |
+| detector_rotation | `model.rot_deg` | <= 25 deg | 0.53 | 4.36 | 2.75 | 20.64 | model (parameters from block runs: core extracted, other blocks schematic) |
+| leak_transistors | `top.leak_dbc` | <= -40 dBc | -47.6 | -48.65 | -48.18 | 7.6 | core extracted, other blocks schematic |
 | noise | `noise.vin_uv` | <= 50 uV | 30.58 | 23.21 | 41.19 | 8.813 | schematic |
-| ripple_spur | `top.spur_dbc` | <= -45 dBc | -85.67 | -84.61 | -87.56 | 39.61 | core extracted, other blocks schematic |
+| ripple_spur | `top.spur_dbc` | <= -45 dBc | -86.12 | -84.48 | -87.59 | 39.48 | core extracted, other blocks schematic |
 | power | `top.power_mw` | <= 70 mW | 49.23 |  |  | 20.77 | core extracted, other blocks schematic |
-| model_cg | `model.cg_err_db` | <= 1 dB | 0.066 | 0.195 | 0.243 | 0.757 | model (parameters from block runs: core extracted, other blocks schematic) |
-| irr (stretch) | `model.irr_db` | >= 30 dB | 17.43..48.16 (10 samples) |  |  | -12.57 | model (parameters from block runs: core extracted, other blocks schematic) |
+| model_cg | `model.cg_err_db` | <= 1 dB | 0.095 | 0.21 | 0.191 | 0.79 | model (parameters from block runs: core extracted, other blocks schematic) |
+| irr (stretch) | `model.irr_db` | >= 30 dB | 17.44..48.1 (10 samples) |  |  | -12.56 | model (parameters from block runs: core extracted, other blocks schematic) |
 | op1db (stretch) | `model.op1db_dbm` | >= -4 dBm | -1.68 | -3.51 | 0.54 | 0.49 | model (parameters from block runs: core extracted, other blocks schematic) |
-| function_tt | `top.cg_db` | >= 3 dB | 9.508 |  |  | 6.508 | core extracted, other blocks schematic |
-| function | `top.cg_db` | >= 3 dB | 9.508 | 8.787 | 9.855 | 5.787 | core extracted, other blocks schematic |
+| function_tt | `top.cg_db` | >= 3 dB | 9.491 |  |  | 6.491 | core extracted, other blocks schematic |
+| function | `top.cg_db` | >= 3 dB | 9.491 | 8.774 | 9.828 | 5.774 | core extracted, other blocks schematic |
 | startup | `startup.iref_ratio` | >= 0.95 and <= 1.05 | 1 | 1 | 1 | 0.05 | schematic |
 | logic_bench | `logic.failures` | <= 0 | 0 |  |  | 0 | configured |
 | logic_reset | `logic.reset_unknowns` | <= 0 | 0 |  |  | 0 | configured |
 | flow_violations | `flow.violations` | <= 0 | 0 |  |  | 0 | configured |
 | slack_slow | `flow.slack_slow_ns` | >= 0 ns | 0.221 |  |  | 0.221 | configured |
 | slack_fast | `flow.slack_fast_ns` | >= 0 ns | 0.0757 |  |  | 0.0757 | configured |
-| r4_cal_after_bias_ok | `startup_logic.cal_start_after_ok_ns` | >= 50 ns | 61.38 | 62.33 | 62.7 | 11.38 | schematic |
+| r4_cal_after_bias_ok | `startup_logic.cal_start_after_ok_ns` | >= 50 ns | 64.67 | 63.83 | 62.2 | 12.2 | schematic |
 | r4_vcc_at_cal_start | `startup_logic.vcc_at_cal_start_v` | >= 1.7 V | 1.8 | 1.71 | 1.89 | 0.01 | schematic |
-| r4_vcc_slow_ramp | `startup_slow.vcc_at_cal_start_slow_v` | >= 1.55 V | 1.703 | 1.71 | 1.674 | 0.1236 | schematic |
-| r4_bias_ok_slow_ramp | `bias_ok_slow.vcc_at_bias_ok_slow_v` | >= 1.55 V | 1.684 | 1.71 | 1.653 | 0.1034 | schematic |
-| r7_lo_halves | `top.lo_halves_db` | <= 0.5 dB | 0.2 | 0.87 | 0.18 | -0.37 | core extracted, other blocks schematic |
+| r4_vcc_slow_ramp | `startup_slow.vcc_at_cal_start_slow_v` | >= 1.55 V | 1.794 | 1.71 | 1.72 | 0.16 | schematic |
+| r4_bias_ok_slow_ramp | `bias_ok_slow.vcc_at_bias_ok_slow_v` | >= 1.55 V | 1.776 | 1.71 | 1.7 | 0.1499 | schematic |
+| r7_lo_halves | `top.lo_halves_db` | <= 0.5 dB | 0.19 | 0.87 | 0.18 | -0.37 | core extracted, other blocks schematic |
 | cmp_trip_mc | `cmp_offset.trip_mv` | >= -0.33 and <= 0.33 mV | -0.06152..0.02051 (10 samples) |  |  | 0.2685 | schematic |
-| lo_swing | `lo_buf.lo_vpp_diff` | >= 0.5 V | 0.8556 | 0.8639 | 0.8173 | 0.3173 | schematic |
+| lo_swing | `lo_buf.lo_vpp_diff` | >= 0.5 V | 0.8555 | 0.8639 | 0.8173 | 0.3173 | schematic |
 | lo_mute | `lo_buf.lo_mute_db` | <= -42 dB | -65.59 | -62.98 | -73.63 | 20.98 | schematic |
-| r3_e_star | `core_cg.e_star_v` | >= 0.45 and <= 0.55 V | 0.4897 | 0.4715 | 0.5095 | 0.0215 | core extracted, other blocks schematic |
-| r3_dac_headroom | `core_cg.dac_headroom_v` | >= 0.45 V | 0.7082 | 0.6665 | 0.7505 | 0.2165 | core extracted, other blocks schematic |
-| mos_voltages | `core_cg.mos_v_max_v` | <= 1.5 V | 1.447 | 1.395 | 1.492 | 0.0076 | core extracted, other blocks schematic |
-| s1_muted_leakage | `mute.mute_conv_db` | <= -42 dB | -79.57 | -68.85 | -68.36 | 26.36 | core extracted, other blocks schematic |
-| core_offset_mc | `core_offset.offset_lsb` | <= 50 LSB | 3.518..32.53 (10 samples) |  |  | 17.47 | core extracted, other blocks schematic |
+| r3_e_star | `core_cg.e_star_v` | >= 0.45 and <= 0.55 V | 0.4897 | 0.4716 | 0.5095 | 0.0216 | core extracted, other blocks schematic |
+| r3_dac_headroom | `core_cg.dac_headroom_v` | >= 0.45 V | 0.7082 | 0.6664 | 0.7505 | 0.2164 | core extracted, other blocks schematic |
+| mos_voltages | `core_cg.mos_v_max_v` | <= 1.5 V | 1.447 | 1.394 | 1.492 | 0.0085 | core extracted, other blocks schematic |
+| s1_muted_leakage | `mute.mute_conv_db` | <= -42 dB | -79.54 | -68.84 | -68.36 | 26.36 | core extracted, other blocks schematic |
+| core_offset_mc | `core_offset.offset_lsb` | <= 50 LSB | 3.523..32.52 (10 samples) |  |  | 17.48 | core extracted, other blocks schematic |
 | r2_step_residue | `detstep.step_residue_lsb` | <= 0.25 LSB | 0.03755 | 0.09203 | 0.009064 | 0.158 | schematic |
-| lsb_mv | `dac.lsb_mv` | >= 0.2 and <= 0.3 mV | 0.276 | 0.2757 | 0.2647 | 0.02405 | core extracted, other blocks schematic |
-| range_mv | `dac.range_mv` | >= 16 mV | 17.38 | 17.37 | 16.68 | 0.6776 | core extracted, other blocks schematic |
+| lsb_mv | `dac.lsb_mv` | >= 0.2 and <= 0.3 mV | 0.2759 | 0.2757 | 0.2647 | 0.02405 | core extracted, other blocks schematic |
+| range_mv | `dac.range_mv` | >= 16 mV | 17.38 | 17.37 | 16.68 | 0.6779 | core extracted, other blocks schematic |
 | dac_iv | `dac.dac_iv_err_lsb` | <= 0.5 LSB | 0.04533 | 0.05426 | 0.0616 | 0.4384 | core extracted, other blocks schematic |
+| startup_aux_gates | `startup_core.aux_gate_err_mv` | <= 11 mV | 2.701 | 1.291 | 3.044 | 7.956 | core extracted, other blocks schematic |
+| startup_gm_gates | `startup_core.gm_gate_err_mv` | <= 0.8 mV | 0.248 | 0.15 | 0.21 | 0.552 | core extracted, other blocks schematic |
+| startup_e_star | `startup_core.e_star_err_mv` | <= 28 mV | 0.199 | 0.119 | 0.169 | 27.8 | core extracted, other blocks schematic |
 
 Configuration iris_core (kind analog: the core drawn and extracted):
 
 | row | figure | limit | tt | slow_cold | fast_hot | worst margin | from |
 |---|---|---|---|---|---|---|---|
-| cg_extracted | `core_cg.cg_db` | >= 3 dB | 9.083 | 8.332 | 9.435 | 5.332 | extracted |
+| cg_extracted | `core_cg.cg_db` | >= 3 dB | 9.055 | 8.319 | 9.384 | 5.319 | extracted |
 
 ### Release check
 
 `signoff run --release` was run on both configurations in the clean clone of cc48d84 (2026-12-21
 08:13-09:02 UTC): **iris_core SIGNOFF PASS**; **iris_upmix SIGNOFF FAIL**, no release, on
-`r7_lo_halves` alone (an open row may not stand at a release). It was not run again on d7cf94f,
-where the same row is the only miss. The crossings, CPU-time and other parts listed in
+`r7_lo_halves` alone (an open row may not stand at a release). It was not run again on d7cf94f or
+80f5340, where the same row is the only miss. The crossings, CPU-time and other parts listed in
 `signoff/pending` stand open too.
 
-### CPU time (design review R9 and T1, not met)
+### CPU time (design review R9 and T1)
 
-The clean-clone run took 2097 s (35.0 minutes) wall and 13,784 CPU-seconds (230 CPU-minutes),
-`.ci/run`'s own line, against an aim of 30 minutes and 120 CPU-minutes (cc48d84's run: 37.8 and
-245). The largest shares, from the commands' own CPU lines in that run: `top`, 17.1-23.0
-CPU-minutes a corner (2.6-3.6 of block runs for the model's calibration, 14.4-19.5 of the whole
-circuit's 23 ns; about 57 in all), and the model bench, 4.7-5.6 CPU-minutes at each corner and
-2.8-3.1 at each of the 10 samples (about 44 in all, against 67). What came off since cc48d84: the
-benches' LO now starts at its zero crossings, so the leak block run no longer waits 2.6 ns for a
-start artefact (3.8 ns against 6.1: 109 against 210 CPU-seconds at tt), and the CG windows are half
-an IF period (core_cg, the model's cg.sp). What went back on: the bias block in the detector and
-comparator benches (their currents at the crossings) and the mends' devices. Each bench's CPU at
-tt and what CI's runs of it cost: `runs/bench_times.md` (`make bench-times`; 188 CPU-minutes
-estimated without the model's samples, whose line failed there). A 2-core
-machine twice as slow would need about 230 minutes; the three recorded attempts and what is left
-stand in `signoff/pending` (`r9_ci_time`).
+The clean-clone run of 80f5340 took 874.6 s (14.6 minutes) wall and 5774 CPU-seconds (96
+CPU-minutes), `.ci/run`'s own line, against an aim of 30 minutes and 120 CPU-minutes: met on this
+session's machine. The same benches took 2097 s and 230 CPU-minutes in d7cf94f's clean-clone run on
+an earlier machine; what this tree adds (the power-up bench, about 1 CPU-minute with its fault, and
+longer start-up windows) is small, and the same commands ran two to three times faster here: `top`
+7.4 / 9.3 / 6.5 CPU-minutes at tt / slow_cold / fast_hot (block runs and the whole circuit's 23 ns)
+against 17.1-23.0 there, the model bench 2.0-2.6 a corner and 1.1-1.4 a sample against 4.7-5.6 and
+2.8-3.1. On the earlier machine's speed a 2-core machine would still need about 115 minutes of
+CI's 120, so `r9_ci_time` stays in `signoff/pending`. Each bench's CPU at tt on the earlier machine:
+`runs/bench_times.md` (`make bench-times`).
 
 ### Runs outside CI (runs/, each with its command)
 

@@ -275,6 +275,18 @@ from `cmp_offset` (fixed-seed mismatch samples, schematic).
   aux gates from vbp while bias_ok is low (its gate needs a vcc-domain drive that keeps every
   terminal pair within 1.5 V with vbp up to 1.6 V, and through the switch the PMOS replica, at
   9 uA, still charges the pair's 10 pF with about 38 ns).
+- **startup_core took a glitch of bias_ok for its rise on a 20 us ramp.** Cause: with vdd near
+  0.5 V the kit cell that drives bias_ok follows vdd up through the final rail's vdd/2 for a while
+  (reset still held low), and the first version of the bench counted the window from bias_ok's
+  first rise (at 9.4 us at slow_cold, with vcc at 0.8 V). Fix: the window follows bias_ok's last
+  rise, after which it must hold to the record's end, since a loss of bias_ok before cal_done
+  restarts the sequence (iris/startup.py, with a test of a glitch before the rise).
+- **Slow rails: the search can start while vcc still rises.** bias_ok asks vcc above its sense
+  (1.58-1.62 V), not at its final value, and its delay covers the gate networks' settling, not a
+  ramp: with rails ramped over 5 us the search at fast_hot starts before the ramp's end (aux gates
+  135 mV, gm gates 14.9 mV from the final operating point), with 20 us at every corner
+  (runs/startup_core_ramps.txt); 1 and 2 us ramps meet the rows. Stated as a condition of use: with
+  rails slower than 2 us, reset is held until they have settled.
 
 ## Whole circuit and benches
 
