@@ -34,27 +34,9 @@ xb1 vccb 0 lp1 ln1 qp1 qn1 en_on ib1 lo_buf
 xg2 lp2 ln2 gen_diff amp=0.894 f={flo}
 xb2 vccm 0 lp2 ln2 qp2 qn2 en_off ib2 lo_buf
 
-* ---- quad-base load: the bench's stand-in for one Gilbert cell's quad bases ----------------------
-.subckt quadload qp qn vcc vss
-* Vbe replica for the quad bases: 1.5 mA per Nx=2 device
-xqrep  qb qb erep vss npn13G2 Nx=2
-xrerep erep vss vss rppd w=4u l=5.1u        ; 333 ohm: replica emitter at 0.5 V
-xrfeed vcc qb vss rppd w=4u l=4.3u          ; 280 ohm feed from vcc
-xcqb   qb vss cap_cmim w=115u l=115u        ; 20 pF: AC ground of the base bias
-xrb1   qb qp vss rppd w=1u l=7.7u           ; 2k base bias, side p
-xrb2   qb qn vss rppd w=1u l=7.7u           ; 2k base bias, side n
-* quads: pair A (qp, qn) on e1, pair B (qn, qp) on e2, 3 mA per pair
-xqa    vcc qp e1 vss npn13G2 Nx=2
-xqb    vcc qn e1 vss npn13G2 Nx=2
-xqc    vcc qn e2 vss npn13G2 Nx=2
-xqd    vcc qp e2 vss npn13G2 Nx=2
-xre1   e1 vss vss rppd w=4u l=2.57u         ; 167 ohm tail, pair A (e ~ 0.5 V)
-xre2   e2 vss vss rppd w=4u l=2.57u         ; 167 ohm tail, pair B
-xw1    qp vss cparasitic c=10f              ; wiring, per side
-xw2    qn vss cparasitic c=10f
-.ends quadload
-xl1 qp1 qn1 vcc 0 quadload
-xl2 qp2 qn2 vcc 0 quadload
+* ---- quad-base load: lib/sources.sp's quad_bases (the bench's stand-in for one Gilbert cell) ----
+xl1 qp1 qn1 vcc 0 quad_bases
+xl2 qp2 qn2 vcc 0 quad_bases
 
 .option method=gear reltol=1e-4
 .control

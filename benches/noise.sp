@@ -4,6 +4,8 @@
 * Method, circuits, windows and figures: the description of the benches, section 13.
 
 .include ../cells/bias.spice
+.include ../cells/lo_buf.spice
+.include ../cells/lo_rep.spice
 .include ../cells/detector.spice
 .include ../cells/comparator.spice
 .include ../models/ind.lib
@@ -30,41 +32,63 @@ xcn  vdd 0 noip noin 0 0 ncpi ncni nibc comparator
 * 100 uA here read the preamp's gain 1.7 at ff MOS with wcs passives, where the bias block gives 4.2
 * to the cell before its bleed; 5.7 against 0.8 at ss, 105 C, low supplies)
 xbn  vcc vdd 0 nlo1 nlo2 nre1 nre2 nbd nda1 nda2 nbc nic2 nok bias
-vmbd nbd nibd 0                 ; ammeters: circuits a and b take copies of these two currents
+vmbd nbd nibd 0                 ; ammeters: circuits a and b take copies of these currents and the four below
 vmbc nbc nibc 0
-xtn1 nlo1 0 0 rppd w=1u l=35u   ; unused outputs into kit resistors at their consumers' diode voltage
-xtn2 nlo2 0 0 rppd w=1u l=35u
-xtn3 nre1 0 0 rppd w=1u l=35u
-xtn4 nre2 0 0 rppd w=1u l=35u
+* the LO path's four currents, for circuits a and b, into kit resistors at their consumers' diode
+* voltage through ammeters; the Q comparator's current into one as well
+vml1 nlo1 nlo1m 0
+vml2 nlo2 nlo2m 0
+vmr1 nre1 nre1m 0
+vmr2 nre2 nre2m 0
+xtn1 nlo1m 0 0 rppd w=1u l=35u
+xtn2 nlo2m 0 0 rppd w=1u l=35u
+xtn3 nre1m 0 0 rppd w=1u l=35u
+xtn4 nre2m 0 0 rppd w=1u l=35u
 xtn5 nic2 0 0 rppd w=1u l=19u
 xpn1 nda1 nda1 vdd vdd sg13_lv_pmos w=70u l=1u ng=35 as=23.8p ad=23.8p ps=163.8u pd=163.8u  ; the DACs' reference diodes
 xpn2 nda2 nda2 vdd vdd sg13_lv_pmos w=70u l=1u ng=35 as=23.8p ad=23.8p ps=163.8u pd=163.8u
 
 * ---- circuits a and b: conversion gain with the LO running ---------------------------------------
-.subckt detpre vcc vdd ibd ibc rfph=0
+* The LO path as the top netlist wires it: I and Q LO at 0 dBm per phase from 50 ohm per leg on the
+* LO lines, lo_buf (on, its quad-base stand-in on the outputs) and lo_rep in parallel on each line,
+* lo_rep's outputs with the top's 8 fF of wiring into the detector's gates.
+.subckt detpre vcc vdd ibd ibc ilo1 ilo2 ire1 ire2 rfph=0
 brf  rfe 0 v = {arf}*cos(2*pi*{flo}*time + {rfph}*pi/180)
 erp  rfpe vcc rfe 0 0.5
 ern  rfne vcc rfe 0 -0.5
 rrp  rfpe rfp 25
 rrn  rfne rfn 25
-* LO: lo_rep's outputs as generators (about 0.35 Vpp at the gates, as lo_rep in det_axis at tt)
-xloi loip loin gen_diff amp=0.22 f={flo} phase=0 rs=75
-xloq loqp loqn gen_diff amp=0.22 f={flo} phase=-90 rs=75
-rl1  loip 0 10k
-rl2  loin 0 10k
-rl3  loqp 0 10k
-rl4  loqn 0 10k
+xgi  lip lin gen_diff amp=0.894 f={flo} phase=0
+xgq  lqp lqn gen_diff amp=0.894 f={flo} phase=-90
+xbi  vcc 0 lip lin bip bin vdd ilo1 lo_buf
+xbq  vcc 0 lqp lqn bqp bqn vdd ilo2 lo_buf
+xqli bip bin vcc 0 quad_bases
+xqlq bqp bqn vcc 0 quad_bases
+xri  vcc 0 lip lin loip loin ire1 lo_rep
+xrq  vcc 0 lqp lqn loqp loqn ire2 lo_rep
+xw1  loip 0 cparasitic c=8f
+xw2  loin 0 cparasitic c=8f
+xw3  loqp 0 cparasitic c=8f
+xw4  loqn 0 cparasitic c=8f
 xd   vcc vdd 0 rfp rfn loip loin loqp loqn oip oin oqp oqn ibd detector
 xc   vdd 0 oip oin 0 0 cpi cni ibc comparator
 .ends detpre
-* the bias block's two currents at this corner, copied: a bias block in each circuit took 395
-* CPU-seconds at tt, the copies 238 (192 with the fixed 100 uA), signoff sim on a shared machine
+* the bias block's currents at this corner, copied (CCCS on circuit n's ammeters): a bias block in
+* each circuit took 395 CPU-seconds at tt, the copies 238 (before the LO path was in a and b)
 fda vcc ida vmbd 1
 fca vcc ica vmbc 1
+fla1 vcc ila1 vml1 1
+fla2 vcc ila2 vml2 1
+fra1 vcc ira1 vmr1 1
+fra2 vcc ira2 vmr2 1
 fdb vcc idb vmbd 1
 fcb vcc icb vmbc 1
-xa vcc vdd ida ica detpre rfph=0    ; rf in phase with the I LO
-xb vcc vdd idb icb detpre rfph=-90  ; rf in phase with the Q LO
+flb1 vcc ilb1 vml1 1
+flb2 vcc ilb2 vml2 1
+frb1 vcc irb1 vmr1 1
+frb2 vcc irb2 vmr2 1
+xa vcc vdd ida ica ila1 ila2 ira1 ira2 detpre rfph=0    ; rf in phase with the I LO
+xb vcc vdd idb icb ilb1 ilb2 irb1 irb2 detpre rfph=-90  ; rf in phase with the Q LO
 
 .option method=gear reltol=1e-4
 .control
@@ -73,6 +97,7 @@ noise v(xcn.pop,xcn.pon) vrfn dec 20 1e6 2e10
 setplot noise2
 let out_noise_uv = 1e6*onoise_total
 save v(xa.oip) v(xa.oin) v(xa.oqp) v(xa.oqn) v(xb.oip) v(xb.oin) v(xb.oqp) v(xb.oqn) v(xa.xc.pop) v(xa.xc.pon)
++ v(xb.xc.pop) v(xb.xc.pon) v(xa.loip) v(xa.loin) v(xa.loqp) v(xa.loqn) v(xa.lip) v(xa.lin)
 * reltol 1e-3, 1 ps: at fast_hot, against 1e-4 and 0.5 ps, vin_uv 44.20 / 43.57 uV, in 229
 * CPU-seconds against about 790 s (both on a loaded machine)
 option reltol=1e-3
@@ -82,20 +107,28 @@ let daq = v(xa.oqp)-v(xa.oqn)
 let dbi = v(xb.oip)-v(xb.oin)
 let dbq = v(xb.oqp)-v(xb.oqn)
 let dpre = v(xa.xc.pop)-v(xa.xc.pon)
+let dpreb = v(xb.xc.pop)-v(xb.xc.pon)
 meas tran ai avg dai from=20n to=24n
 meas tran aq avg daq from=20n to=24n
 meas tran bi avg dbi from=20n to=24n
 meas tran bq avg dbq from=20n to=24n
 meas tran apre avg dpre from=20n to=24n
+meas tran bpre avg dpreb from=20n to=24n
+* lo_rep's differential output (I and Q) at the detector's LO pins, peak to peak over the last ns
+let dloi = v(xa.loip)-v(xa.loin)
+let dloq = v(xa.loqp)-v(xa.loqn)
+meas tran rep_i_vpp pp dloi from=23n to=24n
+meas tran rep_q_vpp pp dloq from=23n to=24n
 let det_gain = sqrt(ai*ai + bi*bi)/10m
 let det_gain_q = sqrt(aq*aq + bq*bq)/10m
-let gain_pre_rf = abs(apre)/10m
+* the gain along the I axis (rf at the axis' phase): circuits a and b are its two components
+let gain_pre_rf = sqrt(apre*apre + bpre*bpre)/10m
 * out(phi) = G cos(phi - axis): a = G cos(axis), b = out(-90) = -G sin(axis)
 let zi = ai + j(-bi)
 let zq = aq + j(-bq)
 let axis_i_deg = 180/pi*ph(zi)
 let axis_q_deg = 180/pi*ph(zq) + 90
 let vin_uv = noise2.out_noise_uv/gain_pre_rf
-print noise2.out_noise_uv det_gain det_gain_q gain_pre_rf axis_i_deg axis_q_deg vin_uv
+print noise2.out_noise_uv det_gain det_gain_q gain_pre_rf axis_i_deg axis_q_deg vin_uv rep_i_vpp rep_q_vpp
 .endc
 .end

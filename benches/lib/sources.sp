@@ -57,3 +57,23 @@ xen2 mn 0 if_emf amp={-amp/2} f={f2} phase={phase} tau={tau}
 rp ep p {rs}
 rn en n {rs}
 .ends gen_2t
+
+* ---- quad-base load: a stand-in for one Gilbert cell's quad bases on lo_buf's outputs -------------
+.subckt quad_bases qp qn vcc vss
+* Vbe replica for the quad bases: 1.5 mA per Nx=2 device
+xqrep  qb qb erep vss npn13G2 Nx=2
+xrerep erep vss vss rppd w=4u l=5.1u        ; 333 ohm: replica emitter at 0.5 V
+xrfeed vcc qb vss rppd w=4u l=4.3u          ; 280 ohm feed from vcc
+xcqb   qb vss cap_cmim w=115u l=115u        ; 20 pF: AC ground of the base bias
+xrb1   qb qp vss rppd w=1u l=7.7u           ; 2k base bias, side p
+xrb2   qb qn vss rppd w=1u l=7.7u           ; 2k base bias, side n
+* quads: pair A (qp, qn) on e1, pair B (qn, qp) on e2, 3 mA per pair
+xqa    vcc qp e1 vss npn13G2 Nx=2
+xqb    vcc qn e1 vss npn13G2 Nx=2
+xqc    vcc qn e2 vss npn13G2 Nx=2
+xqd    vcc qp e2 vss npn13G2 Nx=2
+xre1   e1 vss vss rppd w=4u l=2.57u         ; 167 ohm tail, pair A (e ~ 0.5 V)
+xre2   e2 vss vss rppd w=4u l=2.57u         ; 167 ohm tail, pair B
+xw1    qp vss cparasitic c=10f              ; wiring, per side
+xw2    qn vss cparasitic c=10f
+.ends quad_bases

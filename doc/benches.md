@@ -358,12 +358,12 @@ The bench's parts are these:
 | item | what |
 |---|---|
 | deck | `benches/noise.sp` |
-| method | ngspice has no periodic noise analysis, so the figure is an estimate from .noise: (1) .noise of detector + preamp (circuit n) with the passive mixers held in one LO phase: the I switches at the LO peak (gates at their bias +- 0.09 V, the peak that lo_rep gives them, set by noiseless currents through the detector's 19 kohm gate resistors), the Q switches at their bias; (2) a transient of the same circuit with its LO running (circuits a and b, rf in phase with the I and with the Q LO) for the conversion gain from the LO-frequency amplitude at rf+- to the preamp output |
+| method | ngspice has no periodic noise analysis, so the figure is an estimate from .noise: (1) .noise of detector + preamp (circuit n) with the passive mixers held in one LO phase: the I switches at the LO peak (gates at their bias +- 0.09 V, the peak that lo_rep gives them, set by noiseless currents through the detector's 19 kohm gate resistors), the Q switches at their bias; (2) a transient of the same circuit with its LO running (circuits a and b, rf in phase with the I and with the Q LO) for the conversion gain from the LO-frequency amplitude at rf+- to the preamp output, along the I axis: the magnitude of the two circuits' readings (rf at 0 and -90 degrees of the LO at the generator) |
 | circuit n | rf+- at vcc through 25 ohm (the source's impedance); LO pins held by 10 kohm to ground (as the lo_rep outputs' DC return); the output is the I preamp's differential output |
-| circuits a, b | rf amplitude 10 mV from 25 ohm per leg; LO as lo_rep's outputs, 0.44 V peak-to-peak differential EMF from 150 ohm differential: about 0.35 Vpp at the gates, what lo_rep delivers in det_axis at tt |
+| circuits a, b | rf amplitude 10 mV from 25 ohm per leg; the LO path as the top netlist wires it: I and Q LO at 0 dBm per phase from 50 ohm per leg on the LO lines, lo_buf (on, its quad-base stand-in `quad_bases` of `benches/lib/sources.sp` on its outputs) and lo_rep in parallel on each line, lo_rep's outputs with the top's 8 fF of wiring into the detector's gates; lo_rep's differential output is printed (rep_i_vpp, rep_q_vpp) |
 | window | noise integrated from 1 MHz to 20 GHz (the preamp's pole sets the band that the latch sees); transient 24 ns at reltol 1e-3 and a 1 ps largest step, outputs averaged over 20-24 ns |
-| currents | the detector's and the I comparator's from one bias block in circuit n, as in the top netlist; circuits a and b take copies of those two currents (CCCS on ammeters), since a bias block in each circuit cost 395 CPU-seconds at tt. A fixed 100 uA, as first built, read the preamp's first-stage gain 1.73 at ff MOS with wcs passives and 5.71 at ss hot low supplies, where the bias block's current gives 4.16 and 0.77 (before the preamp's bleeds) |
-| CPU | 229 CPU-seconds at fast_hot with bench currents (about 790 s at 1e-4 and 0.5 ps), both on a loaded machine; 238 at tt with the bias block |
+| currents | all from one bias block in circuit n, as in the top netlist: the detector's and the I comparator's, and lo_buf's and lo_rep's four (into kit resistors there); circuits a and b take copies of those six currents (CCCS on ammeters), since a bias block in each circuit cost 395 CPU-seconds at tt. A fixed 100 uA, as first built, read the preamp's first-stage gain 1.73 at ff MOS with wcs passives and 5.71 at ss hot low supplies, where the bias block's current gives 4.16 and 0.77 (before the preamp's bleeds) |
+| CPU | 215-220 CPU-seconds a run at tt and at ss, 105 C, low supplies (signoff sim, one core each, machine otherwise idle) |
 
 Folded noise from around f_LO and its harmonics (the tap's own noise) is not in a static .noise;
 the figure is the estimate that the specification names. The bench prints these figures:
@@ -373,8 +373,9 @@ the figure is the estimate that the specification names. The bench prints these 
 | vin_uv | the output noise divided by gain_pre_rf: rms, uV at rf+- |
 | noise2.out_noise_uv | rms noise at the I preamp's output, uV |
 | det_gain, det_gain_q | V of I (Q) detector output per V of rf amplitude |
-| gain_pre_rf | V of I preamp output per V of rf amplitude (circuit a) |
-| axis_i_deg, axis_q_deg | I and Q axis angles: detector output against the phase of the LO at loip/loin and loqp/loqn, from out(phi) = G cos(phi - axis) |
+| gain_pre_rf | V of I preamp output per V of rf amplitude along the I axis: sqrt(apre^2 + bpre^2) of circuits a and b |
+| rep_i_vpp, rep_q_vpp | lo_rep's I and Q differential output at the detector's LO pins, peak to peak over 23-24 ns |
+| axis_i_deg, axis_q_deg | I and Q axis angles: detector output against the phase of the I and Q LO generators (the LO lines), from out(phi) = G cos(phi - axis) |
 
 ## 14. Comparator trip point, gain and decision time (cmp_offset)
 
