@@ -28,9 +28,9 @@ erp rfpe vcc rfe 0 0.5
 ern rfne vcc rfe 0 -0.5
 rrp rfpe rfp 25
 rrn rfne rfn 25
-* ---- LO: lo_rep's outputs as generators with a DC return (about 0.35 Vpp at the gates) -----------
-xloi loip loin gen_diff amp=0.22 f={flo} phase=0 rs=75
-xloq loqp loqn gen_diff amp=0.22 f={flo} phase=-90 rs=75
+* ---- LO: lo_rep's outputs as generators with a DC return (0.43 Vpp at the gates, lo_rep's at tt) ---
+xloi loip loin gen_diff amp=0.25 f={flo} phase=0 rs=75
+xloq loqp loqn gen_diff amp=0.25 f={flo} phase=-90 rs=75
 rl1  loip 0 10k
 rl2  loin 0 10k
 rl3  loqp 0 10k

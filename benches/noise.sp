@@ -24,8 +24,8 @@ rn1  nlip 0 10k         ; LO pins: the lo_rep outputs' DC return
 rn2  nlin 0 10k
 rn3  nlqp 0 10k
 rn4  nlqn 0 10k
-ign1 0 xdn.gip 4.6u     ; noiseless: +-0.09 V on the I gates through the 19 kohm gate resistors
-ign2 xdn.gin 0 4.6u
+ign1 0 xdn.gip 5.4u     ; noiseless: +-0.106 V on the I gates through the 19 kohm gate resistors
+ign2 xdn.gin 0 5.4u
 xcn  vdd 0 noip noin 0 0 ncpi ncni nibc comparator
 * the detector's and the comparator's currents from the bias block, as in the top netlist: its PTAT
 * units move with rppd and temperature, and the detector's output common mode with them (a fixed
@@ -97,7 +97,7 @@ noise v(xcn.pop,xcn.pon) vrfn dec 20 1e6 2e10
 setplot noise2
 let out_noise_uv = 1e6*onoise_total
 save v(xa.oip) v(xa.oin) v(xa.oqp) v(xa.oqn) v(xb.oip) v(xb.oin) v(xb.oqp) v(xb.oqn) v(xa.xc.pop) v(xa.xc.pon)
-+ v(xb.xc.pop) v(xb.xc.pon) v(xa.loip) v(xa.loin) v(xa.loqp) v(xa.loqn) v(xa.lip) v(xa.lin)
++ v(xb.xc.pop) v(xb.xc.pon) v(xa.loip) v(xa.loin) v(xa.loqp) v(xa.loqn) v(xa.xd.gip) v(xa.xd.gin)
 * reltol 1e-3, 1 ps: at fast_hot, against 1e-4 and 0.5 ps, vin_uv 44.20 / 43.57 uV, in 229
 * CPU-seconds against about 790 s (both on a loaded machine)
 option reltol=1e-3
@@ -119,6 +119,9 @@ let dloi = v(xa.loip)-v(xa.loin)
 let dloq = v(xa.loqp)-v(xa.loqn)
 meas tran rep_i_vpp pp dloi from=23n to=24n
 meas tran rep_q_vpp pp dloq from=23n to=24n
+* and at the I switches' gates, behind the detector's 100 fF coupling
+let dgi = v(xa.xd.gip)-v(xa.xd.gin)
+meas tran gate_i_vpp pp dgi from=23n to=24n
 let det_gain = sqrt(ai*ai + bi*bi)/10m
 let det_gain_q = sqrt(aq*aq + bq*bq)/10m
 * the gain along the I axis (rf at the axis' phase): circuits a and b are its two components
@@ -129,6 +132,6 @@ let zq = aq + j(-bq)
 let axis_i_deg = 180/pi*ph(zi)
 let axis_q_deg = 180/pi*ph(zq) + 90
 let vin_uv = noise2.out_noise_uv/gain_pre_rf
-print noise2.out_noise_uv det_gain det_gain_q gain_pre_rf axis_i_deg axis_q_deg vin_uv rep_i_vpp rep_q_vpp
+print noise2.out_noise_uv det_gain det_gain_q gain_pre_rf axis_i_deg axis_q_deg vin_uv rep_i_vpp rep_q_vpp gate_i_vpp
 .endc
 .end

@@ -41,7 +41,7 @@ xmpc pc pc vcc vcc sg13_lv_pmos w=12.5u l=1u ng=1 as=4.25p ad=4.25p ps=25.7u pd=
 xcpc pc vcc cap_cmim w=10u l=10u                                                       ; 150 fF: gate filter, as pg
 
 * ---- sourced outputs (vcc), 100 uA each (tt), L = 1 um ---------------------------------------
-* lo_buf and lo_rep: 3.5 CTAT units (gate pc) + 0.5 PTAT unit (gate pg), ~96 uA at tt. The PTAT
+* lo_buf: 3.5 CTAT units (gate pc) + 0.5 PTAT unit (gate pg), ~96 uA at tt. The PTAT
 * share (13%) is set by the LO swing at the quad bases over corners (lo_buf bench): I x R_load must
 * fall slightly with temperature, as the pair's switching and the peaking load's response at 24 GHz
 * improve (CTAT alone: +4.7% / -9.3% at slow_cold / fast_hot; 28% PTAT, a flat I x R_load: -7.4% /
@@ -54,13 +54,12 @@ xmo1p ib_loi  pg vcc vcc sg13_lv_pmos w=6.25u l=1u ng=1 as=2.13p ad=2.13p ps=13.
 xmo2c ib_loq  pc vcc vcc sg13_lv_pmos w=37.5u l=1u ng=3 as=8.5p  ad=8.5p  ps=44.4u pd=44.4u  ; lo_buf Q: 3 CTAT units
 xmo2h ib_loq  pc vcc vcc sg13_lv_pmos w=6.25u l=1u ng=1 as=2.13p ad=2.13p ps=13.2u pd=13.2u  ; half CTAT unit
 xmo2p ib_loq  pg vcc vcc sg13_lv_pmos w=6.25u l=1u ng=1 as=2.13p ad=2.13p ps=13.2u pd=13.2u  ; half PTAT unit
-xmo3c ib_repi pc vcc vcc sg13_lv_pmos w=37.5u l=1u ng=3 as=8.5p  ad=8.5p  ps=44.4u pd=44.4u  ; lo_rep I: 3 CTAT units
-xmo3h ib_repi pc vcc vcc sg13_lv_pmos w=6.25u l=1u ng=1 as=2.13p ad=2.13p ps=13.2u pd=13.2u  ; half CTAT unit
-xmo3p ib_repi pg vcc vcc sg13_lv_pmos w=6.25u l=1u ng=1 as=2.13p ad=2.13p ps=13.2u pd=13.2u  ; half PTAT unit
-xmo4c ib_repq pc vcc vcc sg13_lv_pmos w=37.5u l=1u ng=3 as=8.5p  ad=8.5p  ps=44.4u pd=44.4u  ; lo_rep Q: 3 CTAT units
-xmo4h ib_repq pc vcc vcc sg13_lv_pmos w=6.25u l=1u ng=1 as=2.13p ad=2.13p ps=13.2u pd=13.2u  ; half CTAT unit
-xmo4p ib_repq pg vcc vcc sg13_lv_pmos w=6.25u l=1u ng=1 as=2.13p ad=2.13p ps=13.2u pd=13.2u  ; half PTAT unit
-* detector and comparators: PTAT units (gain follows gm), 4 x the unit
+* lo_rep, detector and comparators: PTAT units, 4 x the unit. lo_rep: its swing at the detector's
+* gates then grows with T as the switches' subthreshold slope n kT/q does, so the detector's
+* conversion holds when hot, and its tap copy's gm follows the detector tap's. Detector and
+* comparators: gain follows gm.
+xmo3 ib_repi pg vcc vcc sg13_lv_pmos w=50u l=1u ng=4 as=10.6p ad=8.5p ps=57u pd=54u  ; lo_rep I
+xmo4 ib_repq pg vcc vcc sg13_lv_pmos w=50u l=1u ng=4 as=10.6p ad=8.5p ps=57u pd=54u  ; lo_rep Q
 xmo5 ib_det  pg vcc vcc sg13_lv_pmos w=50u l=1u ng=4 as=10.6p ad=8.5p ps=57u pd=54u  ; detector
 xmo6 ib_cmpi pg vcc vcc sg13_lv_pmos w=50u l=1u ng=4 as=10.6p ad=8.5p ps=57u pd=54u  ; comparator I
 xmo7 ib_cmpq pg vcc vcc sg13_lv_pmos w=50u l=1u ng=4 as=10.6p ad=8.5p ps=57u pd=54u  ; comparator Q

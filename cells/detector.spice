@@ -78,7 +78,7 @@ xw4   gin vss cparasitic c=5f
 xw5   gqp vss cparasitic c=5f
 xw6   gqn vss cparasitic c=5f
 
-* ---- I mixer: W=5u L=0.13u switches, Ron about 0.5 kohm at the LO peak (gates 0.57 V + 0.09 V over nvm)
+* ---- I mixer: W=5u L=0.13u switches, Ron about 0.5 kohm at the LO peak (gates 0.57 V + 0.1 V over nvm)
 xm1 xip gip mip vss sg13_lv_nmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 xm2 xin gip min vss sg13_lv_nmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 xm3 xip gin min vss sg13_lv_nmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
@@ -89,10 +89,10 @@ xm6 xqn gqp mqn vss sg13_lv_nmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=
 xm7 xqp gqn mqn vss sg13_lv_nmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 xm8 xqn gqn mqp vss sg13_lv_nmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 
-* ---- output RC: R_f 100 ohm per side, C_d 0.5 pF across: tau = 2 (R_f + R_sw + R_tap) C_d, about 3.5 ns
-* (the mean switch resistance over an LO period dominates, about 1.5 kohm with lo_rep's 0.35 Vpp at the
-* gates; R_f 400 ohm only added loss and time; 1.0 pF gave 4.9 ns, 0.6 pF 4.1 ns at tt).
-* C_d sets the kT/C noise: sqrt(kT/C_d) = 91 uV at the output, about 34 uV at rf+- through 2.7 V/V.
+* ---- output RC: R_f 100 ohm per side, C_d 0.5 pF across: tau = 2 (R_f + R_sw + R_tap) C_d, about 3.3 ns
+* at tt (the mean switch resistance over an LO period dominates, about 1.3 kohm with lo_rep's 0.43 Vpp
+* at the gates; R_f 400 ohm only added loss and time).
+* C_d sets the kT/C noise: sqrt(kT/C_d) = 91 uV at the output, about 31 uV at rf+- through 2.9 V/V.
 xrfip mip outip vss rppd w=2u l=0.77u
 xrfin min outin vss rppd w=2u l=0.77u
 xrfqp mqp outqp vss rppd w=2u l=0.77u

@@ -38,6 +38,9 @@ xwc1 cp vss cparasitic c=4f         ; wiring, per side (estimate)
 xwc2 cn vss cparasitic c=4f
 
 * ---- tail: degenerated mirror of ib (as lo_buf) --------------------------------------------
+* ib is PTAT (the bias block's, as the detector's): the CML swing (I x rppd) grows with T as the
+* detector switches' subthreshold slope does, which sets the swing they need, and the tap copy's gm
+* (I/Vt) holds, as the detector tap's
 * I_ref*R_ref = I_tail*R_tail + dVbe: 100u*2k = 0.7m*200 + ~60 mV (Nx=1 both, density 7:1)
 xqr  ib ib er vss npn13G2 Nx=1       ; reference diode
 xrer er vss vss rppd w=0.5u l=3.75u  ; ~2k (0.2 V)
@@ -47,11 +50,13 @@ xret et vss vss rppd w=2u l=1.38u    ; ~200 ohm (0.14 V)
 
 * ---- 2. tap-stage copy ---------------------------------------------------------------------
 * input: the detector's 30 fF series coupling into the base, here from the CML collectors, with a
-* 45 fF shunt MIM that divides the limited CML swing (0.12 V per side pp) to about 20 mV at the base
+* 30 fF shunt MIM that divides the limited CML swing (0.26 Vpp differential at tt) to 0.11 Vpp
+* differential at the bases, 28 mV peak per side (1.1 Vt: the fundamental about 12% under linear,
+* 15% at fast_hot), so the output reaches 0.52 Vpp at tt and 0.41 at ss, 105 C, low supplies
 xcc1 cp  tbp cap_cmim w=4.5u l=4.5u  ; 30 fF, as the detector's input coupling
 xcc2 cn  tbn cap_cmim w=4.5u l=4.5u
-xcs1 tbp vss cap_cmim w=5.5u l=5.5u  ; 45 fF shunt: attenuator, keeps the pair near linear
-xcs2 tbn vss cap_cmim w=5.5u l=5.5u
+xcs1 tbp vss cap_cmim w=4.5u l=4.5u  ; 30 fF shunt: the attenuator
+xcs2 tbn vss cap_cmim w=4.5u l=4.5u
 * base bias from ib's diode node (Vbe_ref + 0.2 V) through 5k, as the detector's 5k feeds
 xrbt1 ib tbp vss rppd w=0.5u l=9.2u  ; 5k base bias, side p
 xrbt2 ib tbn vss rppd w=0.5u l=9.2u  ; 5k base bias, side n

@@ -224,3 +224,9 @@ Found on the circuit (U1)
      - Aux bias resistors 17.7 kOhm; bias_ok's Cd 2 pF.
      - ``startup_core`` rows; fault ``aux_bias_resistor_long``.
      - Met at the three corners.
+   * - U2
+     - At ss, 105 C, low supplies lo_rep's swing halves: noise 78.8 uV.
+     - serious
+     - lo_rep on PTAT units; 30 fF attenuator shunt.
+     - ``noise`` driven through lo_rep; row ``noise_hot_low``.
+     - Met at three corners and hot low-supply crossings.

@@ -24,7 +24,7 @@ core is drawn (layout/core.py) and signed off extracted.
            │                                            detector: tap amp ─► passive mixers I/Q ─► RC
            └► lo_rep I/Q: lo_buf copy + tap copy + tank copy ─► mixer gates │
                                                                   comparator I/Q ◄──┘
- bias: constant-gm (PTAT/R) and Vbe/R (bandgap share, for lo_buf and lo_rep) references, the DAC's
+ bias: constant-gm (PTAT/R) and Vbe/R (bandgap share, for lo_buf) references, the DAC's
        replica-transconductor reference, bias_ok
  iris_cal (SV) ◄── cmp, clk, rst_n, bias_ok ──► codes, mute, az, strobe, cal_done
 ```

@@ -338,7 +338,7 @@ The bench's parts are these:
 |---|---|
 | deck | `benches/detstep.sp` |
 | circuit | the detector and the I comparator (idle: clk and az low, loading the I outputs as in operation; the Q outputs, which the bench does not read, unloaded: without the Q comparator the figures moved by at most 0.009 LSB of residue and 0.5% of tau_det at tt, in 63% of the time); their currents from the bias block, as in the top netlist (a fixed 100 uA, as first built, hid the preamp's loss of gain at the crossings) |
-| stimulus | rf+-: a step from 0 to 28 LSB (28 x 0.31 mV = 8.7 mV differential amplitude at 24.125 GHz, in phase with the I LO) at t0 = 5 ns, from 25 ohm per leg, DC at vcc. LO as lo_rep's outputs: 0.44 V peak-to-peak differential EMF per axis, 75 ohm per leg (150 ohm differential), quadrature, with a 10 kohm DC return per pin: about 0.35 Vpp at the gates, what lo_rep delivers in det_axis at tt |
+| stimulus | rf+-: a step from 0 to 28 LSB (28 x 0.31 mV = 8.7 mV differential amplitude at 24.125 GHz, in phase with the I LO) at t0 = 5 ns, from 25 ohm per leg, DC at vcc. LO as lo_rep's outputs: 0.50 V peak-to-peak differential EMF per axis, 75 ohm per leg (150 ohm differential), quadrature, with a 10 kohm DC return per pin: 0.43 Vpp at the gates, what lo_rep delivers at tt (the noise bench's gate_i_vpp) |
 | window | 60 ns at reltol 1e-3 and a 1 ps largest step; the settled value over 55..60 ns (14 tau_det after the step), the start over 3..5 ns |
 | CPU | 220 CPU-seconds with both comparators and bench currents (476 for 75 ns at 1e-4 and 0.5 ps); with the I comparator alone and the bias block, about the same, tt |
 
@@ -358,7 +358,7 @@ The bench's parts are these:
 | item | what |
 |---|---|
 | deck | `benches/noise.sp` |
-| method | ngspice has no periodic noise analysis, so the figure is an estimate from .noise: (1) .noise of detector + preamp (circuit n) with the passive mixers held in one LO phase: the I switches at the LO peak (gates at their bias +- 0.09 V, the peak that lo_rep gives them, set by noiseless currents through the detector's 19 kohm gate resistors), the Q switches at their bias; (2) a transient of the same circuit with its LO running (circuits a and b, rf in phase with the I and with the Q LO) for the conversion gain from the LO-frequency amplitude at rf+- to the preamp output, along the I axis: the magnitude of the two circuits' readings (rf at 0 and -90 degrees of the LO at the generator) |
+| method | ngspice has no periodic noise analysis, so the figure is an estimate from .noise: (1) .noise of detector + preamp (circuit n) with the passive mixers held in one LO phase: the I switches at the LO peak (gates at their bias +- 0.106 V, the peak that lo_rep gives them at tt, set by noiseless currents through the detector's 19 kohm gate resistors), the Q switches at their bias; (2) a transient of the same circuit with its LO running (circuits a and b, rf in phase with the I and with the Q LO) for the conversion gain from the LO-frequency amplitude at rf+- to the preamp output, along the I axis: the magnitude of the two circuits' readings (rf at 0 and -90 degrees of the LO at the generator) |
 | circuit n | rf+- at vcc through 25 ohm (the source's impedance); LO pins held by 10 kohm to ground (as the lo_rep outputs' DC return); the output is the I preamp's differential output |
 | circuits a, b | rf amplitude 10 mV from 25 ohm per leg; the LO path as the top netlist wires it: I and Q LO at 0 dBm per phase from 50 ohm per leg on the LO lines, lo_buf (on, its quad-base stand-in `quad_bases` of `benches/lib/sources.sp` on its outputs) and lo_rep in parallel on each line, lo_rep's outputs with the top's 8 fF of wiring into the detector's gates; lo_rep's differential output is printed (rep_i_vpp, rep_q_vpp) |
 | window | noise integrated from 1 MHz to 20 GHz (the preamp's pole sets the band that the latch sees); transient 24 ns at reltol 1e-3 and a 1 ps largest step, outputs averaged over 20-24 ns |
@@ -375,6 +375,7 @@ the figure is the estimate that the specification names. The bench prints these 
 | det_gain, det_gain_q | V of I (Q) detector output per V of rf amplitude |
 | gain_pre_rf | V of I preamp output per V of rf amplitude along the I axis: sqrt(apre^2 + bpre^2) of circuits a and b |
 | rep_i_vpp, rep_q_vpp | lo_rep's I and Q differential output at the detector's LO pins, peak to peak over 23-24 ns |
+| gate_i_vpp | the differential LO at the detector's I switch gates (behind its 100 fF coupling), peak to peak over 23-24 ns |
 | axis_i_deg, axis_q_deg | I and Q axis angles: detector output against the phase of the I and Q LO generators (the LO lines), from out(phi) = G cos(phi - axis) |
 
 ## 14. Comparator trip point, gain and decision time (cmp_offset)

@@ -54,7 +54,7 @@ The block diagram below shows the signal, LO, trim and calibration paths.
            │                                            detector: tap amp ─► passive mixers I/Q ─► RC
            └► lo_rep I/Q: lo_buf copy + tap copy + tank copy ─► mixer gates │
                                                                   comparator I/Q ◄──┘
- bias: constant-gm (PTAT/R) and Vbe/R (bandgap share, for lo_buf and lo_rep) references, the DAC's
+ bias: constant-gm (PTAT/R) and Vbe/R (bandgap share, for lo_buf) references, the DAC's
        replica-transconductor reference, bias_ok
  iris_cal (SV) ◄── cmp, clk, rst_n, bias_ok ──► codes, mute, az, strobe, cal_done
 ```

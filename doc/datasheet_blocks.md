@@ -14,13 +14,13 @@ The block's ports, as its subcircuit line in `cells/bias.spice` orders them, are
 |---|---|---|
 | vcc, vdd, vss | supply | 1.8 V HBT rail, 1.2 V MOS and logic rail, ground |
 | ib_loi, ib_loq | out | 100 uA sourced into lo_buf I and Q (bandgap share: 7/8 CTAT, 1/8 PTAT) |
-| ib_repi, ib_repq | out | 100 uA sourced into lo_rep I and Q (as ib_lo*) |
+| ib_repi, ib_repq | out | 100 uA PTAT sourced into lo_rep I and Q |
 | ib_det | out | 100 uA PTAT sourced into the detector |
 | ib_daci, ib_dacq | out | about 91 uA sunk from each trim DAC's PMOS reference (the DAC reference) |
 | ib_cmpi, ib_cmpq | out | 100 uA PTAT sourced into the comparators |
 | bias_ok | out | vdd logic: reference and vcc good, after a settling delay |
 
-Core (vcc): self-biased bipolar constant-gm reference, no amplifier: a PMOS 1:1 mirror forces equal currents into npn13G2 Nx=1 (diode) and Nx=8 with R0 in its emitter, so I0 = Vt*ln(8)/R0 = 25 uA (tt): an npn's gm at a fixed multiple of I0 is 1/R0-referred. Start-up: a divider holds an NMOS on that pulls the mirror gate down while the core is off; once the core's current is up (a PMOS copy of I0 into a resistor), a second NMOS shorts the divider and the first is off. Bandgap-referenced share (no amplifier): an npn at I0 with its Vbe held across R1 by an NMOS follower gives a CTAT unit Vbe/R1; summed with PTAT units (Vt ln 8/R0) it gives currents (a Vbe + b Vt ln 8)/R, all resistors rppd, so a current times an rppd load follows only junction voltages and resistor ratios. Each consumer's mix of the two is set by what must hold. Outputs: ib_loi/q and ib_repi/q (100 uA, tt): 7/8 CTAT, 1/8 PTAT, for lo_buf and lo_rep, so that the LO swing at the quad bases (and with it e*) holds over corners; ib_det and ib_cmp* (100 uA): PTAT units, for the consumers whose gain follows gm. All sourced from vcc into the consumers' diodes (npn diode ~0.95-1.1 V, NMOS diode ~0.5 V). ib_daci/q: sunk from the DAC's PMOS diode (to vdd): the current difference of a replica of the core's NMOS transconductor (same finger, same gate bias as if_net's replica, drains at ~0.5 V) driven by +-Vs/2 about its bias, Vs a resistor ratio of the bandgap share, so the DAC's unit current is gm x a fixed voltage and its IF-referred LSB a voltage (design review T3). bias_ok (vdd logic): high once (a) the reference is >= ~70% of nominal, (b) vcc is above ~1.58-1.60 V, and (c) an RC delay has run since both held: Rd (rhigh) into Cd (2 pF MIM), 0.31 / 0.62 / 1.15 us at fast_hot / tt / slow_cold after vcc passes its sense on a 100 ns ramp (bias_ok 392 / 711 / 1247 ns after the ramp's start, startup_core bench). The delay also waits for the core's bias: if_net's gate networks (the same rhigh and MIM, 49-142 ns) start from 0 V at a power-up, and must stand within 0.8 mV (gm gates) and 11 mV (aux gates) of their operating point when the search starts 31 clock periods later; the delay puts the search about 8 of their time constants after the ramp. (a) and (b) reach the vdd domain only as NMOS gate voltages below 0.7 V, so neither rail at 0 V forward-biases a junction to the other. Loss of either condition discharges the RC at once.
+Core (vcc): self-biased bipolar constant-gm reference, no amplifier: a PMOS 1:1 mirror forces equal currents into npn13G2 Nx=1 (diode) and Nx=8 with R0 in its emitter, so I0 = Vt*ln(8)/R0 = 25 uA (tt): an npn's gm at a fixed multiple of I0 is 1/R0-referred. Start-up: a divider holds an NMOS on that pulls the mirror gate down while the core is off; once the core's current is up (a PMOS copy of I0 into a resistor), a second NMOS shorts the divider and the first is off. Bandgap-referenced share (no amplifier): an npn at I0 with its Vbe held across R1 by an NMOS follower gives a CTAT unit Vbe/R1; summed with PTAT units (Vt ln 8/R0) it gives currents (a Vbe + b Vt ln 8)/R, all resistors rppd, so a current times an rppd load follows only junction voltages and resistor ratios. Each consumer's mix of the two is set by what must hold. Outputs: ib_loi/q (100 uA, tt): 7/8 CTAT, 1/8 PTAT, for lo_buf, so that the LO swing at the quad bases (and with it e*) holds over corners; ib_repi/q (100 uA): PTAT units, for lo_rep, whose swing at the detector's gates must grow with T as the switches' subthreshold slope does (section 3); ib_det and ib_cmp* (100 uA): PTAT units, for the consumers whose gain follows gm. All sourced from vcc into the consumers' diodes (npn diode ~0.95-1.1 V, NMOS diode ~0.5 V). ib_daci/q: sunk from the DAC's PMOS diode (to vdd): the current difference of a replica of the core's NMOS transconductor (same finger, same gate bias as if_net's replica, drains at ~0.5 V) driven by +-Vs/2 about its bias, Vs a resistor ratio of the bandgap share, so the DAC's unit current is gm x a fixed voltage and its IF-referred LSB a voltage (design review T3). bias_ok (vdd logic): high once (a) the reference is >= ~70% of nominal, (b) vcc is above ~1.58-1.60 V, and (c) an RC delay has run since both held: Rd (rhigh) into Cd (2 pF MIM), 0.31 / 0.62 / 1.15 us at fast_hot / tt / slow_cold after vcc passes its sense on a 100 ns ramp (bias_ok 392 / 711 / 1247 ns after the ramp's start, startup_core bench). The delay also waits for the core's bias: if_net's gate networks (the same rhigh and MIM, 49-142 ns) start from 0 V at a power-up, and must stand within 0.8 mV (gm gates) and 11 mV (aux gates) of their operating point when the search starts 31 clock periods later; the delay puts the search about 8 of their time constants after the ramp. (a) and (b) reach the vdd domain only as NMOS gate voltages below 0.7 V, so neither rail at 0 V forward-biases a junction to the other. Loss of either condition discharges the RC at once.
 
 Supply (DC, outputs into their consumers' diodes): vcc 1.63 mA at tt (1.37 slow_cold, 1.96 fast_hot): PTAT core, start-up sense and vcc sense ~0.1 mA, CTAT unit 0.05 mA, seven ~100 uA outputs 0.7 mA, DAC reference ~0.8 mA (replica bias 0.1, step 0.1, pair 0.4, mirrors 0.2 mA); vdd ~3 uA (bias_ok high) besides the two DAC references it sinks (~91 uA each).
 
@@ -49,17 +49,17 @@ The block's ports, as its subcircuit line in `cells/lo_rep.spice` orders them, a
 | vcc, vss | supply | HBT rail, ground |
 | inp, inn | in | LO, in parallel with lo_buf (no termination here) |
 | outp, outn | out | to the detector's gate coupling capacitors |
-| ib | in | 100 uA from the bias block's bandgap share, diode near 0.99 V |
+| ib | in | 100 uA PTAT from the bias block, diode near 0.99 V (tt) |
 
 The detector's LO passes copies of the stages that the leakage passes, so that its axis follows the leakage over corners:
 
 1. a scaled copy of lo_buf: npn13G2 CML pair, rppd load with series shunt peaking, degenerated tail mirror and neutralising dummies, at 0.7 mA (lo_buf: 4 mA), no mute; it limits, as lo_buf;
-2. a copy of the detector's tap stage, run in its linear region: the same 30 fF input coupling, npn13G2 Nx=1 pair and Nx=1 cascodes (bases at vcc), an ind_q10 resonant load of the same kind as the detector's; 1.1 mA (detector: 1.6 mA). Its input is attenuated (30 fF into a 45 fF shunt) to about 20 mV per side, so its phase is the small-signal tap's, not a limiter's;
+2. a copy of the detector's tap stage, run in its linear region: the same 30 fF input coupling, npn13G2 Nx=1 pair and Nx=1 cascodes (bases at vcc), an ind_q10 resonant load of the same kind as the detector's; 1.1 mA (detector: 1.6 mA). Its input is attenuated (30 fF into a 30 fF shunt) to 28 mV peak per side at tt (1.1 Vt: its fundamental about 12% under a linear pair's, 15% at fast_hot), so its phase is the tap's near small signal, not a limiter's;
 3. the output tank's phase: the leakage current develops rf+- across the core's L-match (shunt ind_q10 lval to vcc, series MIM cser into 50 ohm, and the collector capacitance c_rf of the quads, the detector and the wiring), whose phase theta_load is near 0 with the values below (a 21 degree lag with the first match, 500 pH and 35 fF). A series RC after the tap copy cannot give such a lag without loading the tank (the gate network is its capacitance) and rotated the axis the wrong way; the copy's tank is tuned instead (ltc = 0.89 nH, below the node's resonance near 1.05 nH) so that the whole replica matches the leakage path at tt in the det_axis bench (0.97 nH with the first match). The tank then moves with capacitance as the detector's tap tank does (both about 2 degrees per % of C, same sign in the axis), not as the L-match does.
 
-The tap-copy tank drives the detector's 100 fF gate coupling caps through 20 ohm of wiring isolation; about 0.32 Vpp differential reaches the gates at tt (their DC is the detector's). Inputs sit in parallel with lo_buf's on the LO lines: no termination here, only a 5k bias to a common mode that copies lo_buf's (0.83 vcc), so the 50 ohm match is lo_buf's alone.
+The tap-copy tank drives the detector's 100 fF gate coupling caps through 20 ohm of wiring isolation; 0.43 Vpp differential reaches the gates at tt (gate_i_vpp, same run; their DC is the detector's). Inputs sit in parallel with lo_buf's on the LO lines: no termination here, only a 5k bias to a common mode that copies lo_buf's (0.83 vcc), so the 50 ohm match is lo_buf's alone.
 
-ib takes the bias block's bandgap share, as lo_buf's, so the CML copy's tail and the tap copy's current hold over corners as lo_buf's do. Supply (tt, det_axis): 1.65 mA (0.7 mA CML tail, 1.1 mA tap copy less the shared reference, 20 uA divider).
+ib is PTAT (four of the bias block's constant-gm units, as the detector's): the CML copy's swing (I x rppd) grows with T as the detector switches' subthreshold slope n kT/q does, which sets the gate swing that their conversion needs, and the tap copy's gm (I/Vt) holds, as the detector tap's. lo_rep's output at the detector's LO pins (rep_i_vpp): 0.52 / 0.31 / 0.85 Vpp differential at tt / slow_cold / fast_hot, 0.41 at ss, 105 C, low supplies (noise bench, schematic, runs/noise_lo_path_after.txt). Supply (tt, det_axis): 1.65 mA (0.7 mA CML tail, 1.1 mA tap copy less the shared reference, 20 uA divider).
 
 Parameters: lval, cser (the core's L-match, 350 pH and 100 fF as in core_cg; not final) and c_rf (estimated collector capacitance at rf+-) give theta_load below for reference; ltc is the tap copy's inductor, tuned at tt against them: re-tune it in det_axis when the match is final.
 
@@ -138,12 +138,12 @@ The block's ports, as its subcircuit line in `cells/detector.spice` orders them,
 | outip, outin, outqp, outqn | out | DC outputs of the I and Q mixers, to the comparators |
 | ib | in | 100 uA from the bias block into the diode qd (about 0.85 V) |
 
-rf+- --C_in--> npn13G2 cascoded tap pair, resonant load (ind_q10 1.1 nH || 2 kohm, tuned with the mixers' input at f_LO; about 5x from rf+- to the tap output at tt) --C_c--> two double-balanced passive sg13_lv NMOS mixers (I: gates from loip/loin, Q: gates from loqp/loqn, AC-coupled) --R_f--> C_d: DC outputs outip/outin and outqp/outqn for the comparators. Gain from the LO-frequency amplitude at rf+- to the DC output about 2.7 V/V at tt with lo_rep (3.1 with 0.52 Vpp at the gates), so the output capacitor's kT/C is referred to rf+- divided by 2.7; tau_det = 2 (R_f + mean switch resistance + tap source) C_d, about 3.5 ns at tt. The tap tank's phase at f_LO is part of the detector's axis; lo_rep carries a copy of this tap stage (same pair and cascode, an ind_q10 tank of the same kind) so that its LO follows it over corners.
+rf+- --C_in--> npn13G2 cascoded tap pair, resonant load (ind_q10 1.1 nH || 2 kohm, tuned with the mixers' input at f_LO; about 5x from rf+- to the tap output at tt) --C_c--> two double-balanced passive sg13_lv NMOS mixers (I: gates from loip/loin, Q: gates from loqp/loqn, AC-coupled) --R_f--> C_d: DC outputs outip/outin and outqp/outqn for the comparators. Gain from the LO-frequency amplitude at rf+- to the DC output (det_gain, noise bench with lo_rep on the LO lines, schematic, runs/noise_lo_path_after.txt): 2.94 / 2.32 / 3.20 V/V at tt / slow_cold / fast_hot and 2.09 at ss, 105 C, low supplies, so the output capacitor's kT/C is referred to rf+- divided by 2-3; tau_det = 2 (R_f + mean switch resistance + tap source) C_d, 3.26 ns at tt (detstep). The tap tank's phase at f_LO is part of the detector's axis; lo_rep carries a copy of this tap stage (same pair and cascode, an ind_q10 tank of the same kind) so that its LO follows it over corners.
 
 Bias: ib (100 uA sourced by the bias block) into the diode qd (about 0.85 V). An npn copy draws 100 uA from a vcc PMOS mirror, which feeds
 
 - the tap's base-bias replica qr + r_rep: V(nbb) = Vbe(0.1 mA) + 0.1 mA * r_rep; the pair's emitters sit on r_tail (about r_rep/20), so the tap current tracks ib and Vbe over temperature;
-- the mixer bias: 20 uA through the diode-connected switch replica mnr (gate ng) into r_m (node nvm). nvm (about 0.65 V) is the DC level of every mixer node and so the comparators' input common mode; ng = nvm + Vgs(replica at the switches' current density): a threshold-tracking gate bias that sits the switch gates at the edge of conduction, so each switch conducts for about half an LO period whatever the LO amplitude.
+- the mixer bias: 20 uA through the diode-connected switch replica mnr (gate ng) into r_m (node nvm). nvm (about 0.65 V) is the DC level of every mixer node and so the comparators' input common mode; ng = nvm + Vgs(replica at the switches' current density): a threshold-tracking gate bias that sits the switch gates at the edge of conduction, so each switch conducts for about half an LO period whatever the LO amplitude; the conversion still needs a gate swing of several n kT/q, which lo_rep's PTAT bias keeps in proportion (section 3).
 
 Supply: vcc 1.68 mA at tt (tap about 1.5 mA, mirrors and replicas 0.2 mA; ib not included), vdd none (the outputs load it with nothing; the comparators' gates take no DC).
 

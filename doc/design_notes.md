@@ -127,9 +127,36 @@
   own delay (about 0.5-1 ps, 4-9 degrees, partly fixed and trimmable by ltc) is outside the bench;
   the ib sources are ideal 100 uA at every corner (the bias block spans 0.70-1.41x); the quads'
   collector capacitance is an estimate (45 fF per side). ltc must be re-tuned with the real core.
-- **Open: gain at fast_hot.** det_gain 1.8 V/V in det_axis at fast_hot (2.6 tt, 3.0 slow_cold):
+- **Gain at fast_hot (det_axis).** det_gain 1.8 V/V in det_axis at fast_hot (2.6 tt, 3.0 slow_cold):
   lo_rep's swing falls to 0.27 Vpp and the switches' threshold bias follows temperature but not
-  the swing. A constant-Ron gate bias (the plan's) or more gate swing would hold it.
+  the swing. A constant-Ron gate bias (the plan's) or more gate swing would hold it. Mended with
+  lo_rep's PTAT bias (next entry).
+- **Detector noise 78.8 uV at ss, 105 C, low supplies: lo_rep's swing halved when hot (noise,
+  lo_rep, bias).** Case: the noise bench drove the detector's gates from generators set to lo_rep's
+  swing at tt at every corner. With lo_buf and lo_rep on the LO lines as in the top netlist (and the
+  preamp's gain read along the I axis, the magnitude of the 0 and -90 degree readings: the LO path
+  turns the axis by about 30 degrees against the generator), the new row noise_hot_low (105 C, vcc
+  1.71 V, vdd 1.14 V on each corner's devices) read 59.7 / 78.8 / 47.2 uV at tt / ss / ff, the
+  locked corners 30.3 / 21.6 / 45.2 uV (runs/noise_lo_path_before.txt). Cause: ib_rep was lo_buf's
+  bandgap share (7/8 CTAT), so the CML copy's I x R and the tap copy's gm (I/Vt) both fell with T:
+  lo_rep's output went from 0.40 Vpp at tt to 0.19 there, while the switches, biased at the edge of
+  conduction, need a swing in proportion to n kT/q; the detector's gain fell from 2.58 to 1.14 V/V
+  and the noise at the preamp output stayed near 0.5 mV. Tried at ss, 105 C, low supplies (noise
+  bench, schematic): ib_rep of 4 PTAT units alone, lo_rep 0.34 Vpp (a probe deck); with the tap copy
+  also at the detector's 0.8 mA a side, 0.37 Vpp and 46.6 uV (1 mA more a lo_rep); PTAT with the
+  attenuator's shunt 45 -> 30 fF, 0.41 Vpp and 43.3 uV; all three, 0.46 Vpp and 40.9 uV. Fix: the
+  third, which costs no current: ib_rep 4 PTAT units (as ib_det), shunt 30 fF. With the noise
+  circuits' gate offsets following (below): noise 26.4 / 23.4 / 29.1 uV at tt / slow_cold /
+  fast_hot and noise_hot_low 35.2 / 42.9 / 30.3 uV at tt / ss / ff (runs/noise_lo_path_after.txt);
+  lo_rep's output 0.52 / 0.31 / 0.85 Vpp (it now falls at slow_cold, where n kT/q is smallest). At tt the model bench's leakage (-49.48 dBc), rotation (2.18 degrees)
+  and top's leakage (-47.6 dBc) stand. The stand-ins followed lo_rep: detstep's LO generators 0.22 ->
+  0.25 V (0.43 Vpp at the gates, lo_rep's at tt; residue 0.036 LSB, tau_det 3.26 ns at tt) and the
+  noise circuits' static gate offset +-0.09 -> +-0.106 V.
+- **The model's noise block failed its operating point at tt sample 9 (benches/model/noise.sp).**
+  Cause: with lo_rep's currents on PTAT units the bias block's outputs start the Newton iteration
+  elsewhere; the direct Newton stopped at ngspice's 100 iterations, and gmin, source and transient
+  stepping then failed (NaN in an HBT's thermal limit). Fix: itl1 1000 in that deck; the direct
+  Newton converges (out_noise 562 uV against 560 uV with the former bias).
 
 ## Core, IF networks and DACs
 
