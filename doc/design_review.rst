@@ -46,7 +46,7 @@ First reading (R1-R9)
      - ``core_cg`` prints ``e_star_v`` and ``dac_headroom_v``; ``startup`` prints the cross-rail
        current with one rail at 0 V; ``dac`` prints the output current against 0.35-0.70 V at codes
        -64, 0, +63 (row ``dac_iv``); ``make r3-codes`` runs ``top`` at fast_hot with codes +60 / -60.
-     - Met: e* within 0.45-0.55 V at the three corners with the drawn core (row ``r3_e_star``; the bias block's bandgap share for lo_buf and a stiffer divider), DAC headroom (row ``r3_dac_headroom``), DAC current within 0.06 LSB over 0.35-0.70 V (row ``dac_iv``). ``top`` with codes +-60 at fast_hot: ``runs/r3_codes.txt``.
+     - Met: e* within 0.45-0.55 V at the three corners with the drawn core (row ``r3_e_star``; the bias block's bandgap share for lo_buf and a stiffer divider), DAC headroom (row ``r3_dac_headroom``), DAC current within 0.06 LSB over 0.35-0.70 V (row ``dac_iv``). ``top`` with codes +-60 at fast_hot: ``runs/r3_codes.txt``. The cascodes' drains still forward-bias into the vdd well during power-up (U3).
    * - R4
      - Calibration runs before vcc and the bias are up and keeps codes found on latch offsets.
      - serious
@@ -205,8 +205,8 @@ below were shown with numbers, and each has its test or run.
      - Met: one ``core`` subcircuit in both chains (the extracted one once drawn); CG 9.36 against
        9.16 dB at tt (schematic), 0.2 dB for the aux's 0.5 mS.
 
-Found on the circuit (U1)
--------------------------
+Found on the circuit (U1-U3)
+----------------------------
 
 .. list-table::
    :header-rows: 1
@@ -230,3 +230,9 @@ Found on the circuit (U1)
      - lo_rep on PTAT units; 30 fF attenuator shunt.
      - ``noise`` driven through lo_rep; row ``noise_hot_low``.
      - Met at three corners and hot low-supply crossings.
+   * - U3
+     - Documents omitted: codes null leakage only at the calibration's temperature; LO pins sit at 0.83 vcc; DAC drains forward-bias at power-up.
+     - moderate
+     - Stated in datasheet sections 2, 4; README; blocks' trim DAC.
+     - None: documents only.
+     - Stated.

@@ -188,7 +188,9 @@ CI's 120, so `r9_ci_time` stays in `signoff/pending`. Each bench's CPU at tt on 
   and 2 us met at the three corners, 5 us missed at fast_hot, 20 us everywhere); with slower rails,
   hold `rst_n` low until both rails have been in range for 1.2 us (eight time constants of the gate
   networks at slow_cold; derived, not simulated).
-- After `cal_done` the codes are kept through a loss of `bias_ok`; only a reset recalibrates.
+- After `cal_done` the codes are kept through a loss of `bias_ok`; only a reset recalibrates. The
+  codes are not tracked: the leakage holds -40 dBc at the temperature and supplies where the
+  calibration ran; after a change of temperature, a reset must recalibrate.
 - Test mode: `load_en` high applies `load_i`/`load_q` as the trim codes and unmutes the core.
 - Codes are two's complement, -64..+63; one step is 0.26-0.28 mV IF-referred (row `lsb_mv`), so the
   range reaches at least 16 mV on either side at every corner (row `range_mv`).

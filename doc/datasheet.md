@@ -87,7 +87,7 @@ The top level (`iris_upmix`, hand-written SPICE) has these ports.
 | vcc | supply | — | HBT rail, 1.71-1.89 V |
 | vdd | supply | — | MOS and logic rail, 1.14-1.26 V, shared with baseband logic (rippled) |
 | vss | supply | — | ground, one for both rails |
-| lo_ip, lo_in, lo_qp, lo_qn | in | RF | LO in quadrature, 24.125 GHz, 0 dBm per phase, 50 Ω per leg, on-chip 50 Ω terminations |
+| lo_ip, lo_in, lo_qp, lo_qn | in | RF | LO in quadrature, 24.125 GHz, 0 dBm per phase, 50 Ω per leg, on-chip 50 Ω terminations; self-biased near 0.83 vcc, AC-couple the LO source |
 | if_ip, if_in, if_qp, if_qn | in | IF | baseband I and Q from 50 Ω per leg; AC-coupled (high-pass ≤ 10 MHz), high impedance (≥ 1 kΩ differential at 100 MHz) |
 | rf_p, rf_n | out | RF | open collectors; the load's shunt inductors (Q = 10) to vcc carry the DC |
 | clk | in | vdd | 250 MHz calibration clock |
@@ -141,7 +141,9 @@ fast_hot and 20 us everywhere, the search then starting while vcc still rises); 
 hold `rst_n` low until both rails have been in range for 1.2 us (eight time constants of the gate
 networks at slow_cold, derived and not simulated). A loss of `bias_ok` before `cal_done` restarts the sequence, with the codes back at 0. After
 `cal_done` the codes and `cal_done` are kept through any loss of `bias_ok`, and only `rst_n`
-recalibrates. The IF must be off, or at zero, until `cal_done`: a live IF would steer the search.
+recalibrates. The codes are not tracked: they null the leakage at the temperature and supplies where
+the calibration ran, and the leakage holds -40 dBc there; after a change of temperature, a reset must
+recalibrate. The IF must be off, or at zero, until `cal_done`: a live IF would steer the search.
 
 | cycles | phase | mute | az | strobe | what happens |
 |---|---|---|---|---|---|

@@ -124,7 +124,7 @@ The units and the bias run from vdd. The bias block sinks its DAC reference out 
 
 Transfer: I(outn) - I(outp) = 2 x code x Iu, code = -64 b6 + 32 b5 + ... + b0. Bits 0..5 (2^k units) steer to outn when high, to outp when low; bit 6 (64 units, weight -64) steers to outp when high. One fixed unit always flows into outp. Code 0 then gives zero differential current; every code keeps 128 units (~0.3 mA) of common-mode current. LSB: 2 Iu over the core's differential transconductance from the IF pads (16.5 mS at tt with the aux devices, if_net's coupling and the quads). The dac bench (signoff sim, schematic blocks with the extracted core) gives 0.276 / 0.276 / 0.265 mV at slow_cold / tt / fast_hot, range 17.37 / 17.39 / 16.68 mV IF-referred, and over the six crossings of the specification's ranges 0.255 mV (ss, 105 C, low supplies: range 16.09 mV) to 0.299 mV (ff MOS with wcs passives) (runs/dac_noise_crossings.md). The window is narrow: range >= 16 mV asks LSB >= 0.254 mV, so the LSB may spread 18% in all; it spreads 17%. What moves it (dac bench operating points): the quads' emitter impedance takes 7-34% of the transconductor's current away from the collectors (13.5 mS at ff MOS with wcs passives and HBT), but it takes the same share of the DAC's current, so the LSB sees only the difference between DC and 100 MHz there (+1.9 to +6.7%, highest with wcs HBT); if_net's coupling (0.966-0.974) and the aux devices (+-0.3%) barely move it; the replica's drains sit 17 mV over e* at wcs HBT and 31 mV under at bcs (+-1%); the bias block's NMOS sink at the DAC's ib pin voltage (-6 / +6% at slow_cold / fast_hot against tt, which the CTAT Vs balances) and Vs's own process spread (+-1.4% at 27 C) are the rest. With outn on e- (and outp on e+), a positive code acts like a positive IF offset on (gp - gn): it takes current from the e- side of the quad, as a lower gate voltage on gn would.
 
-Unit: current source L = 1 um, W = 2 um (gm/ID 9.7, WL 2 um^2 for matching; Vdsat 0.2 V), cascode L = 0.3 um W = 2 um at gm/ID 15, switches L = 0.13 um sized for a Vds under 30 mV. Headroom: rc drops 0.2 V so the current sources keep Vsd 0.3 V; the outputs work down to vdd - 0.45 V (cascode Vsd 0.1 V at the edge). Wells: current sources, cascodes and the bias devices in the vdd well; the output switches in a well on vcc, so with vcc up and vdd at 0 V no junction on outp/outn (0.5 V) forward-biases. Logic inputs through the kit's buffer and inverter cells (complementary switch gates). Supply: ~0.3 mA units + ~0.09 mA bias from vdd (tt).
+Unit: current source L = 1 um, W = 2 um (gm/ID 9.7, WL 2 um^2 for matching; Vdsat 0.2 V), cascode L = 0.3 um W = 2 um at gm/ID 15, switches L = 0.13 um sized for a Vds under 30 mV. Headroom: rc drops 0.2 V so the current sources keep Vsd 0.3 V; the outputs work down to vdd - 0.45 V (cascode Vsd 0.1 V at the edge). Wells: current sources, cascodes and the bias devices in the vdd well; the output switches in a well on vcc. During power-up, in either rail order and with both rails ramped together, the cascodes' drains can rise above the vdd well and forward-bias their junctions to it: the vdd supply must accept current from vcc while the rails come up. Logic inputs through the kit's buffer and inverter cells (complementary switch gates). Supply: ~0.3 mA units + ~0.09 mA bias from vdd (tt).
 
 ## 7. Leakage detector (detector)
 
