@@ -29,6 +29,7 @@ signoff's own output. "Generated" files are written by the command named; "by ha
 | crossings_startup.md | the power-up bench (startup_core), bias's start-up and core_cg (if_net's gate networks) at the six crossings, on this tree: the startup rows met everywhere; core_cg's misses are the pending e* and aux-|Vds| ones | `python3 tools/crossings.py --benches startup_core,startup,core_cg --parallel 2 -j 1 --out runs/crossings_startup.md` | generated |
 | noise_lo_path_before.txt | the noise bench with the detector's LO from lo_buf and lo_rep on the LO lines, on the circuit before lo_rep's mend (bias block's lo_buf mix, 45 fF attenuator shunt): noise_hot_low missed at ss and tt | the command it lists | generated, with a header by hand |
 | noise_lo_path_after.txt | the same bench on the mended circuit (lo_rep on PTAT units, a 30 fF attenuator shunt): noise and noise_hot_low met | the command it lists | generated, with a header by hand |
+| aux_loaded_before.txt | the aux bench with its chains loaded as in the top netlist (trim DACs, detector with lo_rep), on the circuit before the mend: oip3_aux missed | the command it lists | generated, with a header by hand |
 | README.md | this list | by hand | |
 
 The make targets' own commands were run directly, so that `make` did not rebuild the layout and its
