@@ -57,9 +57,10 @@ xweqn_a eqn_a 0 cparasitic c=5f
 xwrfp_a rfp_a 0 cparasitic c=10f
 xwrfn_a rfn_a 0 cparasitic c=10f
 * trim DACs at code 0 on the emitter nodes, the detector on rf+- with lo_rep's LO, as in the top
+* after the calibration (the detector's en low: its tap unbiased)
 xdaci_a vcc vdd 0 0 0 0 0 0 0 0 eip_a ein_a idci_a trim_dac
 xdacq_a vcc vdd 0 0 0 0 0 0 0 0 eqp_a eqn_a idcq_a trim_dac
-xdet_a  vcc vdd 0 rfp_a rfn_a ri_p_a ri_n_a rq_p_a rq_n_a di_p_a di_n_a dq_p_a dq_n_a idet_a detector
+xdet_a  vcc vdd 0 rfp_a rfn_a ri_p_a ri_n_a rq_p_a rq_n_a di_p_a di_n_a dq_p_a dq_n_a idet_a 0 detector
 xwdip_a di_p_a 0 cparasitic c=5f
 xwdin_a di_n_a 0 cparasitic c=5f
 xwdqp_a dq_p_a 0 cparasitic c=5f
@@ -101,7 +102,7 @@ xwrfn_n rfn_n 0 cparasitic c=10f
 * trim DACs at code 0 on the emitter nodes, the detector on rf+- with lo_rep's LO, as in the top
 xdaci_n vcc vdd 0 0 0 0 0 0 0 0 eip_n ein_n idci_n trim_dac
 xdacq_n vcc vdd 0 0 0 0 0 0 0 0 eqp_n eqn_n idcq_n trim_dac
-xdet_n  vcc vdd 0 rfp_n rfn_n ri_p_n ri_n_n rq_p_n rq_n_n di_p_n di_n_n dq_p_n dq_n_n idet_n detector
+xdet_n  vcc vdd 0 rfp_n rfn_n ri_p_n ri_n_n rq_p_n rq_n_n di_p_n di_n_n dq_p_n dq_n_n idet_n 0 detector
 xwdip_n di_p_n 0 cparasitic c=5f
 xwdin_n di_n_n 0 cparasitic c=5f
 xwdqp_n dq_p_n 0 cparasitic c=5f

@@ -60,7 +60,7 @@ xcn  rfn 0 cparasitic c=45f
 gli  rfn rfp bip bin {gi}
 glq  rfn rfp bqp bqn {gq}
 vccd vccd 0 {vcc}
-xd   vccd vdd 0 rfp rfn rip rin rqp rqn oip oin oqp oqn ibd detector
+xd   vccd vdd 0 rfp rfn rip rin rqp rqn oip oin oqp oqn ibd vdd detector
 .ends path
 xa vcc vdd path gi={gleak} gq=0  ; I leakage
 xb vcc vdd path gi=0 gq={gleak}  ; Q leakage

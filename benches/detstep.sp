@@ -40,7 +40,7 @@ rl4  loqn 0 10k
 * it, at tt, residue 0.0135 / 0.0047 LSB, tau_det 3.461 / 3.443 ns, det_gain 2.569 / 2.569, pre_gain
 * 7.026 / 7.026, in 127 against 201 s (both runs side by side on a shared machine); the bias block
 * since (for the currents) about doubles the time again
-xd   vcc vdd 0 rfp rfn loip loin loqp loqn oip oin oqp oqn ibd detector
+xd   vcc vdd 0 rfp rfn loip loin loqp loqn oip oin oqp oqn ibd vdd detector
 xci  vdd 0 oip oin 0 0 cpi cni ibc comparator
 .option method=gear reltol=1e-4
 .control

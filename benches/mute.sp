@@ -67,7 +67,8 @@ xw_eip eip 0 cparasitic c=5f
 xw_ein ein 0 cparasitic c=5f
 xw_eqp eqp 0 cparasitic c=5f
 xw_eqn eqn 0 cparasitic c=5f
-xdet   vcc vdd 0 rfp rfn ri_p ri_n rq_p rq_n di_p di_n dq_p dq_n ib_det detector
+* the detector on (en high), as while the calibration mutes the core
+xdet   vcc vdd 0 rfp rfn ri_p ri_n rq_p rq_n di_p di_n dq_p dq_n ib_det vdd detector
 xw_rfp rfp 0 cparasitic c=10f
 xw_rfn rfn 0 cparasitic c=10f
 xlp    rfp vcc 0 outp rf_load_side lval={lval} cser={cser}

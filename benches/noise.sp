@@ -19,7 +19,7 @@ vrfn rfcm vcc dc 0 ac 1
 rnp  rfcm nrfp 25
 rnn  vcc nrfn 25
 inp1 nlip 0 0
-xdn  vcc vdd 0 nrfp nrfn nlip nlin nlqp nlqn noip noin noqp noqn nibd detector
+xdn  vcc vdd 0 nrfp nrfn nlip nlin nlqp nlqn noip noin noqp noqn nibd vdd detector
 rn1  nlip 0 10k         ; LO pins: the lo_rep outputs' DC return
 rn2  nlin 0 10k
 rn3  nlqp 0 10k
@@ -70,7 +70,7 @@ xw1  loip 0 cparasitic c=8f
 xw2  loin 0 cparasitic c=8f
 xw3  loqp 0 cparasitic c=8f
 xw4  loqn 0 cparasitic c=8f
-xd   vcc vdd 0 rfp rfn loip loin loqp loqn oip oin oqp oqn ibd detector
+xd   vcc vdd 0 rfp rfn loip loin loqp loqn oip oin oqp oqn ibd vdd detector
 xc   vdd 0 oip oin 0 0 cpi cni ibc comparator
 .ends detpre
 * the bias block's currents at this corner, copied (CCCS on circuit n's ammeters): a bias block in

@@ -99,7 +99,8 @@ xln rf_n vcc 0 outn rf_load_side lval={lval} cser={cser}
 
 * HBT thermal nodes at their LO-on steady state (design review R7). The operating point has the LO
 * off; with it on, lo_buf's pair runs 2.8 K cooler and its tail 1.2 K warmer (rth x cth = 5-6 ns
-* for Nx = 2), lo_rep's and the detector's devices 0.1-0.8 K off (7-16 ns). Left to settle from the
+* for Nx = 2), lo_rep's devices 0.1-0.8 K off (7-16 ns); the detector's tap is unbiased here (load_en
+* high) and starts at ambient. Left to settle from the
 * operating point, lo_buf's drift turned the sideband's phase by 25 mdeg between 10 ns fits at 3
 * and 13 ns, and the LO bin's halves read 0.61 dB apart (tt, vdd clean, this measure); preset,
 * 13 mdeg and 0.37 dB (scratch runs of this deck, drawn core). .ic holds these nodes through the operating point and frees them at t = 0.
@@ -111,7 +112,6 @@ xln rf_n vcc 0 outn rf_load_side lval={lval} cser={cser}
 .ic v(xdut.xrepi.xqa3.t)=4.803 v(xdut.xrepi.xqa4.t)=4.810
 .ic v(xdut.xrepq.xq1.t)=3.389 v(xdut.xrepq.xq2.t)=3.389 v(xdut.xrepq.xqt.t)=4.324
 .ic v(xdut.xrepq.xqa3.t)=4.807 v(xdut.xrepq.xqa4.t)=4.807
-.ic v(xdut.xdet.xq1.t)=6.110 v(xdut.xdet.xq2.t)=6.110 v(xdut.xdet.xq3.t)=6.531 v(xdut.xdet.xq4.t)=6.530
 .ic v(xdut.xcore.xqrep.t)=1.304
 
 .control

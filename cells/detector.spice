@@ -4,7 +4,7 @@
 * Ports, operation and sizing: the datasheet of the blocks, section 7.
 
 .include ../models/ind.lib
-.subckt detector vcc vdd vss rfp rfn loip loin loqp loqn outip outin outqp outqn ib
+.subckt detector vcc vdd vss rfp rfn loip loin loqp loqn outip outin outqp outqn ib en
 
 * ---- bias
 * diode at ib: Nx=1 at 0.1 mA, Vbe about 0.80 V at 27 C
@@ -36,8 +36,15 @@ xrbn nbb tbn vss rppd w=0.5u l=9.2u
 * pair: Nx=1 at 0.8 mA each (gm 31 mS, fT about 280 GHz): small input capacitance on rf+-
 xq1 tcp tbp te vss npn13G2 Nx=1
 xq2 tcn tbn te vss npn13G2 Nx=1
-* tail: 1.6 mA at about 0.21 V (r_rep/r_tail sized with the 54 mV Vbe step from 0.1 to 0.8 mA)
-xrte te vss vss rppd w=4u l=2.0u
+* tail: 1.6 mA at about 0.21 V (r_rep/r_tail sized with the 54 mV Vbe step from 0.1 to 0.8 mA);
+* r_tail with the switch's Ron below it holds the switchless tail's current within 1% at the corners
+xrte te ts vss rppd w=4u l=1.88u
+* en (vdd logic, high = on): the tap is biased only while the calibration runs. en low opens the
+* tail: the pair's emitters float to about 0.5-0.7 V at nA, so the tap pair carries no diffusion
+* charge and no base current, and stops being a nonlinear load on rf+- (its biased junctions put
+* third-order products on rf+- about 20 dB over the aux-cancelled core's, aux bench). The bases
+* stay at nbb and the switch sees at most 0.7 V. 80 um: Ron about 6 ohm, under 5% of r_tail.
+xmte ts en vss vss sg13_lv_nmos w=80u l=0.13u ng=8 as={80u*0.34u} ad={80u*0.34u} ps={2*(80u+8*0.34u)} pd={2*(80u+8*0.34u)}
 * cascodes, bases at vcc: no Miller on the pair, and the reverse isolation from the mixers to rf+-
 xq3 tap vcc tcp vss npn13G2 Nx=1
 xq4 tan vcc tcn vss npn13G2 Nx=1

@@ -50,7 +50,13 @@ xw_eqp eqp vss cparasitic c=5f
 xw_eqn eqn vss cparasitic c=5f
 
 * ---- leakage detector and comparators --------------------------------------------------------
-xdet  vcc vdd vss rf_p rf_n ri_p ri_n rq_p rq_n di_p di_n dq_p dq_n ib_det detector
+xdet  vcc vdd vss rf_p rf_n ri_p ri_n rq_p rq_n di_p di_n dq_p dq_n ib_det det_en detector
+* the detector's tap is biased only while the calibration runs: det_en falls with cal_done or in
+* test mode (load_en), so in operation the tap pair is no nonlinear load on rf+-. A kit nor2_1 into
+* the tail switch's ~0.1 pF (gate and 20 um of wire): static but for the reset, which leaves the
+* tap 16 clock periods to settle before the comparators' auto-zero
+xnden det_en a_done load_en vdd vss sg13g2_nor2_1
+xw_det_en det_en vss cparasitic c=2f
 * comparator inputs crossed: a positive code drives its own detector output negative
 * (Re{conj(h) d} = -1.32 mV per LSB at tt, the model bench's block run), and iris_cal steps a
 * code down when its comparator is high

@@ -205,7 +205,7 @@ below were shown with numbers, and each has its test or run.
      - Met: one ``core`` subcircuit in both chains (the extracted one once drawn); CG 9.36 against
        9.16 dB at tt (schematic), 0.2 dB for the aux's 0.5 mS.
 
-Found on the circuit (U1-U3)
+Found on the circuit (U1-U4)
 ----------------------------
 
 .. list-table::
@@ -236,3 +236,9 @@ Found on the circuit (U1-U3)
      - Stated in datasheet sections 2, 4; README; blocks' trim DAC.
      - None: documents only.
      - Stated.
+   * - U4
+     - Loaded by detector and DACs, the aux OIP3 gain falls to 0.66 dB.
+     - serious
+     - Detector tap biased only while calibrating.
+     - ``aux`` chains loaded as the top.
+     - Met at tt (6.05 dB); the DACs' 2.3 dB stands.

@@ -45,7 +45,8 @@ xw_eip eip 0 cparasitic c=5f
 xw_ein ein 0 cparasitic c=5f
 xw_eqp eqp 0 cparasitic c=5f
 xw_eqn eqn 0 cparasitic c=5f
-xdet vcc vdd 0 rfp rfn 0 0 0 0 di_p di_n dq_p dq_n ib_det detector
+* the detector with en low: its tap unbiased, as in operation
+xdet vcc vdd 0 rfp rfn 0 0 0 0 di_p di_n dq_p dq_n ib_det 0 detector
 xw_rfp rfp 0 cparasitic c=10f
 xw_rfn rfn 0 cparasitic c=10f
 xlp rfp vcc 0 outp rf_load_side lval={lval} cser={cser}

@@ -72,7 +72,7 @@ vsq sq 0 pwl(0 0 @T2@n 0 {@T2@n + 20p} 1)
 bleak rfn rfp i = {gleak}*(v(si)*(v(bi_p) - v(bi_n)) + v(sq)*(v(bq_p) - v(bq_n)))
 
 * ---- detector into both comparators, idle --------------------------------------------------------
-xdet vcc vdd 0 rfp rfn ri_p ri_n rq_p rq_n di_p di_n dq_p dq_n ib_det detector
+xdet vcc vdd 0 rfp rfn ri_p ri_n rq_p rq_n di_p di_n dq_p dq_n ib_det vdd detector
 xw_di_p di_p 0 cparasitic c=5f
 xw_di_n di_n 0 cparasitic c=5f
 xw_dq_p dq_p 0 cparasitic c=5f

@@ -17,7 +17,7 @@ vrfn rfcm vcc dc 0 ac 1
 rnp rfcm nrfp 25
 rnn vcc nrfn 25
 inp1 nlip 0 0
-xdn vcc vdd 0 nrfp nrfn nlip nlin nlqp nlqn noip noin noqp noqn nibd detector
+xdn vcc vdd 0 nrfp nrfn nlip nlin nlqp nlqn noip noin noqp noqn nibd vdd detector
 rn1 nlip 0 10k
 rn2 nlin 0 10k
 rn3 nlqp 0 10k

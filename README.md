@@ -192,6 +192,8 @@ CI's 120, so `r9_ci_time` stays in `signoff/pending`. Each bench's CPU at tt on 
   codes are not tracked: the leakage holds -40 dBc at the temperature and supplies where the
   calibration ran; after a change of temperature, a reset must recalibrate.
 - Test mode: `load_en` high applies `load_i`/`load_q` as the trim codes and unmutes the core.
+- The detector runs only while the calibration does: from `cal_done` on, and in test mode, its tap
+  amplifier is unbiased, so it adds no third-order products at rf_p/rf_n.
 - Codes are two's complement, -64..+63; one step is 0.26-0.28 mV IF-referred (row `lsb_mv`), so the
   range reaches at least 16 mV on either side at every corner (row `range_mv`).
 

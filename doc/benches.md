@@ -181,7 +181,7 @@ The bench's parts are these:
 | item | what |
 |---|---|
 | deck | `benches/core_cg.sp`, figures by `benches/post_core_cg.py` |
-| circuit | bias, lo_buf x2 (on), if_net x2, core, trim_dac x2 at code 0, the detector as the tap load on rf+- (its LO inputs quiet: lo_rep is not in this bench), and the L-match load per side (rf_load_side) |
+| circuit | bias, lo_buf x2 (on), if_net x2, core, trim_dac x2 at code 0, the detector as the tap load on rf+- (en low: its tap unbiased, as in operation; its LO inputs quiet: lo_rep is not in this bench), and the L-match load per side (rf_load_side) |
 | stimulus | LO from gen_diff at 0 dBm per phase (I = cos, Q = sin), each from its zero crossing (zstart=1: no LO in the operating point); IF 100 MHz per channel in quadrature (I = cos, Q = -sin), so the wanted sideband is f_LO + f_IF |
 | start | the IF coupling networks start at their steady state (design review R7): an AC run at f_IF gives each network node's phasor, and the .ic of each node is its operating point plus the real part of its phasor (the sources are cosines at t = 0). The LO networks settle within 0.5 ns: the 10 ns least-squares CG of a 28 ns run moved 0.003 dB between windows starting at 0.5 and 8 ns, and e* 1.2 mV (tt, first cut), so each window starts at 1 ns. Started at the I LO's crest, a half-period window from 1 ns held the start's decay (LO bin -33 dBc, image -39 dBc, CG +0.11 dB); from the zero crossings it agrees with the whole period's (below) |
 | run 1 | IF at -30 dBm per channel (28.3 mV peak differential EMF), 0..6 ns, window 1..6 ns (half an IF period, least-squares fits). Against 1..11 ns from the LO's crest, at tt: cg_db 9.115 / 9.093, lo_dbc -41.1 / -42.95, image_dbc -60.7 / -59.5, e_star_v 0.4892 / 0.4878 V |
@@ -218,12 +218,12 @@ The bench's parts are these:
 | item | what |
 |---|---|
 | deck | `benches/aux.sp`, figures by `benches/post_aux.py` |
-| circuit | two chains, each loaded as the top netlist loads the core: bias (its currents for lo_buf, lo_rep, the detector and the DACs' references), lo_buf x2 (on) and lo_rep x2 on the LO lines, if_net x2, core, both trim DACs at code 0 on the emitter nodes, the detector on rf+- with lo_rep's LO, the top netlist's wire estimates (10 fF on the quad bases and rf+-, 8 fF on lo_rep's outputs, 5 fF on the emitter nodes and the detector's outputs), the L-match load per side (rf_load_side, lval 350 pH, cser 100 fF as in core_cg). The comparators, which load only the detector's DC outputs, are left out. Both chains use the same `core` subcircuit (the one signoff gives: the extracted core once it is drawn). Chain a: the core as it is. Chain n: a second instance of `core` with its four aux gates tied to vcc (Vsg = 0: the aux devices off), its if_net's aux outputs left on their own bias network. So the two chains differ only by the aux devices' share of gm and of IM3 |
+| circuit | two chains, each loaded as the top netlist loads the core: bias (its currents for lo_buf, lo_rep, the detector and the DACs' references), lo_buf x2 (on) and lo_rep x2 on the LO lines, if_net x2, core, both trim DACs at code 0 on the emitter nodes, the detector on rf+- with lo_rep's LO and its en low (its tap unbiased, as after the calibration), the top netlist's wire estimates (10 fF on the quad bases and rf+-, 8 fF on lo_rep's outputs, 5 fF on the emitter nodes and the detector's outputs), the L-match load per side (rf_load_side, lval 350 pH, cser 100 fF as in core_cg). The comparators, which load only the detector's DC outputs, are left out. Both chains use the same `core` subcircuit (the one signoff gives: the extracted core once it is drawn). Chain a: the core as it is. Chain n: a second instance of `core` with its four aux gates tied to vcc (Vsg = 0: the aux devices off), its if_net's aux outputs left on their own bias network. So the two chains differ only by the aux devices' share of gm and of IM3 |
 | stimulus | LO: gen_diff 0 dBm per phase (I = cos, Q = sin). IF: gen_2t, two tones per channel at 200 and 250 MHz in quadrature (I = cos, Q = -sin), each tone's EMF ifamp (peak differential) from 50 ohm per leg into the high-impedance input. Run 1: ifamp 28.3 mV (-30 dBm per tone per channel); run 2: 50.3 mV (-25 dBm) for the IM3 slope |
 | start | each tone switches on at its own first peak (gen_2t, if_emf: section 1), which puts every IF coupling branch at its steady state whatever its time constant (design review R7). The LO networks settle in the 8 ns lead-in (20 ns windows from 4, 6, 8, 10 and 12 ns gave OIP3s within 0.3 dB) |
 | window | the last 20 ns of each 28 ns run: every tone on the 50 MHz grid after demodulation by exactly f_LO |
 | step, tolerance | largest step 1 ps, reltol 1e-3 (the comparison beside the deck's reltol) |
-| CPU | 971 s for both levels at tt (signoff sim, extracted core, machine otherwise idle); 324 s for the first cut's unloaded chains |
+| CPU | 971 s for both levels at tt with the detector's tap biased, about 1160 s with it unbiased, as it is here (signoff sim, extracted core); 324 s for the first cut's unloaded chains |
 
 The levels: at -35 dBm the aux chain's weaker product sat at -109 to -114 dBm, within 10 dB of bins
 that carry no product (LO, image: -104 to -122 dBm at reltol 1e-4), and the 1e-3 and 1e-4 runs

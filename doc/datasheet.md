@@ -144,6 +144,9 @@ networks at slow_cold, derived and not simulated). A loss of `bias_ok` before `c
 recalibrates. The codes are not tracked: they null the leakage at the temperature and supplies where
 the calibration ran, and the leakage holds -40 dBc there; after a change of temperature, a reset must
 recalibrate. The IF must be off, or at zero, until `cal_done`: a live IF would steer the search.
+From `cal_done` on, and in test mode (`load_en` high), the detector's tap amplifier is unbiased,
+so that it loads rf_p/rf_n only with its junctions' capacitance (biased, it would put third-order
+products on the load about 20 dB over the core's own).
 
 | cycles | phase | mute | az | strobe | what happens |
 |---|---|---|---|---|---|

@@ -137,6 +137,7 @@ The block's ports, as its subcircuit line in `cells/detector.spice` orders them,
 | loip, loin, loqp, loqn | in | replica LO from lo_rep I and Q (mixer gates, AC-coupled) |
 | outip, outin, outqp, outqn | out | DC outputs of the I and Q mixers, to the comparators |
 | ib | in | 100 uA from the bias block into the diode qd (about 0.85 V) |
+| en | in | vdd logic, high = the tap biased (while the calibration runs); low opens the tap's tail |
 
 rf+- --C_in--> npn13G2 cascoded tap pair, resonant load (ind_q10 1.1 nH || 2 kohm, tuned with the mixers' input at f_LO; about 5x from rf+- to the tap output at tt) --C_c--> two double-balanced passive sg13_lv NMOS mixers (I: gates from loip/loin, Q: gates from loqp/loqn, AC-coupled) --R_f--> C_d: DC outputs outip/outin and outqp/outqn for the comparators. Gain from the LO-frequency amplitude at rf+- to the DC output (det_gain, noise bench with lo_rep on the LO lines, schematic, runs/noise_lo_path_after.txt): 2.94 / 2.32 / 3.20 V/V at tt / slow_cold / fast_hot and 2.09 at ss, 105 C, low supplies, so the output capacitor's kT/C is referred to rf+- divided by 2-3; tau_det = 2 (R_f + mean switch resistance + tap source) C_d, 3.26 ns at tt (detstep). The tap tank's phase at f_LO is part of the detector's axis; lo_rep carries a copy of this tap stage (same pair and cascode, an ind_q10 tank of the same kind) so that its LO follows it over corners.
 
@@ -146,6 +147,8 @@ Bias: ib (100 uA sourced by the bias block) into the diode qd (about 0.85 V). An
 - the mixer bias: 20 uA through the diode-connected switch replica mnr (gate ng) into r_m (node nvm). nvm (about 0.65 V) is the DC level of every mixer node and so the comparators' input common mode; ng = nvm + Vgs(replica at the switches' current density): a threshold-tracking gate bias that sits the switch gates at the edge of conduction, so each switch conducts for about half an LO period whatever the LO amplitude; the conversion still needs a gate swing of several n kT/q, which lo_rep's PTAT bias keeps in proportion (section 3).
 
 Supply: vcc 1.68 mA at tt (tap about 1.5 mA, mirrors and replicas 0.2 mA; ib not included), vdd none (the outputs load it with nothing; the comparators' gates take no DC).
+
+Enable: en (vdd logic) gates an 80/0.13 um NMOS under the tap's tail resistor (Ron about 6 ohm, r_tail shortened to keep the switchless tail's current within 1%). The tap is biased only while the calibration runs. With en low the tail is open: the pair's emitters float to 0.5-0.7 V at nA (detector alone, operating point at the three corners), so the tap carries no diffusion charge or base current, and its junctions are no longer a nonlinear load on rf+-. Biased, they put third-order products on the load about 20 dB over those of the aux-cancelled core (aux bench, tt). The bases stay at nbb, every device stays within its ratings, and the tap's 1.5 mA is saved. The mixers' bias and lo_rep keep running.
 
 ## 8. Comparator (comparator)
 
@@ -183,7 +186,7 @@ The top level's ports, as `cells/iris_upmix.spice` orders them, are these:
 | load_en, load_i6..0, load_q6..0 | in | test mode: load trim codes (two's complement) |
 | cal_done, code_i6..0, code_q6..0 | out | calibration done; trim codes read back |
 
-The top level includes the leaf blocks (one file each; signoff replaces them with its own copies of the listed cells, a plain ngspice run reads them through `cells/iris_upmix_leaves.spice`) and runs the calibration logic (`rtl/iris_cal.sv`, compiled to build/rtl/iris_cal.vvp by `make rtl`) in ngspice's d_cosim through bridges of 30-40 ps edges into the kit's standard cells on vdd. Inter-block wiring is estimated with the kit's cparasitic on each net (dropped once drawn).
+The top level includes the leaf blocks (one file each; signoff replaces them with its own copies of the listed cells, a plain ngspice run reads them through `cells/iris_upmix_leaves.spice`) and runs the calibration logic (`rtl/iris_cal.sv`, compiled to build/rtl/iris_cal.vvp by `make rtl`) in ngspice's d_cosim through bridges of 30-40 ps edges into the kit's standard cells on vdd. Inter-block wiring is estimated with the kit's cparasitic on each net (dropped once drawn). The detector's en is a kit nor2_1 of the logic's cal_done and load_en: the tap is biased from reset until cal_done, and unbiased in operation and in test mode.
 
 ## 10. Calibration logic (iris_cal)
 

@@ -157,6 +157,30 @@
   elsewhere; the direct Newton stopped at ngspice's 100 iterations, and gmin, source and transient
   stepping then failed (NaN in an HBT's thermal limit). Fix: itl1 1000 in that deck; the direct
   Newton converges (out_noise 562 uV against 560 uV with the former bias).
+- **The aux devices' OIP3 gain 0.66 dB with the core loaded as in the top netlist (aux, detector).**
+  Case: the aux bench built its chains without the trim DACs on the emitter nodes and without the
+  detector on rf+-; loaded as the top netlist loads the core (both DACs at code 0, the detector with
+  lo_rep's LO, lo_rep on the LO lines, the top's wire estimates) the gain read 0.66 dB at tt against
+  the specification's 4 dB (runs/aux_loaded_before.txt, extracted core). Cause: the detector's tap
+  pair, biased and AC-coupled to rf+- through 30 fF, is a nonlinear load: its base-emitter
+  junctions carry the sideband at about Vt and put third-order products on the load near -85 dBm,
+  20 dB over the aux-cancelled core's. Scratch variants (runs/aux_loaded_variants.txt): without the
+  detector 6.18 dB; the detector present but wholly unbiased 6.00 dB; the detector biased and no
+  DACs 0.26 dB. Fix: the detector's tap is biased only while the calibration runs: en (vdd logic)
+  gates an 80/0.13 um NMOS under its tail resistor (r_tail 1.88 um against 2.0, the tail's
+  current within 1% at the corners), and the top drives en from a kit nor2_1 of cal_done and
+  load_en. With the tail open the pair's emitters float to 0.5-0.7 V at nA. oip3_aux 6.05 dB at tt
+  (runs/aux_loaded_after.txt); at tt core_cg's cg 9.03 dB (9.06 before), top's leakage -47.64 dBc
+  with the codes of the model's calibration, which ran with the tap biased (the tap's own LO feed
+  onto rf+- is too small to move it), power 46.39 mW (49.48), noise 26.4 uV (signoff sim of this
+  tree). The DACs' share (2.3 dB at tt: 8.49 dB with ideal DC currents in their place, 6.18 with
+  the DACs, both without the detector) was not mended. 350 and 700 ohm in series with each output
+  gave 7.57 and 7.00 dB. A 100 fF shunt at the DAC side of 350 ohm gave 6.36, so it is the load's
+  capacitance at the emitter nodes, not the DAC's own nonlinearity. A series resistor drops up to
+  0.12 V at full code, which the DAC's headroom budget (design review R3: outputs up to vdd -
+  0.45 V, row dac_iv over 0.35-0.70 V) does not hold. Re-tuning the aux current with the DACs on
+  (if_net's rbp) gave 4.72 / 6.05 / 6.41 / 5.22 dB at 0.7x / 1x / 1.44x / 2x, a flat optimum that
+  moves the LSB and the aux device's |Vds|: not changed.
 
 ## Core, IF networks and DACs
 

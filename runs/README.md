@@ -30,6 +30,8 @@ signoff's own output. "Generated" files are written by the command named; "by ha
 | noise_lo_path_before.txt | the noise bench with the detector's LO from lo_buf and lo_rep on the LO lines, on the circuit before lo_rep's mend (bias block's lo_buf mix, 45 fF attenuator shunt): noise_hot_low missed at ss and tt | the command it lists | generated, with a header by hand |
 | noise_lo_path_after.txt | the same bench on the mended circuit (lo_rep on PTAT units, a 30 fF attenuator shunt): noise and noise_hot_low met | the command it lists | generated, with a header by hand |
 | aux_loaded_before.txt | the aux bench with its chains loaded as in the top netlist (trim DACs, detector with lo_rep), on the circuit before the mend: oip3_aux missed | the command it lists | generated, with a header by hand |
+| aux_loaded_after.txt | the same bench on the mended circuit (the detector's tap unbiased after the calibration): oip3_aux met | the command it lists | generated, with a header by hand |
+| aux_loaded_variants.txt | scratch variants of the loaded aux bench at tt (without the detector, the detector unbiased, the DACs replaced by ideal currents or behind series resistors, the aux current re-tuned), each variant's first output line | signoff sim of scratch copies of benches/aux.sp, not kept; the variants are described above each line | collected by hand |
 | README.md | this list | by hand | |
 
 The make targets' own commands were run directly, so that `make` did not rebuild the layout and its
