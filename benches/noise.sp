@@ -2,6 +2,7 @@
 * benches/noise.sp -- Detector and preamp noise referred to rf+- (estimate)
 * ==================================================================================================
 * Method, circuits, windows and figures: the description of the benches, section 13.
+* Figures: benches/post_noise.py, from noise_out.raw and noise_tran.raw.
 
 .include ../cells/bias.spice
 .include ../cells/lo_buf.spice
@@ -95,43 +96,15 @@ xb vcc vdd idb icb ilb1 ilb2 irb1 irb2 detpre rfph=-90  ; rf in phase with the Q
 * the I preamp's output from 1 MHz to 20 GHz (its pole sets the band that the latch sees)
 noise v(xcn.pop,xcn.pon) vrfn dec 20 1e6 2e10
 setplot noise2
-let out_noise_uv = 1e6*onoise_total
+write noise_out.raw onoise_total
 save v(xa.oip) v(xa.oin) v(xa.oqp) v(xa.oqn) v(xb.oip) v(xb.oin) v(xb.oqp) v(xb.oqn) v(xa.xc.pop) v(xa.xc.pon)
 + v(xb.xc.pop) v(xb.xc.pon) v(xa.loip) v(xa.loin) v(xa.loqp) v(xa.loqn) v(xa.xd.gip) v(xa.xd.gin)
 * reltol 1e-3, 1 ps: at fast_hot, against 1e-4 and 0.5 ps, vin_uv 44.20 / 43.57 uV, in 229
 * CPU-seconds against about 790 s (both on a loaded machine)
 option reltol=1e-3
 tran 0.5p 24n 0 1p
-let dai = v(xa.oip)-v(xa.oin)
-let daq = v(xa.oqp)-v(xa.oqn)
-let dbi = v(xb.oip)-v(xb.oin)
-let dbq = v(xb.oqp)-v(xb.oqn)
-let dpre = v(xa.xc.pop)-v(xa.xc.pon)
-let dpreb = v(xb.xc.pop)-v(xb.xc.pon)
-meas tran ai avg dai from=20n to=24n
-meas tran aq avg daq from=20n to=24n
-meas tran bi avg dbi from=20n to=24n
-meas tran bq avg dbq from=20n to=24n
-meas tran apre avg dpre from=20n to=24n
-meas tran bpre avg dpreb from=20n to=24n
-* lo_rep's differential output (I and Q) at the detector's LO pins, peak to peak over the last ns
-let dloi = v(xa.loip)-v(xa.loin)
-let dloq = v(xa.loqp)-v(xa.loqn)
-meas tran rep_i_vpp pp dloi from=23n to=24n
-meas tran rep_q_vpp pp dloq from=23n to=24n
-* and at the I switches' gates, behind the detector's 100 fF coupling
-let dgi = v(xa.xd.gip)-v(xa.xd.gin)
-meas tran gate_i_vpp pp dgi from=23n to=24n
-let det_gain = sqrt(ai*ai + bi*bi)/10m
-let det_gain_q = sqrt(aq*aq + bq*bq)/10m
-* the gain along the I axis (rf at the axis' phase): circuits a and b are its two components
-let gain_pre_rf = sqrt(apre*apre + bpre*bpre)/10m
-* out(phi) = G cos(phi - axis): a = G cos(axis), b = out(-90) = -G sin(axis)
-let zi = ai + j(-bi)
-let zq = aq + j(-bq)
-let axis_i_deg = 180/pi*ph(zi)
-let axis_q_deg = 180/pi*ph(zq) + 90
-let vin_uv = noise2.out_noise_uv/gain_pre_rf
-print noise2.out_noise_uv det_gain det_gain_q gain_pre_rf axis_i_deg axis_q_deg vin_uv rep_i_vpp rep_q_vpp gate_i_vpp
+write noise_tran.raw v(xa.oip) v(xa.oin) v(xa.oqp) v(xa.oqn) v(xb.oip) v(xb.oin) v(xb.oqp) v(xb.oqn)
++ v(xa.xc.pop) v(xa.xc.pon) v(xb.xc.pop) v(xb.xc.pon) v(xa.loip) v(xa.loin) v(xa.loqp) v(xa.loqn)
++ v(xa.xd.gip) v(xa.xd.gin)
 .endc
 .end

@@ -357,7 +357,7 @@ The bench's parts are these:
 
 | item | what |
 |---|---|
-| deck | `benches/noise.sp` |
+| deck | `benches/noise.sp`, figures by `benches/post_noise.py` (its arithmetic in `iris/detector.py`) |
 | method | ngspice has no periodic noise analysis, so the figure is an estimate from .noise: (1) .noise of detector + preamp (circuit n) with the passive mixers held in one LO phase: the I switches at the LO peak (gates at their bias +- 0.106 V, the peak that lo_rep gives them at tt, set by noiseless currents through the detector's 19 kohm gate resistors), the Q switches at their bias; (2) a transient of the same circuit with its LO running (circuits a and b, rf in phase with the I and with the Q LO) for the conversion gain from the LO-frequency amplitude at rf+- to the preamp output, along the I axis: the magnitude of the two circuits' readings (rf at 0 and -90 degrees of the LO at the generator) |
 | circuit n | rf+- at vcc through 25 ohm (the source's impedance); LO pins held by 10 kohm to ground (as the lo_rep outputs' DC return); the output is the I preamp's differential output |
 | circuits a, b | rf amplitude 10 mV from 25 ohm per leg; the LO path as the top netlist wires it: I and Q LO at 0 dBm per phase from 50 ohm per leg on the LO lines, lo_buf (on, its quad-base stand-in `quad_bases` of `benches/lib/sources.sp` on its outputs) and lo_rep in parallel on each line, lo_rep's outputs with the top's 8 fF of wiring into the detector's gates; lo_rep's differential output is printed (rep_i_vpp, rep_q_vpp) |
@@ -371,8 +371,8 @@ the figure is the estimate that the specification names. The bench prints these 
 | figure | definition |
 |---|---|
 | vin_uv | the output noise divided by gain_pre_rf: rms, uV at rf+- |
-| noise2.out_noise_uv | rms noise at the I preamp's output, uV |
-| det_gain, det_gain_q | V of I (Q) detector output per V of rf amplitude |
+| out_noise_uv | rms noise at the I preamp's output, uV |
+| det_gain, det_gain_q | V of I (Q) detector output per V of rf amplitude along its axis: the magnitude of circuits a's and b's readings, averaged over 20-24 ns |
 | gain_pre_rf | V of I preamp output per V of rf amplitude along the I axis: sqrt(apre^2 + bpre^2) of circuits a and b |
 | rep_i_vpp, rep_q_vpp | lo_rep's I and Q differential output at the detector's LO pins, peak to peak over 23-24 ns |
 | gate_i_vpp | the differential LO at the detector's I switch gates (behind its 100 fF coupling), peak to peak over 23-24 ns |
