@@ -32,6 +32,7 @@ signoff's own output. "Generated" files are written by the command named; "by ha
 | aux_loaded_before.txt | the aux bench with its chains loaded as in the top netlist (trim DACs, detector with lo_rep), on the circuit before the mend: oip3_aux missed | the command it lists | generated, with a header by hand |
 | aux_loaded_after.txt | the same bench on the mended circuit (the detector's tap unbiased after the calibration): oip3_aux met | the command it lists | generated, with a header by hand |
 | aux_loaded_variants.txt | scratch variants of the loaded aux bench at tt (without the detector, the detector unbiased, the DACs replaced by ideal currents or behind series resistors, the aux current re-tuned), each variant's first output line | signoff sim of scratch copies of benches/aux.sp, not kept; the variants are described above each line | collected by hand |
+| core_offset_40.txt | core_offset over 40 fixed-seed samples at tt, on this tree and on the tree before lo_rep's PTAT bias: the same spread, one sample beyond the row's 50 LSB here | the commands it lists | generated, with a header by hand |
 | README.md | this list | by hand | |
 
 The make targets' own commands were run directly, so that `make` did not rebuild the layout and its
