@@ -169,3 +169,21 @@ def test_pending_keys_with_wildcards():
     pending = [("iris_*:spec:cal_*", "reason a"), ("other:spec:gain", "reason b")]
     assert ds.pending_reason(pending, "iris_upmix", "cal_cycles") == "reason a"
     assert ds.pending_reason(pending, "iris_upmix", "gain") is None
+
+
+def test_at_conditions_read_and_named(tmp_path):
+    """A row held at set conditions (signoff's `at`): its values sit under their corner, its limit
+    names the conditions; a garbled condition fails."""
+    values = tmp_path / "values.csv"
+    values.write_text("row,where,value,unit,netlist\n"
+                      "hot,tt temp=105 vcc=1.71 vdd=1.14,35.3,uV,schematic\n"
+                      "hot,slow_cold temp=105 vcc=1.71 vdd=1.14,43.0,uV,schematic\n")
+    got = rt.read_values(values)
+    assert got == {"hot": {"tt": [(35.3, "schematic")], "slow_cold": [(43.0, "schematic")]}}
+    spec = {"max": 50, "unit": "uV", "at": {"temp": 105, "vdd": 1.14, "vcc": 1.71}}
+    assert rt.limit_text(spec) == "<= 50 uV at temp 105, vdd 1.14, vcc 1.71"
+    assert rt.margin(spec, 43.0) == pytest.approx(7.0)
+    for where in ("tt temp=", "tt temp=hot", "tt  temp=105", "tt temp=105 extra"):
+        values.write_text(f"row,where,value,unit,netlist\nhot,{where},35.3,uV,schematic\n")
+        with pytest.raises(rt.ValuesError, match="unreadable where"):
+            rt.read_values(values)

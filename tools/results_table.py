@@ -57,7 +57,11 @@ def limit_text(spec):
         parts.append(f">= {spec['min']:g}")
     if "max" in spec:
         parts.append(f"<= {spec['max']:g}")
-    return " and ".join(parts) + (f" {spec['unit']}" if spec.get("unit") else "")
+    text = " and ".join(parts) + (f" {spec['unit']}" if spec.get("unit") else "")
+    if spec.get("at"):
+        # a row held at set conditions at each of its corners (signoff's `at`)
+        text += " at " + ", ".join(f"{k} {v}" for k, v in spec["at"].items())
+    return text
 
 
 def margin(spec, value):
@@ -78,13 +82,15 @@ class ValuesError(ValueError):
 
 
 FIELDS = ("row", "where", "value", "unit", "netlist")
-WHERE = re.compile(r"^([a-z][a-z0-9_]*)(?: sample ([1-9][0-9]*))?$")
+# CORNER, CORNER sample N, and either with the conditions of a row's `at` (CORNER temp=105 vdd=1.14)
+WHERE = re.compile(r"^([a-z][a-z0-9_]*)(?: sample ([1-9][0-9]*))?((?: [a-z][a-z0-9_]*=[-+0-9.eE]+)*)$")
 
 
 def read_values(values):
     """{row: {corner: [(value, netlist), ...]}} from signoff's values.csv, in the file's order. A
     missing file, a header without signoff's columns, a short or long line, an empty field (the unit
-    may be empty), a 'where' that is neither CORNER nor 'CORNER sample N', or a value that is not a
+    may be empty), a 'where' that is neither CORNER nor 'CORNER sample N' (either may carry an `at`
+    row's conditions, name=number each, which the row's limit text names), or a value that is not a
     finite number raises ValuesError naming the line: nothing is skipped or read as zero."""
     path = Path(values)
     try:

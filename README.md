@@ -33,23 +33,26 @@ core is drawn (layout/core.py) and signed off extracted.
 
 ## Results
 
-Verdicts of the last clean-clone run (`bash .ci/run` with an empty HOME, commit 80f5340, 2026-12-22
-03:42-04:06 UTC, the machine otherwise idle): **iris_core SIGNOFF PASS** (the drawn core: DRC clean,
+Verdicts of the last clean-clone run (`bash .ci/run` with an empty HOME, commit 7fa7da3, 2026-12-22
+07:00-07:21 UTC, the machine otherwise idle): **iris_core SIGNOFF PASS** (the drawn core: DRC clean,
 LVS matched, `cg_extracted` met at the three corners, the planted layout fault caught) and
-**iris_upmix SIGNOFF OPEN**, not signed off: 41 of its 42 rows met; `r7_lo_halves` misses at
-slow_cold (0.87 dB, limit 0.5) and stands in `signoff/pending` after three recorded attempts; the
-four planted faults of iris_upmix caught; 139 unit tests passed. The later commits change no
-circuit, bench or configuration setting: this README, the datasheet generated from that run, the
-design notes and the pending list's project rows.
+**iris_upmix SIGNOFF OPEN**, not signed off: 41 of its 43 rows met. `r7_lo_halves` misses at
+slow_cold (0.88 dB, limit 0.5) and stands in `signoff/pending` after three recorded attempts;
+`core_offset_mc` misses at one of its ten fixed-seed samples (60.99 LSB, limit 50) and stands in
+`signoff/pending` with its 40-sample run (`runs/core_offset_40.txt`). The four planted faults of
+iris_upmix were caught and 153 unit tests passed. The later commits change no circuit, bench or
+configuration setting: this README, the datasheet generated from that run, the results-table tool
+(which now reads a row held at set conditions) and the pending list's project rows.
 
 Every figure below comes from that run, written by `tools/results_table.py` from its values. "core
 extracted" means the drawn core's extracted netlist with the other blocks as schematics; "model"
 means the complex-envelope model (models/iris_upmix.va) with its parameters from block runs at the
 same corner or sample in the same command. Margins are to the limit at the worst corner (or
 sample). Rows with fewer corners in the configuration (power, function_tt, oip3_aux, the mismatch
-rows) are judged there alone. The calibrated leakage over the ten mismatch samples has 1.75 dB to
-spare at its worst (sample 6, -41.75 dBc). The stretch row irr misses in 6 of 10 samples (gates
-nothing); the datasheet (doc/datasheet.md) holds these tables with the leakage of every sample and
+rows, and noise_hot_low at tt and slow_cold) are judged there alone; noise_hot_low holds the noise
+row at 105 C with vcc 1.71 V and vdd 1.14 V on each of its corners' devices. The calibrated leakage
+over the ten mismatch samples has 7.31 dB to spare at its worst (sample 5, -47.31 dBc). The stretch
+row irr misses in 5 of 10 samples (gates nothing); the datasheet (doc/datasheet.md) holds these tables with the leakage of every sample and
 the plots. The rows `startup_*` are the core's bias when the start-up search begins after a
 100 ns power-up (the `startup_core` bench; their limits and the runs behind them: "Runs outside
 CI" below).
@@ -58,80 +61,95 @@ Configuration iris_upmix (kind models: the locked rows, then the project's own r
 
 | row | figure | limit | tt | slow_cold | fast_hot | worst margin | from |
 |---|---|---|---|---|---|---|---|
-| cg | `core_cg.cg_db` | >= 3 dB | 9.055 | 8.319 | 9.384 | 5.319 | core extracted, other blocks schematic |
-| quad_vcb | `core_cg.vcb_max_v` | <= 1.6 V | 1.073 | 0.927 | 1.205 | 0.3948 | core extracted, other blocks schematic |
+| cg | `core_cg.cg_db` | >= 3 dB | 9.028 | 8.335 | 9.279 | 5.335 | core extracted, other blocks schematic |
+| quad_vcb | `core_cg.vcb_max_v` | <= 1.6 V | 1.071 | 0.9257 | 1.202 | 0.3976 | core extracted, other blocks schematic |
 | oip3 | `model.oip3_dbm` | >= 4 dBm | 9.26 | 7.06 | 12.95 | 3.06 | model (parameters from block runs: core extracted, other blocks schematic) |
-| oip3_aux | `aux.oip3_gain_db` | >= 4 dB | 9.521 |  |  | 5.521 | core extracted, other blocks schematic |
+| oip3_aux | `aux.oip3_gain_db` | >= 4 dB | 6.052 |  |  | 2.052 | core extracted, other blocks schematic |
 | cal_leakage | `model.leak_dbc` | <= -40 dBc | -49.48 | -49.53 | -50.37 | 9.48 | model (parameters from block runs: core extracted, other blocks schematic) |
-| cal_leakage_mc | `model.leak_dbc` | <= -40 dBc | -80.79..-41.75 (10 samples) |  |  | 1.75 | model (parameters from block runs: core extracted, other blocks schematic) |
+| cal_leakage_mc | `model.leak_dbc` | <= -40 dBc | -59.6..-47.31 (10 samples) |  |  | 7.31 | model (parameters from block runs: core extracted, other blocks schematic) |
 | cal_cycles | `model.cal_cycles` | <= 128 cycles | 96 | 96 | 96 | 32 | model (parameters from block runs: core extracted, other blocks schematic) |
 | cal_cycles_mc | `model.cal_cycles` | <= 128 cycles | 96..96 (10 samples) |  |  | 32 | model (parameters from block runs: core extracted, other blocks schematic) |
-| detector_rotation | `model.rot_deg` | <= 25 deg | 0.53 | 4.36 | 2.75 | 20.64 | model (parameters from block runs: core extracted, other blocks schematic) |
-| leak_transistors | `top.leak_dbc` | <= -40 dBc | -47.6 | -48.65 | -48.18 | 7.6 | core extracted, other blocks schematic |
-| noise | `noise.vin_uv` | <= 50 uV | 30.58 | 23.21 | 41.19 | 8.813 | schematic |
-| ripple_spur | `top.spur_dbc` | <= -45 dBc | -86.12 | -84.48 | -87.59 | 39.48 | core extracted, other blocks schematic |
-| power | `top.power_mw` | <= 70 mW | 49.23 |  |  | 20.77 | core extracted, other blocks schematic |
-| model_cg | `model.cg_err_db` | <= 1 dB | 0.095 | 0.21 | 0.191 | 0.79 | model (parameters from block runs: core extracted, other blocks schematic) |
-| irr (stretch) | `model.irr_db` | >= 30 dB | 17.44..48.1 (10 samples) |  |  | -12.56 | model (parameters from block runs: core extracted, other blocks schematic) |
+| detector_rotation | `model.rot_deg` | <= 25 deg | 2.18 | 8.92 | 3.25 | 16.08 | model (parameters from block runs: core extracted, other blocks schematic) |
+| leak_transistors | `top.leak_dbc` | <= -40 dBc | -47.64 | -48.66 | -48.16 | 7.64 | core extracted, other blocks schematic |
+| noise | `noise.vin_uv` | <= 50 uV | 26.38 | 23.36 | 29.19 | 20.81 | schematic |
+| ripple_spur | `top.spur_dbc` | <= -45 dBc | -88.47 | -85.74 | -84.28 | 39.28 | core extracted, other blocks schematic |
+| power | `top.power_mw` | <= 70 mW | 46.39 |  |  | 23.61 | core extracted, other blocks schematic |
+| model_cg | `model.cg_err_db` | <= 1 dB | 0.122 | 0.194 | 0.087 | 0.806 | model (parameters from block runs: core extracted, other blocks schematic) |
+| irr (stretch) | `model.irr_db` | >= 30 dB | 17.59..49.12 (10 samples) |  |  | -12.41 | model (parameters from block runs: core extracted, other blocks schematic) |
 | op1db (stretch) | `model.op1db_dbm` | >= -4 dBm | -1.68 | -3.51 | 0.54 | 0.49 | model (parameters from block runs: core extracted, other blocks schematic) |
-| function_tt | `top.cg_db` | >= 3 dB | 9.491 |  |  | 6.491 | core extracted, other blocks schematic |
-| function | `top.cg_db` | >= 3 dB | 9.491 | 8.774 | 9.828 | 5.774 | core extracted, other blocks schematic |
+| function_tt | `top.cg_db` | >= 3 dB | 9.472 |  |  | 6.472 | core extracted, other blocks schematic |
+| function | `top.cg_db` | >= 3 dB | 9.472 | 8.797 | 9.732 | 5.797 | core extracted, other blocks schematic |
 | startup | `startup.iref_ratio` | >= 0.95 and <= 1.05 | 1 | 1 | 1 | 0.05 | schematic |
 | logic_bench | `logic.failures` | <= 0 | 0 |  |  | 0 | configured |
 | logic_reset | `logic.reset_unknowns` | <= 0 | 0 |  |  | 0 | configured |
 | flow_violations | `flow.violations` | <= 0 | 0 |  |  | 0 | configured |
 | slack_slow | `flow.slack_slow_ns` | >= 0 ns | 0.221 |  |  | 0.221 | configured |
 | slack_fast | `flow.slack_fast_ns` | >= 0 ns | 0.0757 |  |  | 0.0757 | configured |
-| r4_cal_after_bias_ok | `startup_logic.cal_start_after_ok_ns` | >= 50 ns | 64.67 | 63.83 | 62.2 | 12.2 | schematic |
+| noise_hot_low | `noise.vin_uv` | <= 50 uV at temp 105, vdd 1.14, vcc 1.71 | 35.3 | 43.05 |  | 6.953 | schematic |
+| r4_cal_after_bias_ok | `startup_logic.cal_start_after_ok_ns` | >= 50 ns | 63.59 | 62.36 | 61.22 | 11.22 | schematic |
 | r4_vcc_at_cal_start | `startup_logic.vcc_at_cal_start_v` | >= 1.7 V | 1.8 | 1.71 | 1.89 | 0.01 | schematic |
-| r4_vcc_slow_ramp | `startup_slow.vcc_at_cal_start_slow_v` | >= 1.55 V | 1.794 | 1.71 | 1.72 | 0.16 | schematic |
-| r4_bias_ok_slow_ramp | `bias_ok_slow.vcc_at_bias_ok_slow_v` | >= 1.55 V | 1.776 | 1.71 | 1.7 | 0.1499 | schematic |
-| r7_lo_halves | `top.lo_halves_db` | <= 0.5 dB | 0.19 | 0.87 | 0.18 | -0.37 | core extracted, other blocks schematic |
+| r4_vcc_slow_ramp | `startup_slow.vcc_at_cal_start_slow_v` | >= 1.55 V | 1.796 | 1.71 | 1.72 | 0.16 | schematic |
+| r4_bias_ok_slow_ramp | `bias_ok_slow.vcc_at_bias_ok_slow_v` | >= 1.55 V | 1.776 | 1.71 | 1.7 | 0.1502 | schematic |
+| r7_lo_halves | `top.lo_halves_db` | <= 0.5 dB | 0.15 | 0.88 | 0.16 | -0.38 | core extracted, other blocks schematic |
 | cmp_trip_mc | `cmp_offset.trip_mv` | >= -0.33 and <= 0.33 mV | -0.06152..0.02051 (10 samples) |  |  | 0.2685 | schematic |
-| lo_swing | `lo_buf.lo_vpp_diff` | >= 0.5 V | 0.8555 | 0.8639 | 0.8173 | 0.3173 | schematic |
+| lo_swing | `lo_buf.lo_vpp_diff` | >= 0.5 V | 0.8556 | 0.8639 | 0.8173 | 0.3173 | schematic |
 | lo_mute | `lo_buf.lo_mute_db` | <= -42 dB | -65.59 | -62.98 | -73.63 | 20.98 | schematic |
 | r3_e_star | `core_cg.e_star_v` | >= 0.45 and <= 0.55 V | 0.4897 | 0.4716 | 0.5095 | 0.0216 | core extracted, other blocks schematic |
 | r3_dac_headroom | `core_cg.dac_headroom_v` | >= 0.45 V | 0.7082 | 0.6664 | 0.7505 | 0.2164 | core extracted, other blocks schematic |
-| mos_voltages | `core_cg.mos_v_max_v` | <= 1.5 V | 1.447 | 1.394 | 1.492 | 0.0085 | core extracted, other blocks schematic |
-| s1_muted_leakage | `mute.mute_conv_db` | <= -42 dB | -79.54 | -68.84 | -68.36 | 26.36 | core extracted, other blocks schematic |
-| core_offset_mc | `core_offset.offset_lsb` | <= 50 LSB | 3.523..32.52 (10 samples) |  |  | 17.48 | core extracted, other blocks schematic |
-| r2_step_residue | `detstep.step_residue_lsb` | <= 0.25 LSB | 0.03755 | 0.09203 | 0.009064 | 0.158 | schematic |
-| lsb_mv | `dac.lsb_mv` | >= 0.2 and <= 0.3 mV | 0.2759 | 0.2757 | 0.2647 | 0.02405 | core extracted, other blocks schematic |
-| range_mv | `dac.range_mv` | >= 16 mV | 17.38 | 17.37 | 16.68 | 0.6779 | core extracted, other blocks schematic |
-| dac_iv | `dac.dac_iv_err_lsb` | <= 0.5 LSB | 0.04533 | 0.05426 | 0.0616 | 0.4384 | core extracted, other blocks schematic |
-| startup_aux_gates | `startup_core.aux_gate_err_mv` | <= 11 mV | 2.701 | 1.291 | 3.044 | 7.956 | core extracted, other blocks schematic |
-| startup_gm_gates | `startup_core.gm_gate_err_mv` | <= 0.8 mV | 0.248 | 0.15 | 0.21 | 0.552 | core extracted, other blocks schematic |
-| startup_e_star | `startup_core.e_star_err_mv` | <= 28 mV | 0.199 | 0.119 | 0.169 | 27.8 | core extracted, other blocks schematic |
+| mos_voltages | `core_cg.mos_v_max_v` | <= 1.5 V | 1.447 | 1.394 | 1.491 | 0.0087 | core extracted, other blocks schematic |
+| s1_muted_leakage | `mute.mute_conv_db` | <= -42 dB | -79.61 | -68.83 | -67.8 | 25.8 | core extracted, other blocks schematic |
+| core_offset_mc | `core_offset.offset_lsb` | <= 50 LSB | 9.82..60.99 (10 samples) |  |  | -10.99 | core extracted, other blocks schematic |
+| r2_step_residue | `detstep.step_residue_lsb` | <= 0.25 LSB | 0.03604 | 0.07224 | 0.01136 | 0.1778 | schematic |
+| lsb_mv | `dac.lsb_mv` | >= 0.2 and <= 0.3 mV | 0.276 | 0.2757 | 0.2647 | 0.02405 | core extracted, other blocks schematic |
+| range_mv | `dac.range_mv` | >= 16 mV | 17.39 | 17.37 | 16.68 | 0.6781 | core extracted, other blocks schematic |
+| dac_iv | `dac.dac_iv_err_lsb` | <= 0.5 LSB | 0.04532 | 0.05428 | 0.0616 | 0.4384 | core extracted, other blocks schematic |
+| startup_aux_gates | `startup_core.aux_gate_err_mv` | <= 11 mV | 2.743 | 1.317 | 3.102 | 7.898 | core extracted, other blocks schematic |
+| startup_gm_gates | `startup_core.gm_gate_err_mv` | <= 0.8 mV | 0.253 | 0.154 | 0.215 | 0.547 | core extracted, other blocks schematic |
+| startup_e_star | `startup_core.e_star_err_mv` | <= 28 mV | 0.203 | 0.121 | 0.173 | 27.8 | core extracted, other blocks schematic |
 
 Configuration iris_core (kind analog: the core drawn and extracted):
 
 | row | figure | limit | tt | slow_cold | fast_hot | worst margin | from |
 |---|---|---|---|---|---|---|---|
-| cg_extracted | `core_cg.cg_db` | >= 3 dB | 9.055 | 8.319 | 9.384 | 5.319 | extracted |
+| cg_extracted | `core_cg.cg_db` | >= 3 dB | 9.028 | 8.335 | 9.279 | 5.335 | extracted |
 
 ### Release check
 
 `signoff run --release` was run on both configurations in the clean clone of cc48d84 (2026-12-21
 08:13-09:02 UTC): **iris_core SIGNOFF PASS**; **iris_upmix SIGNOFF FAIL**, no release, on
-`r7_lo_halves` alone (an open row may not stand at a release). It was not run again on d7cf94f or
-80f5340, where the same row is the only miss. The crossings, CPU-time and other parts listed in
-`signoff/pending` stand open too.
+`r7_lo_halves` alone (an open row may not stand at a release). It was not run again on d7cf94f,
+80f5340 or 7fa7da3: the same row misses there, and on 7fa7da3 `core_offset_mc` too. The crossings,
+CPU-time and other parts listed in `signoff/pending` stand open too.
 
 ### CPU time (design review R9 and T1)
 
-The clean-clone run of 80f5340 took 874.6 s (14.6 minutes) wall and 5774 CPU-seconds (96
-CPU-minutes), `.ci/run`'s own line, against an aim of 30 minutes and 120 CPU-minutes: met on this
-session's machine. The same benches took 2097 s and 230 CPU-minutes in d7cf94f's clean-clone run on
-an earlier machine; what this tree adds (the power-up bench, about 1 CPU-minute with its fault, and
-longer start-up windows) is small, and the same commands ran two to three times faster here: `top`
-7.4 / 9.3 / 6.5 CPU-minutes at tt / slow_cold / fast_hot (block runs and the whole circuit's 23 ns)
-against 17.1-23.0 there, the model bench 2.0-2.6 a corner and 1.1-1.4 a sample against 4.7-5.6 and
-2.8-3.1. On the earlier machine's speed a 2-core machine would still need about 115 minutes of
-CI's 120, so `r9_ci_time` stays in `signoff/pending`. Each bench's CPU at tt on the earlier machine:
-`runs/bench_times.md` (`make bench-times`).
+The clean-clone run of 7fa7da3 took 1242.6 s (20.7 minutes) wall and 7457 CPU-seconds (124
+CPU-minutes), `.ci/run`'s own line, against an aim of 30 minutes and 120 CPU-minutes: the wall time
+met, the CPU time 4 minutes over. Against 80f5340's 874.6 s and 96 CPU-minutes on the same machine,
+the additions are the noise bench with the LO path in its circuits a and b (five runs of about 3.5-4.5
+CPU-minutes, against three of 1.5) and the aux bench with its chains loaded as the top loads the core
+(18 CPU-minutes at tt, against 5-10). On the earlier machine d7cf94f's clean-clone run took 2097 s
+and 230 CPU-minutes, 2.4 times 80f5340's here; at that ratio this tree would take about 300
+CPU-minutes there, some 150 minutes on 2 cores against CI's 120, so `r9_ci_time` stays in
+`signoff/pending`. Each bench's CPU at tt on the
+earlier machine: `runs/bench_times.md` (`make bench-times`).
 
 ### Runs outside CI (runs/, each with its command)
 
+- The detector's noise with lo_rep driving it (`noise`, rows `noise` and `noise_hot_low`): on the
+  circuit before lo_rep's PTAT bias (`runs/noise_lo_path_before.txt`: 59.7 / 78.8 / 47.2 uV at tt /
+  ss / ff transistors at 105 C with vcc 1.71 V and vdd 1.14 V, lo_rep's output 0.27 / 0.19 / 0.36 Vpp)
+  and on this circuit at those three and the locked corners (`runs/noise_lo_path_after.txt`: 35.2 /
+  42.9 / 30.3 uV there, 26.4 / 23.4 / 29.1 uV at the corners; schematic).
+- The aux devices' OIP3 gain with each chain loaded as the top loads the core (`aux`): 0.66 dB with
+  the detector's tap biased (`runs/aux_loaded_before.txt`), 6.05 dB with it unbiased as in operation
+  (`runs/aux_loaded_after.txt`), and the scratch variants that separate the detector's share from the
+  DACs' (`runs/aux_loaded_variants.txt`: the DACs take 2.3 dB, not mended; design notes); tt,
+  extracted core.
+- The core's code-zero offset over 40 fixed-seed samples at tt (`runs/core_offset_40.txt`): sigma
+  18.9 / 14.5 LSB on I / Q, the larger axis at most 61.0 LSB, against 15.5 / 15.6 and 40.6 LSB on the
+  tree before lo_rep's bias changed (the same core, other draws); `core_offset_mc` stands in
+  `signoff/pending`.
 - The core's bias after a power-up (`startup_core`, the rows `startup_*`): on the circuit before its
   mend (`runs/startup_core_before.txt`: the aux gates 366-428 mV, the gm gates 5.7-5.9 mV and e*
   529-976 mV off their settled values when the search starts, all three rows missed at every
