@@ -134,13 +134,6 @@ def numbers(text, names, deck):
     return {n: found[n] for n in names}
 
 
-def vector(data, name, path):
-    for key in (f"v({name})", name):
-        if key in data:
-            return data[key]
-    raise BenchError(f"{path}: no vector {name}")
-
-
 def leak_figures(run_dir, text):
     names = [f"dac_{x}_{k}" for k in range(8) for x in "iq"]
     cur = numbers(text, names, "leak.sp")
@@ -151,7 +144,7 @@ def leak_figures(run_dir, text):
     t = data["time"]
     if t[-1] < LEAK_END - 1e-12:
         raise BenchError(f"{path}: the record ends at {t[-1]:g} s")
-    v = vector(data, "outp", path) - vector(data, "outn", path)
+    v = raw.vector(data, "outp", path) - raw.vector(data, "outn", path)
     bins = {k: params.lo_bin(t, v, t0, LEAK_PERIODS) for k, t0 in LEAK_WINDOWS.items()}
     step_i = cur["dac_i_6"] - cur["dac_i_0"]
     step_q = cur["dac_q_6"] - cur["dac_q_0"]
@@ -162,7 +155,7 @@ def leak_figures(run_dir, text):
                      for t0, a, b in zip(LEAK_CHANGES, levels[:-1], levels[1:])]
     segments = list(zip(times, levels))
     # the detector's output as each comparator sees it: inp - inn, wired as in cells/iris_upmix.spice
-    outputs = {axis: vector(data, p, path) - vector(data, n, path)
+    outputs = {axis: raw.vector(data, p, path) - raw.vector(data, n, path)
                for axis, (p, n) in {"i": ("di_n", "di_p"), "q": ("dq_n", "dq_p")}.items()}
     det, tau, delay = params.detector_axes(t, outputs, segments, LEAK_FIT_T0)
     det["tau"], det["delay"], det["steps"] = tau, delay, times[1:]
@@ -181,7 +174,7 @@ def gain_figures(run_dir, text):
         plot = raw.last(path)
         data = plot["data"]
         sweep = data[plot["names"][0]]
-        k3, k5 = params.odd_fit(sweep, vector(data, "i(vmp)", path) - vector(data, "i(vmn)", path))
+        k3, k5 = params.odd_fit(sweep, raw.vector(data, "i(vmp)", path) - raw.vector(data, "i(vmn)", path))
         out[x] = {"g": g, "k": k, "k3": k3, "k5": k5, "eta_g": n[f"{x}_eta_g"], "eta_a": n[f"{x}_eta_a"]}
     return out
 

@@ -22,14 +22,6 @@ BLOCKS = (("xcore", "core", ROOT / "cells" / "core.spice"),
           ("xdacq", "trim_dac", ROOT / "cells" / "trim_dac.spice"))
 
 
-def vec(data, name, path):
-    """Node `name`'s vector, as v(name) or name; raises if neither is there."""
-    for key in (f"v({name})", name):
-        if key in data:
-            return data[key]
-    raise spectrum.SpectrumError(f"{path}: no vector {name}")
-
-
 def main():
     run = Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ["SIGNOFF_VDD"])
@@ -43,7 +35,7 @@ def main():
     # the fitted constant under the IF's tones and the LO's second harmonic: over half an IF period
     # a plain mean would hold 2/pi of each node's IF swing
     ripple = [F_IF, 2 * F_IF, 3 * F_IF, 2 * measure.F_LO]
-    means = {n: spectrum.fit(t, vec(data, n, first), ripple, T0, T1, mean=True)[0]
+    means = {n: spectrum.fit(t, raw.vector(data, n, first), ripple, T0, T1, mean=True)[0]
              for n in ("eip", "ein", "eqp", "eqn")}
     worst = max(means, key=lambda n: abs(means[n] - 0.5))
     print(f"e_star_v = {means[worst]:.4f}")
@@ -55,8 +47,8 @@ def main():
     keep = (t2 >= V0) & (t2 <= V1)
     if keep.sum() < 100:
         raise spectrum.SpectrumError(f"{second}: the IF -10 dBm record does not cover {V0:g}..{V1:g} s")
-    coll = [vec(data, n, second) for n in ("rfp", "rfn")]
-    base = [vec(data, n, second) for n in ("bi_p", "bi_n", "bq_p", "bq_n")]
+    coll = [raw.vector(data, n, second) for n in ("rfp", "rfn")]
+    base = [raw.vector(data, n, second) for n in ("bi_p", "bi_n", "bq_p", "bq_n")]
     vcb = max((c - b)[keep].max() for c in coll for b in base)
     print(f"vcb_max_v = {vcb:.4f}")
     mos = []

@@ -17,24 +17,16 @@ MEAN = (20e-9, 24e-9)     # s: the DC outputs' window
 PP = (23e-9, 24e-9)       # s: the LO swings' window
 
 
-def vec(data, name, path):
-    """Vector `name` (v(name) or name); raises if neither is in the file."""
-    for key in (f"v({name})", name):
-        if key in data:
-            return data[key]
-    raise detector.DetectorError(f"{path}: no vector {name}")
-
-
 def main():
     run = Path(os.environ.get("SIGNOFF_DIR", "."))
     nfile = run / "noise_out.raw"
-    out_noise = float(vec(raw.last(nfile)["data"], "onoise_total", nfile)[0])
+    out_noise = float(raw.vector(raw.last(nfile)["data"], "onoise_total", nfile)[0])
     tfile = run / "noise_tran.raw"
     data = raw.last(tfile)["data"]
     t = data["time"]
 
     def diff(p, n):
-        return vec(data, p, tfile) - vec(data, n, tfile)
+        return raw.vector(data, p, tfile) - raw.vector(data, n, tfile)
 
     def mean(p, n):
         return detector.window_mean(t, diff(p, n), *MEAN)

@@ -91,13 +91,13 @@ def main():
     path = run_dir / "startup_core.raw"
     data = raw.last(path)["data"]
     t = data["time"]
-    t_ok, t_from, t_to = startup.search_window(t, model_bench.vector(data, "xdut.bias_ok", path), vdd / 2)
+    t_ok, t_from, t_to = startup.search_window(t, raw.vector(data, "xdut.bias_ok", path), vdd / 2)
     print(f"t_ramp_ns = {t_ramp * 1e9:.1f}")
     print(f"t_bias_ok_ns = {t_ok * 1e9:.1f}")
     print(f"search_from_ns = {t_from * 1e9:.1f}")
     print(f"search_to_ns = {t_to * 1e9:.1f}")
     for group, nodes in GROUPS.items():
-        err, at, node = startup.worst_node(t, {n: model_bench.vector(data, f"xdut.{n}", path) for n in nodes},
+        err, at, node = startup.worst_node(t, {n: raw.vector(data, f"xdut.{n}", path) for n in nodes},
                                            {n: settled[f"op_{n}"] for n in nodes}, t_from, t_to)
         print(f"{group}_err_mv = {err * 1e3:.3f}")
         print(f"{group}_err_at_ns = {at * 1e9:.1f}")
@@ -108,7 +108,7 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (StartupBenchError, startup.StartupError, model_bench.BenchError, top_cal.TopError, OSError,
-            ValueError, KeyError) as err:
+    except (StartupBenchError, startup.StartupError, model_bench.BenchError, raw.RawError, top_cal.TopError,
+            OSError, ValueError, KeyError) as err:
         print(f"startup_core: {err}", file=sys.stderr)
         sys.exit(1)

@@ -33,6 +33,14 @@ def last(path):
     return read(path)[-1]
 
 
+def vector(data, name, path):
+    """A plot's vector `name`, written by ngspice as v(name) or as name; raises if neither is there."""
+    for key in (f"v({name.lower()})", name.lower()):
+        if key in data:
+            return data[key]
+    raise RawError(f"{path}: no vector {name}")
+
+
 def _line(blob, at, path):
     end = blob.find(b"\n", at)
     if end < 0:

@@ -5,7 +5,7 @@ import math
 import numpy as np
 import pytest
 
-from iris import detector
+from iris import detector, raw
 
 
 def readings(gain, axis_deg):
@@ -144,5 +144,5 @@ def test_post_noise_missing_vector_raises(tmp_path, monkeypatch, capsys):
     synthetic_run(tmp_path)
     text = (tmp_path / "noise_tran.raw").read_text().replace("v(xb.xc.pon)", "v(xb.xc.pox)")
     (tmp_path / "noise_tran.raw").write_text(text)
-    with pytest.raises(detector.DetectorError):
+    with pytest.raises(raw.RawError, match="no vector xb.xc.pon"):
         run_post(tmp_path, monkeypatch, capsys)

@@ -82,3 +82,14 @@ def test_missing_and_empty_fail(tmp_path):
     (tmp_path / "empty.raw").write_bytes(b"")
     with pytest.raises(raw.RawError):
         raw.read(tmp_path / "empty.raw")
+
+
+def test_vector_by_node_or_name(rc_files):
+    """raw.vector finds v(out) by the node's name, a plain vector by its own, in any case; a name the
+    file lacks raises instead of giving some other vector."""
+    data = raw.last(rc_files[0])["data"]
+    assert raw.vector(data, "out", rc_files[0]) is data["v(out)"]
+    assert raw.vector(data, "OUT", rc_files[0]) is data["v(out)"]
+    assert raw.vector(data, "time", rc_files[0]) is data["time"]
+    with pytest.raises(raw.RawError, match="no vector outx"):
+        raw.vector(data, "outx", rc_files[0])
